@@ -1,0 +1,503 @@
+"""Guard-ring closure and LO shield coverage check on a GDS layout."""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+# Shapes farther than this from an LO edge are not counted as its shield.
+# 1.0 um is several times the 0.21 um Metal2..Metal5 minimum spacing.
+SHIELD_RANGE_UM = 1.0
+
+GAP_STEP_UM = 0.05
+GAP_STEPS_MAX = 400
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+
+METALS = (
+    ("Metal1", 8),
+    ("Metal2", 10),
+    ("Metal3", 30),
+    ("Metal4", 50),
+    ("Metal5", 67),
+)
+VIAS = (
+    ("Via1", 19),
+    ("Via2", 29),
+    ("Via3", 49),
+    ("Via4", 66),
+)
+DRAWING = 0
+PIN = 2
+TEXT = 25
+
+# Each transform maps one side of a segment onto the top side of a box.
+SIDES_HORIZONTAL = (("bottom", kdb.Trans.M0), ("top", kdb.Trans.R0))
+SIDES_VERTICAL = (("left", kdb.Trans.R270), ("right", kdb.Trans.R90))
+
+
+@dataclass
+class Result:
+    passed: bool
+    lines: list[str] = field(default_factory=list)
+    failures: list[str] = field(default_factory=list)
+
+
+class CheckError(Exception):
+    """Input that the check cannot evaluate."""
+
+
+class Report:
+    def __init__(self):
+        self.measured = []
+        self.failures = []
+
+    def line(self, text):
+        self.measured.append(text)
+
+    def fail(self, text):
+        self.failures.append(text)
+
+    def result(self):
+        return build_result(self.measured, self.failures)
+
+
+def build_result(measured, failures):
+    passed = not failures
+    lines = list(measured) + [f"FAIL {failure}" for failure in failures]
+    lines.append("ring_shield PASS" if passed else "ring_shield FAIL")
+    return Result(passed=passed, lines=lines, failures=list(failures))
+
+
+def um(value, dbu):
+    return f"{value * dbu:.3f}"
+
+
+def point_text(point, dbu):
+    return f"({um(point.x, dbu)}, {um(point.y, dbu)})"
+
+
+def box_text(box, dbu):
+    return f"{point_text(box.p1, dbu)}-{point_text(box.p2, dbu)}"
+
+
+def net_names(net):
+    return set(net.name.split(",")) if net.name else set()
+
+
+# Layout loading
+
+def load(gds_path, cell_name):
+    path = os.fspath(gds_path)
+    if not os.path.isfile(path):
+        raise CheckError(f"GDS file not found: {path}")
+
+    layout = kdb.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        reason = str(error).split(" in Layout.read")[0]
+        raise CheckError(f"cannot read GDS {path}: {reason}") from None
+
+    top = layout.cell(cell_name)
+    if top is None:
+        raise CheckError(f"cell {cell_name} not found in {path}")
+    top.flatten(True)
+    return layout, top
+
+
+class Extraction:
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        self.dbu = layout.dbu
+        self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+        self.metal = {}
+        self.label = {}
+        self.nets_by_metal = {}
+
+        # Conducting layers
+        activ = self.deep(ACTIV)
+        gatpoly = self.deep(GATPOLY)
+        cont = self.deep(CONT)
+        # Activ under GatPoly is cut out, so the channel does not join source and drain.
+        self.diff = activ - gatpoly
+        self.l2n.register(self.diff, "diff")
+        conductors = [self.diff, gatpoly, cont]
+        for name, number in METALS:
+            region = self.deep((number, DRAWING)) + self.deep((number, PIN))
+            self.l2n.register(region, name)
+            self.metal[name] = region
+            self.label[name] = self.l2n.make_text_layer(
+                layout.layer(number, TEXT), f"{name}.text")
+            conductors.append(region)
+        vias = [self.deep((number, DRAWING)) for _, number in VIAS]
+        conductors.extend(vias)
+
+        # Connections
+        for region in conductors:
+            self.l2n.connect(region)
+        self.l2n.connect(self.diff, cont)
+        self.l2n.connect(gatpoly, cont)
+        names = [name for name, _ in METALS]
+        self.l2n.connect(cont, self.metal[names[0]])
+        for index, via in enumerate(vias):
+            self.l2n.connect(self.metal[names[index]], via)
+            self.l2n.connect(via, self.metal[names[index + 1]])
+        for name in names:
+            self.l2n.connect(self.metal[name], self.label[name])
+
+        self.l2n.extract_netlist()
+        self.circuit = self.l2n.netlist().top_circuit()
+
+    def deep(self, layer):
+        return self.l2n.make_polygon_layer(self.layout.layer(*layer))
+
+    def flat(self, layer):
+        return kdb.Region(self.top.begin_shapes_rec(self.layout.layer(*layer)))
+
+    def nets(self):
+        return list(self.circuit.each_net()) if self.circuit else []
+
+    def nets_on(self, region_name):
+        if region_name not in self.nets_by_metal:
+            region = self.diff if region_name == "diff" else self.metal[region_name]
+            found = []
+            for net in self.nets():
+                shapes = self.l2n.shapes_of_net(net, region, True)
+                if not shapes.is_empty():
+                    shapes.merge()
+                    found.append((net, shapes))
+            self.nets_by_metal[region_name] = found
+        return self.nets_by_metal[region_name]
+
+    def labels(self, metal_name, text):
+        number = dict(METALS)[metal_name]
+        layer = self.layout.layer(number, TEXT)
+        points = []
+        for shape in self.top.shapes(layer).each():
+            if shape.is_text() and shape.text_string == text:
+                points.append(shape.text_pos)
+        return points
+
+
+# Ground net
+
+def check_ground(extraction, ground, report):
+    grounded = []
+    for net in extraction.nets():
+        names = net_names(net)
+        if ground not in names:
+            continue
+        grounded.append(net)
+        others = sorted(names - {ground})
+        if others:
+            report.fail(f"{ground} is shorted to {', '.join(others)}")
+
+    report.line(f"ground {ground}: {len(grounded)} net(s)")
+    if not grounded:
+        report.fail(f"no net carries the label {ground}")
+    elif len(grounded) > 1:
+        report.fail(f"{ground} is split into {len(grounded)} unconnected nets")
+
+
+# Guard ring
+
+def holes_of(region):
+    holes = kdb.Region()
+    for polygon in region.each():
+        for index in range(polygon.holes()):
+            holes.insert(kdb.Polygon(list(polygon.each_point_hole(index))))
+    return holes
+
+
+def ring_gap(piece, targets, dbu):
+    """Smallest opening closed by sizing the ring, in dbu, or None."""
+    region = kdb.Region(piece)
+    probes = kdb.Region()
+    for point in targets:
+        probes.insert(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+
+    # The holes are grown back by the same amount, so the test stays true for a
+    # wide range of sizes and does not depend on the gate clearance.
+    def closes(size):
+        grown = region.sized(size)
+        return probes.not_inside(holes_of(grown).sized(size)).is_empty()
+
+    box = piece.bbox()
+    limit = min(box.width(), box.height()) // 2
+    step = max(int(round(GAP_STEP_UM / dbu)), limit // GAP_STEPS_MAX, 1)
+
+    low, high = 0, None
+    size = step
+    while size <= limit:
+        if closes(size):
+            high = size
+            break
+        low = size
+        size += step
+    if high is None:
+        return None
+
+    while high - low > 1:
+        middle = (low + high) // 2
+        if closes(middle):
+            high = middle
+        else:
+            low = middle
+    return 2 * high
+
+
+def check_ring(extraction, ground, report):
+    dbu = extraction.dbu
+    nwell = extraction.flat(NWELL)
+    gates = ((extraction.flat(GATPOLY) & extraction.flat(ACTIV)) - nwell).merged()
+    gate_list = sorted(gates.each(), key=lambda gate: (gate.bbox().left, gate.bbox().bottom))
+    centers = [gate.bbox().center() for gate in gate_list]
+    total = len(gate_list)
+    report.line(f"gates: {total} NMOS")
+    if not total:
+        report.fail("no NMOS gates (GatPoly over Activ outside NWell) found")
+
+    ring = ((extraction.flat(ACTIV) & extraction.flat(PSD)) - nwell).merged()
+    pieces = sorted(ring.each(), key=lambda piece: (piece.bbox().left, piece.bbox().bottom))
+    if not pieces:
+        report.fail("no guard ring (Activ and pSD outside NWell) found")
+        return
+
+    enclosed = [False] * total
+    accounted = [False] * total
+    for number, piece in enumerate(pieces, start=1):
+        holes = holes_of(kdb.Region(piece))
+        inside = [index for index, gate in enumerate(gate_list)
+                  if kdb.Region(gate).not_inside(holes).is_empty()]
+        for index in inside:
+            enclosed[index] = True
+
+        box = piece.bbox()
+        nearby = [index for index, center in enumerate(centers) if box.contains(center)]
+        if piece.holes():
+            gap = 0
+            gap_text = "gap 0.000 um"
+        elif nearby:
+            gap = ring_gap(piece, [centers[index] for index in nearby], dbu)
+            gap_text = (f"gap {um(gap, dbu)} um" if gap is not None
+                        else "open, does not close around its gates")
+        else:
+            gap = None
+            gap_text = "open strip, no gates inside its extent"
+
+        names = sorted({net.expanded_name() for net, shapes in extraction.nets_on("diff")
+                        if not shapes.interacting(kdb.Region(piece)).is_empty()})
+        net_text = ", ".join(names) if names else "none"
+        report.line(f"ring {number} {box_text(box, dbu)}: {gap_text}, "
+                    f"encloses {len(inside)} of {total} gates, net {net_text}")
+
+        is_guard = bool(inside) or (not piece.holes() and bool(nearby))
+        if not is_guard:
+            continue
+        if not piece.holes():
+            for index in nearby:
+                accounted[index] = True
+            if gap is None:
+                report.fail(f"ring {number} is open and does not close around its gates")
+            else:
+                report.fail(f"ring {number} is open, gap {um(gap, dbu)} um")
+        if names != [ground]:
+            report.fail(f"ring {number} is on net {net_text}, not {ground}")
+
+    for index, center in enumerate(centers):
+        if not enclosed[index] and not accounted[index]:
+            report.fail(f"gate at {point_text(center, dbu)} um is outside every closed guard ring")
+
+
+# LO shields
+
+def segments_of(polygon):
+    if polygon.is_box():
+        return [polygon.bbox()], False
+    if not polygon.is_rectilinear():
+        return None, True
+    options = [polygon.decompose_trapezoids(mode)
+               for mode in (kdb.Polygon.TD_htrapezoids, kdb.Polygon.TD_vtrapezoids)]
+    pieces = min(options, key=len)
+    return [piece.bbox() for piece in pieces], True
+
+
+def side_coverage(box, transform, lo_net, extraction, metal_name, ground):
+    """Covered length, run length and length facing each foreign net, in dbu."""
+    reach = int(round(SHIELD_RANGE_UM / extraction.dbu))
+    local = box.transformed(transform)
+    # The window reaches past the segment ends to find the same net around a corner.
+    window_local = kdb.Box(local.left - reach, local.top, local.right + reach, local.top + reach)
+    window = window_local.transformed(transform.inverted())
+    window_region = kdb.Region(window)
+
+    spans = []
+    for net, shapes in extraction.nets_on(metal_name):
+        if not shapes.bbox().overlaps(window):
+            continue
+        clipped = (shapes & window_region).transformed(transform)
+        if clipped.is_empty():
+            continue
+        if net.cluster_id == lo_net.cluster_id:
+            kind = "own"
+        elif ground in net_names(net):
+            kind = "ground"
+        else:
+            kind = net.expanded_name()
+        for polygon in clipped.each():
+            for piece in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
+                part = piece.bbox()
+                spans.append((part.left, part.right, part.bottom - local.top, kind))
+                # A shield cannot follow an inner corner of the LO line, so the
+                # run within reach of another piece of the same net counts as
+                # covered, but only where no nearer shape is found.
+                if kind == "own":
+                    spans.append((part.left - reach, part.right + reach, reach + 1, "own"))
+
+    start, stop = local.left, local.right
+    edges = sorted({start, stop} | {value for span in spans for value in span[:2]
+                                    if start < value < stop})
+    covered = 0
+    facing = {}
+    for left, right in zip(edges, edges[1:]):
+        above = [span for span in spans if span[0] <= left and span[1] >= right]
+        if not above:
+            continue
+        kind = min(above, key=lambda span: span[2])[3]
+        if kind in ("own", "ground"):
+            covered += right - left
+        else:
+            facing[kind] = facing.get(kind, 0) + right - left
+    return covered, stop - start, facing
+
+
+def check_lo(extraction, name, ground, report):
+    dbu = extraction.dbu
+    carriers = [metal for metal, _ in METALS if extraction.labels(metal, name)]
+    if not carriers:
+        report.line(f"lo {name}: no label")
+        report.fail(f"LO net {name} has no label on any metal")
+        return
+
+    metal = carriers[-1]
+    nets = {}
+    for point in extraction.labels(metal, name):
+        net = extraction.l2n.probe_net(extraction.metal[metal], point)
+        if net is None:
+            report.fail(f"label {name} at {point_text(point, dbu)} um is not on a {metal} shape")
+        else:
+            nets[net.cluster_id] = net
+    report.line(f"lo {name}: routing layer {metal}, {len(nets)} net(s)")
+    if len(nets) > 1:
+        report.fail(f"LO net {name} is split into {len(nets)} unconnected pieces on {metal}")
+
+    for net in nets.values():
+        others = sorted(net_names(net) - {name})
+        if others:
+            report.fail(f"LO net {name} is shorted to {', '.join(others)}")
+
+        shapes = extraction.l2n.shapes_of_net(net, extraction.metal[metal], True).merged()
+        polygons = sorted(shapes.each(), key=lambda polygon: (polygon.bbox().left,
+                                                              polygon.bbox().bottom))
+        number = 0
+        for polygon in polygons:
+            boxes, decomposed = segments_of(polygon)
+            if boxes is None:
+                report.line(f"{name} polygon {box_text(polygon.bbox(), dbu)}: not Manhattan")
+                report.fail(f"{name} has a non-Manhattan polygon at "
+                            f"{box_text(polygon.bbox(), dbu)} that cannot be measured")
+                continue
+            for box in boxes:
+                number += 1
+                horizontal = box.width() >= box.height()
+                sides = SIDES_HORIZONTAL if horizontal else SIDES_VERTICAL
+                run = box.width() if horizontal else box.height()
+                results = []
+                for side, transform in sides:
+                    covered, length, facing = side_coverage(
+                        box, transform, net, extraction, metal, ground)
+                    results.append(f"{side} {um(covered, dbu)} of {um(length, dbu)} um")
+                    if length - covered > 1:
+                        report.fail(side_failure(name, number, side, covered, length,
+                                                 facing, ground, dbu))
+                note = ", decomposed from a non-rectangular polygon" if decomposed else ""
+                report.line(f"{name} segment {number} {box_text(box, dbu)} "
+                            f"{'horizontal' if horizontal else 'vertical'}, "
+                            f"run {um(run, dbu)} um: {', '.join(results)}{note}")
+
+
+def side_failure(name, number, side, covered, length, facing, ground, dbu):
+    text = f"{name} segment {number} {side} side: shield covers {um(covered, dbu)} of {um(length, dbu)} um"
+    for net_name, span in sorted(facing.items()):
+        text += f", {um(span, dbu)} um faces net {net_name} instead of {ground}"
+    empty = length - covered - sum(facing.values())
+    if empty > 1:
+        text += f", {um(empty, dbu)} um has no shape within {SHIELD_RANGE_UM:.3f} um"
+    return text
+
+
+# Entry points
+
+def check(gds_path, cell, lo_nets=("lop", "lon"), ground="vss"):
+    if isinstance(lo_nets, str):
+        lo_nets = [name.strip() for name in lo_nets.split(",") if name.strip()]
+    report = Report()
+    report.line(f"ring_shield {os.path.basename(os.fspath(gds_path))} cell {cell}, "
+                f"shield range {SHIELD_RANGE_UM:.3f} um")
+    try:
+        layout, top = load(gds_path, cell)
+        extraction = Extraction(layout, top)
+        check_ground(extraction, ground, report)
+        check_ring(extraction, ground, report)
+        if not lo_nets:
+            report.line("lo: no nets requested")
+        for name in lo_nets:
+            check_lo(extraction, name, ground, report)
+    except CheckError as error:
+        report.fail(str(error))
+    except Exception as error:
+        # An internal error must still end as a failure with a readable line.
+        report.fail(f"check stopped on {type(error).__name__}: {error}")
+    return report.result()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m dubsy.checks.ring_shield",
+        description="Check guard-ring closure and LO shield coverage in a GDS layout.")
+    parser.add_argument("gds", help="GDS file")
+    parser.add_argument("--cell", required=True, help="top cell")
+    parser.add_argument("--lo", default="lop,lon", help="comma-separated LO net names")
+    parser.add_argument("--ground", default="vss", help="ground net name")
+    parser.add_argument("--report", help="also write the printed lines to this file")
+    args = parser.parse_args(argv)
+
+    lo_nets = [name.strip() for name in args.lo.split(",") if name.strip()]
+    result = check(args.gds, args.cell, lo_nets, args.ground)
+
+    if args.report:
+        try:
+            with open(args.report, "w", encoding="utf-8") as handle:
+                handle.write("\n".join(result.lines) + "\n")
+        except OSError as error:
+            failures = result.failures + [f"cannot write report {args.report}: {error.strerror}"]
+            measured = result.lines[:len(result.lines) - len(result.failures) - 1]
+            result = build_result(measured, failures)
+
+    for line in result.lines:
+        print(line)
+    return 0 if result.passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,290 @@
+"""Tests for the guard-ring and LO shield layout check."""
+
+import re
+import subprocess
+import sys
+
+import klayout.db as kdb
+import pytest
+
+from dubsy.checks import ring_shield
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_TEXT = (30, 25)
+
+# LO channel on Metal3, from the bottom up: shield, lop, shield, lon, shield
+CHANNEL = {
+    "shield_low": (10.0, 10.5),
+    "lop": (10.8, 11.1),
+    "shield_mid": (11.4, 11.9),
+    "lon": (12.2, 12.5),
+    "shield_high": (12.8, 13.3),
+}
+OUTER_SHIELD = {"lop": "shield_low", "lon": "shield_high"}
+LO_RUN = (1.0, 15.0)
+SHIELD_RUN = (0.0, 16.0)
+
+
+def build_layout(path, ring_gap=None, shield_missing=None, shield_net=None,
+                 shield_short=None, unlabelled=None, gate_outside=False):
+    """Write a small mixer-like array to path, with optional faults.
+
+    The shield faults name the LO net whose outer shield is changed, so a
+    fault on one net leaves the other one clean.
+    """
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("TOP")
+
+    def box(layer, left, bottom, right, top_edge):
+        top.shapes(layout.layer(*layer)).insert(kdb.DBox(left, bottom, right, top_edge))
+
+    def label(layer, text, x, y):
+        top.shapes(layout.layer(*layer)).insert(kdb.DText(text, x, y))
+
+    # NMOS gates
+    origins = [2.0, 5.0, 8.0, 11.0]
+    if gate_outside:
+        origins.append(18.0)
+    for x in origins:
+        box(ACTIV, x, 2.0, x + 2.0, 4.0)
+        box(GATPOLY, x + 0.9, 1.5, x + 1.1, 4.5)
+        box(CONT, x + 0.92, 4.3, x + 1.08, 4.46)
+        box(METAL1, x + 0.8, 4.2, x + 1.2, 4.6)
+
+    # Substrate ring with its Metal1
+    bars = [(0.0, 0.0, 16.0, 0.5), (0.0, 7.5, 16.0, 8.0), (0.0, 0.5, 0.5, 7.5)]
+    if ring_gap is None:
+        bars.append((15.5, 0.5, 16.0, 7.5))
+    else:
+        bars.append((15.5, 0.5, 16.0, 4.0 - ring_gap / 2))
+        bars.append((15.5, 4.0 + ring_gap / 2, 16.0, 7.5))
+    for bar in bars:
+        for layer in (ACTIV, PSD, METAL1):
+            box(layer, *bar)
+    for y in (1.0, 3.0, 5.0, 7.0):
+        box(CONT, 0.17, y, 0.33, y + 0.16)
+    label(METAL1_TEXT, "vss", 0.25, 4.0)
+
+    # Ground strap from the ring up to the shields
+    box(VIA1, 0.15, 7.6, 0.35, 7.8)
+    box(METAL2, 0.0, 7.5, 0.5, 13.3)
+
+    # LO channel
+    shields = {"shield_low", "shield_mid", "shield_high"}
+    for name, (bottom, top_edge) in CHANNEL.items():
+        if name in shields:
+            if shield_missing and name == OUTER_SHIELD[shield_missing]:
+                continue
+            left, right = SHIELD_RUN
+            if shield_short and name == OUTER_SHIELD[shield_short]:
+                right = LO_RUN[1] - 1.0
+            box(METAL3, left, bottom, right, top_edge)
+            if shield_net and name == OUTER_SHIELD[shield_net]:
+                label(METAL3_TEXT, "other", 5.0, (bottom + top_edge) / 2)
+            else:
+                box(VIA2, 0.15, bottom + 0.15, 0.35, top_edge - 0.15)
+        else:
+            box(METAL3, LO_RUN[0], bottom, LO_RUN[1], top_edge)
+            if name != unlabelled:
+                label(METAL3_TEXT, name, 8.0, (bottom + top_edge) / 2)
+
+    # Gate stubs from lop and lon down to the first two gates
+    for name, x in (("lop", origins[0]), ("lon", origins[1])):
+        bottom, top_edge = CHANNEL[name]
+        box(VIA1, x + 0.9, 4.3, x + 1.1, 4.5)
+        box(METAL2, x + 0.8, 4.2, x + 1.2, top_edge)
+        box(VIA2, x + 0.9, bottom + 0.05, x + 1.1, top_edge - 0.05)
+
+    layout.write(str(path))
+    return path
+
+
+def run_check(tmp_path, **faults):
+    return ring_shield.check(build_layout(tmp_path / "array.gds", **faults), "TOP")
+
+
+def ring_gaps(result):
+    return [float(match.group(1)) for line in result.lines
+            if (match := re.match(r"ring \d+ .*: gap ([\d.]+) um", line))]
+
+
+def sides(result, name):
+    found = []
+    for line in result.lines:
+        if line.startswith(f"{name} segment"):
+            found += [(side, float(covered), float(run)) for side, covered, run
+                      in re.findall(r"(bottom|top|left|right) ([\d.]+) of ([\d.]+) um", line)]
+    return found
+
+
+def test_clean_array_passes(tmp_path):
+    result = run_check(tmp_path)
+    assert result.passed, result.lines
+    assert result.failures == []
+    assert result.lines[-1] == "ring_shield PASS"
+    assert ring_gaps(result) == [0.0]
+    assert any("encloses 4 of 4 gates, net vss" in line for line in result.lines)
+    for name in ("lop", "lon"):
+        measured = sides(result, name)
+        assert [side for side, _, _ in measured] == ["bottom", "top"]
+        for _, covered, run in measured:
+            assert covered == pytest.approx(14.0, abs=0.001)
+            assert run == pytest.approx(14.0, abs=0.001)
+
+
+def test_gate_stubs_are_not_segments(tmp_path):
+    result = run_check(tmp_path)
+    assert any(line.startswith("lo lop: routing layer Metal3") for line in result.lines)
+    assert len([line for line in result.lines if line.startswith("lop segment")]) == 1
+
+
+def test_ring_gap_is_measured(tmp_path):
+    result = run_check(tmp_path, ring_gap=0.5)
+    assert not result.passed
+    assert result.lines[-1] == "ring_shield FAIL"
+    gaps = ring_gaps(result)
+    assert len(gaps) == 1
+    assert gaps[0] == pytest.approx(0.5, abs=0.05)
+    assert any("is open, gap" in failure for failure in result.failures)
+
+
+def test_gate_outside_ring_fails(tmp_path):
+    result = run_check(tmp_path, gate_outside=True)
+    assert not result.passed
+    assert any("encloses 4 of 5 gates" in line for line in result.lines)
+    assert any("gate at (19.000, 3.000) um is outside" in failure for failure in result.failures)
+
+
+@pytest.mark.parametrize("faulted, clean", [("lop", "lon"), ("lon", "lop")])
+def test_missing_shield_fails(tmp_path, faulted, clean):
+    result = run_check(tmp_path, shield_missing=faulted)
+    assert not result.passed
+    assert any(failure.startswith(f"{faulted} segment") for failure in result.failures)
+    assert not any(failure.startswith(clean) for failure in result.failures)
+    covers = [covered for _, covered, _ in sides(result, faulted)]
+    assert sorted(covers) == pytest.approx([0.0, 14.0], abs=0.001)
+
+
+@pytest.mark.parametrize("faulted, clean", [("lop", "lon"), ("lon", "lop")])
+def test_shield_on_other_net_fails(tmp_path, faulted, clean):
+    result = run_check(tmp_path, shield_net=faulted)
+    assert not result.passed
+    named = [failure for failure in result.failures if failure.startswith(f"{faulted} segment")]
+    assert len(named) == 1
+    assert "faces net other instead of vss" in named[0]
+    assert not any(failure.startswith(clean) for failure in result.failures)
+
+
+@pytest.mark.parametrize("faulted, clean", [("lop", "lon"), ("lon", "lop")])
+def test_short_shield_reports_shortfall(tmp_path, faulted, clean):
+    result = run_check(tmp_path, shield_short=faulted)
+    assert not result.passed
+    shortfalls = [run - covered for _, covered, run in sides(result, faulted)]
+    assert sorted(shortfalls) == pytest.approx([0.0, 1.0], abs=0.001)
+    assert any(failure.startswith(f"{faulted} segment") for failure in result.failures)
+    assert not any(failure.startswith(clean) for failure in result.failures)
+
+
+@pytest.mark.parametrize("faulted, clean", [("lop", "lon"), ("lon", "lop")])
+def test_missing_lo_label_fails(tmp_path, faulted, clean):
+    result = run_check(tmp_path, unlabelled=faulted)
+    assert not result.passed
+    assert f"LO net {faulted} has no label on any metal" in result.failures
+    assert not any(clean in failure for failure in result.failures)
+
+
+def test_missing_file_fails(tmp_path):
+    result = ring_shield.check(tmp_path / "absent.gds", "TOP")
+    assert not result.passed
+    assert result.lines[-1] == "ring_shield FAIL"
+    assert len(result.failures) == 1
+    assert result.failures[0].startswith("GDS file not found")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "junk.gds"
+    path.write_bytes(bytes(range(256)) * 8)
+    result = ring_shield.check(path, "TOP")
+    assert not result.passed
+    assert len(result.failures) == 1
+    assert result.failures[0].startswith("cannot read GDS")
+
+
+def test_missing_cell_fails(tmp_path):
+    result = ring_shield.check(build_layout(tmp_path / "array.gds"), "dubsy_quad")
+    assert not result.passed
+    assert result.failures == [f"cell dubsy_quad not found in {tmp_path / 'array.gds'}"]
+
+
+def test_cli_exit_codes_and_report(tmp_path):
+    clean = build_layout(tmp_path / "clean.gds")
+    report = tmp_path / "clean.txt"
+    command = [sys.executable, "-m", "dubsy.checks.ring_shield"]
+    passed = subprocess.run(command + [str(clean), "--cell", "TOP", "--lo", "lop,lon",
+                                       "--ground", "vss", "--report", str(report)],
+                            capture_output=True, text=True)
+    assert passed.returncode == 0, passed.stdout + passed.stderr
+    assert passed.stdout.splitlines()[-1] == "ring_shield PASS"
+    assert report.read_text().splitlines() == passed.stdout.splitlines()
+
+    missing = subprocess.run(command + [str(tmp_path / "absent.gds"), "--cell", "TOP"],
+                             capture_output=True, text=True)
+    assert missing.returncode == 1
+    assert missing.stdout.splitlines()[-1] == "ring_shield FAIL"
+    assert "Traceback" not in missing.stderr
+    assert any(line.startswith("FAIL GDS file not found") for line in missing.stdout.splitlines())
+
+
+def build_channel(path, lines, labels):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("TOP")
+    for line in lines:
+        top.shapes(layout.layer(*METAL3)).insert(kdb.DBox(*line))
+    for text, x, y in labels:
+        top.shapes(layout.layer(*METAL3_TEXT)).insert(kdb.DText(text, x, y))
+    layout.write(str(path))
+    return path
+
+
+def test_bent_lo_line_is_decomposed(tmp_path):
+    lines = [
+        (0.0, 0.0, 10.0, 0.3), (9.7, 0.3, 10.0, 10.0),
+        (-1.0, -0.8, 10.8, -0.5), (10.5, -0.8, 10.8, 11.0),
+        (-1.0, 0.6, 9.4, 0.9), (9.1, 0.6, 9.4, 11.0),
+        (-1.0, -0.5, -0.7, 0.6),
+    ]
+    path = build_channel(tmp_path / "bend.gds", lines, [("lop", 5.0, 0.15), ("vss", -0.85, 0.0)])
+    result = ring_shield.check(path, "TOP", lo_nets=("lop",))
+    segments = [line for line in result.lines if line.startswith("lop segment")]
+    assert len(segments) == 2
+    assert all("decomposed from a non-rectangular polygon" in line for line in segments)
+    for _, covered, run in sides(result, "lop"):
+        assert covered == pytest.approx(run, abs=0.001)
+    assert not any(failure.startswith("lop") for failure in result.failures)
+
+
+def test_nearer_signal_blocks_ground_shield(tmp_path):
+    lines = [
+        (0.0, 0.0, 10.0, 0.3),
+        (-1.0, -0.8, 10.0, -0.5),
+        (2.0, 0.51, 6.0, 0.71), (-1.0, 0.92, 10.0, 1.2),
+        (-1.0, -0.5, -0.7, 0.92),
+    ]
+    labels = [("lop", 5.0, 0.15), ("vss", -0.85, 0.0), ("sig", 4.0, 0.6)]
+    path = build_channel(tmp_path / "signal.gds", lines, labels)
+    result = ring_shield.check(path, "TOP", lo_nets=("lop",))
+    assert sorted(sides(result, "lop")) == [("bottom", 10.0, 10.0), ("top", 6.0, 10.0)]
+    named = [failure for failure in result.failures if failure.startswith("lop segment 1 top")]
+    assert len(named) == 1
+    assert "4.000 um faces net sig instead of vss" in named[0]
