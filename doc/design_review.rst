@@ -1,0 +1,94 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below has the case that breaks the plan, how bad it is, what the plan does about it, and the test or run that covers it. Where that test is not built yet, the row of ``signoff/pending`` that holds it open is named instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 gain budget
+     - At fast_cold and slow_cold_low_res the load is about 0.89 of typical and trim can leave gm 5 % low, so 8.0 to 8.7 mS with 2 to 3 dB of losses gives 8.9 to 9.9 dB against the 10 dB row.
+     - high
+     - The sizer solves gain at the bcs, -45 °C corners with gm 5 % low and every loss counted, and bleed, load and overdrive are solved together. The tt gain after losses must come out near 11.5 dB or more.
+     - Not built yet: ``dubsy:sizing`` and ``mixer:spec:gain*``.
+   * - R2 current and stack at 85 °C
+     - At slow_hot and fast_hot_high_res the constant-gm bias raises the current about 14 %, so 2.7 mA becomes 2.9 to 3.08 mA, and the stack needs 1.09 to 1.13 V against 1.08 V.
+     - high
+     - Current and stack are checked at every 85 °C corner with the load at wcs and the trim code of that corner. The tt current comes down to about 2.6 mA and the bleed fraction rises to about 0.58.
+     - Not built yet: ``dubsy:sizing`` and ``mixer:spec:current*``.
+   * - R3 what the gm bench reads
+     - At tt the doublet current divides between the on switch and the capacitance at the switch source, so the bench reads 0.83 to 0.90 of the doublet gm and a perfect part reads -10 to -17 %.
+     - high
+     - The gm target is the sizer's prediction of what the bench reads on the whole block, and the trim step runs the same bench deck.
+     - Not built yet: ``dubsy:sizing`` and ``mixer:spec:gm*``.
+   * - R4 IIP3 read through the IF pole
+     - The 10 MHz fundamental and the 30 MHz product see different IF gain, so the plain formula reads 0.76 dB high at tt and 1.04 dB high at slow_hot.
+     - medium
+     - Each tone is referred to the input with the corner's own ifband response. An independent cubic-plus-pole check must land within 0.1 dB.
+     - Not built yet: ``dubsy:fault:iip3_log`` and ``mixer:spec:iip3*``.
+   * - R5 picker_best escapes a window test
+     - In a row whose gm spread is under 4 %, the best-corner and the worst-corner codes both stay inside ±5 %.
+     - high
+     - The trim test compares each code with the minimax code of the exhaustive sweep, computed separately, on a synthetic table in both orders.
+     - Not built yet: ``dubsy:trim_table`` and ``dubsy:fault:picker_best``.
+   * - R6 mirror_ratio cancelled by trim
+     - A 10 % mirror error moves gm about 5.9 %, which four trim codes remove, so the gm row still passes.
+     - high
+     - The planted ratio of 1.5 (about +27 % gm) lies beyond the ladder's reach, and a row that no code fits is pinned and marked while the trim step exits zero.
+     - Not built yet: ``dubsy:fault:mirror_ratio``.
+   * - R7 sign-off time
+     - Seventy extracted transients of about 65 s each take 38 minutes on two cores before DRC, extraction, .ac and .noise.
+     - high
+     - Offset and supply read a short DC mean with a 10 ps step. The first issue that extracts the whole block times one run and one whole ``signoff run`` on two cores.
+     - ``.ci/run`` prints the time of every stage on each landing. The whole-block timing waits for ``dubsy:block:dubsy_mixer``.
+   * - R8 gm over temperature
+     - A weak-inversion reference makes the tail current follow T/R while the doublet sits at gm/ID near 10.5, so gm spans about 10 % over temperature inside one trim row.
+     - high
+     - The reference device is a scaled replica of a doublet device at the same L and current density, and the sizer prints the residual at -45, 27 and 85 °C.
+     - Not built yet: ``dubsy:cell:bias`` and ``dubsy:sizing``.
+   * - R9 trim switch width
+     - At 0.1 mA the reference resistor is 0.5 to 0.67 kohm, so a switch below a tenth of the LSB needs 1.9 to 10.5 mm of width.
+     - high
+     - The bias branch runs at about 25 uA with a reference near 2 kohm, the switch on-resistance is modelled at every corner, and only its change within one row is budgeted at half an LSB.
+     - Not built yet: ``dubsy:cell:bias``.
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan and the specification, with nothing simulated, raised five more cases. The ones that held for the plan are kept here. None of the parts they concern is built yet, so each is carried in the reason of the pending row of its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1 start-up
+     - Every bench starts the beta-multiplier from a DC operating point, which can return the 25 uA solution even when the start-up device never conducts. A part whose supply ramps from 0 V would then stay dead.
+     - high
+     - A transient that ramps vdd from 0 V with every node discharged, at every sign-off corner, must reach the normal bias current and show the start-up current stopping.
+     - Not built yet: ``dubsy:cell:bias``.
+   * - S2 bias mismatch
+     - With 25 uA in 2 kohm there is only about 50 mV between the two gate voltages, so a 1 mV threshold offset moves the current about 4 % and gm about 2 %. Trim codes are set per process corner and do not remove it.
+     - high
+     - The gm and current benches also run on fixed-seed mismatch samples, and the bias is sized for them with a larger gate-voltage difference and more device area.
+     - Not built yet: ``dubsy:cell:bias`` and ``mixer:spec:gm*``.
+   * - S4 one gm target
+     - A target taken per corner lets two parts 8 % apart both read 0 % error, so the gm row would test the sizer and not the constancy of gm after trim.
+     - medium
+     - The target is one number, the prediction at tt, 27 °C and 1.2 V, stored in ``design/sizes.yaml`` and read by the trim step and the bench at every corner.
+     - Not built yet: ``dubsy:sizing``.
+   * - S5 trim after extraction
+     - The trim codes come from schematic netlists, and sign-off reads extracted gm at six corners only, so a row that drifts 2 % with wiring resistance can leave a corner outside ±5 % unseen.
+     - medium
+     - After extraction the trim sweep runs again on the extracted netlist over all nine rows, supplies and temperatures, and the ±5 % test applies there.
+     - Not built yet: ``dubsy:trim_table``.

@@ -1,0 +1,59 @@
+Layout
+======
+
+Switching quad
+--------------
+
+``dubsy_quad`` holds the four switches of the Gilbert quad. Each switch is split into unit fingers (8 um in four 2 um fingers at L = 0.13 um in the first-cut sizes), so the array has 16 active units in two rows of eight with a dummy at each end of each row. The rows follow the patterns ABCDDCBA (upper) and CDABBADC (lower), and the lower row is shifted by half a unit pitch. Both patterns are mirror-symmetric, so the four switches share one centroid in x and in y.
+
+.. list-table::
+   :header-rows: 1
+
+   * - switch
+     - drain
+     - gate
+     - source
+   * - A (M1)
+     - ifp
+     - lop
+     - sp
+   * - B (M2)
+     - ifn
+     - lon
+     - sp
+   * - C (M3)
+     - ifn
+     - lop
+     - sn
+   * - D (M4)
+     - ifp
+     - lon
+     - sn
+
+The gates of both rows face a shared LO channel between them. The channel holds five Metal3 tracks (vss, lop, vss, lon, vss), so each LO line runs between two grounded shields on the same metal over its whole length. A Metal2 ground plane lies under the channel, opened only around the landing pads where a gate stub comes up from Metal1. The half-pitch shift keeps the Metal1 gate stubs of the two rows apart where they cross the channel. Sources and drains leave on the outer sides into four Metal2 tracks per row (sp, sn, ifp, ifn), and four Metal3 straps beyond the ring join the upper and lower tracks of each net.
+
+A closed p+ substrate ring (Activ, pSD, a contact row and Metal1) encloses the array and both source and drain channels. The dummies have gate, source and drain tied to the ring on Metal1, and the ground plane and the shields reach the ring through vias. Every port is labelled on metal in the top cell: lop and lon on the Metal3 LO lines at the left edge, sp, sn, ifp and ifn on the Metal3 straps, and vss on the ring's Metal1.
+
+The layout is rebuilt by ``make layout`` from ``design/sizes.yaml``. With the first-cut sizes it is 18.70 um x 16.80 um, as printed by that step.
+
+How the layout is built
+-----------------------
+
+Unit devices are variants of the kit's SG13_dev ``nmos`` PCell, created through klayout.db with parameters given as strings (``w = '2u'``). The generator places one variant in a scratch layout first and reads its Activ, gate and Metal1 strips, so the pitch and the routing points follow the PCell rather than numbers typed into the generator.
+
+laygo2 supplies the placement grid and the routing grids. A ``NativeInstanceTemplate`` wraps the PCell unit with the bounding box and the source and drain pins read from it. The rows sit on a ``PlacementGrid`` whose columns are half a unit pitch apart. Three ``RoutingGrid`` objects carry the wiring: Metal1 strips to Metal2 channel tracks with Via1, Metal3 straps to Metal2 tracks with Via2, and Metal1 gate stubs to Metal3 LO tracks with a stacked Via1 and Via2. laygo2's ``route`` places the wires and the via instances on these grids. Our own writer turns the laygo2 objects into klayout.db shapes, PCell instances and via stacks, and writes the GDS.
+
+Some shapes do not fit a routing grid and are drawn with klayout.db directly: the poly gate contacts, the dummy ties, the guard ring, the ground plane with its openings, the bridges between landing pads of one net that sit closer than the Metal2 space, and the port labels. The top cell is flattened before it is written.
+
+laygo2 did not stall, so the fallback to plain klayout.db was not needed. Two points came up on the way. laygo2 imports matplotlib at start-up, so matplotlib is a dependency of the project. The nmos PCell draws extra small Activ boxes inside the device when the ``model`` parameter is given, so the generator reads the merged Activ region.
+
+Checks on the quad
+------------------
+
+``make checks`` runs two checks of our own on the GDS and writes ``reports/layout_checks.txt``.
+
+The ring and shield check (``python -m dubsy.checks.ring_shield``) reads labels and shapes with klayout.db. It fails unless a closed p+ ring on vss encloses every NMOS gate, and unless every segment of lop and lon on its routing metal has vss shapes on the same metal within 1.0 um on both long sides over its whole run. It prints the ring gap and the shield coverage of each side in um.
+
+The kit's KLayout LVS deck (``run_lvs.py``, deep mode) compares the GDS with a CDL view of the same jinja2 template, in which the switches are M devices, because the deck reads kit MOS devices only in that form. ``run_lvs.py`` exits 0 on a mismatch too, so ``python -m dubsy.checks.klayout_lvs`` reads the comparison back from the lvsdb and fails on any unmatched circuit, device, net or pin.
+
+``signoff run signoff/mixer.toml`` runs the kit's DRC, Magic extraction with netgen LVS, and RC extraction of the quad. In the run of ``signoff run signoff/mixer.toml --only lvs,pex`` made while this page was written, LVS matched 16 devices and 7 ports, and extraction gave 47.13 fF and 256 resistors of wiring, on an area of 314.24 um².

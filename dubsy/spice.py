@@ -1,0 +1,65 @@
+"""ngspice runs on the kit: one folder and one thread a run."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+# Guard against a hung simulator; no run of ours comes near it.
+RUN_TIMEOUT_S = 1800
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (models / ".spiceinit").is_file():
+        raise SpiceError(f"no ngspice set-up for ihp-sg13g2 under {root}")
+    return models
+
+
+def corner_libraries(process="tt", res="typ", cap="typ"):
+    return [f".lib cornerMOSlv.lib mos_{process}", f".lib cornerRES.lib res_{res}", f".lib cornerCAP.lib cap_{cap}"]
+
+
+def run(deck_text, folder, name="deck"):
+    """Write the deck beside the kit's .spiceinit and run ngspice in batch mode."""
+    models = kit_models()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(models / ".spiceinit", folder / ".spiceinit")
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran past {RUN_TIMEOUT_S} s on {deck}") from None
+    (folder / f"{name}.out").write_text(done.stdout + done.stderr)
+    output = done.stdout + done.stderr
+    if done.returncode != 0 or "\nError" in output or output.startswith("Error"):
+        raise SpiceError(f"ngspice failed on {deck} (exit {done.returncode}), see {folder / (name + '.out')}")
+    return output
+
+
+def values(output):
+    """Lines of the form 'name = number' as a dict."""
+    found = {}
+    for line in output.splitlines():
+        left, sep, right = line.partition("=")
+        if not sep:
+            continue
+        key = left.strip()
+        try:
+            found[key] = float(right.split()[0])
+        except (ValueError, IndexError):
+            continue
+    return found

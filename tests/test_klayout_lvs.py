@@ -1,0 +1,55 @@
+from pathlib import Path
+
+import pytest
+
+from dubsy import netlist
+from dubsy.checks import klayout_lvs
+from dubsy.layout import quad
+
+SIZES = {"quad": {"switch_width_um": 8, "fingers": 4, "length_um": 0.13}}
+
+
+@pytest.fixture(scope="module")
+def quad_gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lvs")
+    layout, _ = quad.build(SIZES).write()
+    path = folder / "dubsy_quad.gds"
+    layout.write(str(path))
+    return path
+
+
+def cdl(tmp_path, text):
+    path = tmp_path / "dubsy_quad.cdl"
+    path.write_text(text)
+    return path
+
+
+def test_quad_matches(tmp_path, quad_gds):
+    schematic = cdl(tmp_path, netlist.render("dubsy_quad", SIZES, "sizes.yaml", cdl=True))
+    result = klayout_lvs.run(quad_gds, schematic, "dubsy_quad", tmp_path / "run")
+    assert result.passed, result.lines
+
+
+def test_swapped_drain_fails(tmp_path, quad_gds):
+    text = (Path(__file__).parent / "cases" / "dubsy_quad_swapped_drain.cdl").read_text()
+    result = klayout_lvs.run(quad_gds, cdl(tmp_path, text), "dubsy_quad", tmp_path / "run")
+    assert not result.passed
+    assert any("netlists differ" in line for line in result.lines)
+
+
+def test_missing_layout_fails(tmp_path):
+    schematic = cdl(tmp_path, netlist.render("dubsy_quad", SIZES, "sizes.yaml", cdl=True))
+    result = klayout_lvs.run(tmp_path / "none.gds", schematic, "dubsy_quad", tmp_path / "run")
+    assert not result.passed and "missing" in result.lines[-1]
+
+
+def test_missing_database_fails(tmp_path):
+    result = klayout_lvs.judge(tmp_path / "dubsy_quad.lvsdb", "dubsy_quad")
+    assert not result.passed
+
+
+def test_garbled_database_fails(tmp_path):
+    path = tmp_path / "dubsy_quad.lvsdb"
+    path.write_text("#%lvsdb-klayout\nJ(\n this is not a database\n")
+    result = klayout_lvs.judge(path, "dubsy_quad")
+    assert not result.passed

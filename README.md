@@ -1,0 +1,34 @@
+# dubsy
+
+dubsy (double-balanced sizing) sizes, trims, lays out and signs off the downconversion mixer at the front of a 2 GHz-band wake-up receiver on IHP SG13G2 at 1.2 V. The block is a Gilbert mixer with a multi-tanh doublet transconductor, an NMOS switching quad, rppd loads, a cap_cmim IF capacitor and a constant-gm bias with a 4-bit rppd trim ladder. Every device is drawn from the kit's sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim.
+
+So far the switching quad (`dubsy_quad`) is drawn from source and passes DRC, LVS and extraction. What is not built or not met yet is listed in `signoff/pending`, which CI prints on every run.
+
+## Set-up
+
+    make         # installs the Python environment, builds every layout and netlist, runs signoff
+    make test    # unit tests, own layout checks, then `signoff run signoff/mixer.toml` whole
+
+Both commands install what they need into `.venv` on first use. Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed off. `SIGNOFF OPEN` means every failing item is still on the pending list, and `SIGNOFF FAIL` fails the build.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off: kit DRC, Magic and netgen LVS, extraction and the specification's benches |
+| ngspice | simulation with the kit's PSP models (the kit's `.spiceinit` is copied beside each deck, with `PDK=ihp-sg13g2`) |
+| KLayout | PCells of the kit's SG13_dev library, GDS writing, the kit's DRC and LVS decks |
+| Magic, netgen | called by signoff for extraction and LVS |
+| Python 3.11 | the `dubsy` package and its tests |
+
+The Python packages are listed in `pyproject.toml`: jinja2, PyYAML, numpy, klayout, laygo2 and pytest, plus matplotlib, which laygo2 imports at start-up, and psutil, which the kit's PCell library asks for.
+
+## Steps
+
+| make target | what it does now |
+|---|---|
+| layout | GDS of each drawn cell into `build/gds/` from `design/sizes.yaml` |
+| netlist | `cells/*.spice` from the jinja2 templates, and CDL views into `build/cdl/` |
+| checks | ring and LO shield check and the kit's KLayout LVS (deep mode), into `reports/layout_checks.txt` |
+| signoff | `signoff run signoff/mixer.toml` |
+| tables, size, predict, trim, views, datasheet | not built yet, each prints its row in `signoff/pending` |
