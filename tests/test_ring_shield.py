@@ -35,7 +35,7 @@ SHIELD_RUN = (0.0, 16.0)
 
 
 def build_layout(path, ring_gap=None, shield_missing=None, shield_net=None,
-                 shield_short=None, unlabelled=None, gate_outside=False):
+                 shield_short=None, short_by=1.0, shield_gap=None, unlabelled=None, gate_outside=False):
     """Write a small mixer-like array to path, with optional faults.
 
     The shield faults name the LO net whose outer shield is changed, so a
@@ -87,7 +87,11 @@ def build_layout(path, ring_gap=None, shield_missing=None, shield_net=None,
                 continue
             left, right = SHIELD_RUN
             if shield_short and name == OUTER_SHIELD[shield_short]:
-                right = LO_RUN[1] - 1.0
+                right = LO_RUN[1] - short_by
+            if shield_gap is not None and name == "shield_low":
+                # outer shield of lop moved to shield_gap um below the line
+                top_edge = CHANNEL["lop"][0] - shield_gap
+                bottom = top_edge - 0.5
             box(METAL3, left, bottom, right, top_edge)
             if shield_net and name == OUTER_SHIELD[shield_net]:
                 label(METAL3_TEXT, "other", 5.0, (bottom + top_edge) / 2)
@@ -156,6 +160,12 @@ def test_ring_gap_is_measured(tmp_path):
     assert len(gaps) == 1
     assert gaps[0] == pytest.approx(0.5, abs=0.05)
     assert any("is open, gap" in failure for failure in result.failures)
+
+
+def test_narrowest_ring_gap_fails(tmp_path):
+    result = run_check(tmp_path, ring_gap=0.01)
+    assert not result.passed
+    assert ring_gaps(result)[0] == pytest.approx(0.01, abs=0.005)
 
 
 def test_gate_outside_ring_fails(tmp_path):
@@ -288,3 +298,16 @@ def test_nearer_signal_blocks_ground_shield(tmp_path):
     named = [failure for failure in result.failures if failure.startswith("lop segment 1 top")]
     assert len(named) == 1
     assert "4.000 um faces net sig instead of vss" in named[0]
+
+
+def test_shield_short_by_two_nanometres_fails(tmp_path):
+    result = run_check(tmp_path, shield_short="lop", short_by=0.002)
+    assert not result.passed
+    shortfalls = [run - covered for _, covered, run in sides(result, "lop")]
+    assert max(shortfalls) == pytest.approx(0.002, abs=0.0005)
+
+
+@pytest.mark.parametrize("gap, passes", [(1.0, True), (1.01, False)])
+def test_shield_range_limit(tmp_path, gap, passes):
+    result = run_check(tmp_path, shield_gap=gap)
+    assert result.passed is passes, result.failures

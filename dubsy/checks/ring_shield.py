@@ -337,7 +337,8 @@ def side_coverage(box, transform, lo_net, extraction, metal_name, ground):
     reach = int(round(SHIELD_RANGE_UM / extraction.dbu))
     local = box.transformed(transform)
     # The window reaches past the segment ends to find the same net around a corner.
-    window_local = kdb.Box(local.left - reach, local.top, local.right + reach, local.top + reach)
+    # One dbu more, so a shape exactly at the range still overlaps the window.
+    window_local = kdb.Box(local.left - reach, local.top, local.right + reach, local.top + reach + 1)
     window = window_local.transformed(transform.inverted())
     window_region = kdb.Region(window)
 

@@ -1,0 +1,103 @@
+* dubsy gain budget core, point {{ point.name }}, corner {{ corner.name }}
+.lib cornerMOSlv.lib mos_{{ corner.process }}
+.lib cornerRES.lib res_{{ corner.res }}
+.lib cornerCAP.lib cap_{{ corner.cap }}
+.temp {{ corner.temp }}
+
+* supply and bench references
+Vdd vdd 0 {{ corner.vdd }}
+Iref vdd nref {{ iref }}
+Vrfcm rfcm 0 {{ point.rfcm }}
+
+* RF source, 25 ohm a leg, second tone off until the two-tone run
+Vtonep1 xp1 rfcm dc 0 sin(0 {{ tone }} 2.09g)
+Vtonep2 xp2 xp1 dc 0 sin(0 0 2.08g)
+Rsp xp2 rfp 25
+Vtonen1 xn1 rfcm dc 0 sin(0 {{ -tone }} 2.09g)
+Vtonen2 xn2 xn1 dc 0 sin(0 0 2.08g)
+Rsn xn2 rfn 25
+
+* LO
+Vlop lop 0 dc {{ locm }} sin({{ locm }} {{ point.lo }} 2.1g)
+Vlon lon 0 dc {{ locm }} sin({{ locm }} {{ -point.lo }} 2.1g)
+
+* tail and bleed mirrors
+XMref nref nref 0 0 sg13_lv_nmos w={{ wref }}u l={{ point.tail_l }}u ng={{ point.ref_ng }}
+XMta ta nref 0 0 sg13_lv_nmos w={{ point.tail_w }}u l={{ point.tail_l }}u ng={{ point.tail_ng }}
+XMtb tb nref 0 0 sg13_lv_nmos w={{ point.tail_w }}u l={{ point.tail_l }}u ng={{ point.tail_ng }}
+XMbr nbp nref 0 0 sg13_lv_nmos w={{ wref }}u l={{ point.tail_l }}u ng={{ point.ref_ng }}
+XMbd nbp nbp vdd vdd sg13_lv_pmos w={{ point.bleed_ref_w }}u l={{ point.bleed_l }}u ng={{ point.bleed_ref_ng }}
+XMbp sp nbp vdd vdd sg13_lv_pmos w={{ bleed_w }}u l={{ point.bleed_l }}u ng={{ point.bleed_ng }}
+XMbn sn nbp vdd vdd sg13_lv_pmos w={{ bleed_w }}u l={{ point.bleed_l }}u ng={{ point.bleed_ng }}
+
+* doublet, drains probed for the trim servo
+XMa1 dp rfp ta 0 sg13_lv_nmos w={{ point.doublet_w }}u l={{ point.doublet_l }}u ng={{ point.doublet_ng }}
+XMa2 dn rfn ta 0 sg13_lv_nmos w={{ doublet_kw }}u l={{ point.doublet_l }}u ng={{ doublet_kng }}
+XMb1 dp rfp tb 0 sg13_lv_nmos w={{ doublet_kw }}u l={{ point.doublet_l }}u ng={{ doublet_kng }}
+XMb2 dn rfn tb 0 sg13_lv_nmos w={{ point.doublet_w }}u l={{ point.doublet_l }}u ng={{ point.doublet_ng }}
+Vmp dp sp 0
+Vmn dn sn 0
+
+* quad
+XS1 ifp lop sp 0 sg13_lv_nmos w={{ point.switch_w }}u l={{ point.switch_l }}u ng={{ point.switch_ng }}
+XS2 ifn lon sp 0 sg13_lv_nmos w={{ point.switch_w }}u l={{ point.switch_l }}u ng={{ point.switch_ng }}
+XS3 ifn lop sn 0 sg13_lv_nmos w={{ point.switch_w }}u l={{ point.switch_l }}u ng={{ point.switch_ng }}
+XS4 ifp lon sn 0 sg13_lv_nmos w={{ point.switch_w }}u l={{ point.switch_l }}u ng={{ point.switch_ng }}
+
+* loads and IF capacitor
+XRp vdd ifp 0 rppd w={{ point.load_w }}u l={{ point.load_l }}u b={{ point.load_b }}
+XRn vdd ifn 0 rppd w={{ point.load_w }}u l={{ point.load_l }}u b={{ point.load_b }}
+* load replica for reading its resistance at the corner
+Vrmeas rmeas 0 0.5
+XRmeas rmeas 0 0 rppd w={{ point.load_w }}u l={{ point.load_l }}u b={{ point.load_b }}
+XCif ifp ifn cap_cmim w={{ point.cap_side }}u l={{ point.cap_side }}u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* trim servo
+* The reference is moved until the doublet gm at locm matches the tt value, which is what
+* the constant-gm cell and its trim do. An ideal fixed reference would flatter the cold corners.
+let ib = {{ iref }}
+let n = 0
+let gm_final = 0
+while n < {{ servo_steps }}
+  alter iref dc = $&ib
+  dc vtonep1 -0.5m 0.5m 1m
+  let gm = abs((i(vmp)[1] - i(vmn)[1]) - (i(vmp)[0] - i(vmn)[0])) / 1m
+  let const.ib = const.ib * ({{ gm_target }} / gm)^1.4
+  let const.n = const.n + 1
+end
+alter iref dc = $&ib
+dc vtonep1 -0.5m 0.5m 1m
+let gm_read = abs((i(vmp)[1] - i(vmn)[1]) - (i(vmp)[0] - i(vmn)[0])) / 1m
+let const.gm_final = gm_read
+alter vtonep1 dc = 0
+op
+let iref_final = ib
+let vds_ta = v(ta)
+let vds_tb = v(tb)
+let vds_doublet = v(sp) - v(tb)
+let vds_switch = v(ifp) - v(sp)
+let vsd_bleed = v(vdd) - v(sp)
+let drop_load = v(vdd) - v(ifp)
+let rload = -0.5 / i(vrmeas)
+print gm_final iref_final vds_ta vds_tb vds_doublet vds_switch vsd_bleed drop_load rload v(sp) v(ifp) > op.txt
+
+{% for bench in benches %}
+* {{ bench.name }}
+alter @vtonep1[sin] = [ 0 {{ bench.tone1 }} 2.09g ]
+alter @vtonen1[sin] = [ 0 {{ -bench.tone1 }} 2.09g ]
+alter @vtonep2[sin] = [ 0 {{ bench.tone2 }} 2.08g ]
+alter @vtonen2[sin] = [ 0 {{ -bench.tone2 }} 2.08g ]
+tran {{ step }} {{ stop }} {{ settle }} {{ step }}
+linearize v(ifp) v(ifn) i(vdd)
+let vif = v(ifp) - v(ifn)
+let idd = -i(vdd)
+wrdata {{ bench.name }}.dat vif idd
+{% endfor %}
+.endc
+.end

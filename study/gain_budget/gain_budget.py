@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+"""Gain budget study of the dubsy core: render, run and read the per-corner decks."""
+
+import argparse
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+RUNS = HERE / "runs"
+RESULTS = HERE / "results.csv"
+
+CORNERS = [
+    {"name": "tt", "process": "tt", "res": "typ", "cap": "typ", "vdd": 1.2, "temp": 27},
+    {"name": "slow_hot", "process": "ss", "res": "wcs", "cap": "wcs", "vdd": 1.08, "temp": 85},
+    {"name": "slow_hot_high", "process": "ss", "res": "wcs", "cap": "wcs", "vdd": 1.32, "temp": 85},
+    {"name": "fast_cold", "process": "ff", "res": "bcs", "cap": "bcs", "vdd": 1.32, "temp": -45},
+    {"name": "slow_cold_low_res", "process": "ss", "res": "bcs", "cap": "bcs", "vdd": 1.08, "temp": -45},
+    {"name": "fast_hot_high_res", "process": "ff", "res": "wcs", "cap": "wcs", "vdd": 1.08, "temp": 85},
+]
+
+PIN_DBM = -30.0
+SOURCE_OHM = 50.0
+IREF_NOMINAL = 50e-6
+STEP = 5e-12
+SETTLE = 30e-9
+WINDOW = 100e-9
+SERVO_STEPS = 6
+
+FIELDS = [
+    "point", "corner", "gain_db", "idd_ma", "iip3_dbm", "gm_ms", "tail_ma",
+    "rload_ohm", "drop_v", "vds_tail_v", "vds_doublet_v", "vds_switch_v", "vsd_bleed_v",
+    "spur30_single_dbc",
+]
+
+
+def source_emf(pin_dbm):
+    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (pin_dbm / 10))
+
+
+def load_points():
+    with open(HERE / "points.toml", "rb") as handle:
+        return tomllib.load(handle)["point"]
+
+
+def render(point, corner, benches, gm_target, servo_steps):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined, trim_blocks=True
+    )
+    tail_ma = point["tail_ma"]
+    ratio = tail_ma * 1e-3 / IREF_NOMINAL
+    locm = point["locm"] if "locm" in point else corner["vdd"] - point["locm_below_vdd"]
+    k = point["k"]
+    tone = source_emf(PIN_DBM) / 2
+    bench_table = {
+        "gain": {"name": "gain", "tone1": tone, "tone2": 0.0},
+        "supply": {"name": "supply", "tone1": 0.0, "tone2": 0.0},
+        "twotone": {"name": "twotone", "tone1": tone, "tone2": tone},
+    }
+    context = {
+        "point": point,
+        "corner": corner,
+        "iref": IREF_NOMINAL,
+        "tone": tone,
+        "locm": round(locm, 4),
+        "wref": round(point["tail_w"] / ratio, 4),
+        "bleed_w": round(point["bleed_ref_w"] * ratio * point["bleed_fraction"], 3),
+        "doublet_kw": round(point["doublet_w"] * k, 3),
+        "doublet_kng": int(round(point["doublet_ng"] * k)),
+        "gm_target": gm_target,
+        "servo_steps": servo_steps,
+        "benches": [bench_table[name] for name in benches],
+        "step": f"{STEP:g}",
+        "settle": f"{SETTLE:g}",
+        "stop": f"{SETTLE + WINDOW:g}",
+    }
+    return environment.get_template("core.sp.j2").render(context)
+
+
+def run_deck(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed in {folder}")
+
+
+def read_op(folder):
+    values = {}
+    for line in (folder / "op.txt").read_text().splitlines():
+        match = re.match(r"\s*(\S+)\s*=\s*(\S+)", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def read_window(path):
+    data = np.loadtxt(path, skiprows=1)
+    time = data[:, 0]
+    keep = (time >= SETTLE - STEP / 2) & (time < SETTLE + WINDOW - STEP / 2)
+    return time[keep], data[keep, 1], data[keep, 2]
+
+
+def amplitude(time, signal, frequency):
+    return 2 * abs(np.mean(signal * np.exp(-2j * np.pi * frequency * time)))
+
+
+def measure(folder, benches):
+    figures = {}
+    vs = source_emf(PIN_DBM)
+    if "gain" in benches:
+        time, vif, idd = read_window(folder / "gain.dat")
+        a10 = amplitude(time, vif, 10e6)
+        figures["gain_db"] = 20 * math.log10(a10 / vs)
+        figures["spur30_single_dbc"] = 20 * math.log10(amplitude(time, vif, 30e6) / a10)
+        figures["idd_ma"] = 1e3 * idd.mean()
+    if "supply" in benches:
+        time, vif, idd = read_window(folder / "supply.dat")
+        figures["idd_ma"] = 1e3 * idd.mean()
+    if "twotone" in benches:
+        time, vif, idd = read_window(folder / "twotone.dat")
+        p1 = 20 * math.log10(amplitude(time, vif, 10e6))
+        p3 = 20 * math.log10(amplitude(time, vif, 30e6))
+        figures["iip3_dbm"] = PIN_DBM + (p1 - p3) / 2
+    return figures
+
+
+def tt_gm(point):
+    folder = RUNS / point["name"] / "trim_reference"
+    run_deck(folder, render(point, CORNERS[0], [], 1.0, 0))
+    return read_op(folder)["gm_final"]
+
+
+def run_corner(point, corner, benches, gm_target):
+    folder = RUNS / point["name"] / corner["name"]
+    run_deck(folder, render(point, corner, benches, gm_target, SERVO_STEPS))
+    op = read_op(folder)
+    row = {
+        "point": point["name"],
+        "corner": corner["name"],
+        "gm_ms": 1e3 * op["gm_final"],
+        "tail_ma": 1e3 * op["iref_final"] * point["tail_ma"] * 1e-3 / IREF_NOMINAL,
+        "rload_ohm": op["rload"],
+        "drop_v": op["drop_load"],
+        "vds_tail_v": min(op["vds_ta"], op["vds_tb"]),
+        "vds_doublet_v": op["vds_doublet"],
+        "vds_switch_v": op["vds_switch"],
+        "vsd_bleed_v": op["vsd_bleed"],
+    }
+    row.update(measure(folder, benches))
+    return row
+
+
+def write_results(rows):
+    existing = []
+    if RESULTS.exists():
+        with open(RESULTS) as handle:
+            existing = list(csv.DictReader(handle))
+    replaced = {(row["point"], row["corner"]) for row in rows}
+    kept = [row for row in existing if (row["point"], row["corner"]) not in replaced]
+    with open(RESULTS, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=FIELDS, extrasaction="ignore")
+        writer.writeheader()
+        for row in kept + rows:
+            writer.writerow({key: format_value(row.get(key, "")) for key in FIELDS})
+
+
+def format_value(value):
+    return f"{value:.4g}" if isinstance(value, float) else value
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("points", nargs="+")
+    parser.add_argument("--benches", default="gain")
+    parser.add_argument("--corners", default=",".join(corner["name"] for corner in CORNERS))
+    parser.add_argument("--jobs", type=int, default=4)
+    arguments = parser.parse_args()
+
+    points = {point["name"]: point for point in load_points()}
+    benches = arguments.benches.split(",")
+    corners = [corner for corner in CORNERS if corner["name"] in arguments.corners.split(",")]
+
+    rows = []
+    for name in arguments.points:
+        point = points[name]
+        gm_target = tt_gm(point)
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            futures = [pool.submit(run_corner, point, corner, benches, gm_target) for corner in corners]
+            rows += [future.result() for future in futures]
+
+    write_results(rows)
+    for row in rows:
+        print(", ".join(f"{key}={format_value(row.get(key, ''))}" for key in FIELDS))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
