@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below has the case that breaks the plan, how bad it is, what the plan does about it, and the test or run that covers it. Where that test is not built yet, the row of ``signoff/pending`` that holds it open is named instead.
+The plan was reviewed before design work. Each finding below has the case that breaks the plan, how bad it is, what the plan does about it, and the test or run that covers it. Where that test is not built yet, the row of ``signoff/pending`` that holds it open is named instead.
 
 .. list-table::
    :header-rows: 1

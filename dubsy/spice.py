@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .kit import KitError, tech_path
+
 # Guard against a hung simulator; no run of ours comes near it.
 RUN_TIMEOUT_S = 1800
 
@@ -14,13 +16,10 @@ class SpiceError(RuntimeError):
 
 
 def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set")
-    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (models / ".spiceinit").is_file():
-        raise SpiceError(f"no ngspice set-up for ihp-sg13g2 under {root}")
-    return models
+    try:
+        return tech_path("ngspice", ".spiceinit", what="the kit's ngspice set-up").parent
+    except KitError as error:
+        raise SpiceError(str(error)) from None
 
 
 def corner_libraries(process="tt", res="typ", cap="typ"):

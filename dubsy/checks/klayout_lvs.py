@@ -1,13 +1,14 @@
 """LVS with the kit's KLayout deck (run_lvs.py, deep mode), judged from its lvsdb."""
 
 import argparse
-import os
 import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
+
+from ..kit import KitError, tech_path
 
 # Generous guard against a hung KLayout; the quad takes about 6 s.
 RUN_TIMEOUT_S = 900
@@ -25,13 +26,7 @@ class Result:
 
 
 def deck():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FileNotFoundError("PDK_ROOT is not set, so the kit's LVS deck cannot be found")
-    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
-    if not path.is_file():
-        raise FileNotFoundError(f"the kit's LVS deck is missing: {path}")
-    return path
+    return tech_path("klayout", "tech", "lvs", "run_lvs.py", what="the kit's LVS deck")
 
 
 def judge(lvsdb, cell):
@@ -94,7 +89,7 @@ def run(gds, netlist, cell, run_dir):
             return result
     try:
         script = deck()
-    except FileNotFoundError as error:
+    except KitError as error:
         result.fail(str(error))
         return result
     run_dir.mkdir(parents=True, exist_ok=True)

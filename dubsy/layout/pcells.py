@@ -5,26 +5,14 @@ import sys
 
 import klayout.db as db
 
-
-class KitError(RuntimeError):
-    pass
-
-
-def _klayout_tech():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set, so the SG13_dev PCells cannot be loaded")
-    path = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout")
-    if not os.path.isdir(path):
-        raise KitError(f"no ihp-sg13g2 KLayout technology under {root}")
-    return path
+from ..kit import KitError, tech_path
 
 
 def library():
     lib = db.Library.library_by_name("SG13_dev")
     if lib is not None:
         return lib
-    tech = _klayout_tech()
+    tech = str(tech_path("klayout", "python", "sg13g2_pycell_lib", what="the SG13_dev PCell library").parents[1])
     for sub in ("python", os.path.join("python", "pycell4klayout-api", "source", "python")):
         entry = os.path.join(tech, sub)
         if entry not in sys.path:
