@@ -34,7 +34,7 @@ The gates of both rows face a shared LO channel between them. The channel holds 
 
 A closed p+ substrate ring (Activ, pSD, a contact row and Metal1) encloses the array and both source and drain channels. The dummies have gate, source and drain tied to the ring on Metal1, and the ground plane and the shields reach the ring through vias. Every port is labelled on metal in the top cell: lop and lon on the Metal3 LO lines at the left edge, sp, sn, ifp and ifn on the Metal3 straps, and vss on the ring's Metal1.
 
-The layout is rebuilt by ``make layout`` from ``design/sizes.yaml``. With the first-cut sizes it is 18.70 um x 16.80 um, as printed by that step.
+The layout is rebuilt by ``make layout`` from ``design/sizes.yaml``. With the first-cut sizes it is 19.46 um x 16.80 um, as printed by that step.
 
 How the layout is built
 -----------------------
@@ -56,4 +56,50 @@ The ring and shield check (``python -m dubsy.checks.ring_shield``) reads labels 
 
 The kit's KLayout LVS deck (``run_lvs.py``, deep mode) compares the GDS with a CDL view of the same jinja2 template, in which the switches are M devices, because the deck reads kit MOS devices only in that form. ``run_lvs.py`` exits 0 on a mismatch too, so ``python -m dubsy.checks.klayout_lvs`` reads the comparison back from the lvsdb and fails on any unmatched circuit, device, net or pin.
 
-``signoff run signoff/mixer.toml`` runs the kit's DRC, Magic extraction with netgen LVS, and RC extraction of the quad. In the run of ``signoff run signoff/mixer.toml --only lvs,pex`` made while this page was written, LVS matched 16 devices and 7 ports, and extraction gave 47.13 fF and 256 resistors of wiring, on an area of 314.24 um².
+``signoff run signoff/mixer.toml`` runs the kit's DRC, Magic extraction with netgen LVS, and RC extraction of the quad.
+
+Extracted wiring
+----------------
+
+``signoff extract signoff/mixer.toml dubsy_quad`` writes the RC-extracted netlist to ``build/extracted/dubsy_quad.spice``, and ``python -m dubsy.wiring build/extracted/dubsy_quad.spice`` reduces it net by net. It finds the resistance from each port to every device terminal on its net by nodal analysis of the extracted resistors, and sums the extracted capacitors to vss and to other nets. The table was made by those two commands on the layout of the first-cut sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - terminals
+     - port to terminal (ohm)
+     - to vss (fF)
+     - to other nets (fF)
+   * - ifp
+     - 8
+     - 20.8 to 23.0
+     - 1.82
+     - 15.63
+   * - ifn
+     - 8
+     - 21.4 to 23.7
+     - 3.68
+     - 10.77
+   * - lop
+     - 8
+     - 30.6 to 33.8
+     - 7.42
+     - 1.60
+   * - lon
+     - 8
+     - 29.4 to 33.5
+     - 7.01
+     - 1.60
+   * - sp
+     - 8
+     - 19.3 to 21.6
+     - 2.12
+     - 9.18
+   * - sn
+     - 8
+     - 20.0 to 22.2
+     - 1.53
+     - 14.60
+
+Most of the resistance sits in single vias, which Magic's extraction rules give 9 ohm each, and in the diffusion and poly contacts. The straps therefore carry two Via2 where each net's whole current turns onto them. That took the source and drain terminals from 25 to 29 ohm down to about 20 ohm. The four fingers of a switch share the load, so one switch sees roughly a quarter of this in series, small against the 1/gm of the switch. The LO lines see about 32 ohm per gate, which with a few fF of gate capacitance a finger is far below a picosecond. In the run of ``signoff run signoff/mixer.toml --only drc,lvs,pex`` on this layout the area figure was 326.84 um², and LVS matched 16 devices and 7 ports.

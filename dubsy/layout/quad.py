@@ -47,7 +47,7 @@ RING_ACTIV = 400
 RING_CLEARANCE = 700     # ring Activ to the nearest device Activ
 RING_SD_CLEARANCE = 550  # ring Activ to the outer channel track
 PSD_OVERHANG = 100
-STRAP_WIDTH = 300
+STRAP_WIDTH = 700
 
 
 def _round_up(value, step):
@@ -180,7 +180,7 @@ class QuadLayout:
         unit = self.unit
         pitch = unit.pitch
         via1 = NativeInstanceTemplate(libname="dubsy_via", cellname="via1")
-        via2 = NativeInstanceTemplate(libname="dubsy_via", cellname="via2")
+        via2 = NativeInstanceTemplate(libname="dubsy_via", cellname="via2_pair")
         via12 = NativeInstanceTemplate(libname="dubsy_via", cellname="via12")
 
         strip_x = [unit.source.center().x + s for s in self.shift] + [unit.drain.center().x + s for s in self.shift]
@@ -212,7 +212,7 @@ class QuadLayout:
         # channel tracks out to the straps beyond the ring
         self.ring = self._ring_box()
         strap_x = []
-        x = self.ring.right + RING_ACTIV + 400
+        x = self.ring.right + RING_ACTIV + 400 + STRAP_WIDTH // 2
         for _ in CHANNEL_NETS:
             x = _snap(sd_v, x)
             strap_x.append(x)

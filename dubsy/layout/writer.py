@@ -60,10 +60,14 @@ class Writer:
         self.square("Via1", x, y, tech.VIA)
         self.square("Metal2", x, y, tech.VIA_PAD)
 
-    def _via2(self, x, y):
-        self.square("Metal2", x, y, tech.VIA_PAD)
-        self.square("Via2", x, y, tech.VIA)
-        self.square("Metal3", x, y, tech.VIA_PAD)
+    def _via2_pair(self, x, y):
+        """Two Via2 side by side, where a whole net's current turns onto a strap."""
+        offset = (tech.VIA + tech.VIA_SPACE) // 2
+        for dx in (-offset, offset):
+            self.square("Via2", x + dx, y, tech.VIA)
+        half = offset + tech.VIA_PAD // 2
+        self.box("Metal2", x - half, y - tech.VIA_PAD // 2, x + half, y + tech.VIA_PAD // 2)
+        self.box("Metal3", x - half, y - tech.VIA_PAD // 2, x + half, y + tech.VIA_PAD // 2)
 
     def _via12(self, x, y):
         self.square("Metal1", x, y, tech.VIA_PAD)
