@@ -75,13 +75,13 @@ A second reading of the plan and the specification, with nothing simulated, rais
    * - S1 start-up
      - Every bench starts the beta-multiplier from a DC operating point, which can return the 25 uA solution even when the start-up device never conducts. A part whose supply ramps from 0 V would then stay dead.
      - high
-     - A transient that ramps vdd from 0 V with every node discharged, at every sign-off corner, must reach the normal bias current and show the start-up current stopping.
-     - Not built yet: ``dubsy:cell:bias``.
+     - A transient that ramps vdd from 0 V with every node discharged, at every sign-off corner, must reach the normal bias current and show the start-up current stopping. The runs below show that reaching the current is not enough, so the bench must also see the start-up device conduct during the ramp.
+     - Not built yet: ``dubsy:cell:bias``. Runs so far in ``study/bias_mismatch``.
    * - S2 bias mismatch
      - With 25 uA in 2 kohm there is only about 50 mV between the two gate voltages, so a 1 mV threshold offset moves the current about 4 % and gm about 2 %. Trim codes are set per process corner and do not remove it.
      - high
      - The gm and current benches also run on fixed-seed mismatch samples, and the bias is sized for them with a larger gate-voltage difference and more device area.
-     - Not built yet: ``dubsy:cell:bias`` and ``mixer:spec:gm*``.
+     - Not built yet: ``dubsy:cell:bias`` and ``mixer:spec:gm*``. Run so far in ``study/bias_mismatch``.
    * - S4 one gm target
      - A target taken per corner lets two parts 8 % apart both read 0 % error, so the gm row would test the sizer and not the constancy of gm after trim.
      - medium
@@ -92,3 +92,12 @@ A second reading of the plan and the specification, with nothing simulated, rais
      - medium
      - After extraction the trim sweep runs again on the extracted netlist over all nine rows, supplies and temperatures, and the ±5 % test applies there.
      - Not built yet: ``dubsy:trim_table``.
+
+Runs on the bias cases
+~~~~~~~~~~~~~~~~~~~~~~
+
+The decks in ``study/bias_mismatch`` hold a bare beta-multiplier with the sizes of case S2: a 1.25 um wide device and a 0.8 um narrow one at L = 0.13 um, an ideal 2 kohm reference resistor and a 4 um by 0.5 um PMOS mirror. Each deck runs with ``ngspice -b`` beside the kit's ``.spiceinit`` and ``PDK=ihp-sg13g2``.
+
+``beta_multiplier.sp`` runs an .op at tt. The loop settles at 21.2 uA with 42 mV across the resistor, and the wide device has a gm of 226 uS (gm/ID of 10.7). A 1 mV offset in the gate of the wide device lowers the current by 1.96 % and its gm by 1.35 %, so about 3.7 mV of offset uses up the ±5 % gm window. That is below the sigma of about 7 mV that a 3 mV um matching coefficient gives for this area, so case S2 holds, although with about half the current sensitivity that the case estimated.
+
+``startup_ramp_typical.sp`` and ``startup_ramp_slow_cold.sp`` leave out any start-up device. An .op from a discharged state returns zero current at tt and at ss, -45 °C, 1.08 V. Supply ramps from 0 V of 1 us, 100 us and 10 ms all reach the normal current anyway (21.2 uA at tt, 13.5 uA at ss, -45 °C), because subthreshold leakage in the models kicks the loop. A ramp bench that checks only the final current would therefore pass a cell whose start-up device never conducts, and case S1 holds in a stronger form than it was written.
