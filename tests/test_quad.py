@@ -91,3 +91,13 @@ def test_quad_commutates(tmp_path, lo_high):
     expected = (0.5e-3, 0.3e-3) if lo_high == "lop" else (0.3e-3, 0.5e-3)
     assert into_ifp == pytest.approx(expected[0], rel=1e-3)
     assert into_ifn == pytest.approx(expected[1], rel=1e-3)
+
+
+def test_layout_command_stops_on_bad_sizes(tmp_path, capsys):
+    from dubsy.layout.__main__ import main
+    bad = tmp_path / "sizes.yaml"
+    bad.write_text("quad:\n  switch_width_um: 6\n  fingers: 3\n  length_um: 0.13\n")
+    assert main(["dubsy_quad", "--sizes", str(bad), "--out", str(tmp_path)]) == 2
+    assert "multiple of 4" in capsys.readouterr().err
+    assert main(["dubsy_quad", "--sizes", str(tmp_path / "none.yaml"), "--out", str(tmp_path)]) == 2
+    assert not (tmp_path / "dubsy_quad.gds").exists()

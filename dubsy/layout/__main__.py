@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from .. import sizes as sizes_file
+from ..kit import KitError
 from . import quad
 
 GENERATORS = {"dubsy_quad": quad.build}
@@ -25,8 +26,12 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in args.cells:
-        generator = GENERATORS[name](sizes, name=name)
-        layout, cell = generator.write()
+        try:
+            generator = GENERATORS[name](sizes, name=name)
+            layout, cell = generator.write()
+        except (ValueError, KitError) as error:
+            print(f"layout: {name}: {error}", file=sys.stderr)
+            return 2
         path = out / f"{name}.gds"
         layout.write(str(path))
         box = cell.dbbox()
