@@ -61,7 +61,7 @@ The plan was reviewed before design work. Each finding below has the case that b
 Second reading of the plan
 --------------------------
 
-A second reading of the plan and the specification, with nothing simulated, raised five more cases. The ones that held for the plan are kept here. None of the parts they concern is built yet, so each is carried in the reason of the pending row of its part.
+A second reading of the plan and the specification, with nothing simulated, raised five more cases. All five held for the plan, in the form given below. None of the parts they concern is built yet, so each is carried in the reason of the pending row of its part, and the short runs made for them are described after the table.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,11 @@ A second reading of the plan and the specification, with nothing simulated, rais
      - high
      - The gm and current benches also run on fixed-seed mismatch samples, and the bias is sized for them with a larger gate-voltage difference and more device area.
      - Not built yet: ``dubsy:cell:bias`` and ``mixer:spec:gm*``. Run so far in ``study/bias_mismatch``.
+   * - S3 gain budget
+     - Ideal gain less 2 to 3 dB of losses gives 9.5 to 11 dB at tt, and the earlier probe reached 11.5 dB only with ideal 1.1 kohm loads and locm at 1.1 V, which a bias cell cannot make from 1.08 V.
+     - high
+     - Find one schematic point with real loads, bleed and locm below vdd that meets gain, IIP3 and current at all six corners, and rebuild the budget from it.
+     - The study in ``doc/gain_budget.rst`` found that gain and current close, with 11.9 dB and 2.18 mA at the worst corners, but IIP3 reads -8.1 to -10.9 dBm there. The case holds for the budget as a whole and is listed as ``dubsy:miss:gain_budget_iip3``.
    * - S4 one gm target
      - A target taken per corner lets two parts 8 % apart both read 0 % error, so the gm row would test the sizer and not the constancy of gm after trim.
      - medium

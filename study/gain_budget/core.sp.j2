@@ -7,7 +7,15 @@
 * supply and bench references
 Vdd vdd 0 {{ corner.vdd }}
 Iref vdd nref {{ iref }}
+{% if point.rfcm_tail_v is defined %}
+* rfcm from a diode replica of the small doublet device standing on the tail level
+XMcmp ncm nbp vdd vdd sg13_lv_pmos w={{ cm_pmos_w }}u l={{ point.bleed_l }}u ng=1
+XMcm ncm ncm ncmsrc 0 sg13_lv_nmos w={{ cm_nmos_w }}u l={{ point.doublet_l }}u ng=1
+Vcmsrc ncmsrc 0 {{ point.rfcm_tail_v }}
+Ercfm rfcm 0 ncm 0 1
+{% else %}
 Vrfcm rfcm 0 {{ point.rfcm }}
+{% endif %}
 
 * RF source, 25 ohm a leg, second tone off until the two-tone run
 Vtonep1 xp1 rfcm dc 0 sin(0 {{ tone }} 2.09g)
@@ -38,6 +46,18 @@ XMb2 dn rfn tb 0 sg13_lv_nmos w={{ point.doublet_w }}u l={{ point.doublet_l }}u 
 Vmp dp sp 0
 Vmn dn sn 0
 
+* trim replica, a doublet copy with its drains held at 0.6 V
+Vrepcm repp rfcm dc 0
+XRa1 rdp repp rta 0 sg13_lv_nmos w={{ point.doublet_w }}u l={{ point.doublet_l }}u ng={{ point.doublet_ng }}
+XRa2 rdn rfcm rta 0 sg13_lv_nmos w={{ doublet_kw }}u l={{ point.doublet_l }}u ng={{ doublet_kng }}
+XRb1 rdp repp rtb 0 sg13_lv_nmos w={{ doublet_kw }}u l={{ point.doublet_l }}u ng={{ doublet_kng }}
+XRb2 rdn rfcm rtb 0 sg13_lv_nmos w={{ point.doublet_w }}u l={{ point.doublet_l }}u ng={{ point.doublet_ng }}
+XRta rta nref 0 0 sg13_lv_nmos w={{ point.tail_w }}u l={{ point.tail_l }}u ng={{ point.tail_ng }}
+XRtb rtb nref 0 0 sg13_lv_nmos w={{ point.tail_w }}u l={{ point.tail_l }}u ng={{ point.tail_ng }}
+Vrdp rdrain rdp 0
+Vrdn rdrain rdn 0
+Vrdrain rdrain 0 0.6
+
 * quad
 XS1 ifp lop sp 0 sg13_lv_nmos w={{ point.switch_w }}u l={{ point.switch_l }}u ng={{ point.switch_ng }}
 XS2 ifn lon sp 0 sg13_lv_nmos w={{ point.switch_w }}u l={{ point.switch_l }}u ng={{ point.switch_ng }}
@@ -59,22 +79,26 @@ set wr_vecnames
 option numdgt=9
 
 * trim servo
-* The reference is moved until the doublet gm at locm matches the tt value, which is what
-* the constant-gm cell and its trim do. An ideal fixed reference would flatter the cold corners.
+* The reference is moved until the replica gm matches its tt value, which is what the
+* constant-gm cell and its trim do. A fixed reference would flatter the cold corners.
 let ib = {{ iref }}
 let n = 0
 let gm_final = 0
+let gm_core = 0
 while n < {{ servo_steps }}
   alter iref dc = $&ib
-  dc vtonep1 -0.5m 0.5m 1m
-  let gm = abs((i(vmp)[1] - i(vmn)[1]) - (i(vmp)[0] - i(vmn)[0])) / 1m
+  dc vrepcm -0.5m 0.5m 1m
+  let gm = abs((i(vrdp)[1] - i(vrdn)[1]) - (i(vrdp)[0] - i(vrdn)[0])) / 1m
   let const.ib = const.ib * ({{ gm_target }} / gm)^1.4
   let const.n = const.n + 1
 end
 alter iref dc = $&ib
+dc vrepcm -0.5m 0.5m 1m
+let gm_read = abs((i(vrdp)[1] - i(vrdn)[1]) - (i(vrdp)[0] - i(vrdn)[0])) / 1m
+let const.gm_final = gm_read
 dc vtonep1 -0.5m 0.5m 1m
 let gm_read = abs((i(vmp)[1] - i(vmn)[1]) - (i(vmp)[0] - i(vmn)[0])) / 1m
-let const.gm_final = gm_read
+let const.gm_core = gm_read
 alter vtonep1 dc = 0
 op
 let iref_final = ib
@@ -85,7 +109,10 @@ let vds_switch = v(ifp) - v(sp)
 let vsd_bleed = v(vdd) - v(sp)
 let drop_load = v(vdd) - v(ifp)
 let rload = -0.5 / i(vrmeas)
-print gm_final iref_final vds_ta vds_tb vds_doublet vds_switch vsd_bleed drop_load rload v(sp) v(ifp) > op.txt
+let locm = v(lop)
+let vdss_tail = @n.xmta.nsg13_lv_nmos[vdss]
+let vdss_doublet = @n.xmb1.nsg13_lv_nmos[vdss]
+print gm_final gm_core iref_final vds_ta vds_tb vds_doublet vds_switch vsd_bleed drop_load rload locm vdss_tail vdss_doublet v(rfcm) v(sp) v(ifp) > op.txt
 
 {% for bench in benches %}
 * {{ bench.name }}
@@ -94,10 +121,13 @@ alter @vtonen1[sin] = [ 0 {{ -bench.tone1 }} 2.09g ]
 alter @vtonep2[sin] = [ 0 {{ bench.tone2 }} 2.08g ]
 alter @vtonen2[sin] = [ 0 {{ -bench.tone2 }} 2.08g ]
 tran {{ step }} {{ stop }} {{ settle }} {{ step }}
-linearize v(ifp) v(ifn) i(vdd)
+linearize v(ifp) v(ifn) i(vdd) v(ta) v(tb) v(sp) v(sn)
 let vif = v(ifp) - v(ifn)
 let idd = -i(vdd)
-wrdata {{ bench.name }}.dat vif idd
+let vds_tail = v(ta)
+let vds_doublet = v(sp) - v(tb)
+let vds_switch = v(ifp) - v(sp)
+wrdata {{ bench.name }}.dat vif idd vds_tail vds_doublet vds_switch
 {% endfor %}
 .endc
 .end

@@ -36,11 +36,13 @@ STEP = 5e-12
 SETTLE = 30e-9
 WINDOW = 100e-9
 SERVO_STEPS = 6
+CM_SCALE = 10
 
 FIELDS = [
-    "point", "corner", "gain_db", "idd_ma", "iip3_dbm", "gm_ms", "tail_ma",
+    "point", "corner", "gain_db", "idd_ma", "iip3_dbm", "iip3_clean_dbm", "gm_ms", "gm_core_ms", "tail_ma",
     "rload_ohm", "drop_v", "vds_tail_v", "vds_doublet_v", "vds_switch_v", "vsd_bleed_v",
-    "spur30_single_dbc",
+    "spur30_single_dbc", "rfcm_v", "locm_v", "vdss_tail_v", "vdss_doublet_v",
+    "tail_vds_min_v", "doublet_vds_mean_v", "switch_vds_mean_v",
 ]
 
 
@@ -50,7 +52,13 @@ def source_emf(pin_dbm):
 
 def load_points():
     with open(HERE / "points.toml", "rb") as handle:
-        return tomllib.load(handle)["point"]
+        listed = tomllib.load(handle)["point"]
+    points = {}
+    for point in listed:
+        merged = dict(points[point["base"]]) if "base" in point else {}
+        merged.update(point)
+        points[point["name"]] = merged
+    return points
 
 
 def render(point, corner, benches, gm_target, servo_steps):
@@ -77,6 +85,8 @@ def render(point, corner, benches, gm_target, servo_steps):
         "bleed_w": round(point["bleed_ref_w"] * ratio * point["bleed_fraction"], 3),
         "doublet_kw": round(point["doublet_w"] * k, 3),
         "doublet_kng": int(round(point["doublet_ng"] * k)),
+        "cm_pmos_w": round(point["bleed_ref_w"] * ratio / (1 + k) / CM_SCALE, 4),
+        "cm_nmos_w": round(point["doublet_w"] / CM_SCALE, 4),
         "gm_target": gm_target,
         "servo_steps": servo_steps,
         "benches": [bench_table[name] for name in benches],
@@ -103,40 +113,55 @@ def run_deck(folder, text):
 def read_op(folder):
     values = {}
     for line in (folder / "op.txt").read_text().splitlines():
-        match = re.match(r"\s*(\S+)\s*=\s*(\S+)", line)
+        match = re.match(r"\s*(?:\w+\.)?(\S+)\s*=\s*(\S+)", line)
         if match:
             values[match.group(1)] = float(match.group(2))
     return values
 
 
 def read_window(path):
+    with open(path) as handle:
+        names = handle.readline().split()
     data = np.loadtxt(path, skiprows=1)
     time = data[:, 0]
     keep = (time >= SETTLE - STEP / 2) & (time < SETTLE + WINDOW - STEP / 2)
-    return time[keep], data[keep, 1], data[keep, 2]
+    return {name: data[keep, column] for column, name in enumerate(names)}
+
+
+def phasor(time, signal, frequency):
+    return 2 * np.mean(signal * np.exp(-2j * np.pi * frequency * time))
 
 
 def amplitude(time, signal, frequency):
-    return 2 * abs(np.mean(signal * np.exp(-2j * np.pi * frequency * time)))
+    return abs(phasor(time, signal, frequency))
 
 
 def measure(folder, benches):
     figures = {}
     vs = source_emf(PIN_DBM)
     if "gain" in benches:
-        time, vif, idd = read_window(folder / "gain.dat")
-        a10 = amplitude(time, vif, 10e6)
+        wave = read_window(folder / "gain.dat")
+        a10 = amplitude(wave["time"], wave["vif"], 10e6)
         figures["gain_db"] = 20 * math.log10(a10 / vs)
-        figures["spur30_single_dbc"] = 20 * math.log10(amplitude(time, vif, 30e6) / a10)
-        figures["idd_ma"] = 1e3 * idd.mean()
+        figures["spur30_single_dbc"] = 20 * math.log10(amplitude(wave["time"], wave["vif"], 30e6) / a10)
+        figures["idd_ma"] = 1e3 * wave["idd"].mean()
+        figures["tail_vds_min_v"] = wave["vds_tail"].min()
+        figures["doublet_vds_mean_v"] = wave["vds_doublet"].mean()
+        figures["switch_vds_mean_v"] = wave["vds_switch"].mean()
     if "supply" in benches:
-        time, vif, idd = read_window(folder / "supply.dat")
-        figures["idd_ma"] = 1e3 * idd.mean()
+        wave = read_window(folder / "supply.dat")
+        figures["idd_ma"] = 1e3 * wave["idd"].mean()
     if "twotone" in benches:
-        time, vif, idd = read_window(folder / "twotone.dat")
-        p1 = 20 * math.log10(amplitude(time, vif, 10e6))
-        p3 = 20 * math.log10(amplitude(time, vif, 30e6))
+        wave = read_window(folder / "twotone.dat")
+        p1 = 20 * math.log10(amplitude(wave["time"], wave["vif"], 10e6))
+        p3 = 20 * math.log10(amplitude(wave["time"], wave["vif"], 30e6))
         figures["iip3_dbm"] = PIN_DBM + (p1 - p3) / 2
+        if "gain" in benches:
+            # The tone's third harmonic mixed by the third LO harmonic also lands at 30 MHz.
+            # Both runs start alike, so its phasor from the single-tone run is subtracted.
+            single = read_window(folder / "gain.dat")
+            im3 = phasor(wave["time"], wave["vif"], 30e6) - phasor(single["time"], single["vif"], 30e6)
+            figures["iip3_clean_dbm"] = PIN_DBM + (p1 - 20 * math.log10(abs(im3))) / 2
     return figures
 
 
@@ -154,6 +179,7 @@ def run_corner(point, corner, benches, gm_target):
         "point": point["name"],
         "corner": corner["name"],
         "gm_ms": 1e3 * op["gm_final"],
+        "gm_core_ms": 1e3 * op["gm_core"],
         "tail_ma": 1e3 * op["iref_final"] * point["tail_ma"] * 1e-3 / IREF_NOMINAL,
         "rload_ohm": op["rload"],
         "drop_v": op["drop_load"],
@@ -161,19 +187,25 @@ def run_corner(point, corner, benches, gm_target):
         "vds_doublet_v": op["vds_doublet"],
         "vds_switch_v": op["vds_switch"],
         "vsd_bleed_v": op["vsd_bleed"],
+        "rfcm_v": op["v(rfcm)"],
+        "vdss_tail_v": op["vdss_tail"],
+        "vdss_doublet_v": op["vdss_doublet"],
+        "locm_v": op["locm"],
     }
     row.update(measure(folder, benches))
     return row
+
 
 
 def write_results(rows):
     existing = []
     if RESULTS.exists():
         with open(RESULTS) as handle:
-            existing = list(csv.DictReader(handle))
+            existing = list(csv.DictReader(line for line in handle if not line.startswith("#")))
     replaced = {(row["point"], row["corner"]) for row in rows}
     kept = [row for row in existing if (row["point"], row["corner"]) not in replaced]
     with open(RESULTS, "w", newline="") as handle:
+        handle.write("# generated by study/gain_budget/gain_budget.py\n")
         writer = csv.DictWriter(handle, fieldnames=FIELDS, extrasaction="ignore")
         writer.writeheader()
         for row in kept + rows:
@@ -192,8 +224,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args()
 
-    points = {point["name"]: point for point in load_points()}
-    benches = arguments.benches.split(",")
+    points = load_points()
+    benches = [name for name in arguments.benches.split(",") if name]
     corners = [corner for corner in CORNERS if corner["name"] in arguments.corners.split(",")]
 
     rows = []
