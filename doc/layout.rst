@@ -30,7 +30,7 @@ Switching quad
      - lon
      - sn
 
-The gates of both rows face a shared LO channel between them. The channel holds five Metal3 tracks (vss, lop, vss, lon, vss), so each LO line runs between two grounded shields on the same metal over its whole length. A Metal2 ground plane lies under the channel, opened only around the landing pads where a gate stub comes up from Metal1. The half-pitch shift keeps the Metal1 gate stubs of the two rows apart where they cross the channel. Sources and drains leave on the outer sides into four Metal2 tracks per row (sp, sn, ifp, ifn), and four Metal3 straps beyond the ring join the upper and lower tracks of each net.
+The gates of both rows face a shared LO channel between them. The channel holds five Metal3 tracks (vss, lop, vss, lon, vss), so each LO line runs between two grounded shields on the same metal over its whole length. A Metal2 ground plane lies under the channel, opened only around the landing pads where a gate stub comes up from Metal1. The half-pitch shift keeps the Metal1 gate stubs of the two rows apart where they cross the channel. Sources and drains leave on the outer sides into four Metal2 tracks per row, and four Metal3 straps beyond the ring join the upper and lower tracks of each net. The upper channel runs sp, sn, ifp, ifn outward from its row, and the lower channel swaps each pair (sn, sp, ifn, ifp). With one order on both sides, sn lay beside ifp twice, and ``python -m dubsy.wiring build/extracted/dubsy_quad.spice --matrix`` on that layout gave 7.55 fF of drain-to-source coupling for switch D against 2.38 fF for its twin B. With the swap the same command reads 5.54 fF and 4.07 fF, and the remaining difference comes from the order of the straps.
 
 A closed p+ substrate ring (Activ, pSD, a contact row and Metal1) encloses the array and both source and drain channels. The dummies have gate, source and drain tied to the ring on Metal1, and the ground plane and the shields reach the ring through vias. Every port is labelled on metal in the top cell: lop and lon on the Metal3 LO lines at the left edge, sp, sn, ifp and ifn on the Metal3 straps, and vss on the ring's Metal1.
 
@@ -61,7 +61,7 @@ The kit's KLayout LVS deck (``run_lvs.py``, deep mode) compares the GDS with a C
 Extracted wiring
 ----------------
 
-``signoff extract signoff/mixer.toml dubsy_quad`` writes the RC-extracted netlist to ``build/extracted/dubsy_quad.spice``, and ``python -m dubsy.wiring build/extracted/dubsy_quad.spice`` reduces it net by net. It finds the resistance from each port to every device terminal on its net by nodal analysis of the extracted resistors, and sums the extracted capacitors to vss and to other nets. The table was made by those two commands on the layout of the first-cut sizes.
+``signoff extract signoff/mixer.toml dubsy_quad`` writes the RC-extracted netlist to ``build/extracted/dubsy_quad.spice``, and ``python -m dubsy.wiring build/extracted/dubsy_quad.spice`` reduces it net by net. It finds the resistance from each port to every device terminal on its net by nodal analysis of the extracted resistors, and sums the extracted capacitors to vss and to other nets. The table was made by those two commands on the layout of the first-cut sizes, and ``--matrix`` adds the capacitance between every pair of nets.
 
 .. list-table::
    :header-rows: 1
@@ -74,13 +74,13 @@ Extracted wiring
    * - ifp
      - 8
      - 20.8 to 23.0
-     - 1.82
-     - 15.63
+     - 2.46
+     - 13.90
    * - ifn
      - 8
-     - 21.4 to 23.7
-     - 3.68
-     - 10.77
+     - 20.9 to 23.5
+     - 3.02
+     - 12.45
    * - lop
      - 8
      - 30.6 to 33.8
@@ -94,12 +94,12 @@ Extracted wiring
    * - sp
      - 8
      - 19.3 to 21.6
-     - 2.12
-     - 9.18
+     - 1.95
+     - 11.14
    * - sn
      - 8
-     - 20.0 to 22.2
-     - 1.53
-     - 14.60
+     - 19.5 to 21.7
+     - 1.68
+     - 12.63
 
 Most of the resistance sits in single vias, which Magic's extraction rules give 9 ohm each, and in the diffusion and poly contacts. The straps therefore carry two Via2 where each net's whole current turns onto them. That took the source and drain terminals from 25 to 29 ohm down to about 20 ohm. The four fingers of a switch share the load, so one switch sees roughly a quarter of this in series, small against the 1/gm of the switch. The LO lines see about 32 ohm per gate, which with a few fF of gate capacitance a finger is far below a picosecond. In the run of ``signoff run signoff/mixer.toml --only drc,lvs,pex`` on this layout the area figure was 326.84 um², and LVS matched 16 devices and 7 ports.

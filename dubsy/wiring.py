@@ -142,13 +142,28 @@ def report(path, ground="vss"):
     return lines
 
 
+def matrix(path, ground="vss"):
+    """Capacitance between every pair of port nets, in fF, one row a net."""
+    netlist = parse(path)
+    caps = capacitance(netlist, ground)
+    nets = [port for port in netlist.ports if port != ground] + [ground]
+    lines = ["fF " + " ".join(f"{net:>7}" for net in nets)]
+    for net in nets[:-1]:
+        row = caps.get(net, {})
+        lines.append(f"{net} " + " ".join(f"{row.get(other, 0.0) * 1e15:7.2f}" for other in nets))
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dubsy.wiring")
     parser.add_argument("netlist")
     parser.add_argument("--ground", default="vss")
+    parser.add_argument("--matrix", action="store_true", help="also print the net-to-net capacitance")
     args = parser.parse_args(argv)
     try:
         lines = report(args.netlist, args.ground)
+        if args.matrix:
+            lines += matrix(args.netlist, args.ground)
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1

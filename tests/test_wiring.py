@@ -56,3 +56,10 @@ def test_floating_piece_fails(tmp_path):
     netlist = wiring.parse(write(tmp_path, NETWORK.format(resistors="R1 a a__1 10\nR2 a__1 a__2 20")))
     with pytest.raises(wiring.WiringError, match="no resistive path"):
         wiring.effective_resistance(netlist, "a")
+
+
+def test_matrix_rows(tmp_path):
+    lines = wiring.matrix(write(tmp_path, NETWORK.format(resistors=FORWARD)))
+    assert lines[0].split() == ["fF", "a", "b", "vss"]
+    assert lines[1].split() == ["a", "0.00", "2.50", "1.50"]
+    assert lines[2].split() == ["b", "2.50", "0.00", "0.00"]

@@ -28,7 +28,9 @@ LOWER_PATTERN = "CDABBADC"
 
 SOURCE_NETS = ("sp", "sn")
 DRAIN_NETS = ("ifp", "ifn")
-CHANNEL_NETS = ("sp", "sn", "ifp", "ifn")   # track order, nearest the row first
+# Track order nearest the row first. The lower channel swaps each pair, so every
+# drain-to-source coupling of one switch has its twin on the other channel.
+CHANNEL_NETS = (("sp", "sn", "ifp", "ifn"), ("sn", "sp", "ifn", "ifp"))
 LO_TRACKS = ("vss", "lop", "vss", "lon", "vss")
 
 ACTIV_GAP = 290          # between unit devices
@@ -204,7 +206,7 @@ class QuadLayout:
             drain, _, source = SWITCHES[switch]
             for net, pin in ((source, unit.source), (drain, unit.drain)):
                 x = self._x(inst, pin.center().x)
-                track = self.sd_tracks[row][CHANNEL_NETS.index(net)]
+                track = self.sd_tracks[row][CHANNEL_NETS[row].index(net)]
                 self.design.append(sd.route(mn=[_mn(sd, x, self.sd_edge[row]), _mn(sd, x, track)], via_tag=[False, True]))
                 ends = track_ends.setdefault((row, net), [x, x])
                 ends[0], ends[1] = min(ends[0], x), max(ends[1], x)
@@ -213,17 +215,17 @@ class QuadLayout:
         self.ring = self._ring_box()
         strap_x = []
         x = self.ring.right + RING_ACTIV + 400 + STRAP_WIDTH // 2
-        for _ in CHANNEL_NETS:
+        for _ in CHANNEL_NETS[0]:
             x = _snap(sd_v, x)
             strap_x.append(x)
             x += pitch
-        self.strap_x = dict(zip(CHANNEL_NETS, strap_x))
+        self.strap_x = dict(zip(CHANNEL_NETS[0], strap_x))
         for (row, net), (first, _) in track_ends.items():
-            track = self.sd_tracks[row][CHANNEL_NETS.index(net)]
+            track = self.sd_tracks[row][CHANNEL_NETS[row].index(net)]
             self.design.append(sd.route(mn=[_mn(sd, first, track), _mn(sd, self.strap_x[net], track)]))
-        for net in CHANNEL_NETS:
-            k = CHANNEL_NETS.index(net)
-            top, bottom = self.sd_tracks[0][k], self.sd_tracks[1][k]
+        for net in CHANNEL_NETS[0]:
+            top = self.sd_tracks[0][CHANNEL_NETS[0].index(net)]
+            bottom = self.sd_tracks[1][CHANNEL_NETS[1].index(net)]
             self.design.append(straps.route(mn=[_mn(straps, self.strap_x[net], bottom), _mn(straps, self.strap_x[net], top)],
                                             via_tag=[True, True]))
 
