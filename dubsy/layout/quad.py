@@ -6,7 +6,7 @@ from laygo2.object.database import Design
 from laygo2.object.grid import CircularMapping as CM
 from laygo2.object.grid import CircularMappingArray as CMA
 from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin
 from laygo2.object.template import NativeInstanceTemplate
 
 from . import pcells, tech
@@ -26,8 +26,6 @@ SWITCH_ORDER = "ABCD"
 UPPER_PATTERN = "ABCDDCBA"
 LOWER_PATTERN = "CDABBADC"
 
-SOURCE_NETS = ("sp", "sn")
-DRAIN_NETS = ("ifp", "ifn")
 # Track order nearest the row first. The lower channel swaps each pair, so every
 # drain-to-source coupling of one switch has its twin on the other channel.
 CHANNEL_NETS = (("sp", "sn", "ifp", "ifn"), ("sn", "sp", "ifn", "ifp"))
@@ -196,7 +194,6 @@ class QuadLayout:
         lo_v = _grid("gates", gate_x, period=pitch)
         lo_h = _grid("lo_tracks", list(pad_y) + self.lo_tracks)
         lo = _routing_grid("lo", lo_v, lo_h, "Metal1", "Metal3", 160, LO_TRACK_WIDTH, via12)
-        self.pad_y = pad_y
 
         # source and drain strips into their channel
         track_ends = {}
@@ -208,8 +205,7 @@ class QuadLayout:
                 x = self._x(inst, pin.center().x)
                 track = self.sd_tracks[row][CHANNEL_NETS[row].index(net)]
                 self.design.append(sd.route(mn=[_mn(sd, x, self.sd_edge[row]), _mn(sd, x, track)], via_tag=[False, True]))
-                ends = track_ends.setdefault((row, net), [x, x])
-                ends[0], ends[1] = min(ends[0], x), max(ends[1], x)
+                track_ends[(row, net)] = min(track_ends.get((row, net), x), x)
 
         # channel tracks out to the straps beyond the ring
         self.ring = self._ring_box()
@@ -220,7 +216,7 @@ class QuadLayout:
             strap_x.append(x)
             x += pitch
         self.strap_x = dict(zip(CHANNEL_NETS[0], strap_x))
-        for (row, net), (first, _) in track_ends.items():
+        for (row, net), first in track_ends.items():
             track = self.sd_tracks[row][CHANNEL_NETS[row].index(net)]
             self.design.append(sd.route(mn=[_mn(sd, first, track), _mn(sd, self.strap_x[net], track)]))
         for net in CHANNEL_NETS[0]:
