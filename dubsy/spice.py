@@ -5,7 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .kit import KitError, tech_path
+from .kit import KIT, KitError, tech_path
 
 # Guard against a hung simulator; no run of ours comes near it.
 RUN_TIMEOUT_S = 1800
@@ -34,7 +34,7 @@ def run(deck_text, folder, name="deck"):
     shutil.copy(models / ".spiceinit", folder / ".spiceinit")
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
                               capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
