@@ -32,6 +32,10 @@ def run(deck_text, folder, name="deck"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(models / ".spiceinit", folder / ".spiceinit")
+    # ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says, and the second
+    # spins: set the count here to keep one thread a run
+    with open(folder / ".spiceinit", "a") as spiceinit:
+        spiceinit.write("\nset num_threads=1\n")
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
