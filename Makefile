@@ -27,9 +27,37 @@ $(VENV)/.installed: pyproject.toml
 
 venv: $(VENV)/.installed
 
+# gm/ID tables, one ngspice process a device, model corner and temperature
+GMID_DEVICES := sg13_lv_nmos sg13_lv_pmos
+GMID_CORNERS := tt ss ff
+GMID_TEMPS := -45 27 85
+GMID := build/gmid
+GMID_SOURCES := dubsy/gmid/sweep.py dubsy/gmid/raw.py dubsy/spice.py dubsy/templates/gmid_sweep.sp.j2
+GMID_TABLES := $(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS),\
+	$(foreach temp,$(GMID_TEMPS),$(GMID)/$(device)_$(corner)_$(temp)C.npz)))
+GMID_PLOT := doc/gmid_27c.png
+
+define gmid_table
+$(GMID)/$(1)_$(2)_$(3)C.npz: $(GMID_SOURCES) | $(VENV)/.installed
+	@$(PY) -m dubsy.gmid sweep --device $(1) --corner $(2) --temp $(3) --out $$@
+endef
+$(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS),$(foreach temp,$(GMID_TEMPS),\
+	$(eval $(call gmid_table,$(device),$(corner),$(temp))))))
+
+$(GMID)/passives.csv: dubsy/gmid/passives.py dubsy/spice.py $(wildcard dubsy/templates/gmid_passives*.j2) | $(VENV)/.installed
+	@$(PY) -m dubsy.gmid passives --out $@
+
+$(GMID_PLOT): dubsy/gmid/plot.py $(filter %_27C.npz,$(GMID_TABLES))
+	@$(PY) -m dubsy.gmid plot --tables $(GMID) --out $@
+
+reports/gmid_check.txt: dubsy/gmid/check.py dubsy/gmid/table.py $(GMID_TABLES)
+	@mkdir -p reports
+	@$(PY) -m dubsy.gmid check --tables $(GMID) --out $@
+
+# make -j N tables runs N sweeps at once
+tables: $(GMID_TABLES) $(GMID)/passives.csv $(GMID_PLOT) reports/gmid_check.txt
+
 # steps not built yet name their row in signoff/pending
-tables:
-	@echo "tables: not built yet (signoff/pending dubsy:gmid_tables)"
 size predict:
 	@echo "$@: not built yet (signoff/pending dubsy:sizing)"
 trim:
@@ -64,7 +92,7 @@ signoff: layout netlist
 unit: venv
 	@$(call timed,unit,$(PY) -m pytest -q tests)
 
-test: unit checks signoff
+test: unit tables checks signoff
 
 clean:
 	rm -rf build

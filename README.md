@@ -2,12 +2,12 @@
 
 dubsy (double-balanced sizing) sizes, trims, lays out and signs off the downconversion mixer at the front of a 2 GHz-band wake-up receiver on IHP SG13G2 at 1.2 V. The block is a Gilbert mixer with a multi-tanh doublet transconductor, an NMOS switching quad, rppd loads, a cap_cmim IF capacitor and a constant-gm bias with a 4-bit rppd trim ladder. Every device is drawn from the kit's sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim.
 
-So far the switching quad (`dubsy_quad`) is drawn from source and passes DRC, LVS and extraction. What is not built or not met yet is listed in `signoff/pending`, which CI prints on every run.
+So far the switching quad (`dubsy_quad`) is drawn from source and passes DRC, LVS and extraction, and `make tables` builds gm/ID tables of both MOS devices and a table of the passives from the kit's models (doc/gmid.rst). What is not built or not met yet is listed in `signoff/pending`, which CI prints on every run.
 
 ## Set-up
 
     make         # installs the Python environment, builds every layout and netlist, runs signoff
-    make test    # unit tests, own layout checks, then `signoff run signoff/mixer.toml` whole
+    make test    # unit tests, gm/ID tables, own layout checks, then `signoff run signoff/mixer.toml` whole
 
 Both commands install what they need into `.venv` on first use. Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed off. `SIGNOFF OPEN` means every failing item is still on the pending list, and `SIGNOFF FAIL` fails the build.
 
@@ -27,8 +27,9 @@ The Python packages are listed in `pyproject.toml`: jinja2, PyYAML, numpy, klayo
 
 | make target | what it does now |
 |---|---|
+| tables | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff and at -45, 27 and 85 C, the rppd and cap_cmim table, all into `build/gmid/`, the plot `doc/gmid_27c.png` and `reports/gmid_check.txt` (lookups against ngspice runs of sized devices); `make -j N tables` runs N sweeps at once |
 | layout | GDS of each drawn cell into `build/gds/` from `design/sizes.yaml` |
 | netlist | `cells/*.spice` from the jinja2 templates, and CDL views into `build/cdl/` |
 | checks | ring and LO shield check and the kit's KLayout LVS (deep mode), into `reports/layout_checks.txt` |
 | signoff | `signoff run signoff/mixer.toml` |
-| tables, size, predict, trim, views, datasheet | not built yet, each prints its row in `signoff/pending` |
+| size, predict, trim, views, datasheet | not built yet, each prints its row in `signoff/pending` |
