@@ -47,12 +47,12 @@ $(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS),$(foreach temp
 $(GMID)/passives.csv: dubsy/gmid/passives.py dubsy/spice.py $(wildcard dubsy/templates/gmid_passives*.j2) | $(VENV)/.installed
 	@$(PY) -m dubsy.gmid passives --out $@
 
-$(GMID_PLOT): dubsy/gmid/plot.py $(filter %_27C.npz,$(GMID_TABLES))
+$(GMID_PLOT): dubsy/gmid/plot.py dubsy/gmid/table.py $(filter %_27C.npz,$(GMID_TABLES))
 	@$(PY) -m dubsy.gmid plot --tables $(GMID) --out $@
 
 reports/gmid_check.txt: dubsy/gmid/check.py dubsy/gmid/table.py $(GMID_TABLES)
 	@mkdir -p reports
-	@$(PY) -m dubsy.gmid check --tables $(GMID) --out $@
+	@$(PY) -m dubsy.gmid check --tables $(GMID) --out $@ || { mv -f $@ $@.miss; exit 1; }
 
 # make -j N tables runs N sweeps at once
 tables: $(GMID_TABLES) $(GMID)/passives.csv $(GMID_PLOT) reports/gmid_check.txt
