@@ -156,6 +156,14 @@ def test_missing_table_names_the_file(tmp_path):
         table.load("sg13_lv_nmos", "ss", 85, tmp_path)
 
 
+@pytest.mark.parametrize("asked", [("sg13_lv_nmos", "ss", 27), ("sg13_lv_nmos", "tt", 85), ("sg13_lv_pmos", "tt", 27)])
+def test_table_under_another_name_fails(tmp_path, asked):
+    # a tt, 27 C NMOS table stored under the name of another device, corner or temperature
+    synthetic(table.table_path(*asked, tmp_path))
+    with pytest.raises(table.TableError, match="holds sg13_lv_nmos at tt, 27 C"):
+        table.load(*asked, tmp_path)
+
+
 def test_truncated_table_fails_with_its_name(tmp_path):
     path = synthetic(tmp_path / "t.npz")
     path.write_bytes(path.read_bytes()[: path.stat().st_size // 2])

@@ -42,7 +42,11 @@ def load(device, corner, temp, folder=DEFAULT_FOLDER):
     path = table_path(device, corner, temp, folder)
     if not path.is_file():
         raise TableError(f"no gm/ID table {path} (make tables builds it)")
-    return Table(path)
+    found = Table(path)
+    if (found.device, found.corner, float(found.temp)) != (device, corner, float(temp)):
+        raise TableError(f"gm/ID table {path} holds {found.device} at {found.corner}, {found.temp:g} C, "
+                         f"not {device} at {corner}, {temp:g} C")
+    return found
 
 
 class Table:
