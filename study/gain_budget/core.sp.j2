@@ -17,13 +17,20 @@ Ercfm rfcm 0 ncm 0 1
 Vrfcm rfcm 0 {{ point.rfcm }}
 {% endif %}
 
-* RF source, 25 ohm a leg, second tone off until the two-tone run
-Vtonep1 xp1 rfcm dc 0 sin(0 {{ tone }} 2.09g)
+* RF source, 25 ohm a leg, second tone off until the two-tone run; Vcored steps the static sweep
+Vcored cored 0 0
+Ecorep xp0 rfcm cored 0 0.5
+Ecoren xn0 rfcm cored 0 -0.5
+Vtonep1 xp1 xp0 dc 0 ac 0.5 sin(0 {{ tone }} 2.09g)
 Vtonep2 xp2 xp1 dc 0 sin(0 0 2.08g)
 Rsp xp2 rfp 25
-Vtonen1 xn1 rfcm dc 0 sin(0 {{ -tone }} 2.09g)
+Vtonen1 xn1 xn0 dc 0 ac 0.5 180 sin(0 {{ -tone }} 2.09g)
 Vtonen2 xn2 xn1 dc 0 sin(0 0 2.08g)
 Rsn xn2 rfn 25
+
+* differential current into the switch sources, for the IF response seen from the quad
+Iqp 0 sp dc 0 ac 0
+Iqn 0 sn dc 0 ac 0 180
 
 * LO
 Vlop lop 0 dc {{ locm }} sin({{ locm }} {{ point.lo }} 2.1g)
@@ -35,23 +42,41 @@ XMta ta nref 0 0 sg13_lv_nmos w={{ point.tail_w }}u l={{ point.tail_l }}u ng={{ 
 XMtb tb nref 0 0 sg13_lv_nmos w={{ point.tail_w }}u l={{ point.tail_l }}u ng={{ point.tail_ng }}
 XMbr nbp nref 0 0 sg13_lv_nmos w={{ wref }}u l={{ point.tail_l }}u ng={{ point.ref_ng }}
 XMbd nbp nbp vdd vdd sg13_lv_pmos w={{ point.bleed_ref_w }}u l={{ point.bleed_l }}u ng={{ point.bleed_ref_ng }}
+{% if not fold %}
 XMbp sp nbp vdd vdd sg13_lv_pmos w={{ bleed_w }}u l={{ point.bleed_l }}u ng={{ point.bleed_ng }}
 XMbn sn nbp vdd vdd sg13_lv_pmos w={{ bleed_w }}u l={{ point.bleed_l }}u ng={{ point.bleed_ng }}
+{% endif %}
 
 * doublet, drains probed for the trim servo
 XMa1 dp rfp ta 0 sg13_lv_nmos w={{ point.doublet_w }}u l={{ point.doublet_l }}u ng={{ point.doublet_ng }}
 XMa2 dn rfn ta 0 sg13_lv_nmos w={{ doublet_kw }}u l={{ point.doublet_l }}u ng={{ doublet_kng }}
 XMb1 dp rfp tb 0 sg13_lv_nmos w={{ doublet_kw }}u l={{ point.doublet_l }}u ng={{ doublet_kng }}
 XMb2 dn rfn tb 0 sg13_lv_nmos w={{ point.doublet_w }}u l={{ point.doublet_l }}u ng={{ point.doublet_ng }}
-Vmp dp sp 0
-Vmn dn sn 0
+Vmp dp {{ drain_p }} 0
+Vmn dn {{ drain_n }} 0
+{% if fold %}
+
+* fold: PMOS sources carry the doublet current, their gates sit at the drain common mode
+XMfp fp pcm vdd vdd sg13_lv_pmos w={{ point.fold_w }}u l={{ point.fold_l }}u ng={{ point.fold_ng }}
+XMfn fn pcm vdd vdd sg13_lv_pmos w={{ point.fold_w }}u l={{ point.fold_l }}u ng={{ point.fold_ng }}
+XRcmp fp pcm 0 rppd w={{ point.cm_res_w }}u l={{ point.cm_res_l }}u b=0
+XRcmn fn pcm 0 rppd w={{ point.cm_res_w }}u l={{ point.cm_res_l }}u b=0
+XCcp fp sp cap_cmim w={{ point.couple_side }}u l={{ point.couple_side }}u
+XCcn fn sn cap_cmim w={{ point.couple_side }}u l={{ point.couple_side }}u
+
+* quad sinks, mirrored from the tail reference
+XMsp sp nref 0 0 sg13_lv_nmos w={{ sink_w }}u l={{ point.tail_l }}u ng={{ point.sink_ng }}
+XMsn sn nref 0 0 sg13_lv_nmos w={{ sink_w }}u l={{ point.tail_l }}u ng={{ point.sink_ng }}
+{% endif %}
 
 * trim replica, a doublet copy with its drains held at 0.6 V
-Vrepcm repp rfcm dc 0
+Vrepd repd 0 0
+Erepp repp rfcm repd 0 0.5
+Erepn repn rfcm repd 0 -0.5
 XRa1 rdp repp rta 0 sg13_lv_nmos w={{ point.doublet_w }}u l={{ point.doublet_l }}u ng={{ point.doublet_ng }}
-XRa2 rdn rfcm rta 0 sg13_lv_nmos w={{ doublet_kw }}u l={{ point.doublet_l }}u ng={{ doublet_kng }}
+XRa2 rdn repn rta 0 sg13_lv_nmos w={{ doublet_kw }}u l={{ point.doublet_l }}u ng={{ doublet_kng }}
 XRb1 rdp repp rtb 0 sg13_lv_nmos w={{ doublet_kw }}u l={{ point.doublet_l }}u ng={{ doublet_kng }}
-XRb2 rdn rfcm rtb 0 sg13_lv_nmos w={{ point.doublet_w }}u l={{ point.doublet_l }}u ng={{ point.doublet_ng }}
+XRb2 rdn repn rtb 0 sg13_lv_nmos w={{ point.doublet_w }}u l={{ point.doublet_l }}u ng={{ point.doublet_ng }}
 XRta rta nref 0 0 sg13_lv_nmos w={{ point.tail_w }}u l={{ point.tail_l }}u ng={{ point.tail_ng }}
 XRtb rtb nref 0 0 sg13_lv_nmos w={{ point.tail_w }}u l={{ point.tail_l }}u ng={{ point.tail_ng }}
 Vrdp rdrain rdp 0
@@ -73,7 +98,6 @@ XRmeas rmeas 0 0 rppd w={{ point.load_w }}u l={{ point.load_l }}u b={{ point.loa
 XCif ifp ifn cap_cmim w={{ point.cap_side }}u l={{ point.cap_side }}u
 
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
@@ -85,34 +109,70 @@ let ib = {{ iref }}
 let n = 0
 let gm_final = 0
 let gm_core = 0
+let g10_db = 0
+let g20_db = 0
+let g30_db = 0
+let gq10_db = 0
+let gq30_db = 0
 while n < {{ servo_steps }}
   alter iref dc = $&ib
-  dc vrepcm -0.5m 0.5m 1m
+  dc vrepd -0.5m 0.5m 1m
   let gm = abs((i(vrdp)[1] - i(vrdn)[1]) - (i(vrdp)[0] - i(vrdn)[0])) / 1m
   let const.ib = const.ib * ({{ gm_target }} / gm)^1.4
   let const.n = const.n + 1
 end
 alter iref dc = $&ib
-dc vrepcm -0.5m 0.5m 1m
+dc vrepd -0.5m 0.5m 1m
 let gm_read = abs((i(vrdp)[1] - i(vrdn)[1]) - (i(vrdp)[0] - i(vrdn)[0])) / 1m
 let const.gm_final = gm_read
-dc vtonep1 -0.5m 0.5m 1m
+dc vcored -0.5m 0.5m 1m
 let gm_read = abs((i(vmp)[1] - i(vmn)[1]) - (i(vmp)[0] - i(vmn)[0])) / 1m
 let const.gm_core = gm_read
-alter vtonep1 dc = 0
+{% if static %}
+
+* static sweeps of the replica and of the doublet in the core, LO at locm
+dc vrepd -0.1 0.1 2m
+let irep = i(vrdp) - i(vrdn)
+wrdata replica_sweep.dat irep
+dc vcored -0.1 0.1 2m
+let icore = i(vmp) - i(vmn)
+wrdata core_sweep.dat icore
+{% endif %}
+
+* IF response with the LO frozen, one switch of each pair on
+alter vlop dc = {{ locm + point.lo }}
+alter vlon dc = {{ locm - point.lo }}
+ac lin 3 10meg 30meg
+let gif = db(v(ifp) - v(ifn))
+let const.g10_db = gif[0]
+let const.g20_db = gif[1]
+let const.g30_db = gif[2]
+alter @vtonep1[acmag] = 0
+alter @vtonen1[acmag] = 0
+alter @iqp[acmag] = 0.5
+alter @iqn[acmag] = 0.5
+ac lin 3 10meg 30meg
+let gif = db(v(ifp) - v(ifn))
+let const.gq10_db = gif[0]
+let const.gq30_db = gif[2]
+alter vlop dc = {{ locm }}
+alter vlon dc = {{ locm }}
+
 op
 let iref_final = ib
 let vds_ta = v(ta)
 let vds_tb = v(tb)
-let vds_doublet = v(sp) - v(tb)
+let vds_doublet = v({{ drain_p }}) - v(tb)
 let vds_switch = v(ifp) - v(sp)
-let vsd_bleed = v(vdd) - v(sp)
+let vsd_bleed = v(vdd) - v({{ drain_p }})
+let vds_sink = v(sp)
 let drop_load = v(vdd) - v(ifp)
 let rload = -0.5 / i(vrmeas)
 let locm = v(lop)
+let quad_a = @n.xs1.nsg13_lv_nmos[ids] + @n.xs2.nsg13_lv_nmos[ids]
 let vdss_tail = @n.xmta.nsg13_lv_nmos[vdss]
 let vdss_doublet = @n.xmb1.nsg13_lv_nmos[vdss]
-print gm_final gm_core iref_final vds_ta vds_tb vds_doublet vds_switch vsd_bleed drop_load rload locm vdss_tail vdss_doublet v(rfcm) v(sp) v(ifp) > op.txt
+print gm_final gm_core iref_final g10_db g20_db g30_db gq10_db gq30_db vds_ta vds_tb vds_doublet vds_switch vsd_bleed vds_sink drop_load rload locm quad_a vdss_tail vdss_doublet v(rfcm) v(sp) v(ifp) > op.txt
 
 {% for bench in benches %}
 * {{ bench.name }}
@@ -121,11 +181,11 @@ alter @vtonen1[sin] = [ 0 {{ -bench.tone1 }} 2.09g ]
 alter @vtonep2[sin] = [ 0 {{ bench.tone2 }} 2.08g ]
 alter @vtonen2[sin] = [ 0 {{ -bench.tone2 }} 2.08g ]
 tran {{ step }} {{ stop }} {{ settle }} {{ step }}
-linearize v(ifp) v(ifn) i(vdd) v(ta) v(tb) v(sp) v(sn)
+linearize v(ifp) v(ifn) i(vdd) v(ta) v(tb) v({{ drain_p }}) v(sp)
 let vif = v(ifp) - v(ifn)
 let idd = -i(vdd)
 let vds_tail = v(ta)
-let vds_doublet = v(sp) - v(tb)
+let vds_doublet = v({{ drain_p }}) - v(tb)
 let vds_switch = v(ifp) - v(sp)
 wrdata {{ bench.name }}.dat vif idd vds_tail vds_doublet vds_switch
 {% endfor %}

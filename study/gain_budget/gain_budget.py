@@ -4,10 +4,7 @@
 import argparse
 import csv
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -15,6 +12,8 @@ from pathlib import Path
 
 import jinja2
 import numpy as np
+
+from dubsy import linearity, spice
 
 HERE = Path(__file__).resolve().parent
 RUNS = HERE / "runs"
@@ -30,7 +29,9 @@ CORNERS = [
 ]
 
 PIN_DBM = -30.0
-SOURCE_OHM = 50.0
+# the second two-tone run, 6 dB above, checks that the product still grows by 3 dB/dB
+PIN_HIGH_DBM = -24.0
+STEP_LIMIT_DB = 0.5
 IREF_NOMINAL = 50e-6
 STEP = 5e-12
 SETTLE = 30e-9
@@ -39,29 +40,29 @@ SERVO_STEPS = 6
 CM_SCALE = 10
 
 FIELDS = [
-    "point", "corner", "gain_db", "idd_ma", "iip3_dbm", "iip3_clean_dbm", "gm_ms", "gm_core_ms", "tail_ma",
-    "rload_ohm", "drop_v", "vds_tail_v", "vds_doublet_v", "vds_switch_v", "vsd_bleed_v",
+    "point", "corner", "gain_db", "idd_ma", "iip3_dbm", "iip3_if_dbm", "iip3_if_high_dbm", "iip3_step_db",
+    "flagged", "iip3_ifq_dbm", "iip3_clean_dbm", "static_replica_dbm", "static_core_dbm",
+    "g10_db", "g30_db", "gq10_db", "gq30_db",
+    "gm_ms", "gm_core_ms", "tail_ma", "quad_ma",
+    "rload_ohm", "drop_v", "vds_tail_v", "vds_doublet_v", "vds_switch_v", "vsd_bleed_v", "vds_sink_v",
     "spur30_single_dbc", "rfcm_v", "locm_v", "vdss_tail_v", "vdss_doublet_v",
     "tail_vds_min_v", "doublet_vds_mean_v", "switch_vds_mean_v",
 ]
 
 
-def source_emf(pin_dbm):
-    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (pin_dbm / 10))
-
-
 def load_points():
-    with open(HERE / "points.toml", "rb") as handle:
-        listed = tomllib.load(handle)["point"]
     points = {}
-    for point in listed:
-        merged = dict(points[point["base"]]) if "base" in point else {}
-        merged.update(point)
-        points[point["name"]] = merged
+    for path in sorted(HERE.glob("points*.toml")):
+        with open(path, "rb") as handle:
+            listed = tomllib.load(handle)["point"]
+        for point in listed:
+            merged = dict(points[point["base"]]) if "base" in point else {}
+            merged.update(point)
+            points[point["name"]] = merged
     return points
 
 
-def render(point, corner, benches, gm_target, servo_steps):
+def render(point, corner, benches, gm_target, servo_steps, static=False):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined, trim_blocks=True
     )
@@ -69,12 +70,15 @@ def render(point, corner, benches, gm_target, servo_steps):
     ratio = tail_ma * 1e-3 / IREF_NOMINAL
     locm = point["locm"] if "locm" in point else corner["vdd"] - point["locm_below_vdd"]
     k = point["k"]
-    tone = source_emf(PIN_DBM) / 2
+    tone = linearity.source_emf(PIN_DBM) / 2
+    tone_high = linearity.source_emf(PIN_HIGH_DBM) / 2
     bench_table = {
         "gain": {"name": "gain", "tone1": tone, "tone2": 0.0},
         "supply": {"name": "supply", "tone1": 0.0, "tone2": 0.0},
         "twotone": {"name": "twotone", "tone1": tone, "tone2": tone},
+        "twotone_high": {"name": "twotone_high", "tone1": tone_high, "tone2": tone_high},
     }
+    fold = point.get("topology", "stacked") == "folded"
     context = {
         "point": point,
         "corner": corner,
@@ -89,25 +93,17 @@ def render(point, corner, benches, gm_target, servo_steps):
         "cm_nmos_w": round(point["doublet_w"] / CM_SCALE, 4),
         "gm_target": gm_target,
         "servo_steps": servo_steps,
+        "static": static,
+        "fold": fold,
+        "drain_p": "fp" if fold else "sp",
+        "drain_n": "fn" if fold else "sn",
+        "sink_w": round(point["tail_w"] * point.get("sink_ma", 0.0) / tail_ma, 3),
         "benches": [bench_table[name] for name in benches],
         "step": f"{STEP:g}",
         "settle": f"{SETTLE:g}",
         "stop": f"{SETTLE + WINDOW:g}",
     }
     return environment.get_template("core.sp.j2").render(context)
-
-
-def run_deck(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder}")
 
 
 def read_op(folder):
@@ -136,9 +132,19 @@ def amplitude(time, signal, frequency):
     return abs(phasor(time, signal, frequency))
 
 
-def measure(folder, benches):
+def two_tone(folder, bench, pin_dbm, op):
+    wave = read_window(folder / f"{bench}.dat")
+    p1 = 20 * math.log10(amplitude(wave["time"], wave["vif"], 10e6))
+    p3 = 20 * math.log10(amplitude(wave["time"], wave["vif"], 30e6))
+    raw = linearity.two_tone_iip3(pin_dbm, p1, p3)
+    corrected = linearity.two_tone_iip3(pin_dbm, p1, p3, op["g10_db"], op["g30_db"])
+    from_quad = linearity.two_tone_iip3(pin_dbm, p1, p3, op["gq10_db"], op["gq30_db"])
+    return wave, raw, corrected, from_quad
+
+
+def measure(folder, benches, op):
     figures = {}
-    vs = source_emf(PIN_DBM)
+    vs = linearity.source_emf(PIN_DBM)
     if "gain" in benches:
         wave = read_window(folder / "gain.dat")
         a10 = amplitude(wave["time"], wave["vif"], 10e6)
@@ -152,10 +158,14 @@ def measure(folder, benches):
         wave = read_window(folder / "supply.dat")
         figures["idd_ma"] = 1e3 * wave["idd"].mean()
     if "twotone" in benches:
-        wave = read_window(folder / "twotone.dat")
+        wave, figures["iip3_dbm"], figures["iip3_if_dbm"], figures["iip3_ifq_dbm"] = two_tone(
+            folder, "twotone", PIN_DBM, op)
         p1 = 20 * math.log10(amplitude(wave["time"], wave["vif"], 10e6))
-        p3 = 20 * math.log10(amplitude(wave["time"], wave["vif"], 30e6))
-        figures["iip3_dbm"] = PIN_DBM + (p1 - p3) / 2
+        if "twotone_high" in benches:
+            _, _, figures["iip3_if_high_dbm"], _ = two_tone(folder, "twotone_high", PIN_HIGH_DBM, op)
+            figures["iip3_step_db"] = figures["iip3_if_high_dbm"] - figures["iip3_if_dbm"]
+            agree = linearity.consistent(figures["iip3_if_dbm"], figures["iip3_if_high_dbm"], STEP_LIMIT_DB)
+            figures["flagged"] = "" if agree else "step"
         if "gain" in benches:
             # The tone's third harmonic mixed by the third LO harmonic also lands at 30 MHz.
             # Both runs start alike, so its phasor from the single-tone run is subtracted.
@@ -167,13 +177,14 @@ def measure(folder, benches):
 
 def tt_gm(point):
     folder = RUNS / point["name"] / "trim_reference"
-    run_deck(folder, render(point, CORNERS[0], [], 1.0, 0))
+    spice.run(render(point, CORNERS[0], [], 1.0, 0), folder)
     return read_op(folder)["gm_final"]
 
 
 def run_corner(point, corner, benches, gm_target):
     folder = RUNS / point["name"] / corner["name"]
-    run_deck(folder, render(point, corner, benches, gm_target, SERVO_STEPS))
+    static = corner["name"] == "tt"
+    spice.run(render(point, corner, benches, gm_target, SERVO_STEPS, static), folder)
     op = read_op(folder)
     row = {
         "point": point["name"],
@@ -191,8 +202,19 @@ def run_corner(point, corner, benches, gm_target):
         "vdss_tail_v": op["vdss_tail"],
         "vdss_doublet_v": op["vdss_doublet"],
         "locm_v": op["locm"],
+        "quad_ma": 1e3 * op["quad_a"],
+        "g10_db": op["g10_db"],
+        "g30_db": op["g30_db"],
+        "gq10_db": op["gq10_db"],
+        "gq30_db": op["gq30_db"],
     }
-    row.update(measure(folder, benches))
+    if point.get("topology") == "folded":
+        row["vds_sink_v"] = op["vds_sink"]
+    if static:
+        for name in ("replica", "core"):
+            fit = linearity.static_iip3(*linearity.read_sweep(folder / f"{name}_sweep.dat"))
+            row[f"static_{name}_dbm"] = fit["iip3_dbm"]
+    row.update(measure(folder, benches, op))
     return row
 
 
@@ -219,7 +241,7 @@ def format_value(value):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("points", nargs="+")
-    parser.add_argument("--benches", default="gain")
+    parser.add_argument("--benches", default="gain,supply,twotone,twotone_high")
     parser.add_argument("--corners", default=",".join(corner["name"] for corner in CORNERS))
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args()
