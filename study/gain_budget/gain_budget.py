@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import fcntl
 import math
 import re
 import sys
@@ -220,6 +221,13 @@ def run_corner(point, corner, benches, gm_target):
 
 
 def write_results(rows):
+    # two studies may finish at once, so the read and rewrite hold a lock
+    with open(HERE / ".results.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        merge_results(rows)
+
+
+def merge_results(rows):
     existing = []
     if RESULTS.exists():
         with open(RESULTS) as handle:
