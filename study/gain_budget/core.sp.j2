@@ -147,6 +147,9 @@ let gif = db(v(ifp) - v(ifn))
 let const.g10_db = gif[0]
 let const.g20_db = gif[1]
 let const.g30_db = gif[2]
+ac dec 40 1meg 1g
+let gif = db(v(ifp) - v(ifn))
+wrdata ifband_rf.dat gif
 alter @vtonep1[acmag] = 0
 alter @vtonen1[acmag] = 0
 alter @iqp[acmag] = 0.5
@@ -155,6 +158,11 @@ ac lin 3 10meg 30meg
 let gif = db(v(ifp) - v(ifn))
 let const.gq10_db = gif[0]
 let const.gq30_db = gif[2]
+ac dec 40 1meg 1g
+let gif = db(v(ifp) - v(ifn))
+wrdata ifband_quad.dat gif
+alter @iqp[acmag] = 0
+alter @iqn[acmag] = 0
 alter vlop dc = {{ locm }}
 alter vlon dc = {{ locm }}
 

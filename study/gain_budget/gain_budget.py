@@ -14,7 +14,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from dubsy import linearity, spice
+from dubsy import linearity, response, spice
 
 HERE = Path(__file__).resolve().parent
 RUNS = HERE / "runs"
@@ -43,7 +43,7 @@ CM_SCALE = 10
 FIELDS = [
     "point", "corner", "gain_db", "idd_ma", "iip3_dbm", "iip3_if_dbm", "iip3_if_high_dbm", "iip3_step_db",
     "flagged", "iip3_ifq_dbm", "iip3_clean_dbm", "static_replica_dbm", "static_core_dbm",
-    "g10_db", "g30_db", "gq10_db", "gq30_db",
+    "if_mhz", "ifq_mhz", "g10_db", "g30_db", "gq10_db", "gq30_db",
     "gm_ms", "gm_core_ms", "tail_ma", "quad_ma",
     "rload_ohm", "drop_v", "vds_tail_v", "vds_doublet_v", "vds_switch_v", "vsd_bleed_v", "vds_sink_v",
     "spur30_single_dbc", "rfcm_v", "locm_v", "vdss_tail_v", "vdss_doublet_v",
@@ -176,6 +176,16 @@ def measure(folder, benches, op):
     return figures
 
 
+def if_corner(path):
+    # a folded core seen from its RF port rises through the IF band and has no corner
+    try:
+        return 1e-6 * response.corner_hz(*response.read_response(path))
+    except response.ResponseError as error:
+        if "stays within" in str(error):
+            return "none"
+        raise
+
+
 def tt_gm(point):
     folder = RUNS / point["name"] / "trim_reference"
     spice.run(render(point, CORNERS[0], [], 1.0, 0), folder)
@@ -208,6 +218,8 @@ def run_corner(point, corner, benches, gm_target):
         "g30_db": op["g30_db"],
         "gq10_db": op["gq10_db"],
         "gq30_db": op["gq30_db"],
+        "if_mhz": if_corner(folder / "ifband_rf.dat"),
+        "ifq_mhz": if_corner(folder / "ifband_quad.dat"),
     }
     if point.get("topology") == "folded":
         row["vds_sink_v"] = op["vds_sink"]

@@ -1,0 +1,67 @@
+"""Small-signal responses read from ngspice .ac sweeps."""
+
+import math
+
+import numpy as np
+
+REFERENCE_HZ = 1e6
+
+
+class ResponseError(ValueError):
+    pass
+
+
+def read_response(path):
+    """Frequency and gain in dB below one header line (ngspice wrdata of a real vector)."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise ResponseError(f"cannot read response {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise ResponseError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if len(row) != 2:
+            raise ResponseError(f"{path}:{number}: expected 2 columns, found {len(row)}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise ResponseError(f"response {path} holds fewer than two points")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1]
+
+
+def gain_at(frequency, gain_db, hz):
+    """Gain at one frequency, interpolated in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if frequency.shape != gain_db.shape or frequency.size < 2:
+        raise ResponseError("response needs at least two points of frequency and gain")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain_db))) or np.any(frequency <= 0):
+        raise ResponseError("response holds a value that is not finite or a frequency that is not positive")
+    if np.any(np.diff(frequency) <= 0):
+        raise ResponseError("response frequency does not rise monotonically")
+    if not frequency[0] * (1 - 1e-9) <= hz <= frequency[-1] * (1 + 1e-9):
+        raise ResponseError(f"{hz:g} Hz lies outside the sweep, {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.interp(math.log10(hz), np.log10(frequency), gain_db))
+
+
+def corner_hz(frequency, gain_db, drop_db=3.0, reference_hz=REFERENCE_HZ):
+    """First frequency above the reference where the gain has fallen by drop_db from its value there."""
+    reference = gain_at(frequency, gain_db, reference_hz)
+    frequency = np.asarray(frequency, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    level = reference - drop_db
+    above = frequency > reference_hz
+    points = np.flatnonzero(above & (gain_db <= level))
+    if points.size == 0:
+        raise ResponseError(f"gain stays within {drop_db:g} dB of its {reference_hz:g} Hz value "
+                            f"up to {frequency[-1]:g} Hz")
+    index = points[0]
+    low, high = index - 1, index
+    if frequency[low] < reference_hz:
+        return float(frequency[high])
+    fraction = (gain_db[low] - level) / (gain_db[low] - gain_db[high])
+    span = math.log10(frequency[high]) - math.log10(frequency[low])
+    return float(10 ** (math.log10(frequency[low]) + fraction * span))
