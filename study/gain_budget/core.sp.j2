@@ -28,9 +28,9 @@ Vtonen1 xn1 xn0 dc 0 ac 0.5 180 sin(0 {{ -tone }} 2.09g)
 Vtonen2 xn2 xn1 dc 0 sin(0 0 2.08g)
 Rsn xn2 rfn 25
 
-* differential current into the switch sources, for the IF response seen from the quad
-Iqp 0 sp dc 0 ac 0
-Iqn 0 sn dc 0 ac 0 180
+* differential current into the IF port, for the IF response that any core shows
+Iop 0 ifp dc 0 ac 0
+Ion 0 ifn dc 0 ac 0 180
 
 * LO
 Vlop lop 0 dc {{ locm }} sin({{ locm }} {{ point.lo }} 2.1g)
@@ -112,8 +112,8 @@ let gm_core = 0
 let g10_db = 0
 let g20_db = 0
 let g30_db = 0
-let gq10_db = 0
-let gq30_db = 0
+let go10_db = 0
+let go30_db = 0
 while n < {{ servo_steps }}
   alter iref dc = $&ib
   dc vrepd -0.5m 0.5m 1m
@@ -152,17 +152,17 @@ let gif = db(v(ifp) - v(ifn))
 wrdata ifband_rf.dat gif
 alter @vtonep1[acmag] = 0
 alter @vtonen1[acmag] = 0
-alter @iqp[acmag] = 0.5
-alter @iqn[acmag] = 0.5
+alter @iop[acmag] = 0.5
+alter @ion[acmag] = 0.5
 ac lin 3 10meg 30meg
 let gif = db(v(ifp) - v(ifn))
-let const.gq10_db = gif[0]
-let const.gq30_db = gif[2]
+let const.go10_db = gif[0]
+let const.go30_db = gif[2]
 ac dec 40 1meg 1g
 let gif = db(v(ifp) - v(ifn))
-wrdata ifband_quad.dat gif
-alter @iqp[acmag] = 0
-alter @iqn[acmag] = 0
+wrdata ifband_out.dat gif
+alter @iop[acmag] = 0
+alter @ion[acmag] = 0
 alter vlop dc = {{ locm }}
 alter vlon dc = {{ locm }}
 
@@ -180,7 +180,7 @@ let locm = v(lop)
 let quad_a = @n.xs1.nsg13_lv_nmos[ids] + @n.xs2.nsg13_lv_nmos[ids]
 let vdss_tail = @n.xmta.nsg13_lv_nmos[vdss]
 let vdss_doublet = @n.xmb1.nsg13_lv_nmos[vdss]
-print gm_final gm_core iref_final g10_db g20_db g30_db gq10_db gq30_db vds_ta vds_tb vds_doublet vds_switch vsd_bleed vds_sink drop_load rload locm quad_a vdss_tail vdss_doublet v(rfcm) v(sp) v(ifp) > op.txt
+print gm_final gm_core iref_final g10_db g20_db g30_db go10_db go30_db vds_ta vds_tb vds_doublet vds_switch vsd_bleed vds_sink drop_load rload locm quad_a vdss_tail vdss_doublet v(rfcm) v(sp) v(ifp) > op.txt
 
 {% for bench in benches %}
 * {{ bench.name }}
