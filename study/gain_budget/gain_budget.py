@@ -42,8 +42,8 @@ CM_SCALE = 10
 
 FIELDS = [
     "point", "corner", "gain_db", "idd_ma", "iip3_dbm", "iip3_if_dbm", "iip3_if_high_dbm", "iip3_step_db",
-    "flagged", "iip3_ifo_dbm", "iip3_clean_dbm", "static_replica_dbm", "static_core_dbm",
-    "if_mhz", "ifo_mhz", "g10_db", "g30_db", "go10_db", "go30_db",
+    "flagged", "iip3_if_rf_dbm", "iip3_clean_dbm", "static_replica_dbm", "static_core_dbm",
+    "if_mhz", "if_rf_mhz", "go10_db", "go30_db", "g10_db", "g30_db",
     "gm_ms", "gm_core_ms", "tail_ma", "quad_ma",
     "rload_ohm", "drop_v", "vds_tail_v", "vds_doublet_v", "vds_switch_v", "vsd_bleed_v", "vds_sink_v",
     "spur30_single_dbc", "rfcm_v", "locm_v", "vdss_tail_v", "vdss_doublet_v",
@@ -138,9 +138,11 @@ def two_tone(folder, bench, pin_dbm, op):
     p1 = 20 * math.log10(amplitude(wave["time"], wave["vif"], 10e6))
     p3 = 20 * math.log10(amplitude(wave["time"], wave["vif"], 30e6))
     raw = linearity.two_tone_iip3(pin_dbm, p1, p3)
-    corrected = linearity.two_tone_iip3(pin_dbm, p1, p3, op["g10_db"], op["g30_db"])
-    from_output = linearity.two_tone_iip3(pin_dbm, p1, p3, op["go10_db"], op["go30_db"])
-    return wave, raw, corrected, from_output
+    # The IF response is read from a current into the IF port. Seen from the RF port it is the
+    # same on a stacked core, but a folded core's coupling capacitors block it there.
+    corrected = linearity.two_tone_iip3(pin_dbm, p1, p3, op["go10_db"], op["go30_db"])
+    from_rf = linearity.two_tone_iip3(pin_dbm, p1, p3, op["g10_db"], op["g30_db"])
+    return wave, raw, corrected, from_rf
 
 
 def measure(folder, benches, op):
@@ -159,7 +161,7 @@ def measure(folder, benches, op):
         wave = read_window(folder / "supply.dat")
         figures["idd_ma"] = 1e3 * wave["idd"].mean()
     if "twotone" in benches:
-        wave, figures["iip3_dbm"], figures["iip3_if_dbm"], figures["iip3_ifo_dbm"] = two_tone(
+        wave, figures["iip3_dbm"], figures["iip3_if_dbm"], figures["iip3_if_rf_dbm"] = two_tone(
             folder, "twotone", PIN_DBM, op)
         p1 = 20 * math.log10(amplitude(wave["time"], wave["vif"], 10e6))
         if "twotone_high" in benches:
@@ -218,8 +220,8 @@ def run_corner(point, corner, benches, gm_target):
         "g30_db": op["g30_db"],
         "go10_db": op["go10_db"],
         "go30_db": op["go30_db"],
-        "if_mhz": if_corner(folder / "ifband_rf.dat"),
-        "ifo_mhz": if_corner(folder / "ifband_out.dat"),
+        "if_mhz": if_corner(folder / "ifband_out.dat"),
+        "if_rf_mhz": if_corner(folder / "ifband_rf.dat"),
     }
     if point.get("topology") == "folded":
         row["vds_sink_v"] = op["vds_sink"]
