@@ -86,7 +86,7 @@ A second reading of the plan and the specification, with nothing simulated, rais
      - Ideal gain less 2 to 3 dB of losses gives 9.5 to 11 dB at tt, and the earlier probe reached 11.5 dB only with ideal 1.1 kohm loads and locm at 1.1 V, which a bias cell cannot make from 1.08 V.
      - high
      - Find one schematic point with real loads, bleed and locm below vdd that meets gain, IIP3 and current at all six corners, and rebuild the budget from it.
-     - The study in ``doc/gain_budget.rst`` found that gain and current close, with 11.9 dB and 2.18 mA at the worst corners, but IIP3 reads -8.1 to -10.9 dBm there. The case holds for the budget as a whole and is listed as ``dubsy:miss:gain_budget_iip3``.
+     - The study in ``doc/gain_budget.rst`` found no stacked core that meets IIP3 (the best reached -4.7 to -6.4 dBm IF-corrected, with 9.6 dB at the worst corner). The folded core ``f8_chosen`` meets all three rows at all six corners on the schematic, with 10.76 dB, -3.99 dBm IF-corrected and 2.60 mA at the worst corners. The case held for the plain Gilbert core and led to the topology change reviewed below. The sizer rebuilds the budget from that point: ``dubsy:sizing``.
    * - S4 one gm target
      - A target taken per corner lets two parts 8 % apart both read 0 % error, so the gm row would test the sizer and not the constancy of gm after trim.
      - medium
@@ -106,3 +106,58 @@ The decks in ``study/bias_mismatch`` hold a bare beta-multiplier with the sizes 
 ``beta_multiplier.sp`` runs an .op at tt. The loop settles at 21.2 uA with 42 mV across the resistor, and the wide device has a gm of 226 uS (gm/ID of 10.7). A 1 mV offset in the gate of the wide device lowers the current by 1.96 % and its gm by 1.35 %, so about 3.7 mV of offset uses up the ±5 % gm window. That is below the sigma of about 7 mV that a 3 mV um matching coefficient gives for this area, so case S2 holds, although with about half the current sensitivity that the case estimated.
 
 ``startup_ramp_typical.sp`` and ``startup_ramp_slow_cold.sp`` leave out any start-up device. An .op from a discharged state returns zero current at tt and at ss, -45 °C, 1.08 V. Supply ramps from 0 V of 1 us, 100 us and 10 ms all reach the normal current anyway (21.2 uA at tt, 13.5 uA at ss, -45 °C), because subthreshold leakage in the models kicks the loop. A ramp bench that checks only the final current would therefore pass a cell whose start-up device never conducts, and case S1 holds in a stronger form than it was written.
+
+Review of the folded core
+-------------------------
+
+The folded core of the gain budget study (``doc/gain_budget.rst``, point ``f8_chosen``) changes the plan's topology, so its description was read once more by a reviewer who saw only the requirements and that description, in the form it had at point ``f6_centred``. The reviewer ran no simulations. Eight cases came back. Each was then run on the study's deck where a run could decide it, with the figures below taken from ``study/gain_budget/results.csv`` and ``results_pin.csv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1 supply current
+     - Two tails of 1.12 mA and two quad sinks of 0.22 mA add up to 2.68 mA, more than the 2.40 mA that the description gave for the whole core at tt, so either the current was not measured whole or fast_hot_high_res draws about 3.06 mA.
+     - high
+     - The description was wrong, not the measurement. 1.12 mA is the tail's mirror ratio. The tail sits at 0.17 V against the reference diode's VGS, so it carries 0.88 mA at tt and 0.96 mA at fast_hot_high_res. The operating-point currents add up to the measured supply current, which holds every branch fed from vdd. The sizer must model the mirror at the tail's own VDS.
+     - ``tail_op_ma`` and ``idd_op_ma`` of ``f8_chosen`` at every corner.
+   * - F2 gm row on a 2.09 GHz bench
+     - Gain times IF corner, which follows gm times the division at the fold, spreads -28 % to +23 % over the six corners, while the trim holds only the replica doublet, so the gm row cannot hold ±5 %.
+     - medium
+     - The estimate took cap_cmim as fixed, but every corner of the specification moves cornerCAP with cornerRES. The current through the coupling capacitors at 2.09 GHz (LO frozen) reads 4.82 to 5.10 mS over the six corners and the three crossings, ±2.8 % about its mean, against 5.73 to 6.06 mS from the doublet drains. That spread is still half the gm window, so the transconductance bench must read the current through the coupling capacitors, and the trim step must run that bench on the whole block rather than trim the replica.
+     - ``gm_fold_ms`` and ``gm_rf_ms`` of ``f8_chosen``. Not built yet: ``mixer:spec:gm*`` and ``dubsy:trim_table``.
+   * - F3 resistor crossings
+     - The gain at fast_hot_high_res has 0.13 dB of margin, so fast and hot at 1.08 V with the low rppd corner loses about 1 dB more than any corner run.
+     - high
+     - The six corners do carry cornerRES and cornerCAP (the load reads 1367 to 1693 ohm over them). The crossings fast_hot_low_res and slow_hot_low_res (1.08 V, 85 °C, rppd and cap_cmim at bcs) read 9.86 and 9.94 dB on ``f8_chosen``, which is below the row there. They are not corners of the specification, so they do not gate sign-off, but the plan's crossing study will meet them. No fix yet. The case is a listed miss.
+     - Crossing runs of ``f8_chosen``. ``dubsy:miss:gain_crossing_low_res``.
+   * - F4 IF corner window
+     - Temperature, rppd and cap_cmim together use nearly the whole window, so extracted capacitance on ifp and ifn pushes fast_hot_high_res below 33.75 MHz.
+     - high
+     - The IF capacitor of ``f8_chosen`` is set for equal margin at both ends, 34.4 to 55.0 MHz against 33.75 to 56.25 MHz. 30 fF more on each IF node moved the low end of ``f6_centred`` by 1.1 % (34.16 to 33.79 MHz), which is about half the margin. Wiring on ifp and ifn is budgeted at 30 fF a node, and the IF capacitor is set again from the extracted block.
+     - ``f6_if30``. Not built yet: ``mixer:spec:if_corner*`` after extraction.
+   * - F5 noise bench
+     - The quasi-static noise figure is a frozen-LO .noise read at the IF frequency. Through the coupling capacitors the RF path is a band-pass there, so noise behind the fold is referred to the input about 3 times too high, and the PMOS loads and sinks add noise that the plain core does not have.
+     - high for the stretch row, which gates nothing
+     - The noise model must take the input path at RF and the output behind the switches, and it is built with the noise bench. No run yet.
+     - Not built yet: ``dubsy:noise_model``.
+   * - F6 quad slew at the fold
+     - The switch-source node is pulled down only by its 0.22 mA sink, so it falls at about 1.1 V/ns against an LO edge of 4 V/ns, and extracted capacitance there costs more gain than the 0.13 dB margin of ``f6_centred``.
+     - medium
+     - Confirmed on ``f6_centred``: 30 fF on each switch-source node cost 0.57 dB at fast_hot_high_res (10.13 to 9.57 dB). Small caps from ifp and ifn to ground remove the LO ripple that the differential IF capacitor leaves on the switch drains, and bought 0.7 and 0.9 dB at slow_hot and fast_hot_high_res (``f7_if_cm``). ``f8_chosen`` with 30 fF on each switch-source node reads 10.41 dB at its worst corner. Wiring on sp and sn is budgeted at 30 fF a node.
+     - ``f6_sp30``, ``f6_sp60``, ``f8_sp30``.
+   * - F7 swing at the bench level
+     - At -24 dBm a tone the signal current a side reaches about 0.18 mA against a quad current of 0.19 mA at slow_cold_low_res, and the tails swing ±27 mV against a 13 mV margin, so the two-power check may not sit on a slope of 3.
+     - medium
+     - The IF-corrected IIP3 of ``f8_chosen`` reads -4.02, -3.99, -3.94 and -3.87 dBm at -36, -30, -24 and -18 dBm a tone at slow_cold_low_res, and -2.72, -2.68, -2.70 and -2.90 dBm at fast_cold, so the product keeps a slope of 3 within 0.07 over the bench levels and the case does not hold for the reading. The tail swing is inside those runs. The tail margin is taken up again with mismatch in F8.
+     - Power runs of ``f8_chosen`` at slow_cold_low_res and fast_cold in ``results_pin.csv``.
+   * - F8 level stand-ins and mismatch
+     - locm comes from a one-finger switch replica, whose threshold sigma of about 7 mV is half the 13 mV sink margin, and the 40-run offset Monte Carlo reads only the output offset, which an AC-coupled core keeps small whatever the sinks do.
+     - medium
+     - The replicas of the bias cell are sized for matching, and the mismatch bench also reads the least VDS less vdss of every tail and sink.
+     - Not built yet: ``dubsy:cell:bias`` and ``mixer:spec:offset*``.

@@ -1,146 +1,190 @@
 Gain budget study
 =================
 
-The core below is the best schematic point we found for the gain budget. It is a
-K = 2 doublet feeding a 16 um quad, with PMOS bleed taking most of the doublet
-current before the switches, so the rppd loads can be large without a large drop.
-Every device in the signal path is a kit device (sg13_lv_nmos, sg13_lv_pmos, rppd,
-cap_cmim). It meets the gain row with 1.9 dB to spare and the current row at all six
-corners with locm at 0.95 V. It misses the IIP3 row at every corner, and two of its
-mirrors are not yet robust enough to stand as a design.
+The core that the sizer will solve is a folded core. The multi-tanh doublet works into PMOS loads of its own, and its RF current reaches the switching quad through two cap_cmim coupling capacitors, while the quad draws its DC current from NMOS sinks. Each path is then three devices high from the 1.08 V supply instead of four. Point ``f8_chosen`` meets the conversion gain, IIP3 and current rows at all six corners of the specification on the schematic, with every device in the signal path a kit device, and leaves 0.40 mA of the 3 mA budget for the bias cell. No stacked core that we tried came close on IIP3. This page gives the chosen point first, then how the figures are read, then the three attempts that the linearity issue asked for and the earlier points.
 
-Point p5_rfcm_track
--------------------
+Point f8_chosen
+---------------
 
 =====================  ===============================================================
 group                  devices and bias
 =====================  ===============================================================
-doublet                K = 2, 16 um (ng 8) and 32 um (ng 16), L = 0.13 um
-tails                  2 x 80 um (ng 16), L = 0.5 um, 1.0 mA each at tt, 20:1 from a
-                       50 uA reference into a 4 um diode
-bleed                  PMOS 48 um (ng 8), L = 0.5 um, into each switch-source node,
-                       0.8 of a tail by ratio from a 3 um diode on the same reference
+doublet                K = 5, 18 um (ng 9) and 90 um (ng 45), L = 0.13 um
+tails                  2 x 388 um (ng 97), L = 0.3 um, 1.12 mA each by mirror ratio
+                       from a 50 uA reference, 0.88 mA in the operating point at tt
+fold loads             PMOS 128 um (ng 16), L = 0.2 um, gates at the drain common
+                       mode through two rppd of w = 0.5 um, l = 40 um (about 20 kohm)
+coupling capacitors    cap_cmim 48 um x 48 um (3.5 pF, 22 ohm at 2.09 GHz), one a side
+quad sinks             2 x 97 um (ng 24), L = 0.3 um, 0.22 mA each at tt
 quad                   16 um (ng 8), L = 0.13 um
-loads                  rppd w = 2 um, l = 13.35 um, b = 0 (1.76 kohm at tt, 1.57 kohm
-                       at bcs and -45 C, 1.95 kohm at wcs and 85 C)
-IF capacitor           one cap_cmim 25 um x 25 um between ifp and ifn
-rfcm                   diode replica of the small doublet device (1.6 um, 1/10 of its
-                       current) standing on a 0.25 V level, 0.79 V to 0.92 V
-locm                   0.95 V at every corner, 0.13 V below the lowest supply
+loads                  rppd w = 2 um, l = 11.55 um (1.53 kohm at tt, 1.37 kohm at bcs
+                       and -45 °C, 1.69 kohm at wcs and 85 °C)
+IF capacitors          one cap_cmim 26.8 um x 26.8 um between ifp and ifn, and one of
+                       8 um x 8 um from each IF node to ground
+rfcm                   diode replica of the small doublet device (1.8 um) standing on
+                       a level of 0.16 V x T / 300 K, 0.67 V to 0.79 V
+locm                   diode replica of one switch finger at the quad's DC current
+                       density standing on 0.16 V, 0.62 V to 0.78 V
 LO                     0.3 V a leg
 =====================  ===============================================================
 
-The reference current is moved at each corner until the gm of a replica doublet
-(drains held at 0.6 V) equals its tt value of 8.58 mS. This stands in for the
-constant-gm cell with its trim. A fixed reference would raise gm at -45 C and flatter
-exactly the corners the case is about. The tail currents it gives are in the table.
+The fold loads are diodes for the common mode and current sources for the signal, because their gate node sits at the midpoint of the two rppd resistors and is a virtual ground for the differential signal. The drain common mode therefore settles one VSG below vdd without an amplifier, and each load carries exactly the DC current of its side. The coupling capacitors are sized against the switch-source impedance, which is about 255 ohm at 2.09 GHz with the LO frozen (253 to 265 ohm over the corners). At 22 ohm they add about 9 % in series, and the pair takes 4,608 um². Their bottom plate goes to the switch-source side, where the impedance is low, because the kit's cap_cmim model has no bottom-plate capacitance and the layout will add it.
 
-=================== ========= ========= ========= =========== ========= ============
-corner              gain (dB) idd (mA)  IIP3      IIP3 less   tail (mA) tail VDS min
-                                        (dBm)     spur (dBm)            / vdss (V)
-=================== ========= ========= ========= =========== ========= ============
-tt                  15.15     1.98      -8.8      -9.0        1.00      0.22 / 0.20
-slow_hot            12.73     2.13      -8.3      -8.2        1.15      0.19 / 0.24
-slow_hot_high       15.64     2.18      -8.1      -8.2        1.13      0.22 / 0.24
-fast_cold           14.56     1.82      -10.9     -10.2       0.89      0.25 / 0.16
-slow_cold_low_res   14.65     1.75      -9.3      -9.6        0.92      0.20 / 0.16
-fast_hot_high_res   11.92     2.17      -8.7      -8.5        1.10      0.22 / 0.24
-=================== ========= ========= ========= =========== ========= ============
+The two small capacitors from the IF nodes to ground take the common-mode LO ripple off the switch drains, which the differential IF capacitor cannot do. They bought 0.7 dB at slow_hot and 0.9 dB at fast_hot_high_res (``f6_centred`` against ``f7_if_cm``).
 
-Gain and IIP3 are read at -30 dBm (a tone), current with the LO running and no RF.
-IIP3 is Pin + (P1 - P3)/2 and is not corrected for the IF response. The second IIP3
-column subtracts the 30 MHz phasor of the single-tone run, which is the third
-harmonic of the tone mixed by the third LO harmonic. It moves the figure by less
-than 0.7 dB. The tail VDS is the minimum over the window with the LO running, and
-vdss is the PSP saturation voltage at the frozen-LO operating point.
+================= ====== ===== ========= ======== ======== ============ ======= =========
+corner            vdd    temp  gain (dB) idd (mA) IIP3     IIP3 IF-     step    IF corner
+                  (V)    (°C)                     raw      corrected    (dB)    (MHz)
+                                                  (dBm)    (dBm)
+================= ====== ===== ========= ======== ======== ============ ======= =========
+tt                1.2    27    11.15     2.41     -1.7     -2.5         -0.01   43.6
+slow_hot          1.08   85    11.16     2.50     -2.8     -3.8         -0.03   34.9
+slow_hot_high     1.32   85    11.71     2.57     -1.2     -2.1         0.03    35.8
+fast_cold         1.32   -45   10.90     2.25     -2.2     -2.7         -0.03   55.0
+slow_cold_low_res 1.08   -45   10.76     2.08     -3.5     -4.0         0.04    54.8
+fast_hot_high_res 1.08   85    11.01     2.60     -2.6     -3.6         -0.03   34.4
+================= ====== ===== ========= ======== ======== ============ ======= =========
+
+The worst corners are slow_cold_low_res for gain (10.76 dB) and IIP3 (-4.0 dBm IF-corrected) and fast_hot_high_res for current (2.60 mA). The IF corner stays inside 45 MHz ±25 % with about 2 % to spare at each end, although that row was not part of this study. The step column is the IIP3 read at -24 dBm a tone less the one read at -30 dBm.
+
+=================== ================ ================== ===============
+corner              tail VDS / vdss  doublet VDS / vdss sink VDS / vdss
+                    (V)              (V)                (V)
+=================== ================ ================== ===============
+tt                  0.170 / 0.132    0.451 / 0.154      0.186 / 0.132
+slow_hot            0.169 / 0.151    0.297 / 0.169      0.164 / 0.151
+slow_hot_high       0.202 / 0.150    0.501 / 0.164      0.192 / 0.150
+fast_cold           0.155 / 0.107    0.623 / 0.133      0.202 / 0.107
+slow_cold_low_res   0.117 / 0.104    0.331 / 0.129      0.168 / 0.104
+fast_hot_high_res   0.192 / 0.154    0.377 / 0.178      0.178 / 0.154
+=================== ================ ================== ===============
+
+The tail VDS is the least over the conversion window with the LO running, and the other two are operating-point values with the LO at locm. The thinnest margins are 13 mV for the tails at slow_cold_low_res and 13 mV for the sinks at slow_hot, which is why rfcm and locm must follow the corner (attempt 1 below). The review of the folded core (``doc/design_review.rst``) holds what these margins mean for mismatch.
 
 The figures come from::
 
     cd study/gain_budget
-    ../../.venv/bin/python gain_budget.py p5_rfcm_track --benches gain,supply,twotone
+    ../../.venv/bin/python gain_budget.py f8_chosen
 
-It needs ngspice and $PDK_ROOT, writes one folder a corner under runs/ (four
-ngspice processes at a time, one thread each) and updates results.csv. The deck is
-core.sp.j2 and the points are in points.toml.
+It needs ngspice and $PDK_ROOT, writes one folder a corner under runs/ (four ngspice processes at a time, one thread each, through ``dubsy.spice``) and updates results.csv. A six-corner point takes about 40 s of wall time on eight cores. The deck is core.sp.j2, and the points are in points.toml (stacked) and points_folded.toml (folded).
 
-What the bench holds ideal
---------------------------
+How the figures are read
+------------------------
 
-The 50 uA reference and its per-corner servo, the 0.6 V drains of the trim replica,
-the 0.25 V level under the rfcm replica and the voltage-controlled source that
-follows it, locm, the LO and the RF source (25 ohm a leg) are ideal. The measured
-current contains the loads, bleed, tails, the 50 uA reference, the bleed reference
-branch and the rfcm replica. The beta-multiplier itself, its start-up and the locm
-generator are not in it, so they have 0.8 mA of the 3 mA row at slow_hot_high.
+Gain is read at -30 dBm (a tone at 2.09 GHz), IIP3 from tones at 2.08 and 2.09 GHz at -30 dBm each, and current with the LO running and no RF, each on a 100 ns window after 30 ns, with a 5 ps step. The raw IIP3 is Pin + (P1 - P3)/2. The IF-corrected IIP3, the binding figure, refers the 10 MHz tone and the 30 MHz product to the input with the core's own IF response, Pin + (P1 - P3 - G10 + G30)/2. G10 and G30 come from an .ac run with the LO frozen (one switch of each pair on) and a differential current driven into the IF port. We drive the IF port because a folded core seen from its RF port is a band-pass that rises through the IF band, so its RF-to-IF response is not an IF response. On every stacked point the two responses agree, and so do the two corrected readings (``iip3_if_dbm`` and ``iip3_if_rf_dbm`` in results.csv). The IF corner is read from the same IF-port response as the -3 dB point relative to 1 MHz, by ``dubsy.response``.
 
-Points tried
-------------
+Each point also runs the two-tone bench at -24 dBm, 6 dB above. A corner whose two corrected readings differ by more than 0.5 dB is marked ``step`` in the ``flagged`` column and does not count. The intercept formula and the agreement test are ``dubsy.linearity`` with their tests in tests/test_linearity.py.
 
-Each row is a full six-corner run with the deck as committed. The worst gain and its
-corner, the highest current and the IIP3 range are given.
+At tt each point also sweeps the differential input over ±0.1 V with the LO at locm, once on the trim replica (drains held at 0.6 V) and once on the doublet inside the core, and fits a fifth-order polynomial. The static intercept is sqrt(4/3 |a1/a3|) as source EMF, turned into available power from 50 ohm. results.csv holds both (``static_replica_dbm``, ``static_core_dbm``). On a folded core the in-core sweep sees the drains loaded at DC by the common-mode resistors alone, so its figure is not comparable with the stacked ones.
 
-==================  ==========================================  ============  ======  ===============
-point               change from the row above it or its base    worst gain    idd     IIP3 (dBm)
-                                                                (dB)          max
-==================  ==========================================  ============  ======  ===============
-p0_probe_real       probe sizes, real loads (1.1 kohm), locm    3.9 fhhr      2.15    not run
+What the bench holds ideal: the 50 uA reference and the per-corner servo that moves it until the replica doublet's gm equals its tt value (a stand-in for the constant-gm cell and its trim), the 0.6 V drains of that replica, the levels under the rfcm and locm replicas and the voltage-controlled sources that follow them, the LO and the RF source (25 ohm a leg). The measured current contains everything fed from vdd: loads, fold loads, tails, sinks, the reference, the PMOS bias line and both replicas. Its operating-point value agrees with the branch currents (``idd_op_ma``, ``tail_op_ma``).
+
+Attempts
+--------
+
+The plain Gilbert core of the earlier study, point ``p5_rfcm_track`` (below), met gain and current with IIP3 at -8.6 to -11.3 dBm IF-corrected. Its doublet is linear enough alone (+3.1 dBm static at tt for the K = 5 doublet of the folded core, -0.9 dBm for the K = 2 doublet of p5), so the loss is in the stack. The doublet works at or below vdss with its drain on the switch-source nodes, and the quad's DC current (tail less bleed, 0.10 to 0.23 mA a side) is close to the peak signal current. Three attempts followed.
+
+Attempt 1: folded switching
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+================ ================================================ ============= ============== ======== ========
+point            change                                           worst gain    IIP3 IF-       idd max  flagged
+                                                                  (dB)          corrected      (mA)
+                                                                                (dBm)
+================ ================================================ ============= ============== ======== ========
+f1_locm          first fold: K = 2, 2 x 0.8 mA, 0.3 mA sinks,     8.10 sh       -4.2 to -7.4   2.36     sh
+                 locm 0.8 V
+f2_k4            K = 4, wide tails, PMOS L = 0.2 um, locm 0.75 V, 9.74 fhhr     -3.5 to -5.1   2.51     fhhr
+                 LO 0.25 V
+f3_short_tail    tails at L = 0.3 um, rfcm level 0.21 V           8.94 fhhr     -2.7 to -4.5   2.39
+f4_k5            K = 5, 1.12 mA tails, 3.5 pF coupling, LO 0.3 V  8.10 fhhr     -1.5 to -4.5   2.70     sh
+f5_tracking      f4 with locm from a switch replica and a PTAT    10.11 fhhr    -2.4 to -4.4   2.59
+                 level under the rfcm replica
+f6_centred       f5 with the IF corner centred                    10.13 fhhr    -2.3 to -4.4   2.59
+f7_if_cm         f6 with 8 um x 8 um caps from the IF nodes to    10.75 scl     -2.1 to -4.0   2.60
+                 ground
+f8_chosen        f7 with the IF capacitor trimmed for equal       10.76 scl     -2.1 to -4.0   2.60
+                 margin at both ends of the IF window
+================ ================================================ ============= ============== ======== ========
+
+Corner abbreviations: sh is slow_hot, fhhr fast_hot_high_res, scl slow_cold_low_res. Every corner of every point is in results.csv. Points f1 to f5 and many single-corner probes behind them were run by a helper, with the probes in a copy of the study outside the repository. Those probes are not kept, and what they taught is given here as they reported it.
+
+What the fold taught:
+
+* The largest loss is the division at the fold. The doublet drain node carries about 140 fF (fold load, common-mode resistors and the doublet's own drains), which takes 15 % of the RF current from the 255 ohm switch path. At 2.09 GHz the doublet drains give 5.73 to 6.06 mS and the coupling capacitors pass 4.82 to 5.10 mS. The division is also nonlinear and costs about 2 dB of IIP3 between the doublet current and the capacitor current.
+* With the fold node shorted at RF the doublet returned to its static intercept, so the drain swing at the fold dominates the doublet's own distortion. At the ss corners the doublet needs about 0.31 V of VDS, not just vdss. The fold load needs about 110 um at L = 0.2 um to keep its VSG at or below 0.62 V, and a shorter L gives less capacitance but an output resistance near 2 kohm.
+* The sinks cannot share a fixed locm with the switches. The switch VGS spreads by about 0.15 V between fast_hot_high_res and slow_cold_low_res, so a fixed locm starves the sinks at one end or pushes the switches into triode at the other (1.5 to 2.5 dB of conversion lost). locm from a one-finger switch replica at the quad's DC density puts the switch sources at the same level at every corner. In the same way the tails need a PTAT level under the rfcm replica, because their vdss runs from 0.10 V cold to 0.15 V hot. f4 and f5 differ in these two stand-ins and their levels only, and the worst gain moved from 8.1 to 10.1 dB.
+* At a fixed load drop the quad current trades roughly dB for dB between IIP3 and gain, because it sets the switch-source impedance.
+* K = 4 instead of 2 raised the doublet's static intercept by about 2.2 dB for 1.2 dB less gm, and K = 5 added another 0.8 to 2 dB.
+
+The topology change was read once by a reviewer who saw only the requirements and the description of the folded core. The eight cases and the runs that settled them are in ``doc/design_review.rst``. Two of them changed the point: small IF capacitors to ground (f7) and the IF corner set for equal margin (f8).
+
+Attempt 2: LO amplitude at the kit's limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's process specification (SG13G2 Process Specification, section 2.1, NMOS) limits VGS of the thin-oxide devices to 1.65 V at 125 °C. We apply that limit to the gate against every terminal, the bulk included, so with locm at 0.95 V (p5) the LO may reach 0.70 V a leg. The switch sources sit above ground and the drains near the IF level, so the bulk is the binding terminal, and the limit does not move with the supply. For the folded core, with locm at 0.62 to 0.78 V, the limit would be 0.87 V a leg. The target sheet will carry the LO amplitude a leg as an input.
+
+=================== ========= ============ ============
+corner              gain (dB) IIP3 IF-     IF corner
+                              corrected    (MHz)
+                              (dBm)
+=================== ========= ============ ============
+tt                  12.15     -5.5         97
+slow_hot            10.90     -6.4         96
+slow_hot_high       13.15     -5.6         77
+fast_cold           12.92     -6.4         79
+slow_cold_low_res   12.11     -5.7         104
+fast_hot_high_res   10.18     -6.0         102
+=================== ========= ============ ============
+
+Point ``a2_lo70`` is p5 with the LO at 0.7 V. It moved IIP3 by 2.2 to 4.9 dB, to -5.5 to -6.4 dBm, and cost 1.6 to 3.0 dB of gain. The larger LO lifts the switch sources, so the mean doublet VDS over the window rose to 0.29 to 0.57 V, above vdss at every corner, but the on switch then sits in deep triode and exposes the IF node to the bleed PMOS, whose output resistance is low at the small VSD that is left. The same loading already put the IF corner of p5 at 42 to 84 MHz, and at 0.7 V it moved to 77 to 104 MHz. On the folded core, where the switch sources carry only the sink current, the helper's probes found 0.45 V a leg worse than 0.3 V, and 0.3 V better than 0.25 V by 1.8 to 2.6 dB of IIP3 at the hot corners. LO swing alone does not close the row on either core.
+
+Attempt 3: a smaller gain spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+p5 spread from 11.9 to 15.6 dB. IIP3 is referred to the input, so every dB above the worst corner costs IIP3 wherever the output side limits it. The spread of p5 has three causes:
+
+* rppd: the load runs from 1.57 kohm at bcs and -45 °C to 1.95 kohm at wcs and 85 °C, which is 1.9 dB.
+* temperature: the constant-gm servo holds the doublet gm, so temperature moves the gain only through the load's temperature coefficient, which is part of the rppd figure above.
+* switch and stack losses: at ss, 85 °C, rppd wcs, the gain is 12.7 dB at 1.08 V and 15.6 dB at 1.32 V, so the squeezed stack costs 2.9 dB at the low supply. fast_hot_high_res at 1.08 V is the worst corner for the same reason, even with the largest load.
+
+Point ``a3_short_load`` is p5 with the load shortened from 13.35 um to 8.5 um. The lower drop gave the 1.08 V corners back their headroom, so the gain spread fell from 3.7 dB to 1.3 dB (10.97 to 12.30 dB) with the worst corner at 11.0 dB, near the 10.5 dB that was aimed at. IIP3 improved by up to 2.1 dB at the hot corners, where the output side limits it, to -6.9 to -9.2 dBm away from fast_cold, but not at fast_cold (-11.3 dBm), where the starved quad limits it whatever the load. Its slow_cold_low_res corner is flagged, with the two readings 0.50 dB apart.
+
+Attempts 2 and 3 together with more quad current (``a23_lo70_bleed70``: LO 0.7 V, bleed 0.7 of the tail, loads of 1.34 kohm) reached -4.7 to -6.4 dBm with the worst gain at 9.63 dB (fast_hot_high_res). That was the best stacked point.
+
+Earlier points
+--------------
+
+These are the points of the first round of the study, run again with the present deck and benches. The worst gain and its corner, the highest current and the IF-corrected IIP3 range are given.
+
+==================  ==========================================  ============  ======  ===============  ==============
+point               change from the row above it or its base    worst gain    idd     IIP3 IF-         flagged
+                                                                (dB)          max     corrected (dBm)
+==================  ==========================================  ============  ======  ===============  ==============
+p0_probe_real       probe sizes, real loads (1.1 kohm), locm    3.9 fhhr      2.15    -3.2 to -7.6     fhhr
                     0.95 V, rfcm 0.8 V
-p1_wide             16/32 um doublet, 16 um quad, bleed 0.65,   -55.8 scl     1.82    not run
+p1_wide             16/32 um doublet, 16 um quad, bleed 0.65,   -55.4 scl     1.81    -6.2 to -25.9    sh, shh, scl
                     1.2 kohm, rfcm 0.7 V
-p2_rfcm             p1 with rfcm 0.85 V                         8.2 fhhr      2.13    not run
-p3_bleed75          bleed 0.75, 1.41 kohm                       10.1 fhhr     2.14    not run
-p4_bleed80          bleed 0.8, 1.76 kohm                        10.2 fhhr     2.14    not run
-p5_rfcm_track       p4 with rfcm from the diode replica         11.9 fhhr     2.18    -8.1 to -10.9
-p6_wide_tail        p5 with 160 um tails, 0.28 V level          -40.3 fc      1.93    -7.2 to -25
-p7_narrow_doublet   8/16 um doublet, 120 um tails, bleed 0.75   9.0 fc        2.19    -5.9 to -11.8
+p2_rfcm             p1 with rfcm 0.85 V                         8.2 fhhr      2.13    -6.3 to -9.2     fhhr
+p3_bleed75          bleed 0.75, 1.41 kohm                       10.1 fhhr     2.14    -7.0 to -10.2    scl
+p4_bleed80          bleed 0.8, 1.76 kohm                        10.2 fhhr     2.14    -7.8 to -11.4    fhhr
+p5_rfcm_track       p4 with rfcm from the diode replica         11.9 fhhr     2.18    -8.6 to -11.3
+p6_wide_tail        p5 with 160 um tails, 0.28 V level          -40.3 fc      1.93    -7.7 to -25.7    fc
+p7_narrow_doublet   8/16 um doublet, 120 um tails, bleed 0.75   9.0 fc        2.19    -6.6 to -12.2    fhhr
                     with L = 1 um PMOS, 1.41 kohm
-p8_k3               p7 with K = 3                               8.8 fc        2.13    -5.6 to -11.2
-p9_probe_doublet    p7 with 12/24 um doublet at 1.15 mA         10.2 fhhr     2.50    -6.6 to -10.5
-p10_long_bleed      p5 with 120 um tails and L = 1 um bleed     6.2 fc        2.08    -6.8 to -17.1
-==================  ==========================================  ============  ======  ===============
+p8_k3               p7 with K = 3                               8.8 fc        2.13    -6.3 to -11.7    fhhr
+p9_probe_doublet    p7 with 12/24 um doublet at 1.15 mA         10.2 fhhr     2.50    -7.4 to -10.9    scl
+p10_long_bleed      p5 with 120 um tails and L = 1 um bleed     6.2 fc        2.08    -7.4 to -17.5    fc, fhhr
+==================  ==========================================  ============  ======  ===============  ==============
 
-Corner abbreviations: fhhr is fast_hot_high_res, scl slow_cold_low_res and fc
-fast_cold. Every corner of every point is in results.csv, with the operating-point
-voltages beside the figures.
+shh is slow_hot_high and fc fast_cold. The bleed of the stacked points takes part of the tail current before the quad so that the loads can be large at a small drop. Gain there is close to (2/pi)(gm/It)(D/(1 - f)), where D is the load drop that the stack allows and f the bleed fraction, and the bleed fraction was the lever that bought gain. It also starved the quad, and its mirror, whose drain voltages differ from its reference's, took 77 to 88 % of the tail over the corners of p5. With wider tails or a longer bleed PMOS (p6, p10) it took the whole tail current at fast_cold and the gain collapsed.
 
-What it means for the budget
-----------------------------
+Where the distortion arises
+---------------------------
 
-The gain budget closes at schematic level once the bleed carries most of the tail
-current. Gain is close to (2/pi)(gm/It)(D/(1 - f)), where D is the load drop that
-the stack at 1.08 V allows and f the bleed fraction. Neither the tail current nor
-the load value alone buys gain at a fixed drop. Raising f from 0.48 to 0.8 let the
-load go from 1.1 kohm to 1.76 kohm at a lower drop (0.30 V at tt instead of 0.66 V),
-and that is the lever that bought the margin. Lowering locm to 0.95 V costs the
-lower stack, not the load, and the fix there was an rfcm that follows the doublet VGS.
-With a fixed rfcm, fast_hot_high_res starved the doublet between a high tail node and
-a low IF node (p2 to p4), and the replica took it from 10.2 dB to 11.9 dB. The review's
-"gm 5 % low" is not a separate run here. It would cost 0.45 dB and leave 11.5 dB
-at the worst corner.
-
-The case does not hold for gain and current, but the budget is not closed. Three
-things stand against p5:
-
-* IIP3 is -8.1 to -10.9 dBm against the -5 dBm row, and fast_cold is the worst
-  corner at every point because the held gm leaves the doublet its lowest current
-  and overdrive there. Trading gain for overdrive (p7, p8) reached -5.6 dBm at best
-  and took fast_cold below 10 dB, so at this current we found no point that meets
-  gain and IIP3 together. IIP3 is now the binding row.
-* The bleed ratio of 0.8 has little margin. The tails sit at about 0.22 V while
-  their reference diode sits at its VGS, and the bleed reference NMOS sits at the
-  VSG of the PMOS diode, so the bleed takes about 0.83 of the tail at tt. With wider
-  tails or a longer bleed PMOS (p6, p10) the bleed took the whole tail current at
-  fast_cold and the gain collapsed. The tail and bleed mirrors need matched drain
-  voltages (a cascode or a replica-biased reference) before this ratio can be used.
-* The tails are below the PSP saturation voltage at the three 85 C corners
-  (0.19 V against 0.24 V at slow_hot), so the saturation margin asked for is not
-  there. Wider tails (p6, p10) fixed the margin and broke the bleed ratio as above.
+The sizer's IIP3 expression (first reference paper, section IV) describes the transconductor alone, through its overdrive and modulation factor. On the folded core that term is the doublet's static intercept, +3.1 dBm at tt for ``f8_chosen``, while the core reads -2.5 dBm IF-corrected. Taking the two as cascaded intercepts, 1/P = 1/P_doublet + 1/P_rest, the rest of the core (the nonlinear division at the fold, the drain swing there and the quad's current against the signal current) sits near -1.1 dBm at tt. The sizer must therefore add a second term for the fold and the quad, set by the quad current, the switch-source impedance and the fold capacitance, and check it against these runs. On the stacked core the output side dominated, and the doublet's term alone (-0.9 dBm static for p5) would have predicted a pass by about 4 dB.
 
 What was not run
 ----------------
 
-Only the conversion, supply and two-tone benches ran, on the schematic, with a
-5 ps step, 30 ns of settling and a 100 ns window. The IF corner (.ac), the
-transconductance bench, extraction, mismatch and noise were not run. The IF pole of
-p5 is expected near 48 MHz from 2 x 1.76 kohm and about 0.94 pF before switch and
-wiring capacitance, and it was not simulated. p0 to p4 ran the gain bench only.
+Only the schematic ran, with the conversion, supply and two-tone benches and the frozen-LO .ac runs, at a 5 ps step with 30 ns of settling and a 100 ns window. The transconductance bench, extraction, mismatch and noise were not run, and the bias cell is a stand-in. The crossings of the specification's ranges ran only for ``f8_chosen`` and only at three crossings (review case F3). The power runs at -36 and -18 dBm ran only for ``f8_chosen`` at slow_cold_low_res and fast_cold (review case F7), and their rows are in results_pin.csv. The coupling capacitors' bottom-plate capacitance and all wiring are missing from the deck apart from the probe points with added capacitance. Single-corner probes made while choosing the attempts, including the helper's probes, are not kept.
