@@ -110,7 +110,7 @@ The decks in ``study/bias_mismatch`` hold a bare beta-multiplier with the sizes 
 Review of the folded core
 -------------------------
 
-The folded core of the gain budget study (``doc/gain_budget.rst``, point ``f8_chosen``) changes the plan's topology, so its description was read once more by a reviewer who saw only the requirements and that description, in the form it had at point ``f6_centred``. The reviewer ran no simulations. Eight cases came back. Each was then run on the study's deck where a run could decide it, with the figures below taken from ``study/gain_budget/results.csv`` and ``results_pin.csv``.
+The folded core of the gain budget study (``doc/gain_budget.rst``, point ``f8_chosen``) changes the plan's topology, so its description had one more review pass that saw only the requirements and that description, in the form it had at point ``f6_centred``. That pass ran no simulations. Eight cases came back. Each was then run on the study's deck where a run could decide it, with the figures below taken from ``study/gain_budget/results.csv`` and ``results_pin.csv``.
 
 .. list-table::
    :header-rows: 1

@@ -107,7 +107,7 @@ f8_chosen        f7 with the IF capacitor trimmed for equal       10.76 scl     
                  margin at both ends of the IF window
 ================ ================================================ ============= ============== ======== ========
 
-Corner abbreviations: sh is slow_hot, fhhr fast_hot_high_res, scl slow_cold_low_res. Every corner of every point is in results.csv. Points f1 to f5 and many single-corner probes behind them were run by a helper, with the probes in a copy of the study outside the repository. Those probes are not kept, and what they taught is given here as they reported it.
+Corner abbreviations: sh is slow_hot, fhhr fast_hot_high_res, scl slow_cold_low_res. Every corner of every point is in results.csv. Points f2 to f5 came out of a separate exploration with many single-corner probes, run in a copy of the study outside the repository. Those probes are not kept, and what they taught is given here as that exploration recorded it.
 
 What the fold taught:
 
@@ -117,7 +117,7 @@ What the fold taught:
 * At a fixed load drop the quad current trades roughly dB for dB between IIP3 and gain, because it sets the switch-source impedance.
 * K = 4 instead of 2 raised the doublet's static intercept by about 2.2 dB for 1.2 dB less gm, and K = 5 added another 0.8 to 2 dB.
 
-The topology change was read once by a reviewer who saw only the requirements and the description of the folded core. The eight cases and the runs that settled them are in ``doc/design_review.rst``. Two of them changed the point: small IF capacitors to ground (f7) and the IF corner set for equal margin (f8).
+The topology change had one review pass that saw only the requirements and the description of the folded core. The eight cases and the runs that settled them are in ``doc/design_review.rst``. Two of them changed the point: small IF capacitors to ground (f7) and the IF corner set for equal margin (f8).
 
 Attempt 2: LO amplitude at the kit's limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -137,7 +137,7 @@ slow_cold_low_res   12.11     -5.7         104
 fast_hot_high_res   10.18     -6.0         102
 =================== ========= ============ ============
 
-Point ``a2_lo70`` is p5 with the LO at 0.7 V. It moved IIP3 by 2.2 to 4.9 dB, to -5.5 to -6.4 dBm, and cost 1.6 to 3.0 dB of gain. The larger LO lifts the switch sources, so the mean doublet VDS over the window rose to 0.29 to 0.57 V, above vdss at every corner, but the on switch then sits in deep triode and exposes the IF node to the bleed PMOS, whose output resistance is low at the small VSD that is left. The same loading already put the IF corner of p5 at 42 to 84 MHz, and at 0.7 V it moved to 77 to 104 MHz. On the folded core, where the switch sources carry only the sink current, the helper's probes found 0.45 V a leg worse than 0.3 V, and 0.3 V better than 0.25 V by 1.8 to 2.6 dB of IIP3 at the hot corners. LO swing alone does not close the row on either core.
+Point ``a2_lo70`` is p5 with the LO at 0.7 V. It moved IIP3 by 2.2 to 4.9 dB, to -5.5 to -6.4 dBm, and cost 1.6 to 3.0 dB of gain. The larger LO lifts the switch sources, so the mean doublet VDS over the window rose to 0.29 to 0.57 V, above vdss at every corner, but the on switch then sits in deep triode and exposes the IF node to the bleed PMOS, whose output resistance is low at the small VSD that is left. The same loading already put the IF corner of p5 at 42 to 84 MHz, and at 0.7 V it moved to 77 to 104 MHz. On the folded core, where the switch sources carry only the sink current, the exploration's probes found 0.45 V a leg worse than 0.3 V, and 0.3 V better than 0.25 V by 1.8 to 2.6 dB of IIP3 at the hot corners. LO swing alone does not close the row on either core.
 
 Attempt 3: a smaller gain spread
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -187,4 +187,4 @@ The sizer's IIP3 expression (first reference paper, section IV) describes the tr
 What was not run
 ----------------
 
-Only the schematic ran, with the conversion, supply and two-tone benches and the frozen-LO .ac runs, at a 5 ps step with 30 ns of settling and a 100 ns window. The transconductance bench, extraction, mismatch and noise were not run, and the bias cell is a stand-in. The crossings of the specification's ranges ran only for ``f8_chosen`` and only at three crossings (review case F3). The power runs at -36 and -18 dBm ran only for ``f8_chosen`` at slow_cold_low_res and fast_cold (review case F7), and their rows are in results_pin.csv. The coupling capacitors' bottom-plate capacitance and all wiring are missing from the deck apart from the probe points with added capacitance. Single-corner probes made while choosing the attempts, including the helper's probes, are not kept.
+Only the schematic ran, with the conversion, supply and two-tone benches and the frozen-LO .ac runs, at a 5 ps step with 30 ns of settling and a 100 ns window. The transconductance bench, extraction, mismatch and noise were not run, and the bias cell is a stand-in. The crossings of the specification's ranges ran only for ``f8_chosen`` and only at three crossings (review case F3). The power runs at -36 and -18 dBm ran only for ``f8_chosen`` at slow_cold_low_res and fast_cold (review case F7), and their rows are in results_pin.csv. The coupling capacitors' bottom-plate capacitance and all wiring are missing from the deck apart from the probe points with added capacitance. Single-corner probes made while choosing the attempts, including those of the exploration, are not kept.
