@@ -1,7 +1,7 @@
 Gain budget study
 =================
 
-The core that the sizer will solve is a folded core. The multi-tanh doublet works into PMOS loads of its own, and its RF current reaches the switching quad through two cap_cmim coupling capacitors, while the quad draws its DC current from NMOS sinks. Each path is then three devices high from the 1.08 V supply instead of four. Point ``f8_chosen`` meets the conversion gain, IIP3 and current rows at all six corners of the specification on the schematic, with every device in the signal path a kit device, and leaves 0.40 mA of the 3 mA budget for the bias cell. No stacked core that we tried came close on IIP3. This page gives the chosen point first, then how the figures are read, then the three attempts that the linearity issue asked for and the earlier points.
+The core that the sizer will solve is a folded core. The multi-tanh doublet works into PMOS loads of its own, and its RF current reaches the switching quad through two cap_cmim coupling capacitors, while the quad draws its DC current from NMOS sinks. Each path is then three devices high from the 1.08 V supply instead of four. Point ``f8_chosen`` meets the conversion gain, IIP3 and current rows at all six corners of the specification on the schematic, with every device in the signal path a kit device, and leaves 0.40 mA of the 3 mA budget for the bias cell. No stacked core that we tried came close on IIP3.
 
 Point f8_chosen
 ---------------
@@ -28,7 +28,7 @@ locm                   diode replica of one switch finger at the quad's DC curre
 LO                     0.3 V a leg
 =====================  ===============================================================
 
-The fold loads are diodes for the common mode and current sources for the signal, because their gate node sits at the midpoint of the two rppd resistors and is a virtual ground for the differential signal. The drain common mode therefore settles one VSG below vdd without an amplifier, and each load carries exactly the DC current of its side. The coupling capacitors are sized against the switch-source impedance, which is about 255 ohm at 2.09 GHz with the LO frozen (253 to 265 ohm over the corners). At 22 ohm they add about 9 % in series, and the pair takes 4,608 um². Their bottom plate goes to the switch-source side, where the impedance is low, because the kit's cap_cmim model has no bottom-plate capacitance and the layout will add it.
+The fold loads are diodes for the common mode and current sources for the signal, because their gate node sits at the midpoint of the two rppd resistors and is a virtual ground for the differential signal. The drain common mode therefore settles one VSG below vdd without an amplifier, and each load carries exactly the DC current of its side. The coupling capacitors are sized against the switch-source impedance, which the exploration's probes (not kept) read as about 255 ohm at 2.09 GHz with the LO frozen, 253 to 265 ohm over the corners. At 22 ohm they add about 9 % in series, and the pair takes 4,608 um². The kit's cap_cmim model has no bottom-plate capacitance, so the layout must put the bottom plate on the switch-source side, where the impedance is low.
 
 The two small capacitors from the IF nodes to ground take the common-mode LO ripple off the switch drains, which the differential IF capacitor cannot do. They bought 0.7 dB at slow_hot and 0.9 dB at fast_hot_high_res (``f6_centred`` against ``f7_if_cm``).
 
@@ -75,7 +75,7 @@ Gain is read at -30 dBm (a tone at 2.09 GHz), IIP3 from tones at 2.08 and 2.09 G
 
 Each point also runs the two-tone bench at -24 dBm, 6 dB above. A corner whose two corrected readings differ by more than 0.5 dB is marked ``step`` in the ``flagged`` column and does not count. The intercept formula and the agreement test are ``dubsy.linearity`` with their tests in tests/test_linearity.py.
 
-At tt each point also sweeps the differential input over ±0.1 V with the LO at locm, once on the trim replica (drains held at 0.6 V) and once on the doublet inside the core, and fits a fifth-order polynomial. The static intercept is sqrt(4/3 |a1/a3|) as source EMF, turned into available power from 50 ohm. results.csv holds both (``static_replica_dbm``, ``static_core_dbm``). On a folded core the in-core sweep sees the drains loaded at DC by the common-mode resistors alone, so its figure is not comparable with the stacked ones.
+At tt each point also sweeps the differential input over ±0.1 V with the LO at locm, once on the trim replica (drains held at 0.6 V) and once on the doublet inside the core, and fits a fifth-order polynomial. The static intercept is sqrt(4/3 abs(a1/a3)) as source EMF, turned into available power from 50 ohm. results.csv holds both (``static_replica_dbm``, ``static_core_dbm``). On a folded core the in-core sweep sees the drains loaded at DC by the common-mode resistors alone, so its figure is not comparable with the stacked ones.
 
 What the bench holds ideal: the 50 uA reference and the per-corner servo that moves it until the replica doublet's gm equals its tt value (a stand-in for the constant-gm cell and its trim), the 0.6 V drains of that replica, the levels under the rfcm and locm replicas and the voltage-controlled sources that follow them, the LO and the RF source (25 ohm a leg). The measured current contains everything fed from vdd: loads, fold loads, tails, sinks, the reference, the PMOS bias line and both replicas. Its operating-point value agrees with the branch currents (``idd_op_ma``, ``tail_op_ma``).
 
