@@ -11,6 +11,10 @@ class ResponseError(ValueError):
     pass
 
 
+class NoCornerError(ResponseError):
+    """The gain never falls by the asked drop inside the sweep."""
+
+
 def read_response(path):
     """Frequency and gain in dB below one header line (ngspice wrdata of a real vector)."""
     try:
@@ -56,7 +60,7 @@ def corner_hz(frequency, gain_db, drop_db=3.0, reference_hz=REFERENCE_HZ):
     above = frequency > reference_hz
     points = np.flatnonzero(above & (gain_db <= level))
     if points.size == 0:
-        raise ResponseError(f"gain stays within {drop_db:g} dB of its {reference_hz:g} Hz value "
+        raise NoCornerError(f"gain stays within {drop_db:g} dB of its {reference_hz:g} Hz value "
                             f"up to {frequency[-1]:g} Hz")
     index = points[0]
     low, high = index - 1, index

@@ -43,7 +43,7 @@ def test_rising_response_has_no_corner():
     # a band-pass seen from the RF port of an AC-coupled core rises through the IF band
     frequency = sweep()
     gain = 20 * np.log10(frequency / 1e8)
-    with pytest.raises(ResponseError, match="stays within"):
+    with pytest.raises(response.NoCornerError, match="stays within"):
         response.corner_hz(frequency, gain)
 
 

@@ -145,11 +145,12 @@ def two_tone(folder, bench, pin_dbm, op):
     p1 = 20 * math.log10(amplitude(wave["time"], wave["vif"], 10e6))
     p3 = 20 * math.log10(amplitude(wave["time"], wave["vif"], 30e6))
     raw = linearity.two_tone_iip3(pin_dbm, p1, p3)
+
     # The IF response is read from a current into the IF port. Seen from the RF port it is the
     # same on a stacked core, but a folded core's coupling capacitors block it there.
     corrected = linearity.two_tone_iip3(pin_dbm, p1, p3, op["go10_db"], op["go30_db"])
     from_rf = linearity.two_tone_iip3(pin_dbm, p1, p3, op["g10_db"], op["g30_db"])
-    return wave, raw, corrected, from_rf
+    return {"wave": wave, "p1_db": p1, "raw": raw, "corrected": corrected, "from_rf": from_rf}
 
 
 def measure(folder, benches, op):
@@ -168,11 +169,13 @@ def measure(folder, benches, op):
         wave = read_window(folder / "supply.dat")
         figures["idd_ma"] = 1e3 * wave["idd"].mean()
     if "twotone" in benches:
-        wave, figures["iip3_dbm"], figures["iip3_if_dbm"], figures["iip3_if_rf_dbm"] = two_tone(
-            folder, "twotone", PIN_DBM, op)
-        p1 = 20 * math.log10(amplitude(wave["time"], wave["vif"], 10e6))
+        reading = two_tone(folder, "twotone", PIN_DBM, op)
+        wave, p1 = reading["wave"], reading["p1_db"]
+        figures["iip3_dbm"] = reading["raw"]
+        figures["iip3_if_dbm"] = reading["corrected"]
+        figures["iip3_if_rf_dbm"] = reading["from_rf"]
         if "twotone_high" in benches:
-            _, _, figures["iip3_if_high_dbm"], _ = two_tone(folder, "twotone_high", PIN_HIGH_DBM, op)
+            figures["iip3_if_high_dbm"] = two_tone(folder, "twotone_high", PIN_HIGH_DBM, op)["corrected"]
             figures["iip3_step_db"] = figures["iip3_if_high_dbm"] - figures["iip3_if_dbm"]
             agree = linearity.consistent(figures["iip3_if_dbm"], figures["iip3_if_high_dbm"], STEP_LIMIT_DB)
             figures["flagged"] = "" if agree else "step"
@@ -189,10 +192,8 @@ def if_corner(path):
     # a folded core seen from its RF port rises through the IF band and has no corner
     try:
         return 1e-6 * response.corner_hz(*response.read_response(path))
-    except response.ResponseError as error:
-        if "stays within" in str(error):
-            return "none"
-        raise
+    except response.NoCornerError:
+        return "none"
 
 
 def tt_gm(point):
