@@ -62,10 +62,12 @@ def corner_hz(frequency, gain_db, drop_db=3.0, reference_hz=REFERENCE_HZ):
     if points.size == 0:
         raise NoCornerError(f"gain stays within {drop_db:g} dB of its {reference_hz:g} Hz value "
                             f"up to {frequency[-1]:g} Hz")
-    index = points[0]
-    low, high = index - 1, index
-    if frequency[low] < reference_hz:
-        return float(frequency[high])
-    fraction = (gain_db[low] - level) / (gain_db[low] - gain_db[high])
-    span = math.log10(frequency[high]) - math.log10(frequency[low])
-    return float(10 ** (math.log10(frequency[low]) + fraction * span))
+    high = points[0]
+
+    # the segment starts at the reference itself when the first point above it has already crossed
+    low_hz, low_db = frequency[high - 1], gain_db[high - 1]
+    if low_hz < reference_hz:
+        low_hz, low_db = reference_hz, reference
+    fraction = (low_db - level) / (low_db - gain_db[high])
+    span = math.log10(frequency[high]) - math.log10(low_hz)
+    return float(10 ** (math.log10(low_hz) + fraction * span))

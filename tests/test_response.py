@@ -102,3 +102,12 @@ def test_garbled_response_fails(tmp_path, body, message):
 def test_missing_response_fails(tmp_path):
     with pytest.raises(ResponseError, match="cannot read"):
         response.read_response(tmp_path / "absent.dat")
+
+
+def test_crossing_just_above_the_reference_is_interpolated():
+    # a straight line in log f from 26 dB at 0.5 MHz to 17 dB at 4 MHz reads 23 dB at 1 MHz,
+    # so it is 3 dB down halfway in log f between 1 and 4 MHz, at 2 MHz
+    frequency = np.array([0.5e6, 4e6])
+    gain = np.array([26.0, 17.0])
+    assert response.gain_at(frequency, gain, 1e6) == pytest.approx(23.0, abs=1e-9)
+    assert response.corner_hz(frequency, gain) == pytest.approx(2e6, rel=1e-6)
