@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from . import spice
+
 SOURCE_OHM = 50.0
 FIT_ORDER = 5
 FIT_SPAN_V = 0.1
@@ -34,23 +36,13 @@ def two_tone_iip3(pin_dbm, p1_db, p3_db, g10_db=0.0, g30_db=0.0):
 
 
 def read_sweep(path):
-    """Two columns, input voltage and output current, below one header line (ngspice wrdata)."""
+    """Input voltage and output current of an ngspice wrdata sweep."""
     try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise LinearityError(f"cannot read sweep {path}: {error.strerror}") from None
-    if len(lines) < 2:
+        rows = spice.read_wrdata(path, 2)
+    except spice.SpiceError as error:
+        raise LinearityError(f"sweep: {error}") from None
+    if not rows:
         raise LinearityError(f"sweep {path} holds no data")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise LinearityError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if len(row) != 2:
-            raise LinearityError(f"{path}:{number}: expected 2 columns, found {len(row)}")
-        rows.append(row)
     data = np.array(rows)
     return data[:, 0], data[:, 1]
 

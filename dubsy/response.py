@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from . import spice
+
 REFERENCE_HZ = 1e6
 
 
@@ -16,20 +18,11 @@ class NoCornerError(ResponseError):
 
 
 def read_response(path):
-    """Frequency and gain in dB below one header line (ngspice wrdata of a real vector)."""
+    """Frequency and gain in dB of an ngspice wrdata sweep of a real vector."""
     try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise ResponseError(f"cannot read response {path}: {error.strerror}") from None
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            raise ResponseError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if len(row) != 2:
-            raise ResponseError(f"{path}:{number}: expected 2 columns, found {len(row)}")
-        rows.append(row)
+        rows = spice.read_wrdata(path, 2)
+    except spice.SpiceError as error:
+        raise ResponseError(f"response: {error}") from None
     if len(rows) < 2:
         raise ResponseError(f"response {path} holds fewer than two points")
     data = np.array(rows)

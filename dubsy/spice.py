@@ -53,6 +53,24 @@ def run(deck_text, folder, name="deck"):
     return output
 
 
+def read_wrdata(path, columns=2):
+    """Numeric columns below the one header line that wrdata writes with wr_vecnames set."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise SpiceError(f"cannot read {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if len(row) != columns:
+            raise SpiceError(f"{path}:{number}: expected {columns} columns, found {len(row)}")
+        rows.append(row)
+    return rows
+
+
 def values(output):
     """Lines of the form 'name = number' as a dict."""
     found = {}
