@@ -66,7 +66,8 @@ class Grid:
     vgs_max: float = 1.32
     # finer steps below 0.5 V, where the doublet and the tails sit near the saturation knee
     vds: list = field(default_factory=lambda: _grid(0.05, 0.5, 0.025) + _grid(0.55, 1.3, 0.05) + [1.32])
-    vsb: list = field(default_factory=lambda: _grid(0.0, 0.6, 0.1))
+    # up to 0.8 V because the quad's sources reach about 0.65 V at the LO peak
+    vsb: list = field(default_factory=lambda: _grid(0.0, 0.8, 0.1))
 
     @property
     def vgs(self):
