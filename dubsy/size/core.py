@@ -1,0 +1,605 @@
+"""Model of the folded core at one corner: operating point, gain, IIP3, IF corner, current and stack."""
+
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from .. import linearity
+from . import expressions
+from .devices import NMOS, PMOS, Device, Passives, SizingError
+from .network import Network, channel_current
+
+ROOM_K = 300.15
+IF_HZ = 10e6
+REFERENCE_HZ = 1e6
+SOURCE_LEG_OHM = 25.0
+
+# LO phases over half a period; the steering is even in the phase
+PHASES = 25
+# differential input of the doublet's static sweep, as in the study's fit
+SWEEP_SPAN_V = 0.1
+SWEEP_POINTS = 41
+# signal current of the starved-quad fit, as a fraction of the sink current
+QUAD_SPAN = 0.6
+QUAD_POINTS = 13
+# differential IF displacement for the swing term
+SWING_STEP_V = 0.1
+BISECTION_STEPS = 48
+
+
+@dataclass(frozen=True)
+class Design:
+    """Sizes of the folded core; widths and lengths in um, currents in A, voltages in V."""
+
+    ratio: int
+    doublet_length_um: float
+    unit_width_um: float
+    unit_fingers: int
+    tail_width_um: float
+    tail_fingers: int
+    tail_length_um: float
+    fold_width_um: float
+    fold_fingers: int
+    fold_length_um: float
+    sense_width_um: float
+    sense_length_um: float
+    couple_side_um: float
+    sink_width_um: float
+    sink_fingers: int
+    sink_length_um: float
+    switch_width_um: float
+    switch_fingers: int
+    switch_length_um: float
+    load_width_um: float
+    load_length_um: float
+    if_cap_side_um: float
+    cm_cap_side_um: float
+    lo_amplitude: float
+    rfcm_level: float
+    locm_level: float
+    tail_current: float
+    sink_current: float
+
+    @property
+    def large_width_um(self):
+        return self.unit_width_um * self.ratio
+
+    @property
+    def large_fingers(self):
+        return self.unit_fingers * self.ratio
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    res: str
+    cap: str
+    vdd: float
+    temp: float
+
+    @classmethod
+    def of(cls, row):
+        return cls(str(row["name"]), str(row["process"]), str(row["res"]), str(row["cap"]),
+                   float(row["vdd"]), float(row["temp"]))
+
+    def as_dict(self):
+        return {"name": self.name, "process": self.process, "res": self.res, "cap": self.cap,
+                "vdd": self.vdd, "temp": self.temp}
+
+
+class Core:
+    """The core's devices at one corner, with the wiring allowance on the switch sources and IF nodes."""
+
+    def __init__(self, design, corner, passives, wiring_source=30e-15, wiring_if=30e-15, tables="build/gmid"):
+        self.design = design
+        self.corner = corner
+        self.wiring_source = wiring_source
+        self.wiring_if = wiring_if
+        d, c = design, corner
+
+        def mos(kind, width, length):
+            return Device(kind, width, length, c.process, c.temp, tables)
+
+        self.unit = mos(NMOS, d.unit_width_um, d.doublet_length_um)
+        self.large = mos(NMOS, d.large_width_um, d.doublet_length_um)
+        self.tail = mos(NMOS, d.tail_width_um, d.tail_length_um)
+        self.fold = mos(PMOS, d.fold_width_um, d.fold_length_um)
+        self.sink = mos(NMOS, d.sink_width_um, d.sink_length_um)
+        self.switch = mos(NMOS, d.switch_width_um, d.switch_length_um)
+        self.load_ohm = passives.rppd_ohm(d.load_width_um, d.load_length_um, c.res, c.temp)
+        self.sense_ohm = passives.rppd_ohm(d.sense_width_um, d.sense_length_um, c.res, c.temp)
+        self.couple = passives.cmim_farad(d.couple_side_um, d.couple_side_um, c.cap)
+        self.if_cap = passives.cmim_farad(d.if_cap_side_um, d.if_cap_side_um, c.cap)
+        self.cm_cap = passives.cmim_farad(d.cm_cap_side_um, d.cm_cap_side_um, c.cap)
+        self._cache = {}
+
+    # operating point
+
+    def operating_point(self, nbias_vgs, rfcm, locm):
+        d, c = self.design, self.corner
+        tail_node = 0.15
+        fold_node = c.vdd - 0.45
+        for _ in range(40):
+            tail_current = self.tail.current(nbias_vgs, tail_node)
+            fold_node = c.vdd - self.fold.vgs_for(tail_current, max(c.vdd - fold_node, 0.05))
+            unit_current = tail_current / (1 + d.ratio)
+            new_tail = rfcm - self.unit.vgs_for(unit_current, fold_node - tail_node, tail_node)
+            if new_tail < 0.05:
+                raise SizingError(f"{c.name}: the tails fall to {new_tail:.3f} V, below the tables' 50 mV")
+            if abs(new_tail - tail_node) < 1e-7:
+                tail_node = new_tail
+                break
+            tail_node = 0.5 * (tail_node + new_tail)
+        tail_current = self.tail.current(nbias_vgs, tail_node)
+
+        source = 0.2
+        if_node = c.vdd - 0.3
+        for _ in range(40):
+            sink_current = self.sink.current(nbias_vgs, source)
+            if_node = c.vdd - self.load_ohm * sink_current
+            new_source = locm - self.switch.vgs_for(sink_current / 2, if_node - source, source)
+            if new_source < 0.05:
+                raise SizingError(f"{c.name}: the switch sources fall to {new_source:.3f} V, below the tables' 50 mV")
+            if abs(new_source - source) < 1e-7:
+                source = new_source
+                break
+            source = 0.5 * (source + new_source)
+        sink_current = self.sink.current(nbias_vgs, source)
+        if_node = c.vdd - self.load_ohm * sink_current
+        unit_vgs = rfcm - tail_node
+        return {
+            "key": (nbias_vgs, rfcm, locm), "corner_vdd": c.vdd,
+            "nbias_vgs": nbias_vgs, "rfcm": rfcm, "locm": locm,
+            "tail_node": tail_node, "tail_current": tail_current, "fold_node": fold_node,
+            "unit_vgs": unit_vgs, "source_balanced": source, "sink_current": sink_current, "if_node": if_node,
+        }
+
+    def switch_sources(self, op, phases, if_offset=0.0, pair_current=None):
+        """Common source voltage of one switch pair at each LO phase, and the two drain currents.
+
+        The pair carries pair_current (the sink current when None), the drain of the lop switch sits
+        at the IF level plus half of if_offset and the other at the IF level less half of it.
+        """
+        d = self.design
+        phases = np.asarray(phases, float)
+        gate_on = op["locm"] + d.lo_amplitude * np.cos(phases)
+        gate_off = op["locm"] - d.lo_amplitude * np.cos(phases)
+        drain_on = op["if_node"] + if_offset / 2
+        drain_off = op["if_node"] - if_offset / 2
+        total = np.full(phases.shape, op["sink_current"]) if pair_current is None else np.asarray(pair_current, float)
+        low = np.full(phases.shape, 0.0)
+        high = np.minimum(np.maximum(gate_on, gate_off), min(drain_on, drain_off) - 0.05)
+
+        def currents(source):
+            first = self.switch.current(np.maximum(gate_on - source, 0.0), drain_on - source, source)
+            second = self.switch.current(np.maximum(gate_off - source, 0.0), drain_off - source, source)
+            return first, second
+
+        for _ in range(BISECTION_STEPS):
+            middle = 0.5 * (low + high)
+            first, second = currents(middle)
+            above = first + second > total
+            low = np.where(above, middle, low)
+            high = np.where(above, high, middle)
+        source = 0.5 * (low + high)
+        first, second = currents(source)
+        if np.any(np.abs(first + second - total) > 1e-3 * total):
+            raise SizingError(f"{self.corner.name}: the switch pair cannot carry {np.max(total) * 1e3:.3f} mA "
+                              f"inside the tables")
+        return source, first, second
+
+    # small-signal network
+
+    def _elements(self, op, phase):
+        """Small-signal parameters of every device at one LO phase, kept for the next frequency."""
+        key = (op["key"], round(float(phase), 12))
+        if key in self._cache:
+            return self._cache[key]
+        d = self.design
+        vds_doublet = op["fold_node"] - op["tail_node"]
+        fold_vsg = self.fold.vgs_for(op["tail_current"], op["corner_vdd"] - op["fold_node"])
+        source, _, _ = self.switch_sources(op, [phase])
+        vs = float(source[0])
+        gate_on = op["locm"] + d.lo_amplitude * math.cos(phase)
+        gate_off = op["locm"] - d.lo_amplitude * math.cos(phase)
+        elements = {
+            "unit": self.unit.small_signal(op["unit_vgs"], vds_doublet, op["tail_node"]),
+            "large": self.large.small_signal(op["unit_vgs"], vds_doublet, op["tail_node"]),
+            "tail": self.tail.small_signal(op["nbias_vgs"], op["tail_node"]),
+            "fold": self.fold.small_signal(fold_vsg, op["corner_vdd"] - op["fold_node"]),
+            "on": self.switch.small_signal(max(gate_on - vs, 0.0), op["if_node"] - vs, vs),
+            "off": self.switch.small_signal(max(gate_off - vs, 0.0), op["if_node"] - vs, vs),
+            "sink": self.sink.small_signal(op["nbias_vgs"], vs),
+        }
+        self._cache[key] = elements
+        return elements
+
+    def network(self, op, phase, frequency, source_ohm=SOURCE_LEG_OHM, hold_if=False, without_switches=False):
+        net = Network(frequency)
+        elements = self._elements(op, phase)
+        unit, large, tail, fold = elements["unit"], elements["large"], elements["tail"], elements["fold"]
+        on, off, sink = elements["on"], elements["off"], elements["sink"]
+
+        # input
+        if source_ohm:
+            net.resistor("xp", "rfp", source_ohm)
+            net.resistor("xn", "rfn", source_ohm)
+
+        # doublet and tails
+        net.mos("fp", "rfp", "ta", "0", unit)
+        net.mos("fn", "rfn", "ta", "0", large)
+        net.mos("fp", "rfp", "tb", "0", large)
+        net.mos("fn", "rfn", "tb", "0", unit)
+        net.mos("ta", "0", "0", "0", tail)
+        net.mos("tb", "0", "0", "0", tail)
+
+        # fold loads, sense resistors and coupling
+        net.mos("fp", "pcm", "0", "0", fold)
+        net.mos("fn", "pcm", "0", "0", fold)
+        net.resistor("fp", "pcm", self.sense_ohm)
+        net.resistor("fn", "pcm", self.sense_ohm)
+        net.capacitor("fp", "sp", self.couple)
+        net.capacitor("fn", "sn", self.couple)
+
+        # sinks, switches and wiring
+        net.mos("sp", "0", "0", "0", sink)
+        net.mos("sn", "0", "0", "0", sink)
+        if not without_switches:
+            net.mos("ifp", "lop", "sp", "0", on)
+            net.mos("ifn", "lon", "sp", "0", off)
+            net.mos("ifn", "lop", "sn", "0", on)
+            net.mos("ifp", "lon", "sn", "0", off)
+        net.capacitor("sp", "0", self.wiring_source)
+        net.capacitor("sn", "0", self.wiring_source)
+
+        # loads and IF capacitors
+        if hold_if:
+            net.drive("ifp", 0)
+            net.drive("ifn", 0)
+        else:
+            net.resistor("ifp", "0", self.load_ohm)
+            net.resistor("ifn", "0", self.load_ohm)
+            net.capacitor("ifp", "ifn", self.if_cap)
+            net.capacitor("ifp", "0", self.cm_cap + self.wiring_if)
+            net.capacitor("ifn", "0", self.cm_cap + self.wiring_if)
+        net.drive("lop", 0)
+        net.drive("lon", 0)
+        return net, {"on": on, "off": off}
+
+    def if_current(self, op, phase, frequency, drive="source"):
+        """Differential channel current into the IF nodes per volt of differential drive."""
+        net, switches = self.network(op, phase, frequency, source_ohm=SOURCE_LEG_OHM if drive == "source" else 0,
+                                     hold_if=True)
+        first, second = ("xp", "xn") if drive == "source" else ("rfp", "rfn")
+        net.drive(first, 0.5)
+        net.drive(second, -0.5)
+        v = net.solve()
+        on, off = switches["on"], switches["off"]
+        into_p = -channel_current(v, "ifp", "lop", "sp", "0", on) - channel_current(v, "ifp", "lon", "sn", "0", off)
+        into_n = -channel_current(v, "ifn", "lon", "sp", "0", off) - channel_current(v, "ifn", "lop", "sn", "0", on)
+        coupled = (v["fp"] - v["sp"]) * 1j * 2 * math.pi * frequency * self.couple
+        return into_p - into_n, v, 2 * coupled
+
+    def if_impedance(self, op, frequency):
+        """Differential IF impedance with the LO frozen, one switch of each pair on."""
+        net, _ = self.network(op, 0.0, frequency)
+        net.drive("xp", 0)
+        net.drive("xn", 0)
+        net.inject("ifp", 0.5)
+        net.inject("ifn", -0.5)
+        v = net.solve()
+        return v["ifp"] - v["ifn"]
+
+    # figures
+
+    def bench_gm(self, op, frequency):
+        """What the transconductance bench reads: LO frozen, IF held, gates driven, at the RF frequency."""
+        current, _, _ = self.if_current(op, 0.0, frequency, drive="gate")
+        return abs(current)
+
+    def conversion(self, op, rf_hz):
+        """IF current per volt of source EMF through the LPTV first harmonic of the quasi-static steering."""
+        phases = np.linspace(0.0, math.pi, PHASES)
+        transfer = np.array([self.if_current(op, phase, rf_hz)[0] for phase in phases])
+        # (1/pi) over a whole period of an even function is (2/pi) over half of it
+        first = 2 / math.pi * np.trapezoid(transfer * np.cos(phases), phases)
+        return abs(first) / 2, phases, transfer
+
+    def if_corner(self, op, low_hz=1e6, high_hz=1e9):
+        reference = abs(self.if_impedance(op, REFERENCE_HZ))
+        target = reference / math.sqrt(2)
+        if abs(self.if_impedance(op, high_hz)) > target:
+            raise SizingError(f"{self.corner.name}: the IF response has not dropped 3 dB by {high_hz:g} Hz")
+        low, high = math.log(low_hz), math.log(high_hz)
+        for _ in range(32):
+            middle = 0.5 * (low + high)
+            if abs(self.if_impedance(op, math.exp(middle))) > target:
+                low = middle
+            else:
+                high = middle
+        return math.exp(0.5 * (low + high))
+
+    def doublet_sweep(self, op, span=SWEEP_SPAN_V, points=SWEEP_POINTS):
+        """Static differential drain current of the doublet against differential input, tails at their mirror."""
+        d = self.design
+        inputs = np.linspace(-span, span, points)
+        rfcm = op["rfcm"]
+        drain = op["fold_node"]
+
+        def pair(unit_gate, large_gate):
+            low = np.full(inputs.shape, 0.05)
+            high = np.minimum(np.maximum(unit_gate, large_gate), drain - 0.05)
+            for _ in range(BISECTION_STEPS):
+                middle = 0.5 * (low + high)
+                unit = self.unit.current(np.maximum(unit_gate - middle, 0), drain - middle, middle)
+                large = self.large.current(np.maximum(large_gate - middle, 0), drain - middle, middle)
+                above = unit + large > self.tail.current(op["nbias_vgs"], middle)
+                low = np.where(above, middle, low)
+                high = np.where(above, high, middle)
+            node = 0.5 * (low + high)
+            unit = self.unit.current(np.maximum(unit_gate - node, 0), drain - node, node)
+            large = self.large.current(np.maximum(large_gate - node, 0), drain - node, node)
+            return unit, large
+
+        # pair a: unit on rfp into fp, large on rfn into fn; pair b the other way round
+        unit_a, large_a = pair(rfcm + inputs / 2, rfcm - inputs / 2)
+        unit_b, large_b = pair(rfcm - inputs / 2, rfcm + inputs / 2)
+        del d
+        return inputs, (unit_a + large_b) - (large_a + unit_b)
+
+    def quad_cubic(self, op):
+        """b3/b1 of the quad's differential output against the signal current into it (first LO harmonic)."""
+        phases = np.linspace(0.0, math.pi, PHASES)
+        signal = np.linspace(-QUAD_SPAN, QUAD_SPAN, QUAD_POINTS) * op["sink_current"]
+        grid_phase, grid_signal = np.meshgrid(phases, signal, indexing="ij")
+        outputs = []
+        for sign in (1, -1):
+            total = (op["sink_current"] + sign * grid_signal / 2).ravel()
+            _, first, second = self.switch_sources(op, grid_phase.ravel(), pair_current=total)
+            outputs.append((first - second).reshape(grid_phase.shape))
+        output = outputs[0] - outputs[1]
+        linear = np.empty(len(phases))
+        cubic = np.empty(len(phases))
+        basis = np.stack([signal, signal**3, signal**5], axis=1)
+        for index in range(len(phases)):
+            solution, *_ = np.linalg.lstsq(basis, output[index], rcond=None)
+            linear[index], cubic[index] = solution[0], solution[1]
+        first_linear = 2 / math.pi * np.trapezoid(linear * np.cos(phases), phases)
+        first_cubic = 2 / math.pi * np.trapezoid(cubic * np.cos(phases), phases)
+        return first_cubic / first_linear
+
+    def source_admittance(self, op, frequency, mode):
+        """Admittance seen from sp into everything but its switches, differential or common mode."""
+        net, _ = self.network(op, 0.0, frequency, without_switches=True)
+        net.drive("xp", 0)
+        net.drive("xn", 0)
+        net.inject("sp", 1.0)
+        net.inject("sn", 1.0 if mode == "common" else -1.0)
+        return 1.0 / net.solve()["sp"]
+
+    def division_cubic(self, op, rf_hz, beat_hz):
+        """a3/a1 of the current through the on switches against the doublet's current, with the LO frozen.
+
+        The switch pair is a memoryless conductance f(v) = g1 v + g2 v^2 + g3 v^3 from its common
+        source into the rest of the network, whose admittance Y shunts part of the RF current.
+        Two-tone Volterra analysis of that node gives the switch current a cubic ratio
+        Y eps Z^3 / g1, with Z = 1 / (Y + g1) at the RF frequency and
+        eps = g3 - (2/3) g2^2 (2 Z(beat) + Z(2 rf)), the second-order terms seen in common mode.
+        """
+        d = self.design
+        gate_on = op["locm"] + d.lo_amplitude
+        gate_off = op["locm"] - d.lo_amplitude
+        source, _, _ = self.switch_sources(op, [0.0])
+        centre = float(source[0])
+        offsets = np.linspace(-0.03, 0.03, 13)
+        nodes = centre + offsets
+        pair = (self.switch.current(np.maximum(gate_on - nodes, 0), op["if_node"] - nodes, nodes)
+                + self.switch.current(np.maximum(gate_off - nodes, 0), op["if_node"] - nodes, nodes))
+        # current that the pair takes away from the node as its voltage rises
+        taken = -(pair - np.interp(centre, nodes, pair))
+        fit = np.polynomial.polynomial.polyfit(offsets, taken, 4)
+        g1, g2, g3 = fit[1], fit[2], fit[3]
+
+        def impedance(frequency, mode):
+            return 1.0 / (self.source_admittance(op, frequency, mode) + g1)
+
+        shunt = self.source_admittance(op, rf_hz, "differential")
+        z_rf = 1.0 / (shunt + g1)
+        epsilon = g3 - 2 / 3 * g2**2 * (2 * impedance(beat_hz, "common") + impedance(2 * rf_hz, "common"))
+        return shunt * epsilon * z_rf**3 / g1
+
+    def swing_cubic(self, op):
+        """Relative change of the conversion per volt squared of differential IF swing."""
+        phases = np.linspace(0.0, math.pi, PHASES)
+        step = 1e-3 * op["sink_current"]
+
+        def first_harmonic(offset):
+            values = []
+            for sign in (1, -1):
+                total = np.full(phases.shape, op["sink_current"] + sign * step / 2)
+                _, first, second = self.switch_sources(op, phases, if_offset=offset, pair_current=total)
+                values.append(first - second)
+            steering = (values[0] - values[1]) / step
+            return 2 / math.pi * np.trapezoid(steering * np.cos(phases), phases)
+
+        centre = first_harmonic(0.0)
+        # the pair on sn sees the offset the other way round
+        shifted = 0.5 * (first_harmonic(SWING_STEP_V) + first_harmonic(-SWING_STEP_V))
+        return (shifted / centre - 1) / SWING_STEP_V**2
+
+    def stack(self, op):
+        """VDS above the saturation estimate of every device in the signal path, at DC, the quad at its crossing."""
+        c = self.corner
+        phases = np.array([0.0, math.pi / 2])
+        sources, _, _ = self.switch_sources(op, phases)
+        balanced = float(sources[1])
+        vds_doublet = op["fold_node"] - op["tail_node"]
+        fold_vsg = self.fold.vgs_for(op["tail_current"], c.vdd - op["fold_node"])
+        margins = {
+            "tail": op["tail_node"] - self.tail.vdsat(op["nbias_vgs"], op["tail_node"]),
+            "doublet": vds_doublet - self.unit.vdsat(op["unit_vgs"], vds_doublet, op["tail_node"]),
+            "fold": c.vdd - op["fold_node"] - self.fold.vdsat(fold_vsg, c.vdd - op["fold_node"]),
+            "sink": balanced - self.sink.vdsat(op["nbias_vgs"], balanced),
+            # switches at the crossing, where the pair steers as a differential pair
+            "switch": op["if_node"] - balanced - self.switch.vdsat(op["locm"] - balanced, op["if_node"] - balanced,
+                                                                   balanced),
+        }
+        return margins
+
+
+def norton_current(core, op, rf_hz):
+    """Current into sp and out of sn per volt of source EMF with both held at AC ground."""
+    net, _ = core.network(op, 0.0, rf_hz, without_switches=True)
+    net.drive("xp", 0.5)
+    net.drive("xn", -0.5)
+    net.drive("sp", 0)
+    net.drive("sn", 0)
+    v = net.solve()
+    return (v["fp"] - v["sp"]) * 1j * 2 * math.pi * rf_hz * core.couple
+
+
+def evaluate(design, corner, state, passives, rf_hz=2.09e9, lo_hz=2.1e9, wiring_source=30e-15, wiring_if=30e-15,
+             tables="build/gmid", linearity_terms=True):
+    """Every predicted figure of the core at one corner for one bias state (nbias_vgs, rfcm, locm, supply)."""
+    core = Core(design, corner, passives, wiring_source, wiring_if, tables)
+    op = core.operating_point(state["nbias_vgs"], state["rfcm"], state["locm"])
+    op["corner_vdd"] = corner.vdd
+    result = {"corner": corner.name, "load_ohm": core.load_ohm, "tail_ma": op["tail_current"] * 1e3,
+              "quad_ma": op["sink_current"] * 1e3, "rfcm_v": op["rfcm"], "locm_v": op["locm"]}
+
+    # gain
+    per_emf, _, _ = core.conversion(op, rf_hz)
+    impedance = abs(core.if_impedance(op, IF_HZ))
+    voltage_gain = per_emf * impedance
+    result["gain_db"] = 20 * math.log10(voltage_gain)
+    result["bench_gm_ms"] = core.bench_gm(op, rf_hz) * 1e3
+    inputs, output = core.doublet_sweep(op, span=1e-3, points=3)
+    doublet_gm = (output[-1] - output[0]) / (inputs[-1] - inputs[0])
+    result["doublet_gm_ms"] = doublet_gm * 1e3
+    result["expression_gain_db"] = expressions.conversion_gain_db(doublet_gm, core.load_ohm)
+
+    # current
+    result["idd_ma"] = (2 * op["tail_current"] + 2 * op["sink_current"] + state["supply"]) * 1e3
+
+    # IF corner
+    result["if_corner_mhz"] = core.if_corner(op) / 1e6
+
+    # stack
+    margins = core.stack(op)
+    worst = min(margins, key=margins.get)
+    result["stack_margin_v"] = margins[worst]
+    result["stack_device"] = worst
+
+    # noise figure, expression (2) with the unit device's overdrive and noise factor
+    unit = core.unit.small_signal(op["unit_vgs"], op["fold_node"] - op["tail_node"], op["tail_node"])
+    overdrive = op["unit_vgs"] - unit["vth"]
+    result["overdrive_v"] = overdrive
+    if overdrive > 0:
+        result["nf_db"] = expressions.noise_figure_db(unit["gamma"], core.load_ohm, op["tail_current"],
+                                                      design.lo_amplitude, overdrive)
+    else:
+        result["nf_db"] = math.nan
+
+    if linearity_terms:
+        inputs, output = core.doublet_sweep(op)
+        fit = linearity.static_fit(inputs, output, SWEEP_SPAN_V)
+        doublet_ratio = fit[3] / fit[1]
+        into_quad, _, _ = core.if_current(op, 0.0, rf_hz)
+        quad_ratio = core.quad_cubic(op) * abs(into_quad) ** 2
+        swing_ratio = core.swing_cubic(op) * voltage_gain**2
+        division_ratio = core.division_cubic(op, rf_hz, abs(rf_hz - lo_hz)) * abs(norton_current(core, op, rf_hz)) ** 2
+        terms = {"doublet": doublet_ratio, "quad": quad_ratio, "division": division_ratio, "swing": swing_ratio}
+        for name, ratio in terms.items():
+            result[f"iip3_{name}_dbm"] = (expressions.intercept_dbm(math.sqrt(4 / 3 / abs(ratio)))
+                                          if ratio else math.inf)
+        result["iip3_dbm"] = expressions.intercept_dbm(expressions.combine_intercepts(list(terms.values())))
+        result["terms"] = terms
+        try:
+            theta = expressions.theta_from_gm_id(unit["gm_id"], overdrive)
+            result["iip3_expression_dbm"] = expressions.intercept_dbm(
+                math.sqrt(expressions.intercept_squared(overdrive, theta)))
+        except expressions.ExpressionError:
+            result["iip3_expression_dbm"] = math.nan
+    return result, op, core
+
+
+def servo_state(design, corner, passives, gm_target, tables="build/gmid", bias_supply=0.0):
+    """Bias state of an ideal constant-gm servo: nbias set so that the doublet gm equals gm_target.
+
+    rfcm and locm follow the study's stand-ins, a replica of the unit device at its density on
+    rfcm_level x T / 300 K and a switch finger at the quad density on locm_level.
+    """
+    core = Core(design, corner, passives, tables=tables)
+    level = design.rfcm_level * (corner.temp + 273.15) / ROOM_K
+
+    def state_for(nbias):
+        current = core.tail.current(nbias, 0.15)
+        rfcm = level + core.unit.vgs_for(current / (1 + design.ratio), 0.4, level)
+        sink = core.sink.current(nbias, 0.2)
+        finger = Device(NMOS, design.switch_width_um / design.switch_fingers, design.switch_length_um,
+                        corner.process, corner.temp, tables)
+        locm = design.locm_level + finger.vgs_for(sink / design.switch_fingers, 0.3, design.locm_level)
+        return {"nbias_vgs": nbias, "rfcm": rfcm, "locm": locm, "supply": bias_supply}
+
+    def gm_at(nbias):
+        state = state_for(nbias)
+        op = core.operating_point(state["nbias_vgs"], state["rfcm"], state["locm"])
+        op["corner_vdd"] = corner.vdd
+        inputs, output = core.doublet_sweep(op, span=1e-3, points=3)
+        return (output[-1] - output[0]) / (inputs[-1] - inputs[0])
+
+    # bisect on the tail current at a nominal tail VDS, which brackets far better than the gate voltage
+    low, high = 0.2e-3, 2.0e-3
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        try:
+            below = gm_at(core.tail.vgs_for(middle, 0.15)) < gm_target
+        except SizingError:
+            below = False
+        if below:
+            low = middle
+        else:
+            high = middle
+    if high - low > 1e-6 or low <= 0.2e-3 or high >= 2.0e-3:
+        raise SizingError(f"{corner.name}: no tail current from 0.2 to 2 mA gives a doublet gm of "
+                          f"{gm_target * 1e3:.3f} mS")
+    return state_for(core.tail.vgs_for(0.5 * (low + high), 0.15))
+
+
+def with_changes(design, **changes):
+    return replace(design, **changes)
+
+
+def ratio_sweep(design, corner, passives, state, ratios=(1, 2, 3, 4, 5, 6, 8), span=0.2, points=81,
+                tables="build/gmid"):
+    """Doublet gm against differential input for each ratio K at the same zero-input gm and unit density.
+
+    The tail current of each K is scaled by 4K/(1+K)^2 so that every doublet reaches the design's gm,
+    and the tail width with it, so that the tails keep their density.
+    """
+    rows = []
+    reference = Core(design, corner, passives, tables=tables)
+    op = reference.operating_point(state["nbias_vgs"], state["rfcm"], state["locm"])
+    base_share = 4 * design.ratio / (1 + design.ratio) ** 2
+    for ratio in ratios:
+        share = 4 * ratio / (1 + ratio) ** 2
+        scale = base_share / share
+        unit_width = design.unit_width_um * scale * (1 + design.ratio) / (1 + ratio)
+        trial = replace(design, ratio=ratio, unit_width_um=unit_width, tail_width_um=design.tail_width_um * scale)
+        core = Core(trial, corner, passives, tables=tables)
+        inputs, output = core.doublet_sweep(op, span=span, points=points)
+        gm = np.gradient(output, inputs)
+        centre = gm[points // 2]
+        inside = np.abs(gm / centre - 1) <= 0.01
+        # widest run of the 1 % band around zero input
+        edge = points // 2
+        while edge + 1 < points and inside[edge + 1] and inside[points - 1 - (edge + 1)]:
+            edge += 1
+        fit = linearity.static_fit(inputs, output, SWEEP_SPAN_V)
+        rows.append({
+            "ratio": ratio, "tail_ma": op["tail_current"] * scale * 1e3, "gm_ms": centre * 1e3,
+            "flat_mv": inputs[edge] * 1e3, "iip3_dbm": expressions.intercept_dbm(math.sqrt(4 / 3 / abs(fit[3] / fit[1]))),
+        })
+    return rows

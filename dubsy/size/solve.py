@@ -1,0 +1,292 @@
+"""Choose the folded core's sizes against both ends of the corner set."""
+
+import math
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, replace
+
+from .core import Core, Corner, Design, evaluate, servo_state
+from .devices import NMOS, Device, Passives, SizingError
+
+# Device densities and shapes of the gain budget study's point f8_chosen, which the sizer keeps:
+# the doublet unit device near gm/ID 14, the tails and sinks deep enough to stay above their
+# knee at 0.16 V, and the fold PMOS wide enough for 0.2 V of headroom.
+UNIT_DENSITY = 8.1e-6 / 1e-6
+TAIL_DENSITY = 2.26e-6 / 1e-6
+FOLD_DENSITY = 6.85e-6 / 1e-6
+SWITCH_DENSITY = 13.75e-6 / 1e-6
+UNIT_FINGER_UM = 2.0
+TAIL_FINGER_UM = 4.0
+FOLD_FINGER_UM = 8.0
+SWITCH_FINGER_UM = 2.0
+RATIO = 5
+DOUBLET_LENGTH_UM = 0.13
+TAIL_LENGTH_UM = 0.3
+FOLD_LENGTH_UM = 0.2
+SWITCH_LENGTH_UM = 0.13
+SENSE_WIDTH_UM = 0.5
+SENSE_LENGTH_UM = 40.0
+LOAD_WIDTH_UM = 2.0
+CM_CAP_SIDE_UM = 8.0
+RFCM_LEVEL_V = 0.16
+LOCM_LEVEL_V = 0.16
+
+# the coupling capacitor may add this fraction of the switch-source impedance in series
+COUPLING_FRACTION = 0.09
+# least VDS above 2/(gm/ID) of any device in the signal path, at every corner
+STACK_MARGIN_V = 0.025
+# gm 5 % low after trim costs this much gain
+GM_LOW_DB = 20 * math.log10(0.95)
+
+MARGIN_WEIGHT = {"gain": 1.0, "iip3": 1.0, "current": 5.0, "stack": 40.0, "if_low": 1.0, "if_high": 1.0}
+
+TAIL_CURRENTS_MA = (0.75, 0.8, 0.85, 0.9, 0.95)
+SINK_CURRENTS_MA = (0.2, 0.22, 0.24, 0.26)
+
+
+class Infeasible(SizingError):
+    pass
+
+
+@dataclass
+class Candidate:
+    design: Design
+    gm_target: float
+    results: list
+
+    def worst(self, key, lowest=True):
+        pick = min if lowest else max
+        return pick(self.results, key=lambda result: result[key])
+
+
+def build(tail_ma, sink_ma, lo_amplitude, load_length_um=11.55, if_cap_side_um=27.0, couple_side_um=48.0):
+    tail = tail_ma * 1e-3
+    sink = sink_ma * 1e-3
+    unit_fingers = max(1, round(tail / (1 + RATIO) / UNIT_DENSITY / UNIT_FINGER_UM / 1e-6))
+    tail_fingers = max(1, round(tail / TAIL_DENSITY / TAIL_FINGER_UM / 1e-6))
+    fold_fingers = max(1, round(tail / FOLD_DENSITY / FOLD_FINGER_UM / 1e-6))
+    sink_fingers = max(1, round(sink / TAIL_DENSITY / TAIL_FINGER_UM / 1e-6))
+    # quad fingers come in fours for its common-centroid rows
+    switch_fingers = max(4, 4 * round(sink / SWITCH_DENSITY / SWITCH_FINGER_UM / 1e-6 / 4))
+    return Design(
+        ratio=RATIO, doublet_length_um=DOUBLET_LENGTH_UM,
+        unit_width_um=unit_fingers * UNIT_FINGER_UM, unit_fingers=unit_fingers,
+        tail_width_um=tail_fingers * TAIL_FINGER_UM, tail_fingers=tail_fingers, tail_length_um=TAIL_LENGTH_UM,
+        fold_width_um=fold_fingers * FOLD_FINGER_UM, fold_fingers=fold_fingers, fold_length_um=FOLD_LENGTH_UM,
+        sense_width_um=SENSE_WIDTH_UM, sense_length_um=SENSE_LENGTH_UM, couple_side_um=couple_side_um,
+        sink_width_um=sink_fingers * TAIL_FINGER_UM, sink_fingers=sink_fingers, sink_length_um=TAIL_LENGTH_UM,
+        switch_width_um=switch_fingers * SWITCH_FINGER_UM, switch_fingers=switch_fingers,
+        switch_length_um=SWITCH_LENGTH_UM, load_width_um=LOAD_WIDTH_UM, load_length_um=load_length_um,
+        if_cap_side_um=if_cap_side_um, cm_cap_side_um=CM_CAP_SIDE_UM, lo_amplitude=lo_amplitude,
+        rfcm_level=RFCM_LEVEL_V, locm_level=LOCM_LEVEL_V, tail_current=tail, sink_current=sink)
+
+
+def doublet_gm(design, corner, passives, tables, state):
+    core = Core(design, corner, passives, tables=tables)
+    op = core.operating_point(state["nbias_vgs"], state["rfcm"], state["locm"])
+    inputs, output = core.doublet_sweep(op, span=1e-3, points=3)
+    return (output[-1] - output[0]) / (inputs[-1] - inputs[0]), op, core
+
+
+def tt_state(design, corner, passives, tables):
+    """Bias state at tt that gives the tails their design current."""
+    core = Core(design, corner, passives, tables=tables)
+    level = design.rfcm_level * (corner.temp + 273.15) / 300.15
+    finger = Device(NMOS, design.switch_width_um / design.switch_fingers, design.switch_length_um,
+                    corner.process, corner.temp, tables)
+    nbias = core.tail.vgs_for(design.tail_current, 0.16)
+    rfcm = level + core.unit.vgs_for(design.tail_current / (1 + design.ratio), 0.4, level)
+    sink = core.sink.current(nbias, 0.2)
+    locm = design.locm_level + finger.vgs_for(sink / design.switch_fingers, 0.3, design.locm_level)
+    return {"nbias_vgs": nbias, "rfcm": rfcm, "locm": locm, "supply": 0.0}
+
+
+def gm_target_of(design, reference, passives, tables):
+    gm, _, _ = doublet_gm(design, reference, passives, tables, tt_state(design, reference, passives, tables))
+    return gm
+
+
+def coupling_side(design, reference, passives, rf_hz, wiring_source, tables):
+    """Coupling capacitor whose reactance is COUPLING_FRACTION of the switch-source impedance at tt."""
+    core = Core(design, reference, passives, wiring_source=wiring_source, tables=tables)
+    state = tt_state(design, reference, passives, tables)
+    op = core.operating_point(state["nbias_vgs"], state["rfcm"], state["locm"])
+    elements = core._elements(op, 0.0)
+    on, off, sink = elements["on"], elements["off"], elements["sink"]
+    omega = 2 * math.pi * rf_hz
+    shunt = on["cgs"] + on["csb"] + off["cgs"] + off["csb"] + sink["cdb"] + sink["cgd"] + wiring_source
+    switch = abs(on["gm"] + on["gmb"] + on["gds"] + 1j * omega * shunt)
+    farad = switch / (COUPLING_FRACTION * omega)
+    return round(passives.cmim_side_um(farad, reference.cap), 1)
+
+
+def if_cap_side(design, reference, passives, aim_hz, wiring_if, tables):
+    """IF capacitor that puts the tt corner at its aim, switch and wiring capacitance counted.
+
+    The corner goes as one over the total capacitance on an IF node, so each step rescales the
+    differential capacitor, which counts twice on a node, by what the corner is off.
+    """
+    state = tt_state(design, reference, passives, tables)
+    side = design.if_cap_side_um
+    for _ in range(6):
+        trial = replace(design, if_cap_side_um=side)
+        core = Core(trial, reference, passives, wiring_if=wiring_if, tables=tables)
+        op = core.operating_point(state["nbias_vgs"], state["rfcm"], state["locm"])
+        corner = core.if_corner(op)
+        if abs(corner / aim_hz - 1) < 2e-4:
+            break
+        total = 2 * core.if_cap + core.cm_cap + wiring_if
+        wanted = total * corner / aim_hz
+        farad = max(core.if_cap + (wanted - total) / 2, 0.1e-12)
+        side = passives.cmim_side_um(farad, reference.cap)
+    return round(side, 2)
+
+
+def corner_result(design, corner, gm_target, passives, tables, options):
+    try:
+        state = servo_state(design, corner, passives, gm_target, tables=tables, bias_supply=options["bias_supply"])
+        result, _, _ = evaluate(design, corner, state, passives, rf_hz=options["rf_hz"], lo_hz=options["lo_hz"],
+                                wiring_source=options["wiring_source"], wiring_if=options["wiring_if"],
+                                tables=tables, linearity_terms=options["linearity"])
+    except SizingError as error:
+        return {"corner": corner.name, "error": str(error)}
+    result.pop("terms", None)
+    return result
+
+
+def shape_job(arguments):
+    solver, tail_ma, sink_ma = arguments
+    try:
+        return solver.shape(tail_ma, sink_ma)
+    except SizingError as error:
+        design = build(tail_ma, sink_ma, solver.targets.lo.amplitude)
+        return Candidate(design, 0.0, [{"corner": "tt", "error": str(error)}])
+
+
+class Solver:
+    def __init__(self, targets, corners, tables="build/gmid", passives="build/gmid/passives.csv", workers=8):
+        self.targets = targets
+        self.corners = [Corner.of(row) for row in corners]
+        self.tables = str(tables)
+        self.passives_path = str(passives)
+        self.passives = Passives(passives)
+        self.workers = workers
+        self.reference = Corner("tt", "tt", "typ", "typ", targets.supply.nominal, 27.0)
+        self.options = {"rf_hz": targets.rf.frequency, "lo_hz": targets.lo.frequency,
+                        "wiring_source": targets.wiring.switch_source, "wiring_if": targets.wiring.if_node,
+                        "bias_supply": targets.current.bias, "linearity": True}
+        self.log = []
+
+    def evaluate(self, design, linearity=True):
+        gm_target = gm_target_of(design, self.reference, self.passives, self.tables)
+        options = dict(self.options, linearity=linearity)
+        results = [corner_result(design, corner, gm_target, self.passives, self.tables, options)
+                   for corner in self.corners]
+        return Candidate(design, gm_target, results)
+
+    def shape(self, tail_ma, sink_ma):
+        """Coupling and IF capacitors, then the load length for the gain aim at the worst corner."""
+        t = self.targets
+        design = build(tail_ma, sink_ma, t.lo.amplitude)
+        design = replace(design, couple_side_um=coupling_side(design, self.reference, self.passives, t.rf.frequency,
+                                                              t.wiring.switch_source, self.tables))
+        aim = t.if_corner.aim
+        for _ in range(3):
+            design = replace(design, if_cap_side_um=if_cap_side(design, self.reference, self.passives, aim,
+                                                                t.wiring.if_node, self.tables))
+            candidate = self.evaluate(design, linearity=False)
+            if any("error" in result for result in candidate.results):
+                return candidate
+            # move the tt aim so that both ends of the window keep the same ratio of margin
+            lowest = min(result["if_corner_mhz"] for result in candidate.results) * 1e6
+            highest = max(result["if_corner_mhz"] for result in candidate.results) * 1e6
+            aim *= math.sqrt(t.if_corner.minimum * t.if_corner.maximum / (lowest * highest))
+            worst_gain = min(result["gain_db"] for result in candidate.results) + GM_LOW_DB
+            scale = 10 ** ((t.gain.aim - worst_gain) / 20)
+            if abs(scale - 1) < 0.002 and abs(lowest * highest / (t.if_corner.minimum * t.if_corner.maximum) - 1) < 0.002:
+                break
+            load = self.passives.rppd_ohm(design.load_width_um, design.load_length_um, "typ", 27) * scale
+            design = replace(design, load_length_um=round(
+                self.passives.rppd_length_um(load, design.load_width_um, "typ", 27), 2))
+        design = replace(design, if_cap_side_um=if_cap_side(design, self.reference, self.passives, aim,
+                                                            t.wiring.if_node, self.tables))
+        return self.evaluate(design)
+
+    def margins(self, candidate):
+        """Margin of every binding row at its worst corner, in the row's unit, and the stack margin."""
+        t = self.targets
+        results = candidate.results
+        errors = [result for result in results if "error" in result]
+        if errors:
+            return {"error": errors[0]["error"], "corner": errors[0]["corner"]}
+        return {
+            "gain": min(result["gain_db"] for result in results) + GM_LOW_DB - t.gain.minimum,
+            "iip3": min(result["iip3_dbm"] for result in results) - t.iip3.minimum,
+            "current": t.current.budget * 1e3 - max(result["idd_ma"] for result in results),
+            "stack": min(result["stack_margin_v"] for result in results) - STACK_MARGIN_V,
+            "if_low": min(result["if_corner_mhz"] for result in results) - t.if_corner.minimum / 1e6,
+            "if_high": t.if_corner.maximum / 1e6 - max(result["if_corner_mhz"] for result in results),
+        }
+
+    def solve(self):
+        self.floor()
+        grid = [(self, tail_ma, sink_ma) for tail_ma in TAIL_CURRENTS_MA for sink_ma in SINK_CURRENTS_MA]
+        with ProcessPoolExecutor(max_workers=self.workers) as pool:
+            shaped = list(pool.map(shape_job, grid))
+        candidates = []
+        for (_, tail_ma, sink_ma), candidate in zip(grid, shaped):
+            margins = self.margins(candidate)
+            self.log.append((tail_ma, sink_ma, candidate, margins))
+            candidates.append((candidate, margins))
+        feasible = [(candidate, margins) for candidate, margins in candidates
+                    if "error" not in margins and all(value >= 0 for value in margins.values())]
+        if not feasible:
+            raise Infeasible(self.binding(candidates))
+        return max(feasible, key=lambda item: self.score(item[1]))[0]
+
+    @staticmethod
+    def score(margins):
+        """The smallest margin, each row weighed so that about 1 dB, 1 MHz, 0.2 mA and 25 mV count alike."""
+        return min(margins[name] * MARGIN_WEIGHT[name] for name in MARGIN_WEIGHT)
+
+    def floor(self):
+        """Stop early when the smallest core of the search draws more than the budget at tt."""
+        t = self.targets
+        least = 2 * (min(TAIL_CURRENTS_MA) + min(SINK_CURRENTS_MA)) * 1e-3 + t.current.bias
+        if least > t.current.budget:
+            raise Infeasible(f"the target sheet cannot be met: current binds, the smallest core of the search "
+                             f"({min(TAIL_CURRENTS_MA):g} mA tails, {min(SINK_CURRENTS_MA):g} mA sinks) with the "
+                             f"bias part draws {least * 1e3:.3g} mA at tt against the budget of "
+                             f"{t.current.budget * 1e3:g} mA")
+
+    def binding(self, candidates):
+        """Name the constraint that fails on the candidate that comes closest to the target sheet."""
+        scored = []
+        for candidate, margins in candidates:
+            if "error" in margins:
+                continue
+            worst = min(MARGIN_WEIGHT, key=lambda name: margins[name] * MARGIN_WEIGHT[name])
+            scored.append((margins[worst] * MARGIN_WEIGHT[worst], worst, candidate, margins))
+        if not scored:
+            first = candidates[0][1]
+            return f"no candidate could be evaluated: {first['error']}"
+        _, name, candidate, margins = max(scored, key=lambda item: item[0])
+        figures = {
+            "gain": lambda: (min(candidate.results, key=lambda r: r["gain_db"]), "gain_db", "dB with gm 5 % low",
+                             f"{self.targets.gain.minimum:g} dB"),
+            "iip3": lambda: (min(candidate.results, key=lambda r: r["iip3_dbm"]), "iip3_dbm", "dBm",
+                             f"{self.targets.iip3.minimum:g} dBm"),
+            "current": lambda: (max(candidate.results, key=lambda r: r["idd_ma"]), "idd_ma", "mA",
+                                f"the budget of {self.targets.current.budget * 1e3:g} mA"),
+            "stack": lambda: (min(candidate.results, key=lambda r: r["stack_margin_v"]), "stack_margin_v", "V",
+                              f"{STACK_MARGIN_V:g} V"),
+            "if_low": lambda: (min(candidate.results, key=lambda r: r["if_corner_mhz"]), "if_corner_mhz", "MHz",
+                               f"{self.targets.if_corner.minimum / 1e6:g} MHz"),
+            "if_high": lambda: (max(candidate.results, key=lambda r: r["if_corner_mhz"]), "if_corner_mhz", "MHz",
+                                f"{self.targets.if_corner.maximum / 1e6:g} MHz"),
+        }
+        result, key, unit, limit = figures[name]()
+        value = result[key] + (GM_LOW_DB if name == "gain" else 0.0)
+        row = {"if_low": "if_corner", "if_high": "if_corner"}.get(name, name)
+        return (f"the target sheet cannot be met: {row} binds, {value:.3g} {unit} at {result['corner']} against "
+                f"{limit}, on the closest candidate (tails {candidate.design.tail_current * 1e3:.2f} mA, "
+                f"sinks {candidate.design.sink_current * 1e3:.2f} mA) of {len(candidates)}")
