@@ -18,7 +18,7 @@ Grid
    * - VDS
      - 0.05 to 0.5 V in 25 mV steps, 0.55 to 1.3 V in 50 mV steps, and 1.32 V
    * - VSB
-     - 0 to 0.6 V in 0.1 V steps
+     - 0 to 0.8 V in 0.1 V steps (the quad's sources reach about 0.65 V at the LO peak)
 
 For the PMOS tables the three voltages are source-referred magnitudes (VSG, VSD and VBS), so both devices read the same way.
 

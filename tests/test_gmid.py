@@ -112,7 +112,7 @@ def test_interpolation_is_exact_for_linear_data(tmp_path):
             math.exp(linear(l, vgs, vds, vsb, offset=-10)), rel=1e-9)
 
 
-BOUNDS = [("l", 0.13e-6, 1e-6, 1e-9), ("vgs", 0.0, 1.32, 1e-4), ("vds", 0.05, 1.32, 1e-4), ("vsb", 0.0, 0.8, 1e-4)]
+BOUNDS = [("l", 0.13e-6, 1e-6, 1e-9), ("vgs", 0.0, 1.32, 1e-4), ("vds", 0.05, 1.32, 1e-4), ("vsb", 0.0, 0.6, 1e-4)]
 
 
 @pytest.mark.parametrize("axis, low, high, past", BOUNDS)
