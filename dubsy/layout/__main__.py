@@ -19,7 +19,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        sizes = sizes_file.load(args.sizes)
+        sizes = sizes_file.load(args.sizes, blocks=["quad"])
     except sizes_file.SizesError as error:
         print(f"layout: {error}", file=sys.stderr)
         return 2
