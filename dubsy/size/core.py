@@ -499,8 +499,10 @@ def evaluate(design, corner, state, passives, rf_hz=2.09e9, lo_hz=2.1e9, wiring_
     if overdrive > 0:
         result["nf_db"] = expressions.noise_figure_db(unit["gamma"], core.load_ohm, op["tail_current"],
                                                       design.lo_amplitude, overdrive)
+        result["switch_ratio"] = expressions.switch_ratio(overdrive, design.lo_amplitude)
     else:
         result["nf_db"] = math.nan
+        result["switch_ratio"] = math.nan
 
     if linearity_terms:
         inputs, output = core.doublet_sweep(op)
@@ -550,22 +552,27 @@ def servo_state(design, corner, passives, gm_target, tables="build/gmid", bias_s
         inputs, output = core.doublet_sweep(op, span=1e-3, points=3)
         return (output[-1] - output[0]) / (inputs[-1] - inputs[0])
 
-    # bisect on the tail current at a nominal tail VDS, which brackets far better than the gate voltage
-    low, high = 0.2e-3, 2.0e-3
-    for _ in range(40):
-        middle = 0.5 * (low + high)
-        try:
-            below = gm_at(core.tail.vgs_for(middle, 0.15)) < gm_target
-        except SizingError:
-            below = False
-        if below:
-            low = middle
-        else:
-            high = middle
-    if high - low > 1e-6 or low <= 0.2e-3 or high >= 2.0e-3:
-        raise SizingError(f"{corner.name}: no tail current from 0.2 to 2 mA gives a doublet gm of "
-                          f"{gm_target * 1e3:.3f} mS")
-    return state_for(core.tail.vgs_for(0.5 * (low + high), 0.15))
+    # secant steps on log gm against log current from the design current, which converge in a
+    # handful of operating points; gm goes roughly as the square root of the current
+    def clamp(current):
+        return min(max(current, 0.2e-3), 2.0e-3)
+
+    try:
+        previous = design.tail_current
+        previous_gm = gm_at(core.tail.vgs_for(previous, 0.15))
+        current = clamp(previous * (gm_target / previous_gm) ** (1 / 0.6))
+        for _ in range(20):
+            gm = gm_at(core.tail.vgs_for(current, 0.15))
+            if abs(gm / gm_target - 1) < 1e-5:
+                return state_for(core.tail.vgs_for(current, 0.15))
+            slope = math.log(gm / previous_gm) / math.log(current / previous) if current != previous else 0.6
+            previous, previous_gm = current, gm
+            current = clamp(current * (gm_target / gm) ** (1 / max(slope, 0.05)))
+    except SizingError as error:
+        raise SizingError(f"{corner.name}: the servo left the tables on its way to a doublet gm of "
+                          f"{gm_target * 1e3:.3f} mS ({error})") from None
+    raise SizingError(f"{corner.name}: no tail current from 0.2 to 2 mA gives a doublet gm of "
+                      f"{gm_target * 1e3:.3f} mS")
 
 
 def with_changes(design, **changes):
@@ -590,10 +597,12 @@ def ratio_sweep(design, corner, passives, state, ratios=(1, 2, 3, 4, 5, 6, 8), s
         trial = replace(design, ratio=ratio, unit_width_um=unit_width, tail_width_um=design.tail_width_um * scale)
         core = Core(trial, corner, passives, tables=tables)
         inputs, output = core.doublet_sweep(op, span=span, points=points)
-        gm = np.gradient(output, inputs)
-        centre = gm[points // 2]
+        # gm from the odd terms of a fit, because the tables' 20 mV VGS grid makes a numerical slope ragged
+        fit = linearity.static_fit(inputs, output, span, order=7)
+        odd = np.polynomial.polynomial.polyder(fit)
+        gm = np.polynomial.polynomial.polyval(inputs, odd)
+        centre = odd[0]
         inside = np.abs(gm / centre - 1) <= 0.01
-        # widest run of the 1 % band around zero input
         edge = points // 2
         while edge + 1 < points and inside[edge + 1] and inside[points - 1 - (edge + 1)]:
             edge += 1

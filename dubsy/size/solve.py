@@ -4,21 +4,24 @@ import math
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 
-from .core import Core, Corner, Design, evaluate, servo_state
+from .core import Core, Corner, Design, evaluate, ratio_sweep, servo_state
 from .devices import NMOS, Device, Passives, SizingError
 
-# Device densities and shapes of the gain budget study's point f8_chosen, which the sizer keeps:
-# the doublet unit device near gm/ID 14, the tails and sinks deep enough to stay above their
-# knee at 0.16 V, and the fold PMOS wide enough for 0.2 V of headroom.
+# Device densities of the gain budget study's point f8_chosen, which the sizer keeps: the doublet
+# unit device near gm/ID 14, the tails and sinks deep enough to stay above their knee at 0.16 V, the
+# fold PMOS wide enough for 0.2 V of headroom and the quad at its study density. Every device is drawn
+# in fingers of the tables' 2.5 um, in even counts, because ID/W of a finger depends on its width.
 UNIT_DENSITY = 8.1e-6 / 1e-6
 TAIL_DENSITY = 2.26e-6 / 1e-6
 FOLD_DENSITY = 6.85e-6 / 1e-6
 SWITCH_DENSITY = 13.75e-6 / 1e-6
-UNIT_FINGER_UM = 2.0
-TAIL_FINGER_UM = 4.0
-FOLD_FINGER_UM = 8.0
-SWITCH_FINGER_UM = 2.0
+FINGER_UM = 2.5
+UNIT_FINGER_UM = FINGER_UM
+TAIL_FINGER_UM = FINGER_UM
+FOLD_FINGER_UM = FINGER_UM
+SWITCH_FINGER_UM = FINGER_UM
 RATIO = 5
+RATIOS = (3, 4, 5, 6, 7, 8)
 DOUBLET_LENGTH_UM = 0.13
 TAIL_LENGTH_UM = 0.3
 FOLD_LENGTH_UM = 0.2
@@ -39,8 +42,9 @@ GM_LOW_DB = 20 * math.log10(0.95)
 
 MARGIN_WEIGHT = {"gain": 1.0, "iip3": 1.0, "current": 5.0, "stack": 40.0, "if_low": 1.0, "if_high": 1.0}
 
-TAIL_CURRENTS_MA = (0.75, 0.8, 0.85, 0.9, 0.95)
-SINK_CURRENTS_MA = (0.2, 0.22, 0.24, 0.26)
+TAIL_CURRENTS_MA = (0.8, 0.85, 0.9, 0.95)
+SINK_CURRENTS_MA = (0.2, 0.22)
+SWITCH_FINGERS = (4, 8)
 
 
 class Infeasible(SizingError):
@@ -58,17 +62,23 @@ class Candidate:
         return pick(self.results, key=lambda result: result[key])
 
 
-def build(tail_ma, sink_ma, lo_amplitude, load_length_um=11.55, if_cap_side_um=27.0, couple_side_um=48.0):
+def even(count):
+    return max(2, 2 * round(count / 2))
+
+
+def build(tail_ma, sink_ma, lo_amplitude, load_length_um=11.55, if_cap_side_um=27.0, couple_side_um=48.0, ratio=RATIO,
+          switch_fingers=None):
     tail = tail_ma * 1e-3
     sink = sink_ma * 1e-3
-    unit_fingers = max(1, round(tail / (1 + RATIO) / UNIT_DENSITY / UNIT_FINGER_UM / 1e-6))
-    tail_fingers = max(1, round(tail / TAIL_DENSITY / TAIL_FINGER_UM / 1e-6))
-    fold_fingers = max(1, round(tail / FOLD_DENSITY / FOLD_FINGER_UM / 1e-6))
-    sink_fingers = max(1, round(sink / TAIL_DENSITY / TAIL_FINGER_UM / 1e-6))
+    unit_fingers = even(tail / (1 + ratio) / UNIT_DENSITY / UNIT_FINGER_UM / 1e-6)
+    tail_fingers = even(tail / TAIL_DENSITY / TAIL_FINGER_UM / 1e-6)
+    fold_fingers = even(tail / FOLD_DENSITY / FOLD_FINGER_UM / 1e-6)
+    sink_fingers = even(sink / TAIL_DENSITY / TAIL_FINGER_UM / 1e-6)
     # quad fingers come in fours for its common-centroid rows
-    switch_fingers = max(4, 4 * round(sink / SWITCH_DENSITY / SWITCH_FINGER_UM / 1e-6 / 4))
+    if switch_fingers is None:
+        switch_fingers = max(4, 4 * round(sink / SWITCH_DENSITY / SWITCH_FINGER_UM / 1e-6 / 4))
     return Design(
-        ratio=RATIO, doublet_length_um=DOUBLET_LENGTH_UM,
+        ratio=ratio, doublet_length_um=DOUBLET_LENGTH_UM,
         unit_width_um=unit_fingers * UNIT_FINGER_UM, unit_fingers=unit_fingers,
         tail_width_um=tail_fingers * TAIL_FINGER_UM, tail_fingers=tail_fingers, tail_length_um=TAIL_LENGTH_UM,
         fold_width_um=fold_fingers * FOLD_FINGER_UM, fold_fingers=fold_fingers, fold_length_um=FOLD_LENGTH_UM,
@@ -154,11 +164,11 @@ def corner_result(design, corner, gm_target, passives, tables, options):
 
 
 def shape_job(arguments):
-    solver, tail_ma, sink_ma = arguments
+    solver, ratio, tail_ma, sink_ma, switch_fingers = arguments
     try:
-        return solver.shape(tail_ma, sink_ma)
+        return solver.shape(tail_ma, sink_ma, switch_fingers, ratio)
     except SizingError as error:
-        design = build(tail_ma, sink_ma, solver.targets.lo.amplitude)
+        design = build(tail_ma, sink_ma, solver.targets.lo.amplitude, ratio=ratio, switch_fingers=switch_fingers)
         return Candidate(design, 0.0, [{"corner": "tt", "error": str(error)}])
 
 
@@ -175,6 +185,27 @@ class Solver:
                         "wiring_source": targets.wiring.switch_source, "wiring_if": targets.wiring.if_node,
                         "bias_supply": targets.current.bias, "linearity": True}
         self.log = []
+        self.ratios = (RATIO,)
+        self.ratio_rows = {}
+
+    def choose_ratios(self):
+        """The K with the best doublet intercept at its worst corner, every K at the same zero-input gm,
+        and its two neighbours, which the search then tries in full.
+
+        The doublet alone does not decide K, because a larger K needs more tail current for the same gm,
+        and so a longer load or less headroom for the same gain. The sweep runs on the middle of the grid.
+        """
+        middle = build(TAIL_CURRENTS_MA[len(TAIL_CURRENTS_MA) // 2], SINK_CURRENTS_MA[0], self.targets.lo.amplitude)
+        gm_target = gm_target_of(middle, self.reference, self.passives, self.tables)
+        for corner in self.corners:
+            state = servo_state(middle, corner, self.passives, gm_target, tables=self.tables)
+            self.ratio_rows[corner.name] = ratio_sweep(middle, corner, self.passives, state, ratios=RATIOS,
+                                                       tables=self.tables)
+        worst = {ratio: min(rows[index]["iip3_dbm"] for rows in self.ratio_rows.values())
+                 for index, ratio in enumerate(RATIOS)}
+        best = max(RATIOS, key=lambda ratio: (round(worst[ratio], 2), -ratio))
+        self.ratios = tuple(ratio for ratio in (best - 1, best, best + 1) if ratio in RATIOS)
+        return self.ratios, worst
 
     def evaluate(self, design, linearity=True):
         gm_target = gm_target_of(design, self.reference, self.passives, self.tables)
@@ -183,10 +214,10 @@ class Solver:
                    for corner in self.corners]
         return Candidate(design, gm_target, results)
 
-    def shape(self, tail_ma, sink_ma):
+    def shape(self, tail_ma, sink_ma, switch_fingers=None, ratio=RATIO):
         """Coupling and IF capacitors, then the load length for the gain aim at the worst corner."""
         t = self.targets
-        design = build(tail_ma, sink_ma, t.lo.amplitude)
+        design = build(tail_ma, sink_ma, t.lo.amplitude, ratio=ratio, switch_fingers=switch_fingers)
         design = replace(design, couple_side_um=coupling_side(design, self.reference, self.passives, t.rf.frequency,
                                                               t.wiring.switch_source, self.tables))
         aim = t.if_corner.aim
@@ -229,11 +260,13 @@ class Solver:
 
     def solve(self):
         self.floor()
-        grid = [(self, tail_ma, sink_ma) for tail_ma in TAIL_CURRENTS_MA for sink_ma in SINK_CURRENTS_MA]
+        self.choose_ratios()
+        grid = [(self, ratio, tail_ma, sink_ma, fingers) for ratio in self.ratios for tail_ma in TAIL_CURRENTS_MA
+                for sink_ma in SINK_CURRENTS_MA for fingers in SWITCH_FINGERS]
         with ProcessPoolExecutor(max_workers=self.workers) as pool:
             shaped = list(pool.map(shape_job, grid))
         candidates = []
-        for (_, tail_ma, sink_ma), candidate in zip(grid, shaped):
+        for (_, _, tail_ma, sink_ma, _), candidate in zip(grid, shaped):
             margins = self.margins(candidate)
             self.log.append((tail_ma, sink_ma, candidate, margins))
             candidates.append((candidate, margins))
