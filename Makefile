@@ -7,6 +7,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := dubsy_quad
 ARRAYS := dubsy_quad
+NETLIST_CELLS := dubsy_bias dubsy_doublet dubsy_quad dubsy_loads dubsy_mixer
 
 # ngspice on this kit reads the PDK name from the environment
 export PDK := ihp-sg13g2
@@ -57,8 +58,16 @@ reports/gmid_check.txt: dubsy/gmid/check.py dubsy/gmid/table.py $(GMID_TABLES)
 # make -j N tables runs N sweeps at once
 tables: $(GMID_TABLES) $(GMID)/passives.csv $(GMID_PLOT) reports/gmid_check.txt
 
+# sizes from the target sheet and the tables; the search runs one worker a core
+SIZE_SOURCES := $(wildcard dubsy/size/*.py) dubsy/targets.py targets/mixer.yaml signoff/mixer.limits.toml
+
+design/sizes.yaml reports/sizing.csv reports/doublet_ratio.csv &: $(SIZE_SOURCES) $(GMID_TABLES) $(GMID)/passives.csv | $(VENV)/.installed
+	@$(call timed,size,$(PY) -m dubsy size --targets targets/mixer.yaml --workers $$(getconf _NPROCESSORS_ONLN))
+
+size: design/sizes.yaml reports/sizing.csv reports/doublet_ratio.csv
+
 # steps not built yet name their row in signoff/pending
-size predict:
+predict:
 	@echo "$@: not built yet (signoff/pending dubsy:sizing)"
 trim:
 	@echo "trim: not built yet (signoff/pending dubsy:trim_table)"
@@ -67,11 +76,11 @@ views:
 datasheet:
 	@echo "datasheet: not built yet (signoff/pending dubsy:views:datasheet)"
 
-layout: venv
+layout: venv design/sizes.yaml
 	@$(call timed,layout,$(PY) -m dubsy.layout $(CELLS) --out build/gds)
 
-netlist: venv
-	@$(call timed,netlist,$(PY) -m dubsy.netlist $(CELLS) --out cells --cdl build/cdl)
+netlist: venv design/sizes.yaml
+	@$(call timed,netlist,$(PY) -m dubsy.netlist $(NETLIST_CELLS) --out cells --cdl build/cdl)
 
 reports/layout_checks.txt: layout netlist
 	@mkdir -p reports
