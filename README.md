@@ -2,7 +2,7 @@
 
 dubsy (double-balanced sizing) sizes, trims, lays out and signs off the downconversion mixer at the front of a 2 GHz-band wake-up receiver on IHP SG13G2 at 1.2 V. The block is a Gilbert mixer with a multi-tanh doublet transconductor, an NMOS switching quad, rppd loads, a cap_cmim IF capacitor and a constant-gm bias with a 4-bit rppd trim ladder. Every device is drawn from the kit's sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim.
 
-So far the switching quad (`dubsy_quad`) is drawn from source and passes DRC, LVS and extraction, and `make tables` builds gm/ID tables of both MOS devices and a table of the passives from the kit's models (doc/gmid.rst). What is not built or not met yet is listed in `signoff/pending`, which CI prints on every run.
+So far the switching quad (`dubsy_quad`) is drawn from source and passes DRC, LVS and extraction, `make tables` builds gm/ID tables of both MOS devices and a table of the passives from the kit's models (doc/gmid.rst), `make size` sizes the folded core and its bias cell from the target sheet `targets/mixer.yaml` (doc/sizing.rst), and `make netlist` renders every cell of the block. What is not built or not met yet is listed in `signoff/pending`, which CI prints on every run.
 
 ## Set-up
 
@@ -21,15 +21,16 @@ Both commands install what they need into `.venv` on first use. Only a last line
 | Magic, netgen | called by signoff for extraction and LVS |
 | Python 3.11 | the `dubsy` package and its tests |
 
-The Python packages are listed in `pyproject.toml`: jinja2, PyYAML, numpy, klayout, laygo2 and pytest, plus matplotlib, which laygo2 imports at start-up, and psutil, which the kit's PCell library asks for.
+The Python packages are listed in `pyproject.toml`: jinja2, PyYAML, numpy, klayout, laygo2, pint (units in the target sheet), pydantic (its schema) and pytest, plus matplotlib, which laygo2 imports at start-up, and psutil, which the kit's PCell library asks for.
 
 ## Steps
 
 | make target | what it does now |
 |---|---|
 | tables | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff and at -45, 27 and 85 C, the rppd and cap_cmim table, all into `build/gmid/`, the plot `doc/gmid_27c.png` and `reports/gmid_check.txt` (lookups against ngspice runs of sized devices); `make -j N tables` runs N sweeps at once |
+| size | `design/sizes.yaml`, `reports/sizing.csv` (predicted figures at every corner of the specification) and `reports/doublet_ratio.csv` from `targets/mixer.yaml` and the tables, by `python -m dubsy size --targets targets/mixer.yaml` |
 | layout | GDS of each drawn cell into `build/gds/` from `design/sizes.yaml` |
-| netlist | `cells/*.spice` from the jinja2 templates, and CDL views into `build/cdl/` |
+| netlist | `cells/*.spice` for dubsy_bias, dubsy_doublet, dubsy_quad, dubsy_loads and the top cell dubsy_mixer from the jinja2 templates, and CDL views into `build/cdl/` |
 | checks | ring and LO shield check and the kit's KLayout LVS (deep mode), into `reports/layout_checks.txt` |
 | signoff | `signoff run signoff/mixer.toml` |
-| size, predict, trim, views, datasheet | not built yet, each prints its row in `signoff/pending` |
+| predict, trim, views, datasheet | not built yet, each prints its row in `signoff/pending` |
