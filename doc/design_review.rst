@@ -16,17 +16,17 @@ The plan was reviewed before design work. Each finding below has the case that b
      - At fast_cold and slow_cold_low_res the load is about 0.89 of typical and trim can leave gm 5 % low, so 8.0 to 8.7 mS with 2 to 3 dB of losses gives 8.9 to 9.9 dB against the 10 dB row.
      - high
      - The sizer solves gain at the bcs, -45 °C corners with gm 5 % low and every loss counted, and bleed, load and overdrive are solved together. The tt gain after losses must come out near 11.5 dB or more.
-     - Not built yet: ``dubsy:sizing`` and ``mixer:spec:gain*``.
+     - ``make size``: the search sets the loads for 10.5 dB at the worst corner with gm 5 % low and every loss in ``doc/sizing.rst`` counted, and ``reports/sizing.csv`` holds the predicted gain at every corner. ``tests/test_size_model.py`` (gain just past the row with gm 5 % low, the worst corner in both orders, the model against the study). Measured gain waits for ``mixer:spec:gain*``.
    * - R2 current and stack at 85 °C
      - At slow_hot and fast_hot_high_res the constant-gm bias raises the current about 14 %, so 2.7 mA becomes 2.9 to 3.08 mA, and the stack needs 1.09 to 1.13 V against 1.08 V.
      - high
      - Current and stack are checked at every 85 °C corner with the load at wcs and the trim code of that corner. The tt current comes down to about 2.6 mA and the bleed fraction rises to about 0.58.
-     - Not built yet: ``dubsy:sizing`` and ``mixer:spec:current*``.
+     - ``make size``: current and stack margin at every corner of the specification with the load and the bias cell's trim code of that corner, in ``reports/sizing.csv``. Measured current waits for ``mixer:spec:current*``.
    * - R3 what the gm bench reads
      - At tt the doublet current divides between the on switch and the capacitance at the switch source, so the bench reads 0.83 to 0.90 of the doublet gm and a perfect part reads -10 to -17 %.
      - high
      - The gm target is the sizer's prediction of what the bench reads on the whole block, and the trim step runs the same bench deck.
-     - Not built yet: ``dubsy:sizing`` and ``mixer:spec:gm*``.
+     - ``make size``: ``gm_target_ms`` in ``design/sizes.yaml`` is the predicted reading of the bench at 2.09 GHz (case F2) with the division at the switch sources, and ``bench_gm_ms`` in ``reports/sizing.csv`` is the same prediction at every corner. The bench and the trim step wait for ``mixer:spec:gm*`` and ``dubsy:trim_table``.
    * - R4 IIP3 read through the IF pole
      - The 10 MHz fundamental and the 30 MHz product see different IF gain, so the plain formula reads 0.76 dB high at tt and 1.04 dB high at slow_hot.
      - medium
@@ -51,12 +51,14 @@ The plan was reviewed before design work. Each finding below has the case that b
      - A weak-inversion reference makes the tail current follow T/R while the doublet sits at gm/ID near 10.5, so gm spans about 10 % over temperature inside one trim row.
      - high
      - The reference device is a scaled replica of a doublet device at the same L and current density, and the sizer prints the residual at -45, 27 and 85 °C.
-     - Not built yet: ``dubsy:cell:bias`` and ``dubsy:sizing``.
+     - ``make size`` prints the replica gm residual over -45, 27 and 85 °C and the three supplies for every trim row (``doc/sizing.rst``, the bias cell), and ``tests/test_bias.py`` holds the loop against an ngspice run. The drawn cell waits for ``dubsy:cell:bias``.
    * - R9 trim switch width
      - At 0.1 mA the reference resistor is 0.5 to 0.67 kohm, so a switch below a tenth of the LSB needs 1.9 to 10.5 mm of width.
      - high
      - The bias branch runs at about 25 uA with a reference near 2 kohm, the switch on-resistance is modelled at every corner, and only its change within one row is budgeted at half an LSB.
-     - Not built yet: ``dubsy:cell:bias``.
+     - ``make size`` sizes the branch near 33 uA and prints the switch on-resistance change of every trim row in LSB against the half-LSB budget. The drawn cell waits for ``dubsy:cell:bias``.
+
+The review also found the IF corner budget closing only if the pole is centred near 43 MHz at tt with the switch and wiring capacitance counted. ``make size`` computes the IF corner at every corner of the specification from a network that holds the switch drains, the 30 fF of wiring on each IF node and the capacitors to ground, sets the differential capacitor first for 43 MHz at tt and then for equal margin at both ends of the window, and writes the predicted corner to ``reports/sizing.csv``. ``tests/test_size_model.py`` holds that model against the study's ngspice reading of point ``f8_chosen`` within 2 %. The measured corner waits for ``mixer:spec:if_corner*``.
 
 Second reading of the plan
 --------------------------
@@ -91,7 +93,7 @@ A second reading of the plan and the specification, with nothing simulated, rais
      - A target taken per corner lets two parts 8 % apart both read 0 % error, so the gm row would test the sizer and not the constancy of gm after trim.
      - medium
      - The target is one number, the prediction at tt, 27 °C and 1.2 V, stored in ``design/sizes.yaml`` and read by the trim step and the bench at every corner.
-     - Not built yet: ``dubsy:sizing``.
+     - ``gm_target_ms`` in ``design/sizes.yaml``, written by ``make size`` at tt, 27 °C and 1.2 V.
    * - S5 trim after extraction
      - The trim codes come from schematic netlists, and sign-off reads extracted gm at six corners only, so a row that drifts 2 % with wiring resistance can leave a corner outside ±5 % unseen.
      - medium
