@@ -7,7 +7,7 @@ import numpy as np
 
 from .. import linearity
 from . import expressions
-from .devices import NMOS, PMOS, Device, Passives, SizingError
+from .devices import NMOS, PMOS, Device, SizingError
 from .network import Network, channel_current
 
 ROOM_K = 300.15
@@ -323,7 +323,6 @@ class Core:
 
     def doublet_sweep(self, op, span=SWEEP_SPAN_V, points=SWEEP_POINTS):
         """Static differential drain current of the doublet against differential input, tails at their mirror."""
-        d = self.design
         inputs = np.linspace(-span, span, points)
         rfcm = op["rfcm"]
         drain = op["fold_node"]
@@ -346,7 +345,6 @@ class Core:
         # pair a: unit on rfp into fp, large on rfn into fn; pair b the other way round
         unit_a, large_a = pair(rfcm + inputs / 2, rfcm - inputs / 2)
         unit_b, large_b = pair(rfcm - inputs / 2, rfcm + inputs / 2)
-        del d
         return inputs, (unit_a + large_b) - (large_a + unit_b)
 
     def quad_cubic(self, op):
@@ -573,10 +571,6 @@ def servo_state(design, corner, passives, gm_target, tables="build/gmid", bias_s
                           f"{gm_target * 1e3:.3f} mS ({error})") from None
     raise SizingError(f"{corner.name}: no tail current from 0.2 to 2 mA gives a doublet gm of "
                       f"{gm_target * 1e3:.3f} mS")
-
-
-def with_changes(design, **changes):
-    return replace(design, **changes)
 
 
 def ratio_sweep(design, corner, passives, state, ratios=(1, 2, 3, 4, 5, 6, 8), span=0.2, points=81,

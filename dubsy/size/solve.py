@@ -57,10 +57,6 @@ class Candidate:
     gm_target: float
     results: list
 
-    def worst(self, key, lowest=True):
-        pick = min if lowest else max
-        return pick(self.results, key=lambda result: result[key])
-
 
 def even(count):
     return max(2, 2 * round(count / 2))
@@ -242,21 +238,35 @@ class Solver:
                                                             t.wiring.if_node, self.tables))
         return self.evaluate(design)
 
-    def margins(self, candidate):
-        """Margin of every binding row at its worst corner, in the row's unit, and the stack margin."""
+    def limits(self):
+        """Each constraint: its figure, whether its worst corner is the lowest, its limit, unit and row."""
         t = self.targets
-        results = candidate.results
-        errors = [result for result in results if "error" in result]
+        return {
+            "gain": ("gain_db", True, t.gain.minimum, "dB with gm 5 % low", "gain"),
+            "iip3": ("iip3_dbm", True, t.iip3.minimum, "dBm", "iip3"),
+            "current": ("idd_ma", False, t.current.budget * 1e3, "mA", "current"),
+            "stack": ("stack_margin_v", True, STACK_MARGIN_V, "V", "stack"),
+            "if_low": ("if_corner_mhz", True, t.if_corner.minimum / 1e6, "MHz", "if_corner"),
+            "if_high": ("if_corner_mhz", False, t.if_corner.maximum / 1e6, "MHz", "if_corner"),
+        }
+
+    def worst(self, candidate, name):
+        """The corner result that binds a constraint, and its figure as the constraint reads it."""
+        key, lowest, _, _, _ = self.limits()[name]
+        pick = min if lowest else max
+        result = pick(candidate.results, key=lambda item: item[key])
+        return result, result[key] + (GM_LOW_DB if name == "gain" else 0.0)
+
+    def margins(self, candidate):
+        """Margin of every constraint at its worst corner, in the constraint's unit."""
+        errors = [result for result in candidate.results if "error" in result]
         if errors:
             return {"error": errors[0]["error"], "corner": errors[0]["corner"]}
-        return {
-            "gain": min(result["gain_db"] for result in results) + GM_LOW_DB - t.gain.minimum,
-            "iip3": min(result["iip3_dbm"] for result in results) - t.iip3.minimum,
-            "current": t.current.budget * 1e3 - max(result["idd_ma"] for result in results),
-            "stack": min(result["stack_margin_v"] for result in results) - STACK_MARGIN_V,
-            "if_low": min(result["if_corner_mhz"] for result in results) - t.if_corner.minimum / 1e6,
-            "if_high": t.if_corner.maximum / 1e6 - max(result["if_corner_mhz"] for result in results),
-        }
+        margins = {}
+        for name, (_, lowest, limit, _, _) in self.limits().items():
+            _, value = self.worst(candidate, name)
+            margins[name] = value - limit if lowest else limit - value
+        return margins
 
     def solve(self):
         self.floor()
@@ -303,23 +313,8 @@ class Solver:
             first = candidates[0][1]
             return f"no candidate could be evaluated: {first['error']}"
         _, name, candidate, margins = max(scored, key=lambda item: item[0])
-        figures = {
-            "gain": lambda: (min(candidate.results, key=lambda r: r["gain_db"]), "gain_db", "dB with gm 5 % low",
-                             f"{self.targets.gain.minimum:g} dB"),
-            "iip3": lambda: (min(candidate.results, key=lambda r: r["iip3_dbm"]), "iip3_dbm", "dBm",
-                             f"{self.targets.iip3.minimum:g} dBm"),
-            "current": lambda: (max(candidate.results, key=lambda r: r["idd_ma"]), "idd_ma", "mA",
-                                f"the budget of {self.targets.current.budget * 1e3:g} mA"),
-            "stack": lambda: (min(candidate.results, key=lambda r: r["stack_margin_v"]), "stack_margin_v", "V",
-                              f"{STACK_MARGIN_V:g} V"),
-            "if_low": lambda: (min(candidate.results, key=lambda r: r["if_corner_mhz"]), "if_corner_mhz", "MHz",
-                               f"{self.targets.if_corner.minimum / 1e6:g} MHz"),
-            "if_high": lambda: (max(candidate.results, key=lambda r: r["if_corner_mhz"]), "if_corner_mhz", "MHz",
-                                f"{self.targets.if_corner.maximum / 1e6:g} MHz"),
-        }
-        result, key, unit, limit = figures[name]()
-        value = result[key] + (GM_LOW_DB if name == "gain" else 0.0)
-        row = {"if_low": "if_corner", "if_high": "if_corner"}.get(name, name)
+        result, value = self.worst(candidate, name)
+        _, _, limit, unit, row = self.limits()[name]
         return (f"the target sheet cannot be met: {row} binds, {value:.3g} {unit} at {result['corner']} against "
-                f"{limit}, on the closest candidate (tails {candidate.design.tail_current * 1e3:.2f} mA, "
+                f"{limit:g} {unit.split()[0]}, on the closest candidate (tails {candidate.design.tail_current * 1e3:.2f} mA, "
                 f"sinks {candidate.design.sink_current * 1e3:.2f} mA) of {len(candidates)}")
