@@ -20,8 +20,8 @@ import numpy as np
 import yaml
 
 from .. import spice
-from ..gmid import passives as passives_file
 from ..gmid import table as gmid_table
+from .devices import Passives, SizingError
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -39,10 +39,8 @@ LEVEL_TOLERANCE = 0.003
 CELL_BUDGET_A = 0.35e-3
 SWITCH_BUDGET_LSB = 0.5
 
-# rppd: kit minimum width and length, and the width the kit adds (0.006 um in the subckt, 0.006 um in the card)
+# rppd: kit minimum width and length
 RPPD_MIN_UM = 0.5
-RPPD_WIDTH_OFFSET_UM = 0.012
-PASSIVES_WIDTH_UM = 2.0
 # the finger width that the gm/ID tables were swept on
 TABLE_FINGER_UM = 2.5
 
@@ -199,8 +197,8 @@ class Models:
         if not self.folder.is_dir():
             raise BiasError(f"no gm/ID table folder {self.folder} (make tables builds it)")
         try:
-            self.passives = passives_file.load(passives)
-        except passives_file.PassivesError as error:
+            self.resistors = Passives(passives)
+        except SizingError as error:
             raise BiasError(str(error)) from None
         self._tables = {}
         for device in (NMOS, PMOS):
@@ -218,17 +216,10 @@ class Models:
         return self._tables[key]
 
     def rppd(self, res, temp, width_um, length_um):
-        """One rppd instance, from the sheet and end figures that the passive table fits at 2 um.
-
-        The body scales with the kit's widened W and the two ends with 1/W, as the kit's rppd subckt does.
-        """
         try:
-            sheet = self.passives["rppd", res, float(temp), "rsh"]
-            ends = self.passives["rppd", res, float(temp), "rend"]
-        except KeyError:
-            raise BiasError(f"the passive table has no rppd row for {res} at {temp:g} C") from None
-        body = sheet * (PASSIVES_WIDTH_UM + RPPD_WIDTH_OFFSET_UM) / PASSIVES_WIDTH_UM
-        return body * length_um / (width_um + RPPD_WIDTH_OFFSET_UM) + ends * PASSIVES_WIDTH_UM / width_um
+            return self.resistors.rppd_ohm(width_um, length_um, res, temp)
+        except SizingError as error:
+            raise BiasError(str(error)) from None
 
 
 class Lookup:
