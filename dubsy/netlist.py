@@ -8,6 +8,7 @@ import jinja2
 
 from . import sizes as sizes_file
 from .layout.quad import SWITCH_ORDER, SWITCHES
+from .size.bias import netlist_context as bias_netlist_context
 
 
 def _environment():
@@ -64,19 +65,12 @@ def loads_context(sizes):
     }
 
 
-def bias_context(sizes):
-    # imported here so that the other cells render while the bias sizer is missing
-    from .size.bias import netlist_context
-
-    return netlist_context(sizes)
-
-
 def mixer_context(sizes):
     return {}
 
 
 CONTEXTS = {
-    "dubsy_bias": bias_context,
+    "dubsy_bias": bias_netlist_context,
     "dubsy_doublet": doublet_context,
     "dubsy_quad": quad_context,
     "dubsy_loads": loads_context,
