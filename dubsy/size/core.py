@@ -525,11 +525,12 @@ def evaluate(design, corner, state, passives, rf_hz=2.09e9, lo_hz=2.1e9, wiring_
     return result, op, core
 
 
-def servo_state(design, corner, passives, gm_target, tables="build/gmid", bias_supply=0.0):
+def servo_state(design, corner, passives, gm_target, tables="build/gmid", bias_supply=0.0, levels=None):
     """Bias state of an ideal constant-gm servo: nbias set so that the doublet gm equals gm_target.
 
     rfcm and locm follow the study's stand-ins, a replica of the unit device at its density on
-    rfcm_level x T / 300 K and a switch finger at the quad density on locm_level.
+    rfcm_level x T / 300 K and a switch finger at the quad density on locm_level, unless levels
+    gives them as a dict with rfcm and locm in volts.
     """
     core = Core(design, corner, passives, tables=tables)
     level = design.rfcm_level * (corner.temp + 273.15) / ROOM_K
@@ -541,6 +542,8 @@ def servo_state(design, corner, passives, gm_target, tables="build/gmid", bias_s
         finger = Device(NMOS, design.switch_width_um / design.switch_fingers, design.switch_length_um,
                         corner.process, corner.temp, tables)
         locm = design.locm_level + finger.vgs_for(sink / design.switch_fingers, 0.3, design.locm_level)
+        if levels:
+            rfcm, locm = levels["rfcm"], levels["locm"]
         return {"nbias_vgs": nbias, "rfcm": rfcm, "locm": locm, "supply": bias_supply}
 
     def gm_at(nbias):
