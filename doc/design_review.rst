@@ -88,7 +88,7 @@ A second reading of the plan and the specification, with nothing simulated, rais
      - Ideal gain less 2 to 3 dB of losses gives 9.5 to 11 dB at tt, and the earlier probe reached 11.5 dB only with ideal 1.1 kohm loads and locm at 1.1 V, which a bias cell cannot make from 1.08 V.
      - high
      - Find one schematic point with real loads, bleed and locm below vdd that meets gain, IIP3 and current at all six corners, and rebuild the budget from it.
-     - The study in ``doc/gain_budget.rst`` found no stacked core that meets IIP3 (the best reached -4.7 to -6.4 dBm IF-corrected, with 9.6 dB at the worst corner). The folded core ``f8_chosen`` meets all three rows at all six corners on the schematic, with 10.76 dB, -3.99 dBm IF-corrected and 2.60 mA at the worst corners. The case held for the plain Gilbert core and led to the topology change reviewed below. The sizer rebuilds the budget from that point: ``dubsy:sizing``.
+     - The study in ``doc/gain_budget.rst`` found no stacked core that meets IIP3 (the best reached -4.7 to -6.4 dBm IF-corrected, with 9.6 dB at the worst corner). The folded core ``f8_chosen`` meets all three rows at all six corners on the schematic, with 10.76 dB, -3.99 dBm IF-corrected and 2.60 mA at the worst corners. The case held for the plain Gilbert core and led to the topology change reviewed below. ``make size`` rebuilds the budget from that point (``doc/sizing.rst``), and the table of its predictions against ngspice waits for ``dubsy:sizing``.
    * - S4 one gm target
      - A target taken per corner lets two parts 8 % apart both read 0 % error, so the gm row would test the sizer and not the constancy of gm after trim.
      - medium

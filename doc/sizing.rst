@@ -104,17 +104,17 @@ The search tries three ratios K, four tail currents, two sink currents and two q
 The sized core
 --------------
 
-The figures below come from the run of ``make size`` whose outputs are committed (``reports/sizing.csv``, ``design/sizes.yaml``), 3 min on eight cores. The search kept K = 6, 0.90 mA tails and 0.22 mA sinks at its tt design point, a 20 um quad in eight fingers, loads of rppd 2 um x 13.1 um, a 24.81 um IF capacitor and 45.6 um coupling capacitors. The gm target is 3.866 mS. The doublet sweep gave its worst-corner intercept at the same gm as -3.3, -1.8, 0.0, +2.5, +1.1 and -0.3 dBm for K = 3 to 8, and the search tried K = 5, 6 and 7.
+The figures below come from the run of ``make size`` whose outputs are committed (``reports/sizing.csv``, ``design/sizes.yaml``), 3 min on eight cores. The search kept K = 6, 0.90 mA tails and 0.22 mA sinks at its tt design point, a 20 um quad in eight fingers, loads of rppd 2 um x 13.06 um, a 24.81 um IF capacitor and 45.6 um coupling capacitors. The gm target is 3.866 mS. The doublet sweep gave its worst-corner intercept at the same gm as -3.3, -1.8, 0.0, +2.5, +1.1 and -0.3 dBm for K = 3 to 8, and the search tried K = 5, 6 and 7.
 
 ================= ==== ========= ========= ======== ========= ======== ======== ===========
 corner            code gain (dB) IIP3      idd (mA) IF corner bench gm quad     stack (mV)
                                  (dBm)              (MHz)     (mS)     (mA)
 ================= ==== ========= ========= ======== ========= ======== ======== ===========
-tt                8    11.72     -3.25     2.546    43.89     3.866    0.229    55 (tail)
-slow_hot          11   11.89     -2.83     2.568    34.90     3.685    0.231    48 (tail)
+tt                8    11.71     -3.25     2.546    43.89     3.866    0.229    55 (tail)
+slow_hot          11   11.89     -2.82     2.568    34.90     3.685    0.231    48 (tail)
 slow_hot_high     11   12.36     -2.40     2.709    35.96     3.828    0.243    69 (tail)
 fast_cold         2    10.96     -4.34     2.332    55.44     3.856    0.210    54 (tail)
-slow_cold_low_res 2    10.94     -4.30     2.158    55.24     3.842    0.196    30 (tail)
+slow_cold_low_res 2    10.94     -4.30     2.158    55.25     3.842    0.196    30 (tail)
 fast_hot_high_res 11   11.87     -1.82     2.672    34.22     3.726    0.239    62 (tail)
 ================= ==== ========= ========= ======== ========= ======== ======== ===========
 
@@ -123,29 +123,32 @@ Every binding row is predicted met at every corner: worst gain 10.94 dB (slow_co
 The model against ngspice
 -------------------------
 
-The model was held against the study's ngspice runs of point ``f8_chosen`` (study deck, stand-in bias with its servo, no wiring capacitance), at the same sizes and the same servo target. ``tests/test_size_model.py`` checks the tt column within 1 dB, 2 dB, 2 %, 5 % and 5 %.
+The model was held against the study's ngspice runs of point ``f8_chosen`` (study deck, stand-in bias with its servo, no wiring capacitance), at the same sizes, the same servo target and the study's own rfcm and locm at each corner. ``tests/test_size_model.py`` checks the tt column within 1 dB, 2 dB, 2 %, 5 % and 5 %, and the tail VDS within 10 mV.
 
 ================= ============= ============= ============= =========== ===========
 corner            gain (dB)     IIP3 (dBm)    IF (MHz)      tail (mA)   coupling
                   model / spice model / spice model / spice model/spice current (mS)
 ================= ============= ============= ============= =========== ===========
-tt                11.72 / 11.15 -3.69 / -2.47 43.88 / 43.63 0.899/0.876 4.95 / 4.98
-slow_hot          11.95 / 11.16 -2.57 / -3.79 34.98 / 34.94 0.935/0.922 4.76 / 4.86
-slow_hot_high     12.08 / 11.71 -2.57 / -2.14 36.04 / 35.81 0.938/0.945 4.78 / 4.93
-fast_cold         11.04 / 10.90 -3.26 / -2.67 55.39 / 55.00 0.811/0.802 4.99 / 5.08
-slow_cold_low_res 10.89 / 10.76 -5.40 / -3.99 55.12 / 54.78 0.743/0.740 4.91 / 5.06
-fast_hot_high_res 11.99 / 11.01 -3.21 / -3.63 34.59 / 34.40 0.974/0.963 4.79 / 4.86
+tt                11.42 / 11.15 -2.94 / -2.47 43.92 / 43.63 0.895/0.876 4.81 / 4.98
+slow_hot          11.78 / 11.16 -3.09 / -3.79 35.49 / 34.94 0.936/0.922 4.67 / 4.86
+slow_hot_high     11.75 / 11.71 -3.36 / -2.14 36.05 / 35.81 0.931/0.945 4.62 / 4.93
+fast_cold         10.68 / 10.90 -4.71 / -2.67 55.28 / 55.00 0.801/0.802 4.80 / 5.08
+slow_cold_low_res 10.72 / 10.76 -4.39 / -3.99 55.12 / 54.78 0.748/0.740 4.84 / 5.06
+fast_hot_high_res 11.75 / 11.01 -3.39 / -3.63 35.13 / 34.40 0.969/0.963 4.65 / 4.86
 ================= ============= ============= ============= =========== ===========
 
-The IF corner, the tail current and the current through the coupling capacitors hold within 1 %, 3 % and 3 %. The gain is 0.1 to 1.0 dB high, most at the hot 1.08 V corners, and the IIP3 spreads from 1.4 dB low to 1.2 dB high, again with the hot 1.08 V corners on the optimistic side.
+The IF corner holds within 2.1 % and the tail current within 2.6 %, and the current through the coupling capacitors reads 3 to 6 % low. The gain is 0.2 dB low to 0.7 dB high, most high at the hot 1.08 V corners, and the IIP3 spreads from 2.0 dB low (fast_cold) to 0.7 dB high (slow_hot).
 
-The sized core was then run on the same study deck as point ``s1_sized`` (``study/gain_budget/points_folded.toml``), with the sizer's 30 fF of wiring and the mirror ratio set for its tt current. That run is not the sized block: its bias is the study's stand-in, whose tails carry 4 to 8 % more than the sizer's bias cell at the hot corners and whose locm differs by up to 60 mV. It read 11.48, 11.18, 12.03, 11.32, 11.17 and 10.87 dB, IIP3 of -1.84, -5.09, -1.52, -1.66, -3.30 and -5.16 dBm, and IF corners of 43.39, 34.00, 35.67, 54.81, 54.51 and 33.03 MHz at the six corners in the order of the table above. At slow_hot and fast_hot_high_res the IIP3 misses the -5 dBm row and at fast_hot_high_res the IF corner misses 33.75 MHz, where the sizer predicts -2.83 and -1.82 dBm and 34.22 MHz. The model misses a loss at 1.08 V and 85 °C, where the switches sit closest to triode at the LO peak (a mean switch VDS of 0.27 to 0.29 V in that run, against 0.40 to 0.60 V at the other corners). This is the listed miss ``dubsy:miss:sizing_hot_corners``, and the benches on the block with its own bias cell (``make predict``) will settle it.
+Two parts of the model miss their own comparison at tt, and both stay in ``tests/test_size_model.py`` as listed misses. The doublet term reads 6.1 dBm where the study's static sweep of its replica, at the same tail level, read 3.1 dBm (``dubsy:miss:sizing_doublet_intercept``). The doublet cancels most of each device's cubic term, and what is left is read from tables with a 20 mV VGS step and linear interpolation, which is coarse for a third derivative. The stack estimate 2/(gm/ID) puts the tail knee at 0.109 V where the model itself reports a vdss of 0.132 V (``dubsy:miss:sizing_stack_estimate``), so the tail and sink margins of ``reports/sizing.csv`` are about 20 mV better than the model's vdss would give.
+
+The sized core was then run on the same study deck as point ``s1_sized`` (``study/gain_budget/points_folded.toml``), with the sizer's 30 fF of wiring and the mirror ratio set for its tt current. That run took its loads from an earlier ``make size`` (13.1 um, before the rppd width figure was corrected), 0.3 % longer than the committed 13.06 um. That run is not the sized block: its bias is the study's stand-in, whose tails carry 4 to 8 % more than the sizer's bias cell at the hot corners and whose locm differs by up to 60 mV. It read 11.48, 11.18, 12.03, 11.32, 11.17 and 10.87 dB, IIP3 of -1.84, -5.09, -1.52, -1.66, -3.30 and -5.16 dBm, and IF corners of 43.39, 34.00, 35.67, 54.81, 54.51 and 33.03 MHz at the six corners in the order of the table above. At slow_hot and fast_hot_high_res the IIP3 misses the -5 dBm row and at fast_hot_high_res the IF corner misses 33.75 MHz, where the sizer predicts -2.82 and -1.82 dBm and 34.22 MHz. The model misses a loss at 1.08 V and 85 °C, where the switches sit closest to triode at the LO peak (a mean switch VDS of 0.27 to 0.29 V in that run, against 0.40 to 0.60 V at the other corners). This is the listed miss ``dubsy:miss:sizing_hot_corners``, and the benches on the block with its own bias cell (``make predict``) will settle it.
 
 Limits of the model
 -------------------
 
 - The switching is quasi-static: the capacitance at the switch sources is charged through the switch conductance of each LO phase, but the LO edge itself is not simulated, so the slew of the switch-source node at the fold (review case F6) is only partly counted.
 - The division term freezes the LO at its peak, so the crossing, where the sinks sit closest to their knee, adds nothing to it.
+- The stack margin uses 2/(gm/ID) for the knee, which reads about 20 mV below the model's vdss on the tails and sinks.
 - The tables carry no source junction and are swept on 2.5 um fingers, which every device of the sized core uses. The sweep's per-device parts are counted once a device group, not once a finger.
 - The noise figure is the paper's expression, not the quasi-static noise bench.
 
