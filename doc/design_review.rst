@@ -56,7 +56,7 @@ The plan was reviewed before design work. Each finding below has the case that b
      - At 0.1 mA the reference resistor is 0.5 to 0.67 kohm, so a switch below a tenth of the LSB needs 1.9 to 10.5 mm of width.
      - high
      - The bias branch runs at about 25 uA with a reference near 2 kohm, the switch on-resistance is modelled at every corner, and only its change within one row is budgeted at half an LSB.
-     - ``make size`` sizes the branch near 33 uA and prints the switch on-resistance change of every trim row in LSB against the half-LSB budget. The drawn cell waits for ``dubsy:cell:bias``.
+     - ``make size`` sizes the branch at 43 uA (tt) and prints the switch on-resistance change of every trim row in LSB against the half-LSB budget. The drawn cell waits for ``dubsy:cell:bias``.
 
 The review also found the IF corner budget closing only if the pole is centred near 43 MHz at tt with the switch and wiring capacitance counted. ``make size`` computes the IF corner at every corner of the specification from a network that holds the switch drains, the 30 fF of wiring on each IF node and the capacitors to ground, sets the differential capacitor first for 43 MHz at tt and then for equal margin at both ends of the window, and writes the predicted corner to ``reports/sizing.csv``. ``tests/test_size_model.py`` holds that model against the study's ngspice reading of point ``f8_chosen`` within 2 %. The measured corner waits for ``mixer:spec:if_corner*``.
 
