@@ -92,7 +92,7 @@ The supply current is two tails, two sinks and the bias cell, each tail and sink
 The bias cell
 -------------
 
-The bias cell is a beta-multiplier whose wide device is two doublet unit fingers at the doublet's density and length (R8), on a 4-bit rppd ladder (a high trim bit shorts its segment, so a higher code lowers the resistance and raises gm). A cascode with its gate on rfcm holds the wide device's drain, and every PMOS unit has its own cascode, because the drain-induced barrier lowering of the 0.13 um device moved the replica gm by ±8 % over 1.08 to 1.32 V without them. The branch runs at 43 uA at tt (the wide device is two unit fingers at the doublet's density) with 141 mV between the two gate voltages (case S2 asked for more than the bare cell's 42 mV) and a 3.27 kohm reference at code 8. That is more current than the plan's 25 uA, and the ladder switches still change by at most 0.27 LSB within a row. A 1 mV offset on the wide device moves the replica gm by 0.67 %, so a threshold sigma near 9 mV for devices of this area would give the replica about 6 % of gm at one sigma, more than the ±5 % row holds at three sigma. That is an estimate, not a run, and the mismatch runs of the bias cell wait for ``dubsy:cell:bias``. The nbias device sits under a cascode of doublet fingers so that it runs at about the tails' VDS. rfcm and locm are one-finger replicas of a doublet unit and of a quad finger standing on rppd resistors that carry mirrored currents. A start-up device kicks the gate line while the loop sits at zero current and carries under 10 nA once started. Supply ramps from 0 V in 10 us on the rendered cell, run while the cell was sized and not kept, showed the kick device conduct (1.3 uA peak at tt, 2.0 uA at ss, -45 °C, 1.08 V) and release, but at the three 85 °C corners leakage starts the loop before the kick device reaches 1 % of the branch current, so a start-up bench that asks to see the kick at every corner (review case S1) needs its criterion restated for the hot corners.
+The bias cell is a beta-multiplier whose wide device is two doublet unit fingers at the doublet's density and length (R8), on a 4-bit rppd ladder (a high trim bit shorts its segment, so a higher code lowers the resistance and raises gm). A cascode with its gate on rfcm holds the wide device's drain, and every PMOS unit has its own cascode, because the drain-induced barrier lowering of the 0.13 um device moved the replica gm by ±8 % over 1.08 to 1.32 V without them. The branch runs at 43 uA at tt (the wide device is two unit fingers at the doublet's density) with 141 mV between the two gate voltages (case S2 asked for more than the bare cell's 42 mV) and a 3.27 kohm reference at code 8. That is more current than the plan's 25 uA, and the ladder switches still change by at most 0.27 LSB within a row. A 1 mV offset on the wide device moves the replica gm by 0.67 %, so a threshold sigma near 9 mV for devices of this area would give the replica about 6 % of gm at one sigma, more than the ±5 % row holds at three sigma. That is an estimate, not a run, and the mismatch runs of the bias cell wait for ``dubsy:cell:bias``. The nbias device sits under a cascode of doublet fingers so that it runs at about the tails' VDS. rfcm and locm are one-finger replicas of a doublet unit and of a quad finger standing on rppd resistors that carry mirrored currents. A start-up device kicks the gate line while the loop sits at zero current and carries under 10 nA once started. Supply ramps from 0 V in 10 us on the cell as sized for the core of point ``f8_chosen``, run while the cell was built and not kept, showed the kick device conduct (1.3 uA peak at tt, 2.0 uA at ss, -45 °C, 1.08 V) and release, but at the three 85 °C corners leakage starts the loop before the kick device reaches 1 % of the branch current, so a start-up bench that asks to see the kick at every corner (review case S1) needs its criterion restated for the hot corners.
 
 For each trim row (cornerMOSlv against cornerRES) the bias picks the code whose worst replica gm error over -45, 27 and 85 °C and 1.08, 1.2 and 1.32 V is smallest, and ``make size`` prints the residual over those nine points and the change of the trim switches' on-resistance within the row in LSB against the half-LSB budget (R9). The predicted figures of each corner use its row's code. The trim step of a later issue will pick the codes with the transconductance bench on the whole block instead.
 
