@@ -141,7 +141,7 @@ The IF corner holds within 2.1 % and the tail current within 2.6 %, and the curr
 
 Two parts of the model miss their own comparison at tt, and both stay in ``tests/test_size_model.py`` as listed misses. The doublet term reads 6.1 dBm where the study's static sweep of its replica, at the same tail level, read 3.1 dBm (``dubsy:miss:sizing_doublet_intercept``). The doublet cancels most of each device's cubic term, and what is left is read from tables with a 20 mV VGS step and linear interpolation, which is coarse for a third derivative. The stack estimate 2/(gm/ID) puts the tail knee at 0.109 V where the model itself reports a vdss of 0.132 V (``dubsy:miss:sizing_stack_estimate``), so the tail and sink margins of ``reports/sizing.csv`` are about 20 mV better than the model's vdss would give.
 
-The sized core was then run on the same study deck as point ``s1_sized`` (``study/gain_budget/points_folded.toml``), with the sizer's 30 fF of wiring and the mirror ratio set for its tt current. That run took its loads from an earlier ``make size`` (13.1 um, before the rppd width figure was corrected), 0.3 % longer than the committed 13.06 um. That run is not the sized block: its bias is the study's stand-in, whose tails carry 4 to 8 % more than the sizer's bias cell at the hot corners and whose locm differs by up to 60 mV. It read 11.48, 11.18, 12.03, 11.32, 11.17 and 10.87 dB, IIP3 of -1.84, -5.09, -1.52, -1.66, -3.30 and -5.16 dBm, and IF corners of 43.39, 34.00, 35.67, 54.81, 54.51 and 33.03 MHz at the six corners in the order of the table above. At slow_hot and fast_hot_high_res the IIP3 misses the -5 dBm row and at fast_hot_high_res the IF corner misses 33.75 MHz, where the sizer predicts -2.82 and -1.82 dBm and 34.22 MHz. The model misses a loss at 1.08 V and 85 °C, where the switches sit closest to triode at the LO peak (a mean switch VDS of 0.27 to 0.29 V in that run, against 0.40 to 0.60 V at the other corners). This is the listed miss ``dubsy:miss:sizing_hot_corners``, and the benches on the block with its own bias cell (``make predict``) will settle it.
+The sized core was then run on the same study deck as point ``s1_sized`` (``study/gain_budget/points_folded.toml``), with the sizer's 30 fF of wiring and the mirror ratio set for its tt current. That run took its loads from an earlier ``make size`` (13.1 um, before the rppd width figure was corrected), 0.3 % longer than the committed 13.06 um. That run is not the sized block: its bias is the study's stand-in, whose tails carry 4 to 8 % more than the sizer's bias cell at the hot corners and whose locm differs by up to 60 mV. It read 11.48, 11.18, 12.03, 11.32, 11.17 and 10.87 dB, IIP3 of -1.84, -5.09, -1.52, -1.66, -3.30 and -5.16 dBm, and IF corners of 43.39, 34.00, 35.67, 54.81, 54.51 and 33.03 MHz at the six corners in the order of the table above. At slow_hot and fast_hot_high_res the IIP3 misses the -5 dBm row and at fast_hot_high_res the IF corner misses 33.75 MHz, where the sizer predicts -2.82 and -1.82 dBm and 34.22 MHz. The model misses a loss at 1.08 V and 85 °C, where the switches sit closest to triode at the LO peak (a mean switch VDS of 0.27 to 0.29 V in that run, against 0.40 to 0.60 V at the other corners). This is the listed miss ``dubsy:miss:sizing_hot_corners``, and the benches on the block with its own bias cell (``make predict``) will settle it. One attempt at the missing loss was made and not kept: the swing term taken from the whole network, with the LPTV conversion recomputed with the IF nodes displaced by ±50 mV, moved the IIP3 of ``f8_chosen`` by no more than 0.2 dB at any corner, so the loss is not the output swing as the model describes it.
 
 Limits of the model
 -------------------
