@@ -123,6 +123,8 @@ Every binding row is predicted met at every corner: worst gain 10.94 dB (slow_co
 The model against ngspice
 -------------------------
 
+The rendered block itself, with its own bias cell at code 8, has one ngspice run so far: the .op of ``tests/test_netlist.py`` at tt, 27 °C and 1.2 V. It drew 2.545 mA with 0.9065 mA in each tail, 0.2291 mA in each sink, rfcm at 0.7099 V and locm at 0.7211 V, against 2.546 mA, 0.9069 mA, 0.2293 mA, 0.7097 V and 0.7210 V in the sizer's tt line. Its tails sat at 0.164 V against a vdss of 0.132 V.
+
 The model was held against the study's ngspice runs of point ``f8_chosen`` (study deck, stand-in bias with its servo, no wiring capacitance), at the same sizes, the same servo target and the study's own rfcm and locm at each corner. ``tests/test_size_model.py`` checks the tt column within 1 dB, 2 dB, 2 %, 5 % and 5 %, and the tail VDS within 10 mV.
 
 ================= ============= ============= ============= =========== ===========
