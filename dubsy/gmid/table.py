@@ -1,6 +1,8 @@
 """Lookup in the gm/ID tables: interpolation inside the grid, never past it."""
 
+import bisect
 import json
+import math
 import zipfile
 from pathlib import Path
 
@@ -64,6 +66,7 @@ class Table:
             if values is None or values.ndim != 1 or len(values) < 2 or not np.all(np.diff(values) > 0):
                 raise TableError(f"gm/ID table {self.path}: axis {axis} is missing or not increasing")
             self.axes[axis] = values.astype(float)
+        self.lists = {axis: [float(value) for value in values] for axis, values in self.axes.items()}
         shape = tuple(len(self.axes[axis]) for axis in AXES)
         self.data = {}
         for quantity in QUANTITIES:
@@ -93,15 +96,16 @@ class Table:
         return meta
 
     def _bracket(self, quantity, axis, value):
-        values = self.axes[axis]
+        # plain floats and bisect: the sizers make a few hundred thousand scalar lookups a run
+        values = self.lists[axis]
         low, high = values[0], values[-1]
         unit = AXIS_UNITS[axis]
-        if not np.isfinite(value) or value < low - EDGE[axis] or value > high + EDGE[axis]:
+        if not (math.isfinite(value) and low - EDGE[axis] <= value <= high + EDGE[axis]):
             bound = "lower" if value < low else "upper"
             raise OutOfGrid(f"{quantity} at {axis} = {value:g} {unit} is past the {bound} bound of the table "
                             f"({low:g} to {high:g} {unit}) in {self.path}")
         value = min(max(value, low), high)
-        index = int(np.clip(np.searchsorted(values, value, side="right") - 1, 0, len(values) - 2))
+        index = min(max(bisect.bisect_right(values, value) - 1, 0), len(values) - 2)
         left, right = values[index], values[index + 1]
         if axis in INVERSE_AXES:
             fraction = (1 / value - 1 / left) / (1 / right - 1 / left)
@@ -131,10 +135,20 @@ class Table:
         return result
 
     def lookup(self, quantity, l, vgs, vds, vsb):
-        column = self._column(quantity, l, vds, vsb)
-        index, fraction = self._bracket(quantity, "vgs", vgs)
-        value = (1 - fraction) * column[index] + fraction * column[index + 1]
-        return float(np.exp(value)) if quantity in LOG_QUANTITIES else float(value)
+        if quantity not in self.data:
+            raise TableError(f"no quantity {quantity} in the gm/ID tables ({', '.join(QUANTITIES)})")
+        il, fl = self._bracket(quantity, "l", l)
+        iv, fv = self._bracket(quantity, "vgs", vgs)
+        idx, fd = self._bracket(quantity, "vds", vds)
+        ib, fb = self._bracket(quantity, "vsb", vsb)
+        block = self.data[quantity][il:il + 2, iv:iv + 2, idx:idx + 2, ib:ib + 2].tolist()
+        value = 0.0
+        for a, wa in ((0, 1 - fl), (1, fl)):
+            for b, wb in ((0, 1 - fv), (1, fv)):
+                for c, wc in ((0, 1 - fd), (1, fd)):
+                    row = block[a][b][c]
+                    value += wa * wb * wc * ((1 - fb) * row[0] + fb * row[1])
+        return math.exp(value) if quantity in LOG_QUANTITIES else value
 
     def point(self, l, vgs, vds, vsb):
         return {quantity: self.lookup(quantity, l, vgs, vds, vsb) for quantity in QUANTITIES}

@@ -8,7 +8,6 @@ and trim code.
 """
 
 import argparse
-import bisect
 import math
 import sys
 import tomllib
@@ -210,7 +209,7 @@ class Models:
         key = (device, process, float(temp))
         if key not in self._tables:
             try:
-                self._tables[key] = Lookup(gmid_table.load(device, process, float(temp), self.folder))
+                self._tables[key] = gmid_table.load(device, process, float(temp), self.folder)
             except gmid_table.TableError as error:
                 raise BiasError(str(error)) from None
         return self._tables[key]
@@ -220,65 +219,6 @@ class Models:
             return self.resistors.rppd_ohm(width_um, length_um, res, temp)
         except SizingError as error:
             raise BiasError(str(error)) from None
-
-
-class Lookup:
-    """Point and column lookups on a gm/ID table, with the table's own rules and bounds, in plain Python.
-
-    Table.lookup clips every scalar through numpy, and the loop makes a few hundred thousand lookups a report,
-    so the same interpolation (1/L along L, log(ID/W), linear elsewhere) is done here on the stored grid.
-    """
-
-    def __init__(self, table):
-        self.table = table
-        self.path = table.path
-        self.axes = table.axes
-        self.lists = {axis: [float(value) for value in values] for axis, values in table.axes.items()}
-        self.data = table.data
-
-    def _bracket(self, quantity, axis, value):
-        values = self.lists[axis]
-        low, high = values[0], values[-1]
-        edge = gmid_table.EDGE[axis]
-        if not (low - edge <= value <= high + edge):
-            bound = "lower" if value < low else "upper"
-            raise gmid_table.OutOfGrid(
-                f"{quantity} at {axis} = {value:g} {gmid_table.AXIS_UNITS[axis]} is past the {bound} bound of the "
-                f"table ({low:g} to {high:g} {gmid_table.AXIS_UNITS[axis]}) in {self.path}")
-        value = min(max(value, low), high)
-        index = min(max(bisect.bisect_right(values, value) - 1, 0), len(values) - 2)
-        left, right = values[index], values[index + 1]
-        if axis in gmid_table.INVERSE_AXES:
-            return index, (1 / value - 1 / left) / (1 / right - 1 / left)
-        return index, (value - left) / (right - left)
-
-    def lookup(self, quantity, l, vgs, vds, vsb):
-        data = self.data[quantity]
-        il, fl = self._bracket(quantity, "l", l)
-        iv, fv = self._bracket(quantity, "vgs", vgs)
-        idx, fd = self._bracket(quantity, "vds", vds)
-        ib, fb = self._bracket(quantity, "vsb", vsb)
-        block = data[il:il + 2, iv:iv + 2, idx:idx + 2, ib:ib + 2].tolist()
-        total = 0.0
-        for a, wa in ((0, 1 - fl), (1, fl)):
-            for b, wb in ((0, 1 - fv), (1, fv)):
-                for c, wc in ((0, 1 - fd), (1, fd)):
-                    row = block[a][b][c]
-                    total += wa * wb * wc * ((1 - fb) * row[0] + fb * row[1])
-        return math.exp(total) if quantity in gmid_table.LOG_QUANTITIES else total
-
-    def column(self, quantity, l, vds, vsb):
-        data = self.data[quantity]
-        il, fl = self._bracket(quantity, "l", l)
-        idx, fd = self._bracket(quantity, "vds", vds)
-        ib, fb = self._bracket(quantity, "vsb", vsb)
-        block = data[il:il + 2, :, idx:idx + 2, ib:ib + 2]
-        weights = np.array([[[(1 - fl) * (1 - fd) * (1 - fb), (1 - fl) * (1 - fd) * fb],
-                             [(1 - fl) * fd * (1 - fb), (1 - fl) * fd * fb]],
-                            [[fl * (1 - fd) * (1 - fb), fl * (1 - fd) * fb],
-                             [fl * fd * (1 - fb), fl * fd * fb]]])
-        column = np.einsum("avdb,adb->v", block, weights)
-        return np.exp(column) if quantity in gmid_table.LOG_QUANTITIES else column
 
 
 def vgs_for_density(table, length, density, vds, vsb):
