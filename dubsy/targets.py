@@ -106,9 +106,8 @@ class Section(BaseModel):
     model_config = ConfigDict(extra="forbid", frozen=True)
 
 
-class Supply(Section):
-    nominal: measured("V", "V", 1.0, 1.4)
-    tolerance: measured("%", "", 0, 20)
+class Window(Section):
+    """A nominal value with a relative tolerance either side."""
 
     @property
     def minimum(self):
@@ -117,6 +116,11 @@ class Supply(Section):
     @property
     def maximum(self):
         return self.nominal * (1 + self.tolerance)
+
+
+class Supply(Window):
+    nominal: measured("V", "V", 1.0, 1.4)
+    tolerance: measured("%", "", 0, 20)
 
 
 class Current(Section):
@@ -149,7 +153,7 @@ class Iip3(Section):
     minimum: level("dBm", -30, 20)
 
 
-class IfCorner(Section):
+class IfCorner(Window):
     nominal: measured("MHz", "Hz", 1, 500)
     tolerance: measured("%", "", 0, 50, low_open=True)
     aim: measured("MHz", "Hz", 1, 500)
@@ -169,14 +173,6 @@ class IfCorner(Section):
                 " of if_corner.nominal and if_corner.tolerance"
             )
         return aim
-
-    @property
-    def minimum(self):
-        return self.nominal * (1 - self.tolerance)
-
-    @property
-    def maximum(self):
-        return self.nominal * (1 + self.tolerance)
 
 
 class Trim(Section):
