@@ -14,7 +14,6 @@ import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 import yaml
 
@@ -1187,12 +1186,11 @@ def netlist_context(sizes):
 
 
 def render(sizes, sizes_path, cdl=False):
-    """The cell's SPICE view (X devices) or CDL view (M and R devices), as dubsy.netlist renders cells."""
-    environment = jinja2.Environment(loader=jinja2.PackageLoader("dubsy", "templates"),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    context = netlist_context(sizes)
-    context.update(sizes_path=sizes_path, prefix="M" if cdl else "X", view_note=" (CDL view)" if cdl else "")
-    return environment.get_template("dubsy_bias.spice.j2").render(**context)
+    """The cell's SPICE or CDL view, through the renderer of every cell."""
+    # imported here because dubsy.netlist imports this module for the cell's context
+    from .. import netlist
+
+    return netlist.render("dubsy_bias", sizes, sizes_path, cdl=cdl)
 
 
 def trim_sources(vdd, code, bits=4, rise=None):
