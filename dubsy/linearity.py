@@ -35,6 +35,18 @@ def two_tone_iip3(pin_dbm, p1_db, p3_db, g10_db=0.0, g30_db=0.0):
     return pin_dbm + (p1_db - p3_db - g10_db + g30_db) / 2
 
 
+def level_db(amplitude):
+    """Level of a tone in dB relative to 1 V peak, from its power."""
+    if not amplitude > 0 or not math.isfinite(amplitude):
+        raise LinearityError(f"tone amplitude must be positive and finite, got {amplitude!r}")
+    return 10 * math.log10(amplitude**2)
+
+
+def tone_iip3(pin_dbm, fundamental, product, g_fundamental_db=0.0, g_product_db=0.0):
+    """IIP3 from the output amplitudes of the fundamental and the product, each referred with its IF response."""
+    return two_tone_iip3(pin_dbm, level_db(fundamental), level_db(product), g_fundamental_db, g_product_db)
+
+
 def read_sweep(path):
     """Input voltage and output current of an ngspice wrdata sweep."""
     try:

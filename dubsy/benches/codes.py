@@ -1,0 +1,40 @@
+"""Trim code of a corner, read by its process and resistor corner."""
+
+import csv
+from pathlib import Path
+
+SIZING = Path("reports/sizing.csv")
+CODES = range(16)
+
+
+class CodeError(ValueError):
+    pass
+
+
+def trim_code(process, res, path=SIZING):
+    """The code of the trim row (cornerMOSlv against cornerRES); no row or two codes for one row fail."""
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    except OSError as error:
+        raise CodeError(f"cannot read the trim codes in {path}: {error.strerror}") from None
+    reader = csv.DictReader(lines)
+    missing = {"process", "res", "code"} - set(reader.fieldnames or ())
+    if missing:
+        raise CodeError(f"{path}: no column {', '.join(sorted(missing))}")
+
+    found = set()
+    for number, row in enumerate(reader, start=1):
+        try:
+            code = int(row["code"])
+        except (TypeError, ValueError):
+            raise CodeError(f"{path}: data row {number} has no whole number for its code: {row['code']!r}") from None
+        if code not in CODES:
+            raise CodeError(f"{path}: data row {number} has code {code}, outside 0 to {CODES[-1]}")
+        if row["process"] == process and row["res"] == res:
+            found.add(code)
+    if not found:
+        raise CodeError(f"{path}: no trim row for process {process} and res {res}")
+    if len(found) > 1:
+        raise CodeError(f"{path}: process {process} and res {res} have codes {sorted(found)}, not one")
+    return found.pop()
