@@ -18,7 +18,7 @@ timed = SECONDS=0; $(2); status=$$?; echo "stage $(1): $${SECONDS} s"; exit $$st
 
 .PHONY: all venv tables size netlist predict trim layout views checks signoff datasheet unit test clean
 
-all: signoff
+all: signoff predict
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -66,9 +66,11 @@ design/sizes.yaml reports/sizing.csv reports/doublet_ratio.csv &: $(SIZE_SOURCES
 
 size: design/sizes.yaml reports/sizing.csv reports/doublet_ratio.csv
 
+# the sizer's figures against the schematic benches of the last signoff run
+predict: venv
+	@$(call timed,predict,$(PY) -m dubsy.predict --values build/signoff/mixer/spec/values.csv --out reports/prediction.csv)
+
 # steps not built yet name their row in signoff/pending
-predict:
-	@echo "$@: not built yet (signoff/pending dubsy:sizing)"
 trim:
 	@echo "trim: not built yet (signoff/pending dubsy:trim_table)"
 views:
@@ -101,7 +103,7 @@ signoff: layout netlist
 unit: venv
 	@$(call timed,unit,$(PY) -m pytest -q tests)
 
-test: unit tables checks signoff
+test: unit tables checks signoff predict
 
 clean:
 	rm -rf build
