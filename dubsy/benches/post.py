@@ -95,11 +95,11 @@ def twotone(folder, plan):
         fundamental = record.amplitude("vif", plan.f_if)
         second = record.amplitude("vif", plan.f_if2)
         product = record.amplitude("vif", plan.f_product)
-        balance = linearity.level_db(second) - linearity.level_db(fundamental)
+        balance = 20 * math.log10(second / fundamental) if second > 0 and fundamental > 0 else math.inf
         if abs(balance) > TONE_BALANCE_DB:
             raise PostError(f"twotone: the tone at {plan.f_if2 / 1e6:g} MHz stands {balance:+.2f} dB from the one at "
                             f"{plan.f_if / 1e6:g} MHz, more than {TONE_BALANCE_DB:g} dB")
-        if linearity.level_db(product) - linearity.level_db(fundamental) < PRODUCT_FLOOR_DBC:
+        if not product > fundamental * 10 ** (PRODUCT_FLOOR_DBC / 20):
             raise PostError(f"twotone: no product above {PRODUCT_FLOOR_DBC:g} dBc at {plan.f_product / 1e6:g} MHz")
         corrected = linearity.tone_iip3(plan.pin_dbm, fundamental, product, g10, g30)
         raw = linearity.tone_iip3(plan.pin_dbm, fundamental, product)
