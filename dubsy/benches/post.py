@@ -69,9 +69,9 @@ def conversion(folder, plan):
         fundamental = record.amplitude("vif", plan.f_if)
         bin30 = record.amplitude("vif", plan.f_product)
     except waveform.WaveformError as error:
-        raise PostError(f"conversion: {error}") from None
+        raise PostError(str(error)) from None
     if not fundamental > 0:
-        raise PostError("conversion: no tone at the IF")
+        raise PostError("no tone at the IF")
     figures = {"gain_db": 20 * math.log10(fundamental / plan.tone)}
 
     # the tone's third harmonic mixed by the third LO harmonic lands in the product's bin
@@ -97,14 +97,14 @@ def twotone(folder, plan):
         product = record.amplitude("vif", plan.f_product)
         balance = 20 * math.log10(second / fundamental) if second > 0 and fundamental > 0 else math.inf
         if abs(balance) > TONE_BALANCE_DB:
-            raise PostError(f"twotone: the tone at {plan.f_if2 / 1e6:g} MHz stands {balance:+.2f} dB from the one at "
+            raise PostError(f"the tone at {plan.f_if2 / 1e6:g} MHz stands {balance:+.2f} dB from the one at "
                             f"{plan.f_if / 1e6:g} MHz, more than {TONE_BALANCE_DB:g} dB")
         if not product > fundamental * 10 ** (PRODUCT_FLOOR_DBC / 20):
-            raise PostError(f"twotone: no product above {PRODUCT_FLOOR_DBC:g} dBc at {plan.f_product / 1e6:g} MHz")
+            raise PostError(f"no product above {PRODUCT_FLOOR_DBC:g} dBc at {plan.f_product / 1e6:g} MHz")
         corrected = linearity.tone_iip3(plan.pin_dbm, fundamental, product, g10, g30)
         raw = linearity.tone_iip3(plan.pin_dbm, fundamental, product)
     except (waveform.WaveformError, linearity.LinearityError) as error:
-        raise PostError(f"twotone: {error}") from None
+        raise PostError(str(error)) from None
     return {
         "iip3_dbm": corrected,
         "iip3_raw_dbm": raw,
@@ -132,7 +132,7 @@ def supply(folder, plan):
     try:
         return {"idd_ma": 1e3 * record.mean("idd", plan.f_lo)}
     except waveform.WaveformError as error:
-        raise PostError(f"supply: {error}") from None
+        raise PostError(str(error)) from None
 
 
 READERS = {"conversion": conversion, "twotone": twotone, "ifband": ifband, "supply": supply}
