@@ -16,12 +16,12 @@ The plan was reviewed before design work. Each finding below has the case that b
      - At fast_cold and slow_cold_low_res the load is about 0.89 of typical and trim can leave gm 5 % low, so 8.0 to 8.7 mS with 2 to 3 dB of losses gives 8.9 to 9.9 dB against the 10 dB row.
      - high
      - The sizer solves gain at the bcs, -45 °C corners with gm 5 % low and every loss counted, and bleed, load and overdrive are solved together. The tt gain after losses must come out near 11.5 dB or more.
-     - ``make size``: the search sets the loads for 10.5 dB at the worst corner with gm 5 % low and every loss in ``doc/sizing.rst`` counted, and ``reports/sizing.csv`` holds the predicted gain at every corner. ``tests/test_size_model.py`` (gain just past the row with gm 5 % low, the worst corner in both orders, the model against the study). Measured gain waits for ``mixer:spec:gain*``.
+     - ``make size``: the search sets the loads for 10.5 dB at the worst corner with gm 5 % low and every loss in ``doc/sizing.rst`` counted, and ``reports/sizing.csv`` holds the predicted gain at every corner. ``tests/test_size_model.py`` (gain just past the row with gm 5 % low, the worst corner in both orders, the model against the study). The conversion bench reads the schematic at every corner in signoff (10.07 dB at fast_hot_high_res, the least), and ``make predict`` holds the prediction against it. The extracted block waits for ``mixer:spec:gain``.
    * - R2 current and stack at 85 °C
      - At slow_hot and fast_hot_high_res the constant-gm bias raises the current about 14 %, so 2.7 mA becomes 2.9 to 3.08 mA, and the stack needs 1.09 to 1.13 V against 1.08 V.
      - high
      - Current and stack are checked at every 85 °C corner with the load at wcs and the trim code of that corner. The tt current comes down to about 2.6 mA and the bleed fraction rises to about 0.58.
-     - ``make size``: current and stack margin at every corner of the specification with the load and the bias cell's trim code of that corner, in ``reports/sizing.csv``. Measured current waits for ``mixer:spec:current*``.
+     - ``make size``: current and stack margin at every corner of the specification with the load and the bias cell's trim code of that corner, in ``reports/sizing.csv``. The supply bench reads the schematic at every corner in signoff (2.772 mA at slow_hot_high, the most), and ``make predict`` holds the prediction against it. The stack margin is not yet held against ngspice (``dubsy:sizing``).
    * - R3 what the gm bench reads
      - At tt the doublet current divides between the on switch and the capacitance at the switch source, so the bench reads 0.83 to 0.90 of the doublet gm and a perfect part reads -10 to -17 %.
      - high
@@ -31,7 +31,7 @@ The plan was reviewed before design work. Each finding below has the case that b
      - The 10 MHz fundamental and the 30 MHz product see different IF gain, so the plain formula reads 0.76 dB high at tt and 1.04 dB high at slow_hot.
      - medium
      - Each tone is referred to the input with the corner's own ifband response. An independent cubic-plus-pole check must land within 0.1 dB.
-     - Not built yet: ``dubsy:fault:iip3_log`` and ``mixer:spec:iip3*``.
+     - The twotone bench (``doc/benches.rst``) refers the tone and the product with its own .ac response at 10 and 30 MHz, and ``tests/test_twotone_check.py`` runs a cubic with one pole at 35 MHz through the same reader: 0.005 dB from the intercept corrected, 1.031 dB high uncorrected against 1.03 dB by hand. The fault ``iip3_log`` fails that check in signoff's faults check. The conversion bench prints the 30 MHz bin of one tone (``bin30_dbc``, -73 dBc at tt).
    * - R5 picker_best escapes a window test
      - In a row whose gm spread is under 4 %, the best-corner and the worst-corner codes both stay inside ±5 %.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before design work. Each finding below has the case that b
      - Seventy extracted transients of about 65 s each take 38 minutes on two cores before DRC, extraction, .ac and .noise.
      - high
      - Offset and supply read a short DC mean with a 10 ps step. The first issue that extracts the whole block times one run and one whole ``signoff run`` on two cores.
-     - ``.ci/run`` prints the time of every stage on each landing. The whole-block timing waits for ``dubsy:block:dubsy_mixer``.
+     - ``.ci/run`` prints the time of every stage on each landing. The supply bench reads a mean over 20 LO periods after 25 ns at a 9.52 ps step, and each bench was timed at tt on the schematic (``doc/benches.rst``). The comparison with a 2 ps window and the whole-block timing wait for ``dubsy:block:dubsy_mixer``.
    * - R8 gm over temperature
      - A weak-inversion reference makes the tail current follow T/R while the doublet sits at gm/ID near 10.5, so gm spans about 10 % over temperature inside one trim row.
      - high
@@ -58,7 +58,7 @@ The plan was reviewed before design work. Each finding below has the case that b
      - The bias branch runs at about 25 uA with a reference near 2 kohm, the switch on-resistance is modelled at every corner, and only its change within one row is budgeted at half an LSB.
      - ``make size`` sizes the branch at 43 uA (tt) and prints the switch on-resistance change of every trim row in LSB against the half-LSB budget. The drawn cell waits for ``dubsy:cell:bias``.
 
-The review also found the IF corner budget closing only if the pole is centred near 43 MHz at tt with the switch and wiring capacitance counted. ``make size`` computes the IF corner at every corner of the specification from a network that holds the switch drains, the 30 fF of wiring on each IF node and the capacitors to ground, sets the differential capacitor first for 43 MHz at tt and then for equal margin at both ends of the window, and writes the predicted corner to ``reports/sizing.csv``. ``tests/test_size_model.py`` holds that model against the study's ngspice reading of point ``f8_chosen`` within 2 %. The measured corner waits for ``mixer:spec:if_corner*``.
+The review also found the IF corner budget closing only if the pole is centred near 43 MHz at tt with the switch and wiring capacitance counted. ``make size`` computes the IF corner at every corner of the specification from a network that holds the switch drains, the 30 fF of wiring on each IF node and the capacitors to ground, sets the differential capacitor first for 43 MHz at tt and then for equal margin at both ends of the window, and writes the predicted corner to ``reports/sizing.csv``. ``tests/test_size_model.py`` holds that model against the study's ngspice reading of point ``f8_chosen`` within 2 %. The ifband bench reads the schematic at every corner in signoff: 31.24 to 55.70 MHz, outside the window at slow_hot and fast_hot_high_res (``mixer:spec:if_corner/schematic``).
 
 Second reading of the plan
 --------------------------
@@ -142,7 +142,7 @@ The folded core of the gain budget study (``doc/gain_budget.rst``, point ``f8_ch
      - Temperature, rppd and cap_cmim together use nearly the whole window, so extracted capacitance on ifp and ifn pushes fast_hot_high_res below 33.75 MHz.
      - high
      - The IF capacitor of ``f8_chosen`` is set for equal margin at both ends, 34.4 to 55.0 MHz against 33.75 to 56.25 MHz. 30 fF more on each IF node moved the low end of ``f6_centred`` by 1.1 % (34.16 to 33.79 MHz), which is about half the margin. Wiring on ifp and ifn is budgeted at 30 fF a node, and the IF capacitor is set again from the extracted block.
-     - ``f6_if30``. Not built yet: ``mixer:spec:if_corner*`` after extraction.
+     - ``f6_if30``. Not built yet: ``mixer:spec:if_corner`` after extraction.
    * - F5 noise bench
      - The quasi-static noise figure is a frozen-LO .noise read at the IF frequency. Through the coupling capacitors the RF path is a band-pass there, so noise behind the fold is referred to the input about 3 times too high, and the PMOS loads and sinks add noise that the plain core does not have.
      - high for the stretch row, which gates nothing

@@ -157,7 +157,7 @@ Limits of the model
 Tolerances of the prediction table
 ----------------------------------
 
-``make predict`` (``dubsy:sizing``) will hold the sizer's figures against the schematic benches at every corner. The tolerances are set here, after the model was held against the study's point ``f8_chosen`` (below) and before any ngspice run of the sized core:
+``make predict`` holds the sizer's figures against the schematic benches at every corner. The tolerances were set here after the model was held against the study's point ``f8_chosen`` (above) and before any ngspice run of the sized core, and they are not moved:
 
 =============== ===========
 figure          tolerance
@@ -169,3 +169,30 @@ IF corner       ±3 %
 =============== ===========
 
 A difference past its tolerance is a listed miss under ``dubsy:miss:``.
+
+The prediction table
+--------------------
+
+``make predict`` runs ``python -m dubsy.predict``, which reads the predicted figures of ``reports/sizing.csv`` and the schematic readings that the last ``signoff run`` left in ``build/signoff/mixer/spec/values.csv``, and writes ``reports/prediction.csv`` with the difference and the tolerance of every figure at every corner. A relative difference is taken against the measured figure. A difference past its tolerance is printed as a miss, and the step still exits zero. A missing corner, figure or file, or a garbled number, stops it. The cases are in ``tests/test_predict.py``.
+
+The committed table comes from the signoff run of 4a36395 (``doc/benches.rst``), with the sizer's trim codes:
+
+================= ============== ============== ============== ==============
+corner            gain (dB)      current (mA)   IIP3 (dBm)     IF corner (MHz)
+                  model / bench  model / bench  model / bench  model / bench
+================= ============== ============== ============== ==============
+tt                11.71 / 11.49  2.546 / 2.614  -3.25 / -1.83  43.89 / 43.86
+slow_hot          11.89 / 10.48  2.568 / 2.639  -2.83 / -5.96  34.90 / 32.58
+slow_hot_high     12.36 / 11.94  2.709 / 2.772  -2.40 / -1.54  35.96 / 35.89
+fast_cold         10.96 / 11.33  2.332 / 2.401  -4.34 / -1.61  55.44 / 55.70
+slow_cold_low_res 10.94 / 11.15  2.158 / 2.223  -4.30 / -3.21  55.25 / 55.38
+fast_hot_high_res 11.87 / 10.07  2.672 / 2.737  -1.82 / -5.51  34.22 / 31.24
+================= ============== ============== ============== ==============
+
+Seventeen of the 24 figures hold their tolerance. The current reads 2.3 to 2.9 % above the model at every corner. The seven misses are listed in ``signoff/pending``:
+
+- gain at slow_hot (+1.41 dB) and fast_hot_high_res (+1.80 dB), against ±1.0 dB (``dubsy:miss:prediction_gain``),
+- IIP3 at slow_hot (+3.14 dB), fast_hot_high_res (+3.69 dB) and fast_cold (-2.73 dB), against ±2.0 dB (``dubsy:miss:prediction_iip3``),
+- IF corner at slow_hot (+7.1 %) and fast_hot_high_res (+9.6 %), against ±3 % (``dubsy:miss:prediction_if_corner``).
+
+Every miss but one is at the two corners at 1.08 V and 85 °C, where the model is optimistic in all three figures, as the study deck had shown (``dubsy:miss:sizing_hot_corners``). At fast_cold the model is 2.7 dB pessimistic in IIP3. The gm bench prediction (``bench_gm_ms``) and the stack margin are not held against ngspice yet.

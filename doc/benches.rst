@@ -1,0 +1,130 @@
+Benches
+=======
+
+Four benches of the specification run on ``dubsy_mixer`` inside ``signoff run``: conversion, twotone, ifband and supply. Each is a plain ngspice deck in ``benches/`` that instantiates the block by name and is fed from ``{vdd}``. signoff calls ``python -m dubsy.benches NAME`` once for each corner (the ``command`` form of ``[[bench]]`` in ``signoff/mixer.toml``). The command puts the corner's model header and the cells that signoff hands it (``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``) after the deck's title line, adds the trim bits and the levels of the target sheet as ``.param`` lines, runs ngspice with one thread in ``$SIGNOFF_DIR`` beside the kit's ``.spiceinit``, reads the files that the deck wrote and prints each figure as ``name = value``. Until the block is laid out, signoff holds the schematic to each row as the item ``ROW/schematic``. The same deck will run on the extracted netlist once it exists, because every figure is read at the block's ports.
+
+============ ======================================= =============================== =====================
+bench        analysis                                figures                         row
+============ ======================================= =============================== =====================
+conversion   .tran, one tone at 2.09 GHz             gain_db, bin30_dbc              gain
+twotone      .ac with the LO frozen, then .tran with iip3_dbm, iip3_raw_dbm,         iip3
+             tones at 2.08 and 2.09 GHz              p1_dbv, p2_dbv, p3_dbv,
+                                                     g10_db, g20_db, g30_db
+ifband       .ac with the LO frozen, each polarity   f3db_mhz (twice), f3db_lop_mhz, if_corner
+                                                     f3db_lon_mhz
+supply       .tran, LO running, no RF                idd_ma                          current
+============ ======================================= =============================== =====================
+
+Every bench also prints ``trim_code``, the code it ran with.
+
+Set-up
+------
+
+The RF source is 25 ohm in each leg around rfcm, and the LO is a 2.1 GHz sine of 0.3 V in each leg around locm. rfcm and locm are followed by ideal voltage-controlled sources, as an LO buffer or a balun centre tap would follow them in the receiver, so the block's reference outputs carry no load. The frequencies, the LO amplitude and the source resistance come from ``targets/mixer.yaml``. A tone of -30 dBm is 20 mV of differential EMF (P = Vs^2 / (8 x 50 ohm)), which the deck splits into 10 mV in each leg.
+
+The trim code of a corner is looked up by its process and resistor corner (``SIGNOFF_PROCESS``, ``SIGNOFF_RES``) in the ``code`` column of ``reports/sizing.csv``, which is the sizer's pick for that trim row. A corner with no row, a garbled code, a code outside 0 to 15 or two codes for one row stop the bench. The trim step will replace this table with ``design/trim_table.csv``.
+
+The conversion and twotone transients run at a 5 ps step to 160 ns and are read on the 100 ns window that starts at 60 ns. The window holds 210 LO periods and one, two and three periods of the 10, 20 and 30 MHz IF tones, so every tone falls exactly on a bin. The supply transient is read over 20 LO periods after 25 ns, sampled 1,000 times (9.52 ps a step). ifband drives a differential current into the IF port and reads the -3 dB frequency of the differential IF voltage relative to its value at 1 MHz, once with lop high and once with lon high. Both corners are printed under ``f3db_mhz``, and signoff judges each.
+
+Readings
+--------
+
+``dubsy.waveform`` reads a record that ngspice's ``linearize`` wrote. Its span is the window, and the closing sample is left out, so a record of N + 1 points holds one period of the window in N points. The amplitude of a tone is the magnitude of the coherent DFT bin at its frequency, 2 mean(v exp(-j 2 pi f t)). A step that is not uniform, or a window that does not hold a whole number of periods of the frequency read (within 1e-4 of a period), stops the reading.
+
+The intercept follows the measurement conventions of the specification. With P1 and P3 the levels of the 10 MHz tone and the 30 MHz product in dB, taken as 10 log of the squared amplitude, and G10 and G30 the IF response at the same frequencies from the bench's own .ac run,
+
+    IIP3 = Pin + (P1 - P3 - G10 + G30) / 2.
+
+``iip3_raw_dbm`` leaves out the G terms and is printed beside it. The reader stops when the two tones reach the IF more than 3 dB apart or when the product lies below -120 dBc, so a run that lost a tone can not report an intercept. ``bin30_dbc`` of the conversion bench is what lands in the 30 MHz bin with one tone alone, the third harmonic of the tone mixed by the third LO harmonic, against the fundamental. It read -73 dBc at tt, so it sits about 15 dB under the product of the two-tone run at -30 dBm.
+
+Settling
+--------
+
+The window first started at 30 ns, six time constants of a 35 MHz pole. The independent check below read 0.21 dB low with it, because the start-up of the IF node still reached the 30 MHz bin. The twotone deck of the block was run at three window starts (one ngspice run each, outside signoff):
+
+================= ============ ============ ============
+corner            30 ns (dBm)  60 ns (dBm)  100 ns (dBm)
+================= ============ ============ ============
+tt                -1.899       -1.833       -1.831
+slow_hot          -5.941       -5.964       -5.964
+fast_hot_high_res -5.462       -5.511       -5.511
+================= ============ ============ ============
+
+From 60 ns on the reading moves by 0.002 dB at most, so both transient benches start their window at 60 ns.
+
+The independent check
+---------------------
+
+``tests/test_twotone_check.py`` runs a second simulation through the same reader. Its deck, ``tests/cases/twotone_cubic.sp``, keeps the sources and the control block of ``benches/twotone.sp`` (a test holds the control blocks equal) and replaces the block with behavioural sources: a cubic y = a1 v + a3 v^3 whose intercept lies at 0.632 V of EMF (0 dBm), an ideal mixer, and an IF node with one pole at 35 MHz. Behavioural sources appear in that test deck only. By hand, the pole lowers the 30 MHz product 2.05 dB more than the 10 MHz tone, so the uncorrected reading must land 1.03 dB above the intercept. The test asks for the corrected reading within 0.1 dB of 0 dBm and the uncorrected one within 0.1 dB of +1.03 dBm. The run read +0.005 dBm and +1.031 dBm.
+
+The planted fault ``iip3_log`` turns the 10 log of the tone levels into 20 log, which doubles P1 - P3. The check then reads about +30 dBm and fails, and signoff's faults check holds that. ``tests/test_benches.py`` holds the reader against a synthetic two-tone record of a known cubic (-0.013 dBm by hand) and the IF correction with G10 above and below G30.
+
+Planted faults
+--------------
+
+======================== ================================================= ===================================
+fault                    patch                                             caught by
+======================== ================================================= ===================================
+load_halved              each load resistor rendered at twice its width,   spec:gain on the schematic, at
+                         1723 ohm becoming 864 ohm at typ                  every corner (5.9 to 7.1 dB)
+iip3_log                 10 log of the tone levels becomes 20 log          the independent check
+======================== ================================================= ===================================
+
+The block on its schematic
+--------------------------
+
+The figures below come from ``make signoff`` of 4a36395 on eight cores, with the sizer's trim codes. The run of 5e12faa read the same figures.
+
+================= ==== ========= ========== ======== =========
+corner            code gain (dB) IIP3 (dBm) idd (mA) IF corner
+                                                     (MHz)
+================= ==== ========= ========== ======== =========
+tt                8    11.49     -1.83      2.614    43.86
+slow_hot          11   10.48     -5.96      2.639    32.58
+slow_hot_high     11   11.94     -1.54      2.772    35.89
+fast_cold         2    11.33     -1.61      2.401    55.70
+slow_cold_low_res 2    11.15     -3.21      2.223    55.38
+fast_hot_high_res 11   10.07     -5.51      2.737    31.24
+================= ==== ========= ========== ======== =========
+
+Gain and current meet their rows at every corner, gain by only 0.07 dB at fast_hot_high_res. IIP3 and the IF corner miss at the two hot corners at 1.08 V, slow_hot and fast_hot_high_res, as the transient runs outside the project had already shown. Both rows stay open on the pending list for the schematic, and the closure of those corners is the next step of the plan.
+
+Input power
+-----------
+
+The twotone bench reads at one power, -30 dBm a tone, which must lie where IM3 grows by 3 dB a dB. The same deck was run at -36 and -24 dBm at three corners (outside signoff):
+
+================= ============ ============ ============
+corner            -36 dBm      -30 dBm      -24 dBm
+================= ============ ============ ============
+tt                -1.81        -1.83        -1.95
+slow_hot          -6.09        -5.96        -5.51
+fast_hot_high_res -5.67        -5.51        -4.99
+================= ============ ============ ============
+
+Between -36 and -30 dBm the reading moves by 0.16 dB at most, so -30 dBm lies in the region of slope 3. At the hot corners it reads 0.13 to 0.16 dB higher than at -36 dBm, and about 0.5 dB higher again at -24 dBm, where fifth-order terms start to count.
+
+The 30 MHz bin of the two-tone run also holds the single-tone product of ``bin30_dbc``, 12.7 to 15.5 dB below the intermodulation product over the six corners. Both are third order, so the two-power check can not separate them. With the phasor of the single-tone run subtracted (a calculation on the files of the signoff run of 4a36395, not kept as a script), the intercept reads 0.05 dB (fast_hot_high_res) to 0.77 dB (fast_cold) higher. The binding figure keeps what lands in the bin, because the measurement conventions read the bin, so the reported IIP3 is the more pessimistic of the two.
+
+Times
+-----
+
+One ngspice process a run, one thread each. Alone on the machine, one run at tt on the schematic took:
+
+============ ========
+bench        time (s)
+============ ========
+conversion   64.7
+twotone      64.0
+ifband       1.9
+supply       8.5
+============ ========
+
+These are wall times of ``signoff sim signoff/mixer.toml BENCH --corner tt --schematic``, four at once on eight cores.
+
+A whole ``signoff run`` of 5e12faa took 274 s on eight cores, of which the spec check took 139 s and the faults check 134 s. The faults check runs the gain row twice more at every corner, once on a clean copy and once with ``load_halved``. One corner of the four benches costs about 139 s of one core, so the spec check alone costs about 14 minutes of one core and 7 minutes on two cores, and the faults check about as much again. The extracted block will run slower than its schematic, and the architecture's budget will be revised from the first timed extracted run.
+
+What is not run
+---------------
+
+The benches have not run on an extracted netlist, at the crossings of the specification's ranges, with mismatch, or at more than one power inside CI. The transconductance, offset and noise benches are not built.

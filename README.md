@@ -2,12 +2,12 @@
 
 dubsy (double-balanced sizing) sizes, trims, lays out and signs off the downconversion mixer at the front of a 2 GHz-band wake-up receiver on IHP SG13G2 at 1.2 V. The block is a Gilbert mixer with a multi-tanh doublet transconductor, an NMOS switching quad, rppd loads, a cap_cmim IF capacitor and a constant-gm bias with a 4-bit rppd trim ladder. Every device is drawn from the kit's sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim.
 
-So far the switching quad (`dubsy_quad`) is drawn from source and passes DRC, LVS and extraction, `make tables` builds gm/ID tables of both MOS devices and a table of the passives from the kit's models (doc/gmid.rst), `make size` sizes the folded core and its bias cell from the target sheet `targets/mixer.yaml` (doc/sizing.rst), and `make netlist` renders every cell of the block. What is not built or not met yet is listed in `signoff/pending`, which CI prints on every run.
+So far the switching quad (`dubsy_quad`) is drawn from source and passes DRC, LVS and extraction, `make tables` builds gm/ID tables of both MOS devices and a table of the passives from the kit's models (doc/gmid.rst), `make size` sizes the folded core and its bias cell from the target sheet `targets/mixer.yaml` (doc/sizing.rst), and `make netlist` renders every cell of the block. `signoff run` measures gain, IIP3, current and IF corner of the block's schematic at every corner of the specification with the benches in `benches/` (doc/benches.rst), and `make predict` holds the sizer's figures against those readings. What is not built or not met yet is listed in `signoff/pending`, which CI prints on every run.
 
 ## Set-up
 
-    make         # installs the Python environment, builds every layout and netlist, runs signoff
-    make test    # unit tests, gm/ID tables, own layout checks, then `signoff run signoff/mixer.toml` whole
+    make         # installs the Python environment, builds every layout and netlist, runs signoff and make predict
+    make test    # unit tests, gm/ID tables, own layout checks, `signoff run signoff/mixer.toml` whole, then make predict
 
 Both commands install what they need into `.venv` on first use. Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed off. `SIGNOFF OPEN` means every failing item is still on the pending list, and `SIGNOFF FAIL` fails the build.
 
@@ -32,5 +32,6 @@ The Python packages are listed in `pyproject.toml`: jinja2, PyYAML, numpy, klayo
 | layout | GDS of each drawn cell into `build/gds/` from `design/sizes.yaml` |
 | netlist | `cells/*.spice` for dubsy_bias, dubsy_doublet, dubsy_quad, dubsy_loads and the top cell dubsy_mixer from the jinja2 templates, and CDL views into `build/cdl/` |
 | checks | ring and LO shield check and the kit's KLayout LVS (deep mode), into `reports/layout_checks.txt` |
-| signoff | `signoff run signoff/mixer.toml` |
-| predict, trim, views, datasheet | not built yet, each prints its row in `signoff/pending` |
+| signoff | `signoff run signoff/mixer.toml`, whose spec check runs `python -m dubsy.benches NAME` for each bench and corner |
+| predict | `reports/prediction.csv` from `reports/sizing.csv` and the schematic readings of the last signoff run (`build/signoff/mixer/spec/values.csv`), with each miss printed; run it after `make signoff` |
+| trim, views, datasheet | not built yet, each prints its row in `signoff/pending` |
