@@ -66,8 +66,8 @@ design/sizes.yaml reports/sizing.csv reports/doublet_ratio.csv &: $(SIZE_SOURCES
 
 size: design/sizes.yaml reports/sizing.csv reports/doublet_ratio.csv
 
-# the sizer's figures against the schematic benches of the last signoff run
-predict: venv
+# the sizer's figures against the schematic benches that signoff has just run
+predict: signoff
 	@$(call timed,predict,$(PY) -m dubsy.predict --values build/signoff/mixer/spec/values.csv --out reports/prediction.csv)
 
 # steps not built yet name their row in signoff/pending

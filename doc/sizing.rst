@@ -173,7 +173,7 @@ A difference past its tolerance is a listed miss under ``dubsy:miss:``.
 The prediction table
 --------------------
 
-``make predict`` runs ``python -m dubsy.predict``, which reads the predicted figures of ``reports/sizing.csv`` and the schematic readings that the last ``signoff run`` left in ``build/signoff/mixer/spec/values.csv``, and writes ``reports/prediction.csv`` with the difference and the tolerance of every figure at every corner. A relative difference is taken against the measured figure. A difference past its tolerance is printed as a miss, and the step still exits zero. A missing corner, figure or file, or a garbled number, stops it. The cases are in ``tests/test_predict.py``.
+``make predict`` runs ``signoff run`` and then ``python -m dubsy.predict``, which reads the predicted figures of ``reports/sizing.csv`` and the schematic readings that the run left in ``build/signoff/mixer/spec/values.csv``, and writes ``reports/prediction.csv`` with the difference and the tolerance of every figure at every corner. A relative difference is taken against the measured figure. A difference past its tolerance is printed as a miss, and the step still exits zero. A missing corner, figure or file, or a garbled number, stops it. The cases are in ``tests/test_predict.py``.
 
 The committed table comes from the signoff run of 4a36395 (``doc/benches.rst``), with the sizer's trim codes:
 

@@ -33,5 +33,5 @@ The Python packages are listed in `pyproject.toml`: jinja2, PyYAML, numpy, klayo
 | netlist | `cells/*.spice` for dubsy_bias, dubsy_doublet, dubsy_quad, dubsy_loads and the top cell dubsy_mixer from the jinja2 templates, and CDL views into `build/cdl/` |
 | checks | ring and LO shield check and the kit's KLayout LVS (deep mode), into `reports/layout_checks.txt` |
 | signoff | `signoff run signoff/mixer.toml`, whose spec check runs `python -m dubsy.benches NAME` for each bench and corner |
-| predict | `reports/prediction.csv` from `reports/sizing.csv` and the schematic readings of the last signoff run (`build/signoff/mixer/spec/values.csv`), with each miss printed; run it after `make signoff` |
+| predict | runs signoff, then writes `reports/prediction.csv` from `reports/sizing.csv` and the schematic readings that the run left in `build/signoff/mixer/spec/values.csv`, with each miss printed |
 | trim, views, datasheet | not built yet, each prints its row in `signoff/pending` |
