@@ -89,6 +89,22 @@ fast_hot_high_res 11   10.07     -5.51      2.737    31.24
 
 Gain and current meet their rows at every corner, gain by only 0.07 dB at fast_hot_high_res. IIP3 and the IF corner miss at the two hot corners at 1.08 V, slow_hot and fast_hot_high_res, as the transient runs outside the project had already shown. Both rows stay open on the pending list for the schematic, and the closure of those corners is the next step of the plan.
 
+The short supply reading
+------------------------
+
+The supply bench reads 20 LO periods at a 9.52 ps step, which keeps its run near 9 s. The same deck with a 2 ps step and the 100 ns window after 25 ns (210 LO periods) was run once at four corners outside signoff (one ngspice run each, on the schematic of 5e12faa):
+
+================= =========== =========== ==========
+corner            short (mA)  2 ps (mA)   difference
+================= =========== =========== ==========
+tt                2.61430     2.61409     0.21 uA
+slow_hot          2.63896     2.63847     0.49 uA
+slow_hot_high     2.77190     2.77167     0.23 uA
+fast_hot_high_res 2.73696     2.73637     0.59 uA
+================= =========== =========== ==========
+
+The short reading is at most 0.59 uA (0.02 %) above the long one, so it serves the current row.
+
 Input power
 -----------
 

@@ -46,7 +46,7 @@ The plan was reviewed before design work. Each finding below has the case that b
      - Seventy extracted transients of about 65 s each take 38 minutes on two cores before DRC, extraction, .ac and .noise.
      - high
      - Offset and supply read a short DC mean with a 10 ps step. The first issue that extracts the whole block times one run and one whole ``signoff run`` on two cores.
-     - ``.ci/run`` prints the time of every stage on each landing. The supply bench reads a mean over 20 LO periods after 25 ns at a 9.52 ps step, and each bench was timed at tt on the schematic (``doc/benches.rst``). The comparison with a 2 ps window and the whole-block timing wait for ``dubsy:block:dubsy_mixer``.
+     - ``.ci/run`` prints the time of every stage on each landing. The supply bench reads a mean over 20 LO periods after 25 ns at a 9.52 ps step, and each bench was timed at tt on the schematic (``doc/benches.rst``). On the schematic the short supply reading lies within 0.59 uA of a 2 ps, 100 ns window at four corners (``doc/benches.rst``). The same comparison on the extracted block, the offset bench and the whole-block timing wait for ``dubsy:block:dubsy_mixer``.
    * - R8 gm over temperature
      - A weak-inversion reference makes the tail current follow T/R while the doublet sits at gm/ID near 10.5, so gm spans about 10 % over temperature inside one trim row.
      - high
