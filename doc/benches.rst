@@ -138,7 +138,7 @@ supply       8.5
 
 These are wall times of ``signoff sim signoff/mixer.toml BENCH --corner tt --schematic``, four at once on eight cores.
 
-A whole ``signoff run`` of 5e12faa took 274 s on eight cores, of which the spec check took 139 s and the faults check 134 s. The faults check runs the gain row twice more at every corner, once on a clean copy and once with ``load_halved``. One corner of the four benches costs about 139 s of one core, so the spec check alone costs about 14 minutes of one core and 7 minutes on two cores, and the faults check about as much again. The extracted block will run slower than its schematic, and the architecture's budget will be revised from the first timed extracted run.
+A whole ``signoff run`` of 5e12faa took 274 s on eight cores, of which the spec check took 139 s and the faults check 134 s. The faults check runs the gain row twice more at every corner, once on a clean copy and once with ``load_halved``. The same run of e36b774 under ``taskset -c 0,1`` (two cores) took 830 s, of which the spec check took 447 s and the faults check 383 s. That leaves about 45 of CI's 60 minutes for the other stages and for the slower extracted block. The extracted block will run slower than its schematic, and the architecture's budget will be revised from the first timed extracted run.
 
 What is not run
 ---------------
