@@ -4,9 +4,8 @@ import argparse
 import csv
 import math
 import sys
-from pathlib import Path
 
-from . import targets
+from . import csvfile, targets
 
 # tolerances of doc/sizing.rst, fixed before the first comparison; "relative" ones are fractions
 TOLERANCES = {
@@ -23,23 +22,10 @@ class PredictError(ValueError):
 
 
 def _rows(path, columns):
-    path = Path(path)
     try:
-        lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    except OSError as error:
-        raise PredictError(f"cannot read {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise PredictError(f"{path} is not text") from None
-    reader = csv.DictReader(lines)
-    missing = set(columns) - set(reader.fieldnames or ())
-    if missing:
-        raise PredictError(f"{path}: no column {', '.join(sorted(missing))}")
-    rows = list(reader)
-    for number, row in enumerate(rows, start=1):
-        if None in row or None in row.values():
-            first = reader.fieldnames[0]
-            raise PredictError(f"{path}: data row {number} ({first} {row[first]}) does not have one field a column")
-    return rows
+        return csvfile.rows(path, columns)
+    except csvfile.CsvError as error:
+        raise PredictError(str(error)) from None
 
 
 def _number(text, path, what):

@@ -1,7 +1,8 @@
 """Trim code of a corner, read by its process and resistor corner."""
 
-import csv
 from pathlib import Path
+
+from .. import csvfile
 
 SIZING = Path("reports/sizing.csv")
 CODES = range(16)
@@ -13,18 +14,13 @@ class CodeError(ValueError):
 
 def trim_code(process, res, path=SIZING):
     """The code of the trim row (cornerMOSlv against cornerRES); no row or two codes for one row fail."""
-    path = Path(path)
     try:
-        lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    except OSError as error:
-        raise CodeError(f"cannot read the trim codes in {path}: {error.strerror}") from None
-    reader = csv.DictReader(lines)
-    missing = {"process", "res", "code"} - set(reader.fieldnames or ())
-    if missing:
-        raise CodeError(f"{path}: no column {', '.join(sorted(missing))}")
+        table = csvfile.rows(path, ["process", "res", "code"])
+    except csvfile.CsvError as error:
+        raise CodeError(f"trim codes: {error}") from None
 
     found = set()
-    for number, row in enumerate(reader, start=1):
+    for number, row in enumerate(table, start=1):
         try:
             code = int(row["code"])
         except (TypeError, ValueError):
