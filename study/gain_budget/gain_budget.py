@@ -12,9 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
-import numpy as np
 
-from dubsy import linearity, response, spice
+from dubsy import linearity, response, spice, waveform
 
 HERE = Path(__file__).resolve().parent
 RUNS = HERE / "runs"
@@ -44,6 +43,7 @@ IREF_NOMINAL = 50e-6
 STEP = 5e-12
 SETTLE = 30e-9
 WINDOW = 100e-9
+LO_HZ = 2.1e9
 SERVO_STEPS = 6
 CM_SCALE = 10
 
@@ -123,27 +123,15 @@ def read_op(folder):
     return values
 
 
-def read_window(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    time = data[:, 0]
-    keep = (time >= SETTLE - STEP / 2) & (time < SETTLE + WINDOW - STEP / 2)
-    return {name: data[keep, column] for column, name in enumerate(names)}
-
-
-def phasor(time, signal, frequency):
-    return 2 * np.mean(signal * np.exp(-2j * np.pi * frequency * time))
-
-
-def amplitude(time, signal, frequency):
-    return abs(phasor(time, signal, frequency))
+def read_window(path, names):
+    """The coherent window that the deck wrote from SETTLE on, one record for several vectors."""
+    return waveform.read_record(path, names)
 
 
 def two_tone(folder, bench, pin_dbm, op):
-    wave = read_window(folder / f"{bench}.dat")
-    p1 = 20 * math.log10(amplitude(wave["time"], wave["vif"], 10e6))
-    p3 = 20 * math.log10(amplitude(wave["time"], wave["vif"], 30e6))
+    wave = read_window(folder / f"{bench}.dat", ["vif"])
+    p1 = 20 * math.log10(wave.amplitude("vif", 10e6))
+    p3 = 20 * math.log10(wave.amplitude("vif", 30e6))
     raw = linearity.two_tone_iip3(pin_dbm, p1, p3)
 
     # The IF response is read from a current into the IF port. Seen from the RF port it is the
@@ -157,17 +145,16 @@ def measure(folder, benches, op):
     figures = {}
     vs = linearity.source_emf(PIN_DBM)
     if "gain" in benches:
-        wave = read_window(folder / "gain.dat")
-        a10 = amplitude(wave["time"], wave["vif"], 10e6)
+        wave = read_window(folder / "gain.dat", ["vif", "idd", "vds_tail", "vds_doublet", "vds_switch"])
+        a10 = wave.amplitude("vif", 10e6)
         figures["gain_db"] = 20 * math.log10(a10 / vs)
-        figures["spur30_single_dbc"] = 20 * math.log10(amplitude(wave["time"], wave["vif"], 30e6) / a10)
-        figures["idd_ma"] = 1e3 * wave["idd"].mean()
-        figures["tail_vds_min_v"] = wave["vds_tail"].min()
-        figures["doublet_vds_mean_v"] = wave["vds_doublet"].mean()
-        figures["switch_vds_mean_v"] = wave["vds_switch"].mean()
+        figures["spur30_single_dbc"] = 20 * math.log10(wave.amplitude("vif", 30e6) / a10)
+        figures["idd_ma"] = 1e3 * wave.mean("idd", LO_HZ)
+        figures["tail_vds_min_v"] = float(wave.column("vds_tail")[:-1].min())
+        figures["doublet_vds_mean_v"] = wave.mean("vds_doublet", LO_HZ)
+        figures["switch_vds_mean_v"] = wave.mean("vds_switch", LO_HZ)
     if "supply" in benches:
-        wave = read_window(folder / "supply.dat")
-        figures["idd_ma"] = 1e3 * wave["idd"].mean()
+        figures["idd_ma"] = 1e3 * read_window(folder / "supply.dat", ["idd"]).mean("idd", LO_HZ)
     if "twotone" in benches:
         reading = two_tone(folder, "twotone", PIN_DBM, op)
         wave, p1 = reading["wave"], reading["p1_db"]
@@ -182,8 +169,8 @@ def measure(folder, benches, op):
         if "gain" in benches:
             # The tone's third harmonic mixed by the third LO harmonic also lands at 30 MHz.
             # Both runs start alike, so its phasor from the single-tone run is subtracted.
-            single = read_window(folder / "gain.dat")
-            im3 = phasor(wave["time"], wave["vif"], 30e6) - phasor(single["time"], single["vif"], 30e6)
+            single = read_window(folder / "gain.dat", ["vif"])
+            im3 = wave.phasor("vif", 30e6) - single.phasor("vif", 30e6)
             figures["iip3_clean_dbm"] = PIN_DBM + (p1 - 20 * math.log10(abs(im3))) / 2
     return figures
 
