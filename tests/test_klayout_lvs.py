@@ -53,3 +53,28 @@ def test_garbled_database_fails(tmp_path):
     path.write_text("#%lvsdb-klayout\nJ(\n this is not a database\n")
     result = klayout_lvs.judge(path, "dubsy_quad")
     assert not result.passed
+
+
+@pytest.mark.parametrize("order", [("swapped", "right"), ("right", "swapped")])
+def test_second_run_in_the_same_folder(tmp_path, quad_gds, order):
+    # A rerun reuses the run folder of the first and is judged on its own comparison only.
+    texts = {"right": netlist.render("dubsy_quad", SIZES, "sizes.yaml", cdl=True),
+             "swapped": (Path(__file__).parent / "cases" / "dubsy_quad_swapped_drain.cdl").read_text()}
+    run_dir = tmp_path / "run"
+    verdicts = []
+    for name in order:
+        result = klayout_lvs.run(quad_gds, cdl(tmp_path, texts[name]), "dubsy_quad", run_dir)
+        verdicts.append(result.passed)
+        assert (run_dir / "dubsy_quad.lvsdb").is_file()
+    assert verdicts == [name == "right" for name in order]
+
+
+# Today the mkdir raises instead of giving a failing result (listed miss dubsy:miss:klayout_lvs_run_folder).
+@pytest.mark.xfail(strict=True, reason="dubsy:miss:klayout_lvs_run_folder")
+def test_run_folder_that_is_a_file_fails(tmp_path, quad_gds):
+    schematic = cdl(tmp_path, netlist.render("dubsy_quad", SIZES, "sizes.yaml", cdl=True))
+    blocked = tmp_path / "run"
+    blocked.write_text("a file where the run folder should be\n")
+    result = klayout_lvs.run(quad_gds, schematic, "dubsy_quad", blocked)
+    assert not result.passed
+    assert result.lines[-1].startswith("FAIL dubsy_quad: cannot make the run folder")

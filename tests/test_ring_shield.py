@@ -311,3 +311,38 @@ def test_shield_short_by_two_nanometres_fails(tmp_path):
 def test_shield_range_limit(tmp_path, gap, passes):
     result = run_check(tmp_path, shield_gap=gap)
     assert result.passed is passes, result.failures
+
+
+def signal_channel(tmp_path, shield_end):
+    """lop with a signal line nearer than the top shield over 2 to 6 um, the top shield ending at shield_end."""
+    lines = [
+        (0.0, 0.0, 10.0, 0.3),
+        (-1.0, -0.8, 10.0, -0.5),
+        (2.0, 0.51, 6.0, 0.71), (-1.0, 0.92, shield_end, 1.2),
+        (-1.0, -0.5, -0.7, 0.92),
+    ]
+    labels = [("lop", 5.0, 0.15), ("vss", -0.85, 0.0), ("sig", 4.0, 0.6)]
+    path = build_channel(tmp_path / "signal.gds", lines, labels)
+    result = ring_shield.check(path, "TOP", lo_nets=("lop",))
+    named = [failure for failure in result.failures if failure.startswith("lop segment 1 top")]
+    assert len(named) == 1, result.failures
+    return named[0]
+
+
+def test_signal_alone_leaves_no_empty_run(tmp_path):
+    # 6 um covered and 4 um facing sig make up the whole 10 um side
+    text = signal_channel(tmp_path, 10.0)
+    assert text.endswith("shield covers 6.000 of 10.000 um, 4.000 um faces net sig instead of vss")
+
+
+@pytest.mark.parametrize("shield_end, empty", [(9.0, "1.000"), (9.998, "0.002"), (9.999, None)])
+def test_empty_run_beside_a_facing_net(tmp_path, shield_end, empty):
+    # The top shield stops short of the line's end: the uncovered stretch is the run less the
+    # covered and the facing lengths. One database unit is within the check's rounding and is
+    # not printed, as the side itself fails only past one unit.
+    text = signal_channel(tmp_path, shield_end)
+    covered = f"{6.0 + shield_end - 10.0:.3f}"
+    expected = f"shield covers {covered} of 10.000 um, 4.000 um faces net sig instead of vss"
+    if empty is not None:
+        expected += f", {empty} um has no shape within 1.000 um"
+    assert text.endswith(expected)

@@ -63,3 +63,35 @@ def test_matrix_rows(tmp_path):
     assert lines[0].split() == ["fF", "a", "b", "vss"]
     assert lines[1].split() == ["a", "0.00", "2.50", "1.50"]
     assert lines[2].split() == ["b", "2.50", "0.00", "0.00"]
+
+
+@pytest.mark.parametrize("text, value", [("2.5meg", 2.5e6), ("2.5MEG", 2.5e6), ("2.5m", 2.5e-3),
+                                         ("3g", 3e9), ("1.5k", 1.5e3), ("0.8f", 0.8e-15), ("12", 12.0)])
+def test_suffixes(text, value):
+    assert wiring.number(text) == pytest.approx(value, rel=1e-12)
+
+
+def test_meg_resistors_in_a_network(tmp_path):
+    # 10 ohm, then 3meg parallel to 1.5meg (1meg), then 2.5meg to a__3
+    resistors = "R1 a a__1 10\nR2 a__1 a__2 3meg\nR3 a__1 a__2 1.5Meg\nR4 a__1 a__3 2.5meg"
+    netlist = wiring.parse(write(tmp_path, NETWORK.format(resistors=resistors)))
+    found = wiring.effective_resistance(netlist, "a")
+    assert found == {"a__2": pytest.approx(1e6 + 10), "a__3": pytest.approx(2.5e6 + 10)}
+
+
+@pytest.mark.parametrize("value", ["2.5megg", "meg", "2.5e"])
+def test_garbled_suffix_fails(tmp_path, value):
+    with pytest.raises(wiring.WiringError, match="cannot read"):
+        wiring.parse(write(tmp_path, NETWORK.format(resistors=f"R1 a a__1 {value}")))
+
+
+# A value that overflows to infinity, or NaN with a suffix, is taken as a number today
+# (listed miss dubsy:miss:wiring_not_finite).
+NOT_FINITE = pytest.mark.xfail(strict=True, reason="dubsy:miss:wiring_not_finite")
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", pytest.param("1e400", marks=NOT_FINITE),
+                                   pytest.param("nank", marks=NOT_FINITE)])
+def test_value_that_is_not_a_finite_number_fails(tmp_path, value):
+    with pytest.raises(wiring.WiringError, match="cannot read"):
+        wiring.parse(write(tmp_path, NETWORK.format(resistors=FORWARD + f"\nC9 a b {value}")))
