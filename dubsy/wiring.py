@@ -1,6 +1,7 @@
 """Wiring resistance and capacitance of an extracted cell, net by net."""
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -59,7 +60,7 @@ def parse(path):
         try:
             if head[0] in "rc":
                 value = number(words[3])
-                if value <= 0:
+                if not math.isfinite(value) or value <= 0:
                     raise ValueError
                 (netlist.resistors if head[0] == "r" else netlist.capacitors).append((words[1], words[2], value))
             elif head[0] in "xm":

@@ -85,13 +85,7 @@ def test_garbled_suffix_fails(tmp_path, value):
         wiring.parse(write(tmp_path, NETWORK.format(resistors=f"R1 a a__1 {value}")))
 
 
-# A value that overflows to infinity, or NaN with a suffix, is taken as a number today
-# (listed miss dubsy:miss:wiring_not_finite).
-NOT_FINITE = pytest.mark.xfail(strict=True, reason="dubsy:miss:wiring_not_finite")
-
-
-@pytest.mark.parametrize("value", ["nan", "inf", pytest.param("1e400", marks=NOT_FINITE),
-                                   pytest.param("nank", marks=NOT_FINITE)])
+@pytest.mark.parametrize("value", ["nan", "inf", "1e400", "nank"])
 def test_value_that_is_not_a_finite_number_fails(tmp_path, value):
     with pytest.raises(wiring.WiringError, match="cannot read"):
         wiring.parse(write(tmp_path, NETWORK.format(resistors=FORWARD + f"\nC9 a b {value}")))
