@@ -69,8 +69,6 @@ def test_second_run_in_the_same_folder(tmp_path, quad_gds, order):
     assert verdicts == [name == "right" for name in order]
 
 
-# Today the mkdir raises instead of giving a failing result (listed miss dubsy:miss:klayout_lvs_run_folder).
-@pytest.mark.xfail(strict=True, reason="dubsy:miss:klayout_lvs_run_folder")
 def test_run_folder_that_is_a_file_fails(tmp_path, quad_gds):
     schematic = cdl(tmp_path, netlist.render("dubsy_quad", SIZES, "sizes.yaml", cdl=True))
     blocked = tmp_path / "run"

@@ -92,10 +92,18 @@ def run(gds, netlist, cell, run_dir):
     except KitError as error:
         result.fail(str(error))
         return result
-    run_dir.mkdir(parents=True, exist_ok=True)
     lvsdb = run_dir / f"{cell}.lvsdb"
-    if lvsdb.exists():
-        lvsdb.unlink()
+    try:
+        run_dir.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        result.fail(f"{cell}: cannot make the run folder {run_dir}: {error}")
+        return result
+    try:
+        if lvsdb.exists():
+            lvsdb.unlink()
+    except OSError as error:
+        result.fail(f"{cell}: cannot remove the database of an earlier run {lvsdb}: {error}")
+        return result
     command = [sys.executable, str(script), f"--layout={gds.resolve()}", f"--netlist={netlist.resolve()}",
                f"--run_dir={run_dir.resolve()}", f"--topcell={cell}", "--run_mode=deep"]
     log = run_dir / "run_lvs.log"
