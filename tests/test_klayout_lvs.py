@@ -66,7 +66,35 @@ def test_second_run_in_the_same_folder(tmp_path, quad_gds, order):
         result = klayout_lvs.run(quad_gds, cdl(tmp_path, texts[name]), "dubsy_quad", run_dir)
         verdicts.append(result.passed)
         assert (run_dir / "dubsy_quad.lvsdb").is_file()
+        if name == "swapped":
+            assert any("netlists differ" in line for line in result.lines), result.lines
     assert verdicts == [name == "right" for name in order]
+
+
+def renamed(tmp_path, quad_gds):
+    path = tmp_path / "quad_copy.gds"
+    path.write_bytes(quad_gds.read_bytes())
+    return path
+
+
+# The kit's deck names its database after the layout file, not the cell, and the check reads
+# the cell's name today (listed miss dubsy:miss:klayout_lvs_database_name).
+@pytest.mark.xfail(strict=True, reason="dubsy:miss:klayout_lvs_database_name")
+def test_layout_file_named_apart_from_its_cell(tmp_path, quad_gds):
+    schematic = cdl(tmp_path, netlist.render("dubsy_quad", SIZES, "sizes.yaml", cdl=True))
+    result = klayout_lvs.run(renamed(tmp_path, quad_gds), schematic, "dubsy_quad", tmp_path / "run")
+    assert result.passed, result.lines
+
+
+def test_database_of_an_earlier_run_is_not_judged(tmp_path, quad_gds):
+    # A matching run leaves dubsy_quad.lvsdb; the mismatching layout file named apart
+    # from its cell must not be judged on that database.
+    right = cdl(tmp_path, netlist.render("dubsy_quad", SIZES, "sizes.yaml", cdl=True))
+    assert klayout_lvs.run(quad_gds, right, "dubsy_quad", tmp_path / "run").passed
+    swapped = tmp_path / "swapped.cdl"
+    swapped.write_text((Path(__file__).parent / "cases" / "dubsy_quad_swapped_drain.cdl").read_text())
+    result = klayout_lvs.run(renamed(tmp_path, quad_gds), swapped, "dubsy_quad", tmp_path / "run")
+    assert not result.passed
 
 
 def test_run_folder_that_is_a_file_fails(tmp_path, quad_gds):
