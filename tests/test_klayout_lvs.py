@@ -77,9 +77,7 @@ def renamed(tmp_path, quad_gds):
     return path
 
 
-# The kit's deck names its database after the layout file, not the cell, and the check reads
-# the cell's name today (listed miss dubsy:miss:klayout_lvs_database_name).
-@pytest.mark.xfail(strict=True, reason="dubsy:miss:klayout_lvs_database_name")
+# The kit's deck names its database after the layout file, not the cell.
 def test_layout_file_named_apart_from_its_cell(tmp_path, quad_gds):
     schematic = cdl(tmp_path, netlist.render("dubsy_quad", SIZES, "sizes.yaml", cdl=True))
     result = klayout_lvs.run(renamed(tmp_path, quad_gds), schematic, "dubsy_quad", tmp_path / "run")

@@ -92,7 +92,8 @@ def run(gds, netlist, cell, run_dir):
     except KitError as error:
         result.fail(str(error))
         return result
-    lvsdb = run_dir / f"{cell}.lvsdb"
+    # run_lvs.py names its database after the layout file up to the first dot, not after the cell
+    lvsdb = run_dir / f"{gds.name.split('.')[0]}.lvsdb"
     try:
         run_dir.mkdir(parents=True, exist_ok=True)
     except OSError as error:
