@@ -52,16 +52,16 @@ Checks on the quad
 
 ``make checks`` runs two checks of our own on the GDS and writes ``reports/layout_checks.txt``.
 
-The ring and shield check (``python -m dubsy.checks.ring_shield``) reads labels and shapes with klayout.db. It fails unless a closed p+ ring on vss encloses every NMOS gate, and unless every segment of lop and lon on its routing metal has vss shapes on the same metal within 1.0 um on both long sides over its whole run. It prints the ring gap and the shield coverage of each side in um.
+The ring and shield check (``python -m dubsy.checks.ring_shield``) reads labels and shapes with klayout.db. It fails unless a closed p+ ring on vss encloses every NMOS gate, and unless every segment of lop and lon on its routing metal has vss shapes on the same metal within 1.0 um on both long sides over its whole run. It prints the ring gap and the shield coverage of each side in um. A failing side also prints the length that faces another net, and the length that has no shape within range, which is the run less the covered and facing lengths. A side fails only when more than one database unit of it is uncovered, so an uncovered stretch of one unit is not printed either (tests/test_ring_shield.py, test_empty_run_beside_a_facing_net).
 
-The kit's KLayout LVS deck (``run_lvs.py``, deep mode) compares the GDS with a CDL view of the same jinja2 template, in which the switches are M devices, because the deck reads kit MOS devices only in that form. ``run_lvs.py`` exits 0 on a mismatch too, so ``python -m dubsy.checks.klayout_lvs`` reads the comparison back from the lvsdb and fails on any unmatched circuit, device, net or pin.
+The kit's KLayout LVS deck (``run_lvs.py``, deep mode) compares the GDS with a CDL view of the same jinja2 template, in which the switches are M devices, because the deck reads kit MOS devices only in that form. ``run_lvs.py`` exits 0 on a mismatch too, so ``python -m dubsy.checks.klayout_lvs`` reads the comparison back from the lvsdb and fails on any unmatched circuit, device, net or pin. The deck names the lvsdb after the layout file up to its first dot, not after the cell, and the check reads it under that name. A database left by an earlier run in the same folder is removed before the deck starts, and a run folder that can't be made fails the check with a line.
 
 ``signoff run signoff/mixer.toml`` runs the kit's DRC, Magic extraction with netgen LVS, and RC extraction of the quad.
 
 Extracted wiring
 ----------------
 
-``signoff extract signoff/mixer.toml dubsy_quad`` writes the RC-extracted netlist to ``build/extracted/dubsy_quad.spice``, and ``python -m dubsy.wiring build/extracted/dubsy_quad.spice`` reduces it net by net. It finds the resistance from each port to every device terminal on its net by nodal analysis of the extracted resistors, and sums the extracted capacitors to vss and to other nets. The table was made by those two commands on the layout of the first-cut sizes, and ``--matrix`` adds the capacitance between every pair of nets.
+``signoff extract signoff/mixer.toml dubsy_quad`` writes the RC-extracted netlist to ``build/extracted/dubsy_quad.spice``, and ``python -m dubsy.wiring build/extracted/dubsy_quad.spice`` reduces it net by net. It finds the resistance from each port to every device terminal on its net by nodal analysis of the extracted resistors, and sums the extracted capacitors to vss and to other nets. Values carry the SPICE suffixes f to g, meg among them; a value that is not a positive finite number stops the reduction with the line that holds it. The table was made by those two commands on the layout of the first-cut sizes, and ``--matrix`` adds the capacitance between every pair of nets.
 
 .. list-table::
    :header-rows: 1
