@@ -101,4 +101,4 @@ def test_run_folder_that_is_a_file_fails(tmp_path, quad_gds):
     blocked.write_text("a file where the run folder should be\n")
     result = klayout_lvs.run(quad_gds, schematic, "dubsy_quad", blocked)
     assert not result.passed
-    assert result.lines[-1].startswith("FAIL dubsy_quad: cannot make the run folder")
+    assert result.lines[-1].startswith(f"FAIL dubsy_quad: cannot make the run folder {blocked} ")

@@ -96,14 +96,9 @@ def run(gds, netlist, cell, run_dir):
     lvsdb = run_dir / f"{gds.name.split('.')[0]}.lvsdb"
     try:
         run_dir.mkdir(parents=True, exist_ok=True)
+        lvsdb.unlink(missing_ok=True)
     except OSError as error:
-        result.fail(f"{cell}: cannot make the run folder {run_dir}: {error}")
-        return result
-    try:
-        if lvsdb.exists():
-            lvsdb.unlink()
-    except OSError as error:
-        result.fail(f"{cell}: cannot remove the database of an earlier run {lvsdb}: {error}")
+        result.fail(f"{cell}: cannot make the run folder {run_dir} or clear its database: {error}")
         return result
     command = [sys.executable, str(script), f"--layout={gds.resolve()}", f"--netlist={netlist.resolve()}",
                f"--run_dir={run_dir.resolve()}", f"--topcell={cell}", "--run_mode=deep"]
