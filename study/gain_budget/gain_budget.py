@@ -123,13 +123,8 @@ def read_op(folder):
     return values
 
 
-def read_window(path, names):
-    """The coherent window that the deck wrote from SETTLE on, one record for several vectors."""
-    return waveform.read_record(path, names)
-
-
 def two_tone(folder, bench, pin_dbm, op):
-    wave = read_window(folder / f"{bench}.dat", ["vif"])
+    wave = waveform.read_record(folder / f"{bench}.dat", ["vif"])
     p1 = 20 * math.log10(wave.amplitude("vif", 10e6))
     p3 = 20 * math.log10(wave.amplitude("vif", 30e6))
     raw = linearity.two_tone_iip3(pin_dbm, p1, p3)
@@ -145,16 +140,16 @@ def measure(folder, benches, op):
     figures = {}
     vs = linearity.source_emf(PIN_DBM)
     if "gain" in benches:
-        wave = read_window(folder / "gain.dat", ["vif", "idd", "vds_tail", "vds_doublet", "vds_switch"])
-        a10 = wave.amplitude("vif", 10e6)
+        single = waveform.read_record(folder / "gain.dat", ["vif", "idd", "vds_tail", "vds_doublet", "vds_switch"])
+        a10 = single.amplitude("vif", 10e6)
         figures["gain_db"] = 20 * math.log10(a10 / vs)
-        figures["spur30_single_dbc"] = 20 * math.log10(wave.amplitude("vif", 30e6) / a10)
-        figures["idd_ma"] = 1e3 * wave.mean("idd", LO_HZ)
-        figures["tail_vds_min_v"] = float(wave.column("vds_tail")[:-1].min())
-        figures["doublet_vds_mean_v"] = wave.mean("vds_doublet", LO_HZ)
-        figures["switch_vds_mean_v"] = wave.mean("vds_switch", LO_HZ)
+        figures["spur30_single_dbc"] = 20 * math.log10(single.amplitude("vif", 30e6) / a10)
+        figures["idd_ma"] = 1e3 * single.mean("idd", LO_HZ)
+        figures["tail_vds_min_v"] = float(single.column("vds_tail")[:-1].min())
+        figures["doublet_vds_mean_v"] = single.mean("vds_doublet", LO_HZ)
+        figures["switch_vds_mean_v"] = single.mean("vds_switch", LO_HZ)
     if "supply" in benches:
-        figures["idd_ma"] = 1e3 * read_window(folder / "supply.dat", ["idd"]).mean("idd", LO_HZ)
+        figures["idd_ma"] = 1e3 * waveform.read_record(folder / "supply.dat", ["idd"]).mean("idd", LO_HZ)
     if "twotone" in benches:
         reading = two_tone(folder, "twotone", PIN_DBM, op)
         wave, p1 = reading["wave"], reading["p1_db"]
@@ -169,7 +164,6 @@ def measure(folder, benches, op):
         if "gain" in benches:
             # The tone's third harmonic mixed by the third LO harmonic also lands at 30 MHz.
             # Both runs start alike, so its phasor from the single-tone run is subtracted.
-            single = read_window(folder / "gain.dat", ["vif"])
             im3 = wave.phasor("vif", 30e6) - single.phasor("vif", 30e6)
             figures["iip3_clean_dbm"] = PIN_DBM + (p1 - 20 * math.log10(abs(im3))) / 2
     return figures
