@@ -3,6 +3,7 @@ import math
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 import yaml
 
@@ -206,3 +207,63 @@ def test_bench_gm_is_the_coupled_current_less_the_division_at_the_switch_sources
     expected = abs(coupled) * abs(y_on / (y_on + y_shunt))
     assert result["bench_gm_ms"] * 1e-3 == pytest.approx(expected, rel=0.05)
     assert result["bench_gm_ms"] < 0.95 * abs(coupled) * 1e3
+
+
+# one bias point in plain floats and the same point as an array must read the same bits
+@pytest.mark.parametrize("quantity", Device.QUANTITIES)
+def test_point_lookup_matches_the_array_lookup(quantity):
+    device = Device(NMOS, 18, 0.13, "tt", 27)
+    points = [(0.4, 0.3, 0.17), (0.02, 0.05, 0.0), (1.32, 1.32, 0.8), (0.533, 0.0751, 0.4999), (0.6, 1.0, 0.1)]
+    for vgs, vds, vsb in points:
+        single = device._interpolate(quantity, vgs, vds, vsb)
+        array = device._interpolate(quantity, np.array([vgs]), np.array([vds]), np.array([vsb]))
+        assert type(single) is float
+        assert single == float(array[0]), f"{quantity} at {vgs}, {vds}, {vsb}"
+
+
+@pytest.mark.parametrize("axis, low, high", [("vgs", 0.0, 1.32), ("vds", 0.05, 1.32), ("vsb", 0.0, 0.8)])
+def test_point_just_past_each_bound_fails_in_both_lookups(axis, low, high):
+    device = Device(NMOS, 18, 0.13, "tt", 27)
+    inside = {"vgs": 0.6, "vds": 0.6, "vsb": 0.2}
+    for value, fails in ((low - 2e-9, True), (low, False), (high, False), (high + 2e-9, True), (math.nan, True)):
+        point = dict(inside, **{axis: value})
+        for form in (float, lambda number: np.array([number])):
+            arguments = [form(point[name]) for name in ("vgs", "vds", "vsb")]
+            if fails:
+                with pytest.raises(SizingError, match=f"{axis} .* outside the table"):
+                    device.current(*arguments)
+            else:
+                assert np.all(np.isfinite(device.current(*arguments)))
+
+
+def test_phases_solved_together_match_one_phase_at_a_time(f8_at_tt, passives):
+    _, op, core = f8_at_tt
+    phases = np.linspace(0.0, math.pi, 25)
+    together = Core(core.design, core.corner, passives, wiring_source=0.0, wiring_if=0.0)
+    together.prepare_phases(op, phases)
+    for phase in phases:
+        alone = Core(core.design, core.corner, passives, wiring_source=0.0, wiring_if=0.0)
+        first, second = together._elements(op, phase), alone._elements(op, phase)
+        assert first.keys() == second.keys()
+        for device in first:
+            assert first[device] == second[device], f"{device} at phase {phase}"
+
+
+def test_shared_doublet_results_follow_the_devices(passives):
+    corner = spec_corner("tt")
+    state = servo_state(F8, corner, passives, 7e-3)
+    narrow = Design(**{**F8.__dict__, "unit_width_um": 15.0})
+    sweeps = []
+    for design in (F8, narrow, F8):
+        core = Core(design, corner, passives)
+        op = core.operating_point(state["nbias_vgs"], state["rfcm"], state["locm"])
+        sweeps.append((op["tail_node"], core.doublet_sweep(op, span=1e-3, points=3)[1]))
+    assert sweeps[0][0] == sweeps[2][0] and np.array_equal(sweeps[0][1], sweeps[2][1])
+    assert sweeps[0][0] != sweeps[1][0] and not np.array_equal(sweeps[0][1], sweeps[1][1])
+
+
+def test_an_operating_point_that_failed_fails_again(passives):
+    core = Core(F8, spec_corner("tt"), passives)
+    for _ in range(2):
+        with pytest.raises(SizingError, match="outside the table"):
+            core.operating_point(0.6, 0.3, 0.7)

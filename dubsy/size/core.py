@@ -28,6 +28,20 @@ SWING_STEP_V = 0.1
 BISECTION_STEPS = 48
 
 
+# Results that depend only on the doublet, tails and fold, kept across the load and capacitor steps of
+# the search, which rebuild the core for every trial. Only results that were reached are kept, so an
+# error is raised again on every call.
+_SHARED = {}
+SHARED_LIMIT = 20000
+
+
+def _share(key, value):
+    if len(_SHARED) >= SHARED_LIMIT:
+        _SHARED.clear()
+    _SHARED[key] = value
+    return value
+
+
 @dataclass(frozen=True)
 class Design:
     """Sizes of the folded core; widths and lengths in um, currents in A, voltages in V."""
@@ -119,20 +133,7 @@ class Core:
 
     def operating_point(self, nbias_vgs, rfcm, locm):
         d, c = self.design, self.corner
-        tail_node = 0.15
-        fold_node = c.vdd - 0.45
-        for _ in range(40):
-            tail_current = self.tail.current(nbias_vgs, tail_node)
-            fold_node = c.vdd - self.fold.vgs_for(tail_current, max(c.vdd - fold_node, 0.05))
-            unit_current = tail_current / (1 + d.ratio)
-            new_tail = rfcm - self.unit.vgs_for(unit_current, fold_node - tail_node, tail_node)
-            if new_tail < 0.05:
-                raise SizingError(f"{c.name}: the tails fall to {new_tail:.3f} V, below the tables' 50 mV")
-            if abs(new_tail - tail_node) < 1e-7:
-                tail_node = new_tail
-                break
-            tail_node = 0.5 * (tail_node + new_tail)
-        tail_current = self.tail.current(nbias_vgs, tail_node)
+        tail_node, tail_current, fold_node = self._doublet_point(nbias_vgs, rfcm)
 
         source = 0.2
         if_node = c.vdd - 0.3
@@ -155,6 +156,28 @@ class Core:
             "tail_node": tail_node, "tail_current": tail_current, "fold_node": fold_node,
             "unit_vgs": unit_vgs, "source_balanced": source, "sink_current": sink_current, "if_node": if_node,
         }
+
+    def _doublet_point(self, nbias_vgs, rfcm):
+        """Tail node, tail current and fold node, which the loads and the quad do not move."""
+        d, c = self.design, self.corner
+        key = ("doublet point", self.unit.key, self.tail.key, self.fold.key, d.ratio, c.name, c.vdd, nbias_vgs, rfcm)
+        if key in _SHARED:
+            return _SHARED[key]
+        tail_node = 0.15
+        fold_node = c.vdd - 0.45
+        for _ in range(40):
+            tail_current = self.tail.current(nbias_vgs, tail_node)
+            fold_node = c.vdd - self.fold.vgs_for(tail_current, max(c.vdd - fold_node, 0.05))
+            unit_current = tail_current / (1 + d.ratio)
+            new_tail = rfcm - self.unit.vgs_for(unit_current, fold_node - tail_node, tail_node)
+            if new_tail < 0.05:
+                raise SizingError(f"{c.name}: the tails fall to {new_tail:.3f} V, below the tables' 50 mV")
+            if abs(new_tail - tail_node) < 1e-7:
+                tail_node = new_tail
+                break
+            tail_node = 0.5 * (tail_node + new_tail)
+        tail_current = self.tail.current(nbias_vgs, tail_node)
+        return _share(key, (tail_node, tail_current, fold_node))
 
     def switch_sources(self, op, phases, if_offset=0.0, pair_current=None):
         """Common source voltage of one switch pair at each LO phase, and the two drain currents.
@@ -195,26 +218,40 @@ class Core:
     def _elements(self, op, phase):
         """Small-signal parameters of every device at one LO phase, kept for the next frequency."""
         key = (op["key"], round(float(phase), 12))
-        if key in self._cache:
-            return self._cache[key]
+        if key not in self._cache:
+            self.prepare_phases(op, [phase])
+        return self._cache[key]
+
+    def prepare_phases(self, op, phases):
+        """Small-signal parameters at several LO phases at once, the switch sources solved together.
+
+        The doublet, tails and fold do not move with the LO, so they are read once an operating point.
+        """
         d = self.design
-        vds_doublet = op["fold_node"] - op["tail_node"]
-        fold_vsg = self.fold.vgs_for(op["tail_current"], op["corner_vdd"] - op["fold_node"])
-        source, _, _ = self.switch_sources(op, [phase])
-        vs = float(source[0])
-        gate_on = op["locm"] + d.lo_amplitude * math.cos(phase)
-        gate_off = op["locm"] - d.lo_amplitude * math.cos(phase)
-        elements = {
-            "unit": self.unit.small_signal(op["unit_vgs"], vds_doublet, op["tail_node"]),
-            "large": self.large.small_signal(op["unit_vgs"], vds_doublet, op["tail_node"]),
-            "tail": self.tail.small_signal(op["nbias_vgs"], op["tail_node"]),
-            "fold": self.fold.small_signal(fold_vsg, op["corner_vdd"] - op["fold_node"]),
-            "on": self.switch.small_signal(max(gate_on - vs, 0.0), op["if_node"] - vs, vs),
-            "off": self.switch.small_signal(max(gate_off - vs, 0.0), op["if_node"] - vs, vs),
-            "sink": self.sink.small_signal(op["nbias_vgs"], vs),
-        }
-        self._cache[key] = elements
-        return elements
+        steady_key = (op["key"], "steady")
+        if steady_key not in self._cache:
+            vds_doublet = op["fold_node"] - op["tail_node"]
+            fold_vsg = self.fold.vgs_for(op["tail_current"], op["corner_vdd"] - op["fold_node"])
+            self._cache[steady_key] = {
+                "unit": self.unit.small_signal(op["unit_vgs"], vds_doublet, op["tail_node"]),
+                "large": self.large.small_signal(op["unit_vgs"], vds_doublet, op["tail_node"]),
+                "tail": self.tail.small_signal(op["nbias_vgs"], op["tail_node"]),
+                "fold": self.fold.small_signal(fold_vsg, op["corner_vdd"] - op["fold_node"]),
+            }
+        steady = self._cache[steady_key]
+        keys = [(op["key"], round(float(phase), 12)) for phase in phases]
+        wanted = [float(phase) for phase, key in zip(phases, keys) if key not in self._cache]
+        if not wanted:
+            return
+        sources, _, _ = self.switch_sources(op, wanted)
+        for phase, source in zip(wanted, sources.tolist()):
+            gate_on = op["locm"] + d.lo_amplitude * math.cos(phase)
+            gate_off = op["locm"] - d.lo_amplitude * math.cos(phase)
+            elements = dict(steady)
+            elements["on"] = self.switch.small_signal(max(gate_on - source, 0.0), op["if_node"] - source, source)
+            elements["off"] = self.switch.small_signal(max(gate_off - source, 0.0), op["if_node"] - source, source)
+            elements["sink"] = self.sink.small_signal(op["nbias_vgs"], source)
+            self._cache[(op["key"], round(phase, 12))] = elements
 
     def network(self, op, phase, frequency, source_ohm=SOURCE_LEG_OHM, hold_if=False, without_switches=False):
         net = Network(frequency)
@@ -302,6 +339,7 @@ class Core:
     def conversion(self, op, rf_hz):
         """IF current per volt of source EMF through the LPTV first harmonic of the quasi-static steering."""
         phases = np.linspace(0.0, math.pi, PHASES)
+        self.prepare_phases(op, phases)
         transfer = np.array([self.if_current(op, phase, rf_hz)[0] for phase in phases])
         # (1/pi) over a whole period of an even function is (2/pi) over half of it
         first = 2 / math.pi * np.trapezoid(transfer * np.cos(phases), phases)
@@ -323,12 +361,17 @@ class Core:
 
     def doublet_sweep(self, op, span=SWEEP_SPAN_V, points=SWEEP_POINTS):
         """Static differential drain current of the doublet against differential input, tails at their mirror."""
-        inputs = np.linspace(-span, span, points)
         rfcm = op["rfcm"]
         drain = op["fold_node"]
+        key = ("doublet sweep", self.unit.key, self.large.key, self.tail.key, rfcm, drain, op["nbias_vgs"], span,
+               points)
+        if key in _SHARED:
+            inputs, output = _SHARED[key]
+            return inputs.copy(), output.copy()
+        inputs = np.linspace(-span, span, points)
 
         def pair(unit_gate, large_gate):
-            low = np.full(inputs.shape, 0.05)
+            low = np.full(unit_gate.shape, 0.05)
             high = np.minimum(np.maximum(unit_gate, large_gate), drain - 0.05)
             for _ in range(BISECTION_STEPS):
                 middle = 0.5 * (low + high)
@@ -342,10 +385,14 @@ class Core:
             large = self.large.current(np.maximum(large_gate - node, 0), drain - node, node)
             return unit, large
 
-        # pair a: unit on rfp into fp, large on rfn into fn; pair b the other way round
-        unit_a, large_a = pair(rfcm + inputs / 2, rfcm - inputs / 2)
-        unit_b, large_b = pair(rfcm - inputs / 2, rfcm + inputs / 2)
-        return inputs, (unit_a + large_b) - (large_a + unit_b)
+        # pair a: unit on rfp into fp, large on rfn into fn; pair b the other way round, both solved at once
+        unit, large = pair(np.concatenate([rfcm + inputs / 2, rfcm - inputs / 2]),
+                           np.concatenate([rfcm - inputs / 2, rfcm + inputs / 2]))
+        unit_a, unit_b = unit[:points], unit[points:]
+        large_a, large_b = large[:points], large[points:]
+        output = (unit_a + large_b) - (large_a + unit_b)
+        _share(key, (inputs.copy(), output.copy()))
+        return inputs, output
 
     def quad_cubic(self, op):
         """b3/b1 of the quad's differential output against the signal current into it (first LO harmonic)."""

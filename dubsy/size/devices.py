@@ -1,5 +1,6 @@
 """Devices and passives of the sizer, read from the gm/ID tables and the passive table."""
 
+import bisect
 import functools
 import math
 from pathlib import Path
@@ -49,20 +50,25 @@ class Device:
         self.width = width_um * 1e-6
         self.length = length_um * 1e-6
         self.where = f"{kind} W = {width_um:g} um L = {length_um:g} um at {process}, {temp:g} C"
+        self.key = (kind, width_um, length_um, process, float(temp), str(folder))
         self.slice = _slice(kind, process, float(temp), str(folder), self.length)
         self.axes = self.slice["axes"]
+        self.lists = {name: axis.tolist() for name, axis in self.axes.items()}
 
     def _interpolate(self, quantity, vgs, vds, vsb):
+        if type(vgs) is float and type(vds) is float and type(vsb) is float:
+            return self._interpolate_point(quantity, vgs, vds, vsb)
         vgs, vds, vsb = np.broadcast_arrays(np.asarray(vgs, float), np.asarray(vds, float), np.asarray(vsb, float))
         positions = []
         for name, values in (("vgs", vgs), ("vds", vds), ("vsb", vsb)):
             axis = self.axes[name]
-            if not np.all(np.isfinite(values)) or np.any(values < axis[0] - 1e-9) or np.any(values > axis[-1] + 1e-9):
-                low, high = float(np.min(values)), float(np.max(values))
-                raise SizingError(f"{self.where}: {name} {low:.4g} to {high:.4g} V is outside the table "
-                                  f"({axis[0]:g} to {axis[-1]:g} V)")
-            clipped = np.clip(values, axis[0], axis[-1])
-            index = np.clip(np.searchsorted(axis, clipped, side="right") - 1, 0, len(axis) - 2)
+            low, high = values.min(), values.max()
+            # a NaN fails both comparisons
+            if not (low >= axis[0] - 1e-9 and high <= axis[-1] + 1e-9):
+                raise SizingError(f"{self.where}: {name} {float(low):.4g} to {float(high):.4g} V is outside the "
+                                  f"table ({axis[0]:g} to {axis[-1]:g} V)")
+            clipped = np.minimum(np.maximum(values, axis[0]), axis[-1])
+            index = np.minimum(np.maximum(np.searchsorted(axis, clipped, side="right") - 1, 0), len(axis) - 2)
             fraction = (clipped - axis[index]) / (axis[index + 1] - axis[index])
             positions.append((index, fraction))
         data = self.slice[quantity]
@@ -75,6 +81,30 @@ class Device:
         if quantity == "id_w":
             result = np.exp(result)
         return result if result.ndim else float(result)
+
+    def _interpolate_point(self, quantity, vgs, vds, vsb):
+        # plain floats for one bias point, the same arithmetic in the same order as the array path
+        positions = []
+        for name, value in (("vgs", vgs), ("vds", vds), ("vsb", vsb)):
+            axis = self.lists[name]
+            first, last = axis[0], axis[-1]
+            if not (value >= first - 1e-9 and value <= last + 1e-9):
+                raise SizingError(f"{self.where}: {name} {value:.4g} to {value:.4g} V is outside the table "
+                                  f"({first:g} to {last:g} V)")
+            clipped = min(max(value, first), last)
+            index = min(max(bisect.bisect_right(axis, clipped) - 1, 0), len(axis) - 2)
+            fraction = (clipped - axis[index]) / (axis[index + 1] - axis[index])
+            positions.append((index, fraction))
+        (i, fi), (j, fj), (k, fk) = positions
+        block = self.slice[quantity][i:i + 2, j:j + 2, k:k + 2].tolist()
+        result = 0.0
+        for di, wi in ((0, 1 - fi), (1, fi)):
+            for dj, wj in ((0, 1 - fj), (1, fj)):
+                for dk, wk in ((0, 1 - fk), (1, fk)):
+                    result = result + wi * wj * wk * block[di][dj][dk]
+        if quantity == "id_w":
+            result = float(np.exp(result))
+        return result
 
     def current(self, vgs, vds, vsb=0.0):
         return self.width * self._interpolate("id_w", vgs, vds, vsb)
@@ -93,8 +123,12 @@ class Device:
     def small_signal(self, vgs, vds, vsb=0.0):
         """gm, gmb, gds and the capacitances at a bias point."""
         current = self.current(vgs, vds, vsb)
-        low = np.maximum(np.asarray(vsb, float) - BODY_STEP_V, 0.0)
-        high = np.minimum(np.asarray(vsb, float) + BODY_STEP_V, self.axes["vsb"][-1])
+        if type(vsb) is float:
+            low = max(vsb - BODY_STEP_V, 0.0)
+            high = min(vsb + BODY_STEP_V, self.lists["vsb"][-1])
+        else:
+            low = np.maximum(np.asarray(vsb, float) - BODY_STEP_V, 0.0)
+            high = np.minimum(np.asarray(vsb, float) + BODY_STEP_V, self.axes["vsb"][-1])
         gmb = (self.current(vgs, vds, low) - self.current(vgs, vds, high)) / (high - low)
         gm_id = self._interpolate("gm_id", vgs, vds, vsb)
         caps = {name: self.width * self._interpolate(f"{name}_w", vgs, vds, vsb)

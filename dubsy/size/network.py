@@ -60,19 +60,21 @@ class Network:
         for node in self.injected:
             self._index(node)
         size = len(self.nodes)
-        matrix = np.zeros((size, size), complex)
-        rhs = np.zeros(size, complex)
+        nodes = self.nodes
+        driven = self.driven
+
+        # entries are summed as Python complex numbers, in stamp order, then handed to numpy once
+        matrix = [[0j] * size for _ in range(size)]
+        rhs = [0j] * size
 
         def add(row_node, column_node, value):
-            row = self._index(row_node)
-            if row is None:
+            row = nodes.get(row_node)
+            if row is None or column_node == GROUND:
                 return
-            if column_node == GROUND:
-                return
-            if column_node in self.driven:
-                rhs[row] -= value * self.driven[column_node]
+            if column_node in driven:
+                rhs[row] -= value * driven[column_node]
             else:
-                matrix[row, self._index(column_node)] += value
+                matrix[row][nodes[column_node]] += value
 
         for stamp in self.stamps:
             if stamp[0] == "y":
@@ -88,10 +90,10 @@ class Network:
                 add(back, control, -value)
                 add(back, reference, value)
         for node, current in self.injected.items():
-            row = self._index(node)
+            row = nodes.get(node)
             if row is not None:
                 rhs[row] += current
-        solution = np.linalg.solve(matrix, rhs)
+        solution = np.linalg.solve(np.array(matrix, complex), np.array(rhs, complex))
         voltages = {GROUND: 0j}
         voltages.update(self.driven)
         voltages.update({node: solution[index] for node, index in self.nodes.items()})
