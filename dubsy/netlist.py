@@ -8,7 +8,7 @@ import jinja2
 
 from . import sizes as sizes_file
 from .layout.quad import SWITCH_ORDER, SWITCHES
-from .size.bias import netlist_context as bias_netlist_context
+from .size.bias import NMOS, PMOS, BiasError
 
 
 def _environment():
@@ -65,12 +65,113 @@ def loads_context(sizes):
     }
 
 
+def _um(value):
+    return f"{value:g}u"
+
+
+def _bias_mos(name, drain, gate, source, bulk, model, width_um, length_um, fingers):
+    return {"name": name, "kind": "mos", "nodes": f"{drain} {gate} {source} {bulk}", "model": model,
+            "params": f"w={_um(round(width_um, 4))} l={_um(round(length_um, 4))} ng={int(fingers)}"}
+
+
+def _bias_rppd(name, plus, minus, width_um, length_um):
+    return {"name": name, "kind": "res", "nodes": f"{plus} {minus} vss", "model": "rppd",
+            "params": f"w={_um(round(width_um, 4))} l={_um(round(length_um, 4))} b=0"}
+
+
+def bias_context(sizes):
+    """jinja2 context of dubsy_bias.spice.j2 from the bias block of design/sizes.yaml."""
+    if not isinstance(sizes, dict) or not isinstance(sizes.get("bias"), dict):
+        raise BiasError("the sizes have no block 'bias'")
+    bias = sizes["bias"]
+    try:
+        mirror, ladder, startup = bias["mirror"], bias["ladder"], bias["startup"]
+        unit, cascode = mirror["unit"], mirror["cascode"]
+        bits = int(ladder["bits"])
+        groups = []
+
+        # PMOS gate line: every unit a main device and its cascode, one middle node a branch
+        outputs = {"wide": "pg", "narrow": "g", "rfcm": "rfcm", "locm": "locm", "nbias": "nbias"}
+        devices = []
+        for branch, out in outputs.items():
+            for index in range(int(mirror["units"][branch])):
+                devices.append(_bias_mos(f"P{branch}{index + 1}", f"m{branch}", "pg", "vdd", "vdd", PMOS,
+                                         unit["width_um"], unit["length_um"], unit["fingers"]))
+                devices.append(_bias_mos(f"C{branch}{index + 1}", out, "pg", f"m{branch}", "vdd", PMOS,
+                                         cascode["width_um"], cascode["length_um"], cascode["fingers"]))
+        groups.append({"label": "PMOS gate line, main devices and cascodes", "devices": devices})
+
+        def fingers(name, block, drain, gate, source):
+            finger = block["width_um"] / block["fingers"]
+            return [_bias_mos(f"{name}{index + 1}", drain, gate, source, "vss", NMOS, finger,
+                              block["length_um"], 1)
+                    for index in range(int(block["fingers"]))]
+
+        groups.append({"label": "beta-multiplier: wide device under its cascode, narrow diode", "devices": [
+            *fingers("W", bias["wide"], "wd", "g", "src"),
+            _bias_mos("K1", "pg", "rfcm", "wd", "vss", NMOS, bias["cascode"]["width_um"],
+                      bias["cascode"]["length_um"], bias["cascode"]["fingers"]),
+            *fingers("N", bias["narrow"], "g", "g", "vss"),
+        ]})
+
+        # ladder from vss: switched segments LSB first, then the fixed segments up to the wide source
+        devices = []
+        below = "vss"
+        for bit in range(bits):
+            top = f"t{bit + 1}"
+            count = 1 << bit
+            for index in range(count):
+                upper = top if index == count - 1 else f"u{bit}_{index + 1}"
+                lower = below if index == 0 else f"u{bit}_{index}"
+                devices.append(_bias_rppd(f"U{bit}_{index + 1}", upper, lower, ladder["unit"]["width_um"],
+                                          ladder["unit"]["length_um"]))
+            switch = ladder["switch"]
+            devices.append(_bias_mos(f"S{bit}", top, f"trim{bit}", below, "vss", NMOS, switch["width_um"],
+                                     switch["length_um"], switch["fingers"]))
+            below = top
+        fixed = ladder["fixed"]
+        for index in range(int(fixed["segments"])):
+            upper = "src" if index == int(fixed["segments"]) - 1 else f"f{index + 1}"
+            devices.append(_bias_rppd(f"F{index + 1}", upper, below, fixed["width_um"], fixed["length_um"]))
+            below = upper
+        groups.append({"label": "reference ladder, a high trim bit shorts its segment", "devices": devices})
+
+        def level(name, block, top):
+            parts = []
+            below = "vss"
+            for index in range(int(block["segments"])):
+                upper = top if index == int(block["segments"]) - 1 else f"{top}{index + 1}"
+                parts.append(_bias_rppd(f"{name}{index + 1}", upper, below, block["width_um"], block["length_um"]))
+                below = upper
+            return parts
+
+        groups.append({"label": "rfcm: doublet replica on its level", "devices": [
+            *fingers("R", bias["rfcm_replica"], "rfcm", "rfcm", "rl"), *level("LR", bias["rfcm_level"], "rl")]})
+        groups.append({"label": "locm: switch replica on its level", "devices": [
+            *fingers("L", bias["locm_replica"], "locm", "locm", "ll"), *level("LL", bias["locm_level"], "ll")]})
+        groups.append({"label": "nbias: tail replica under a doublet replica on rfcm", "devices": [
+            *fingers("B", bias["nbias_cascode"], "nbias", "rfcm", "nt"),
+            *fingers("T", bias["nbias"], "nt", "nbias", "vss")]})
+
+        sense, release, kick = startup["sense"], startup["release"], startup["kick"]
+        groups.append({"label": "start-up: kicks the gate line while the narrow diode is off", "devices": [
+            _bias_mos("Y1", "x", "g", "pg", "vdd", PMOS, sense["width_um"], sense["length_um"], sense["fingers"]),
+            _bias_mos("Y2", "x", "g", "vss", "vss", NMOS, release["width_um"], release["length_um"],
+                      release["fingers"]),
+            _bias_mos("Y3", "pg", "x", "vss", "vss", NMOS, kick["width_um"], kick["length_um"], kick["fingers"]),
+        ]})
+    except (KeyError, TypeError, ValueError) as error:
+        raise BiasError(f"the bias block of the sizes is incomplete or garbled ({type(error).__name__}: {error})") \
+            from None
+    return {"trim_ports": " ".join(f"trim{bit}" for bit in range(bits)), "groups": groups}
+
+
 def mixer_context(sizes):
     return {}
 
 
 CONTEXTS = {
-    "dubsy_bias": bias_netlist_context,
+    "dubsy_bias": bias_context,
     "dubsy_doublet": doublet_context,
     "dubsy_quad": quad_context,
     "dubsy_loads": loads_context,

@@ -7,6 +7,8 @@ import pytest
 import yaml
 
 from dubsy import spice
+from dubsy.benches.ramp import trim_sources
+from dubsy.netlist import bias_context, render
 from dubsy.size import bias
 from dubsy.size.bias import BiasError
 
@@ -27,7 +29,7 @@ def sized():
 
 @pytest.fixture(scope="module")
 def netlist(sized):
-    return bias.render(dict(CORE, bias=sized.sizes), "tests/cases/bias_core.yaml")
+    return render("dubsy_bias", dict(CORE, bias=sized.sizes), "tests/cases/bias_core.yaml")
 
 
 def bench(netlist, corner, codes, body):
@@ -39,7 +41,7 @@ def bench(netlist, corner, codes, body):
         f".temp {corner['temp']:g}",
         netlist,
         f"Vdd vdd 0 {vdd:g}",
-        *bias.trim_sources(vdd, codes[0]),
+        *trim_sources(vdd, codes[0]),
         "Xbias vdd 0 trim0 trim1 trim2 trim3 nbias rfcm locm dubsy_bias",
         ".control",
         "option numdgt=7",
@@ -203,7 +205,7 @@ def test_netlist_holds_kit_instances_only(sized, netlist):
 
 
 def test_cdl_view_names_devices_for_lvs(sized):
-    cdl = bias.render(dict(CORE, bias=sized.sizes), "tests/cases/bias_core.yaml", cdl=True)
+    cdl = render("dubsy_bias", dict(CORE, bias=sized.sizes), "tests/cases/bias_core.yaml", cdl=True)
     devices = [line for line in cdl.splitlines()[2:-1] if not line.startswith("*")]
     assert all(line.startswith("M") for line in devices if " rppd " not in line)
     assert all(line.startswith("R") for line in devices if " rppd " in line)
@@ -213,9 +215,9 @@ def test_garbled_bias_block_fails(sized):
     sizes = dict(CORE, bias=copy.deepcopy(sized.sizes))
     del sizes["bias"]["ladder"]["unit"]
     with pytest.raises(BiasError, match="incomplete or garbled"):
-        bias.netlist_context(sizes)
+        bias_context(sizes)
     with pytest.raises(BiasError, match="no block 'bias'"):
-        bias.netlist_context(CORE)
+        bias_context(CORE)
 
 
 def test_cell_current_just_past_its_budget(sized, monkeypatch):

@@ -1,3 +1,4 @@
+import ast
 import math
 import re
 import time
@@ -377,3 +378,95 @@ def test_top_operating_point(tmp_path):
     # currents and these; 30 % is far wider than both, and still catches a wrong ratio or a starved device.
     for name, block in (("i_tail_a", "tails"), ("i_tail_b", "tails"), ("i_sink_p", "sinks"), ("i_sink_n", "sinks")):
         assert figures[name] == pytest.approx(design[block]["current_ma"] * 1e-3, rel=0.3), name
+
+
+# import graph of the package
+
+def module_files(package):
+    """Dotted name of every module in the package folder, with its file."""
+    modules = {}
+    for path in sorted(package.rglob("*.py")):
+        parts = path.relative_to(package.parent).with_suffix("").parts
+        if parts[-1] == "__init__":
+            parts = parts[:-1]
+        modules[".".join(parts)] = path
+    return modules
+
+
+def import_graph(package):
+    """The package's own modules that each of its modules imports, at any depth of its code."""
+    modules = module_files(package)
+    graph = {}
+    for name, path in modules.items():
+        here = name if path.name == "__init__.py" else name.rpartition(".")[0]
+        imported = set()
+        for node in ast.walk(ast.parse(path.read_text(), str(path))):
+            if isinstance(node, ast.Import):
+                imported.update(alias.name for alias in node.names)
+            elif isinstance(node, ast.ImportFrom):
+                base = node.module or ""
+                if node.level:
+                    anchor = here.rsplit(".", node.level - 1)[0]
+                    base = f"{anchor}.{base}" if base else anchor
+                for alias in node.names:
+                    inner = f"{base}.{alias.name}"
+                    imported.add(inner if inner in modules else base)
+        graph[name] = {target for target in imported if target in modules} - {name}
+    return graph
+
+
+def shortest_cycle(graph, start):
+    """Shortest import path from start back to start, or None."""
+    paths = {start: [start]}
+    queue = [start]
+    while queue:
+        name = queue.pop(0)
+        for target in sorted(graph[name]):
+            if target == start:
+                return paths[name] + [start]
+            if target not in paths:
+                paths[target] = paths[name] + [target]
+                queue.append(target)
+    return None
+
+
+def import_cycles(package):
+    graph = import_graph(package)
+    cycles, named = [], set()
+    for name in sorted(graph):
+        cycle = None if name in named else shortest_cycle(graph, name)
+        if cycle:
+            cycles.append(cycle)
+            named.update(cycle)
+    return cycles
+
+
+def write_package(folder, files):
+    package = folder / "pkg"
+    package.mkdir()
+    (package / "__init__.py").write_text("")
+    for name, text in files.items():
+        (package / f"{name}.py").write_text(text)
+    return package
+
+
+def test_no_two_modules_import_each_other():
+    cycles = import_cycles(ROOT / "dubsy")
+    assert not cycles, "import cycles: " + "; ".join(" -> ".join(cycle) for cycle in cycles)
+
+
+def test_cycle_check_finds_an_import_inside_a_function(tmp_path):
+    package = write_package(tmp_path, {
+        "first": "from .second import value\n",
+        "second": "value = 1\n\n\ndef later():\n    from pkg import first\n    return first\n",
+    })
+    assert import_cycles(package) == [["pkg.first", "pkg.second", "pkg.first"]]
+
+
+def test_cycle_check_passes_a_one_way_import(tmp_path):
+    package = write_package(tmp_path, {
+        "first": "from . import second\nfrom .second import value\n",
+        "second": "import os\n\nvalue = os.sep\n",
+    })
+    assert import_graph(package) == {"pkg": set(), "pkg.first": {"pkg.second"}, "pkg.second": set()}
+    assert import_cycles(package) == []

@@ -17,7 +17,6 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from .. import spice
 from ..gmid import table as gmid_table
 from .devices import Passives, SizingError
 
@@ -1086,196 +1085,13 @@ def _sizes(cell, nominal, choices, reach_up, reach_down):
     }
 
 
-def _um(value):
-    return f"{value:g}u"
-
-
-def _mos(name, drain, gate, source, bulk, model, width_um, length_um, fingers):
-    return {"name": name, "kind": "mos", "nodes": f"{drain} {gate} {source} {bulk}", "model": model,
-            "params": f"w={_um(round(width_um, 4))} l={_um(round(length_um, 4))} ng={int(fingers)}"}
-
-
-def _rppd(name, plus, minus, width_um, length_um):
-    return {"name": name, "kind": "res", "nodes": f"{plus} {minus} vss", "model": "rppd",
-            "params": f"w={_um(round(width_um, 4))} l={_um(round(length_um, 4))} b=0"}
-
-
-def netlist_context(sizes):
-    """jinja2 context of dubsy_bias.spice.j2 from the bias block of design/sizes.yaml."""
-    if not isinstance(sizes, dict) or not isinstance(sizes.get("bias"), dict):
-        raise BiasError("the sizes have no block 'bias'")
-    bias = sizes["bias"]
-    try:
-        mirror, ladder, startup = bias["mirror"], bias["ladder"], bias["startup"]
-        unit, cascode = mirror["unit"], mirror["cascode"]
-        bits = int(ladder["bits"])
-        groups = []
-
-        # PMOS gate line: every unit a main device and its cascode, one middle node a branch
-        outputs = {"wide": "pg", "narrow": "g", "rfcm": "rfcm", "locm": "locm", "nbias": "nbias"}
-        devices = []
-        for branch, out in outputs.items():
-            for index in range(int(mirror["units"][branch])):
-                devices.append(_mos(f"P{branch}{index + 1}", f"m{branch}", "pg", "vdd", "vdd", PMOS,
-                                    unit["width_um"], unit["length_um"], unit["fingers"]))
-                devices.append(_mos(f"C{branch}{index + 1}", out, "pg", f"m{branch}", "vdd", PMOS,
-                                    cascode["width_um"], cascode["length_um"], cascode["fingers"]))
-        groups.append({"label": "PMOS gate line, main devices and cascodes", "devices": devices})
-
-        def fingers(name, block, drain, gate, source):
-            finger = block["width_um"] / block["fingers"]
-            return [_mos(f"{name}{index + 1}", drain, gate, source, "vss", NMOS, finger, block["length_um"], 1)
-                    for index in range(int(block["fingers"]))]
-
-        groups.append({"label": "beta-multiplier: wide device under its cascode, narrow diode", "devices": [
-            *fingers("W", bias["wide"], "wd", "g", "src"),
-            _mos("K1", "pg", "rfcm", "wd", "vss", NMOS, bias["cascode"]["width_um"], bias["cascode"]["length_um"],
-                 bias["cascode"]["fingers"]),
-            *fingers("N", bias["narrow"], "g", "g", "vss"),
-        ]})
-
-        # ladder from vss: switched segments LSB first, then the fixed segments up to the wide source
-        devices = []
-        below = "vss"
-        for bit in range(bits):
-            top = f"t{bit + 1}"
-            count = 1 << bit
-            for index in range(count):
-                upper = top if index == count - 1 else f"u{bit}_{index + 1}"
-                lower = below if index == 0 else f"u{bit}_{index}"
-                devices.append(_rppd(f"U{bit}_{index + 1}", upper, lower, ladder["unit"]["width_um"],
-                                     ladder["unit"]["length_um"]))
-            switch = ladder["switch"]
-            devices.append(_mos(f"S{bit}", top, f"trim{bit}", below, "vss", NMOS, switch["width_um"],
-                                switch["length_um"], switch["fingers"]))
-            below = top
-        fixed = ladder["fixed"]
-        for index in range(int(fixed["segments"])):
-            upper = "src" if index == int(fixed["segments"]) - 1 else f"f{index + 1}"
-            devices.append(_rppd(f"F{index + 1}", upper, below, fixed["width_um"], fixed["length_um"]))
-            below = upper
-        groups.append({"label": "reference ladder, a high trim bit shorts its segment", "devices": devices})
-
-        def level(name, block, top):
-            parts = []
-            below = "vss"
-            for index in range(int(block["segments"])):
-                upper = top if index == int(block["segments"]) - 1 else f"{top}{index + 1}"
-                parts.append(_rppd(f"{name}{index + 1}", upper, below, block["width_um"], block["length_um"]))
-                below = upper
-            return parts
-
-        groups.append({"label": "rfcm: doublet replica on its level", "devices": [
-            *fingers("R", bias["rfcm_replica"], "rfcm", "rfcm", "rl"), *level("LR", bias["rfcm_level"], "rl")]})
-        groups.append({"label": "locm: switch replica on its level", "devices": [
-            *fingers("L", bias["locm_replica"], "locm", "locm", "ll"), *level("LL", bias["locm_level"], "ll")]})
-        groups.append({"label": "nbias: tail replica under a doublet replica on rfcm", "devices": [
-            *fingers("B", bias["nbias_cascode"], "nbias", "rfcm", "nt"),
-            *fingers("T", bias["nbias"], "nt", "nbias", "vss")]})
-
-        sense, release, kick = startup["sense"], startup["release"], startup["kick"]
-        groups.append({"label": "start-up: kicks the gate line while the narrow diode is off", "devices": [
-            _mos("Y1", "x", "g", "pg", "vdd", PMOS, sense["width_um"], sense["length_um"], sense["fingers"]),
-            _mos("Y2", "x", "g", "vss", "vss", NMOS, release["width_um"], release["length_um"], release["fingers"]),
-            _mos("Y3", "pg", "x", "vss", "vss", NMOS, kick["width_um"], kick["length_um"], kick["fingers"]),
-        ]})
-    except (KeyError, TypeError, ValueError) as error:
-        raise BiasError(f"the bias block of the sizes is incomplete or garbled ({type(error).__name__}: {error})") \
-            from None
-    return {"trim_ports": " ".join(f"trim{bit}" for bit in range(bits)), "groups": groups}
-
-
-def render(sizes, sizes_path, cdl=False):
-    """The cell's SPICE or CDL view, through the renderer of every cell."""
-    # imported here because dubsy.netlist imports this module for the cell's context
-    from .. import netlist
-
-    return netlist.render("dubsy_bias", sizes, sizes_path, cdl=cdl)
-
-
-def trim_sources(vdd, code, bits=4, rise=None):
-    lines = []
-    for bit in range(bits):
-        level = vdd if code >> bit & 1 else 0
-        value = f"pwl(0 0 {rise:g} {level:g})" if rise else f"{level:g}"
-        lines.append(f"Vtrim{bit} trim{bit} 0 {value}")
-    return lines
-
-
-def ramp(cell_text, corner, code, folder, rise=10e-6):
-    """Supply ramp from 0 V with every node discharged, in s and A.
-
-    The kick device counts as conducting above 1 % of the settled branch current. kick_on and kick_release
-    are None when it never gets there, which happens where leakage starts the loop while the supply is low.
-    """
-    corner = read_corner(corner)
-    vdd = float(corner["vdd"])
-    end = 2 * rise
-    deck = "\n".join([
-        f"* dubsy_bias start-up: vdd ramps from 0 to {vdd:g} V in {rise * 1e6:g} us, {corner['name']}, code {code}",
-        *spice.corner_libraries(corner["process"], corner["res"], corner.get("cap", corner["res"])),
-        f".temp {float(corner['temp']):g}",
-        cell_text,
-        f"Vdd vdd 0 pwl(0 0 {rise:g} {vdd:g})",
-        *trim_sources(vdd, code, rise=rise),
-        "Xbias vdd 0 trim0 trim1 trim2 trim3 nbias rfcm locm dubsy_bias",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "save v(vdd) i(vdd) @n.xbias.xy3.nsg13_lv_nmos[ids] @n.xbias.xy1.nsg13_lv_pmos[ids] "
-        "@n.xbias.xw1.nsg13_lv_nmos[ids] @n.xbias.xw2.nsg13_lv_nmos[ids]",
-        f"tran 5n {end:g} 0 5n uic",
-        "let kick = @n.xbias.xy3.nsg13_lv_nmos[ids]",
-        "let sense = @n.xbias.xy1.nsg13_lv_pmos[ids]",
-        "let branch = @n.xbias.xw1.nsg13_lv_nmos[ids] + @n.xbias.xw2.nsg13_lv_nmos[ids]",
-        "let supply = -i(vdd)",
-        "wrdata ramp.dat kick sense branch supply",
-        ".endc",
-        ".end",
-        "",
-    ])
-    folder = Path(folder)
-    spice.run(deck, folder, "ramp")
-    rows = np.array(spice.read_wrdata(folder / "ramp.dat", columns=5))
-    if len(rows) < 100:
-        raise BiasError(f"the ramp in {folder} wrote {len(rows)} rows")
-    time, kick, sense, branch, supply = rows.T
-    late = time >= 1.2 * rise
-    threshold = 0.01 * branch[-1]
-    above = np.flatnonzero(kick > threshold)
-    result = {
-        "branch_final": float(branch[-1]), "kick_final": float(kick[-1]), "sense_final": float(sense[-1]),
-        "supply_final": float(supply[-1]), "kick_peak": float(kick.max()), "kick_late": float(kick[late].max()),
-        "branch_90": float(time[np.argmax(branch > 0.9 * branch[-1])]),
-        "kick_on": float(time[above[0]]) if len(above) else None,
-        "kick_release": float(time[above[-1] + 1]) if len(above) and above[-1] + 1 < len(time) else None,
-    }
-    for name in ("on", "release"):
-        moment = result[f"kick_{name}"]
-        result[f"vdd_{name}"] = None if moment is None else vdd * min(moment / rise, 1)
-    return result
-
-
-def _corner(args):
-    return {"name": args.name or f"{args.process}_{args.res}_{args.temp:g}C_{args.vdd:g}V", "process": args.process,
-            "res": args.res, "cap": args.res, "temp": args.temp, "vdd": args.vdd}
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dubsy.size.bias")
-    parser.add_argument("command", choices=("report", "ramp"))
+    parser.add_argument("command", choices=("report",))
     parser.add_argument("--sizes", default="design/sizes.yaml", help="core sizes to size the bias for")
     parser.add_argument("--limits", default="signoff/mixer.limits.toml", help="the corners")
     parser.add_argument("--tables", default="build/gmid")
     parser.add_argument("--passives", default="build/gmid/passives.csv")
-    parser.add_argument("--process", default="tt", choices=PROCESSES)
-    parser.add_argument("--res", default="typ", choices=RESISTOR_CORNERS)
-    parser.add_argument("--temp", type=float, default=27.0)
-    parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--name")
-    parser.add_argument("--rise", type=float, default=10e-6, help="supply ramp time (s)")
-    parser.add_argument("--out", default="build/bias_ramp", help="run folder of the ramp")
     args = parser.parse_args(argv)
 
     try:
@@ -1287,28 +1103,11 @@ def main(argv=None):
         return 2
     try:
         result = size_bias(core, corners, tables=args.tables, passives=args.passives)
-        if args.command == "report":
-            print(yaml.safe_dump({"bias": result.sizes}, sort_keys=False), end="")
-            print("\n".join(result.report()))
-            return 0
-        corner = read_corner(_corner(args))
-        code = result.code(corner)
-        text = render(dict(core, bias=result.sizes), args.sizes)
-        figures = ramp(text, corner, code, Path(args.out) / corner["name"], rise=args.rise)
-    except (BiasError, spice.SpiceError) as error:
+    except BiasError as error:
         print(f"bias: {error}", file=sys.stderr)
         return 1
-    print(f"ramp {corner['name']}, code {code}, 0 to {corner['vdd']:g} V in {args.rise * 1e6:g} us:")
-    if figures["kick_on"] is None:
-        print(f"  kick device never above 1 % of the branch, peak {figures['kick_peak'] * 1e9:.3f} nA")
-    else:
-        print(f"  kick device above 1 % of the branch from {figures['kick_on'] * 1e6:.2f} us "
-              f"({figures['vdd_on']:.3f} V) to {figures['kick_release'] * 1e6:.2f} us "
-              f"({figures['vdd_release']:.3f} V), peak {figures['kick_peak'] * 1e6:.3f} uA")
-    print(f"  branch reaches 90 % at {figures['branch_90'] * 1e6:.2f} us and settles at "
-          f"{figures['branch_final'] * 1e6:.3f} uA, cell {figures['supply_final'] * 1e6:.1f} uA")
-    print(f"  afterwards the kick device carries {figures['kick_final'] * 1e9:.4f} nA (largest "
-          f"{figures['kick_late'] * 1e9:.4f} nA) and the sense PMOS {figures['sense_final'] * 1e9:.4f} nA")
+    print(yaml.safe_dump({"bias": result.sizes}, sort_keys=False), end="")
+    print("\n".join(result.report()))
     return 0
 
 

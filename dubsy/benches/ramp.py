@@ -1,0 +1,130 @@
+"""python -m dubsy.benches.ramp: start-up of dubsy_bias on a supply ramp from 0 V, sized for design/sizes.yaml."""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from .. import netlist, spice
+from ..size import bias
+
+
+def trim_sources(vdd, code, bits=4, rise=None):
+    lines = []
+    for bit in range(bits):
+        level = vdd if code >> bit & 1 else 0
+        value = f"pwl(0 0 {rise:g} {level:g})" if rise else f"{level:g}"
+        lines.append(f"Vtrim{bit} trim{bit} 0 {value}")
+    return lines
+
+
+def ramp(cell_text, corner, code, folder, rise=10e-6):
+    """Supply ramp from 0 V with every node discharged, in s and A.
+
+    The kick device counts as conducting above 1 % of the settled branch current. kick_on and kick_release
+    are None when it never gets there, which happens where leakage starts the loop while the supply is low.
+    """
+    corner = bias.read_corner(corner)
+    vdd = float(corner["vdd"])
+    end = 2 * rise
+    deck = "\n".join([
+        f"* dubsy_bias start-up: vdd ramps from 0 to {vdd:g} V in {rise * 1e6:g} us, {corner['name']}, code {code}",
+        *spice.corner_libraries(corner["process"], corner["res"], corner.get("cap", corner["res"])),
+        f".temp {float(corner['temp']):g}",
+        cell_text,
+        f"Vdd vdd 0 pwl(0 0 {rise:g} {vdd:g})",
+        *trim_sources(vdd, code, rise=rise),
+        "Xbias vdd 0 trim0 trim1 trim2 trim3 nbias rfcm locm dubsy_bias",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "save v(vdd) i(vdd) @n.xbias.xy3.nsg13_lv_nmos[ids] @n.xbias.xy1.nsg13_lv_pmos[ids] "
+        "@n.xbias.xw1.nsg13_lv_nmos[ids] @n.xbias.xw2.nsg13_lv_nmos[ids]",
+        f"tran 5n {end:g} 0 5n uic",
+        "let kick = @n.xbias.xy3.nsg13_lv_nmos[ids]",
+        "let sense = @n.xbias.xy1.nsg13_lv_pmos[ids]",
+        "let branch = @n.xbias.xw1.nsg13_lv_nmos[ids] + @n.xbias.xw2.nsg13_lv_nmos[ids]",
+        "let supply = -i(vdd)",
+        "wrdata ramp.dat kick sense branch supply",
+        ".endc",
+        ".end",
+        "",
+    ])
+    folder = Path(folder)
+    spice.run(deck, folder, "ramp")
+    rows = np.array(spice.read_wrdata(folder / "ramp.dat", columns=5))
+    if len(rows) < 100:
+        raise bias.BiasError(f"the ramp in {folder} wrote {len(rows)} rows")
+    time, kick, sense, branch, supply = rows.T
+    late = time >= 1.2 * rise
+    threshold = 0.01 * branch[-1]
+    above = np.flatnonzero(kick > threshold)
+    result = {
+        "branch_final": float(branch[-1]), "kick_final": float(kick[-1]), "sense_final": float(sense[-1]),
+        "supply_final": float(supply[-1]), "kick_peak": float(kick.max()), "kick_late": float(kick[late].max()),
+        "branch_90": float(time[np.argmax(branch > 0.9 * branch[-1])]),
+        "kick_on": float(time[above[0]]) if len(above) else None,
+        "kick_release": float(time[above[-1] + 1]) if len(above) and above[-1] + 1 < len(time) else None,
+    }
+    for name in ("on", "release"):
+        moment = result[f"kick_{name}"]
+        result[f"vdd_{name}"] = None if moment is None else vdd * min(moment / rise, 1)
+    return result
+
+
+def _corner(args):
+    return {"name": args.name or f"{args.process}_{args.res}_{args.temp:g}C_{args.vdd:g}V", "process": args.process,
+            "res": args.res, "cap": args.res, "temp": args.temp, "vdd": args.vdd}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dubsy.benches.ramp")
+    parser.add_argument("--sizes", default="design/sizes.yaml", help="core sizes to size the bias for")
+    parser.add_argument("--limits", default="signoff/mixer.limits.toml", help="the corners")
+    parser.add_argument("--tables", default="build/gmid")
+    parser.add_argument("--passives", default="build/gmid/passives.csv")
+    parser.add_argument("--process", default="tt", choices=bias.PROCESSES)
+    parser.add_argument("--res", default="typ", choices=bias.RESISTOR_CORNERS)
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--name")
+    parser.add_argument("--rise", type=float, default=10e-6, help="supply ramp time (s)")
+    parser.add_argument("--out", default="build/bias_ramp", help="run folder of the ramp")
+    args = parser.parse_args(argv)
+
+    try:
+        core = yaml.safe_load(Path(args.sizes).read_text())
+        with open(args.limits, "rb") as handle:
+            corners = tomllib.load(handle)["corner"]
+    except (OSError, yaml.YAMLError, tomllib.TOMLDecodeError, KeyError) as error:
+        print(f"ramp: cannot read the sizes or the corners: {error}", file=sys.stderr)
+        return 2
+    try:
+        result = bias.size_bias(core, corners, tables=args.tables, passives=args.passives)
+        corner = bias.read_corner(_corner(args))
+        code = result.code(corner)
+        text = netlist.render("dubsy_bias", dict(core, bias=result.sizes), args.sizes)
+        figures = ramp(text, corner, code, Path(args.out) / corner["name"], rise=args.rise)
+    except (bias.BiasError, spice.SpiceError) as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        return 1
+    print(f"ramp {corner['name']}, code {code}, 0 to {corner['vdd']:g} V in {args.rise * 1e6:g} us:")
+    if figures["kick_on"] is None:
+        print(f"  kick device never above 1 % of the branch, peak {figures['kick_peak'] * 1e9:.3f} nA")
+    else:
+        print(f"  kick device above 1 % of the branch from {figures['kick_on'] * 1e6:.2f} us "
+              f"({figures['vdd_on']:.3f} V) to {figures['kick_release'] * 1e6:.2f} us "
+              f"({figures['vdd_release']:.3f} V), peak {figures['kick_peak'] * 1e6:.3f} uA")
+    print(f"  branch reaches 90 % at {figures['branch_90'] * 1e6:.2f} us and settles at "
+          f"{figures['branch_final'] * 1e6:.3f} uA, cell {figures['supply_final'] * 1e6:.1f} uA")
+    print(f"  afterwards the kick device carries {figures['kick_final'] * 1e9:.4f} nA (largest "
+          f"{figures['kick_late'] * 1e9:.4f} nA) and the sense PMOS {figures['sense_final'] * 1e9:.4f} nA")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
