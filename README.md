@@ -9,7 +9,7 @@ So far the switching quad (`dubsy_quad`) is drawn from source and passes DRC, LV
     make         # installs the Python environment, builds every layout and netlist, runs signoff and make predict
     make test    # unit tests, gm/ID tables, own layout checks, `signoff run signoff/mixer.toml` whole, then make predict
 
-Both commands install what they need into `.venv` on first use. Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed off. `SIGNOFF OPEN` means every failing item is still on the pending list, and `SIGNOFF FAIL` fails the build.
+Both commands install what they need into `.venv` on first use, and both run one job a core without a `-j` flag (the Makefile asks `nproc` for the cores this shell may use, so `taskset -c 0,1 make` runs two). An explicit `make -jN` sets another count. The steps of `make` and `make test` still run one after another, and only the gm/ID sweeps and the sizer's search run side by side. Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed off. `SIGNOFF OPEN` means every failing item is still on the pending list, and `SIGNOFF FAIL` fails the build.
 
 ## Tools
 
@@ -21,13 +21,15 @@ Both commands install what they need into `.venv` on first use. Only a last line
 | Magic, netgen | called by signoff for extraction and LVS |
 | Python 3.11 | the `dubsy` package and its tests |
 
-The Python packages are listed in `pyproject.toml`: jinja2, PyYAML, numpy, klayout, laygo2, pint (units in the target sheet), pydantic (its schema) and pytest, plus matplotlib, which laygo2 imports at start-up, and psutil, which the kit's PCell library asks for.
+The Python packages are listed in `pyproject.toml`: jinja2, PyYAML, numpy, klayout, laygo2, pint (units in the target sheet) and pydantic (its schema), plus matplotlib, which laygo2 imports at start-up, and psutil, which the kit's PCell library asks for. pytest is in the optional group `test`, which `make unit` and `make test` install.
+
+Every package that `make venv` installs, dependencies of dependencies too, is pinned to one version in `constraints.txt`, which pip reads on every install, and the build backend is pinned in `pyproject.toml` (`setuptools==84.2.1`). So a new release on the registry changes no result until a pin is moved. To move one pin, edit its line in `constraints.txt`, then run `rm .venv/.installed .venv/.installed-test; make venv` and the CI script `.ci/run`. `make pins` rewrites the whole file from a fresh environment of the newest releases that `pyproject.toml` allows (it asks the registry), and `tests/test_environment.py` fails when an installed package is missing from the file or sits at another version.
 
 ## Steps
 
 | make target | what it does now |
 |---|---|
-| tables | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff and at -45, 27 and 85 C, the rppd and cap_cmim table, all into `build/gmid/`, the plot `doc/gmid_27c.png` and `reports/gmid_check.txt` (lookups against ngspice runs of sized devices); `make -j N tables` runs N sweeps at once |
+| tables | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff and at -45, 27 and 85 C, the rppd and cap_cmim table, all into `build/gmid/`, the plot `doc/gmid_27c.png` and `reports/gmid_check.txt` (lookups against ngspice runs of sized devices). The model corners and temperatures are the lists `corners.process` and `corners.temp` of the target sheet, which `python -m dubsy.gmid corners` writes into `build/gmid/corners.mk` for make |
 | size | `design/sizes.yaml`, `reports/sizing.csv` (predicted figures at every corner of the specification) and `reports/doublet_ratio.csv` from `targets/mixer.yaml` and the tables, by `python -m dubsy size --targets targets/mixer.yaml` |
 | layout | GDS of each drawn cell into `build/gds/` from `design/sizes.yaml` |
 | netlist | `cells/*.spice` for dubsy_bias, dubsy_doublet, dubsy_quad, dubsy_loads and the top cell dubsy_mixer from the jinja2 templates, and CDL views into `build/cdl/` |
