@@ -327,11 +327,28 @@ def spec_limit(rows, path, name, bound, unit):
     return float(quantity.to_base_units().magnitude)
 
 
+def refuse_spec_rows(rows, path):
+    """Raise on the first [[spec]] row that cannot be told apart by its name."""
+    seen = set()
+    for index, row in enumerate(rows, start=1):
+        if not isinstance(row, dict):
+            raise TargetError(f"limits file {path}: spec entry {index} is {row!r}, not a table of a [[spec]] row")
+        name = row.get("name")
+        if not isinstance(name, str):
+            raise TargetError(f"limits file {path}: spec row {index} has no name")
+        if name in seen:
+            raise TargetError(f"limits file {path}: specification row {name} is given twice")
+        seen.add(name)
+
+
 def against_specification(targets, document, path):
     rows = document.get("spec")
     if not isinstance(rows, list):
         raise TargetError(f"limits file {path} has no [[spec]] rows")
-    rows = {row["name"]: row for row in rows if isinstance(row, dict) and isinstance(row.get("name"), str)}
+    named = {row["name"]: row for row in rows if isinstance(row, dict) and isinstance(row.get("name"), str)}
+    if len(named) < len(rows):
+        refuse_spec_rows(rows, path)
+    rows = named
     problems = []
 
     # gain and IIP3
@@ -448,6 +465,15 @@ def load(path="targets/mixer.yaml", limits="signoff/mixer.limits.toml"):
             f"if_output.frequency: {targets.if_output.frequency / 1e6:g} MHz is not the distance"
             f" between lo.frequency and rf.frequency ({difference / 1e6:g} MHz)"
         )
+
+    # corner supplies inside the supply window
+    low, high = targets.supply.minimum, targets.supply.maximum
+    for index, vdd in enumerate(targets.corners.vdd):
+        if vdd < low - SLACK * low or vdd > high + SLACK * high:
+            problems.append(
+                f"corners.vdd[{index}]: {vdd:g} V lies outside the window {low:g} to {high:g} V"
+                " of supply.nominal and supply.tolerance"
+            )
 
     document = read_limits(limits)
     problems += against_specification(targets, document, limits)

@@ -72,8 +72,6 @@ def test_sheet_is_read_only():
 @pytest.mark.parametrize(
     "name, read, expected",
     [
-        ("targets_inside_supply_low.yaml", lambda sheet: sheet.supply.nominal, 1.0),
-        ("targets_inside_supply_high.yaml", lambda sheet: sheet.supply.nominal, 1.4),
         ("targets_inside_lo_low.yaml", lambda sheet: sheet.lo.amplitude, 0.05),
         ("targets_inside_lo_high.yaml", lambda sheet: sheet.lo.amplitude, 0.8),
         ("targets_inside_temp_low.yaml", lambda sheet: sheet.corners.temp[0], -55),
@@ -91,6 +89,23 @@ def test_sheet_is_read_only():
 )
 def test_value_inside_passes(name, read, expected):
     assert read(targets.load(CASES / name, limits=LIMITS)) == pytest.approx(expected)
+
+
+# A nominal supply at either end of its range cannot hold the specification's corner
+# supplies in its window, so these sheets and their limits file put every corner at 1.2 V.
+# In floating point, 1.12 V - 10 % and 1.1 V + 13 % leave 1.008 and 1.243 V a rounding step
+# outside the window, which SLACK must take up.
+@pytest.mark.parametrize(
+    "name, read, expected",
+    [
+        ("targets_inside_supply_low_corners_at_1v2.yaml", lambda sheet: sheet.supply.nominal, 1.0),
+        ("targets_inside_supply_high_corners_at_1v2.yaml", lambda sheet: sheet.supply.nominal, 1.4),
+        ("targets_inside_vdd_low_end.yaml", lambda sheet: sheet.corners.vdd[0], 1.008),
+        ("targets_inside_vdd_high_end.yaml", lambda sheet: sheet.corners.vdd[-1], 1.243),
+    ],
+)
+def test_value_inside_passes_with_corners_at_1v2(name, read, expected):
+    assert read(targets.load(CASES / name, limits=CASES / "limits_corners_at_1v2.toml")) == pytest.approx(expected)
 
 
 # sheet faults
@@ -119,6 +134,8 @@ def test_value_inside_passes(name, read, expected):
         ("targets_past_if_aim.yaml", ["if_corner.aim", "33 MHz"]),
         ("targets_bad_process.yaml", ["corners.process[2]"]),
         ("targets_repeated_vdd.yaml", ["corners.vdd", "twice"]),
+        ("targets_past_vdd_low.yaml", ["corners.vdd[0]", "1.07 V", "window 1.08 to 1.32 V"]),
+        ("targets_past_vdd_high.yaml", ["corners.vdd[3]", "1.33 V", "window 1.08 to 1.32 V"]),
         ("targets_if_output_off.yaml", ["if_output.frequency", "lo.frequency", "rf.frequency"]),
         ("targets_uncovered_temp.yaml", ["corners.temp", "slow_hot", "fast_hot_high_res"]),
         ("targets_uncovered_process.yaml", ["corners.process", "fast_cold", "fast_hot_high_res"]),
@@ -202,6 +219,20 @@ def test_garbled_limits():
 )
 def test_incomplete_limits(limits, text):
     assert text in failure(SHEET, limits=CASES / limits)
+
+
+@pytest.mark.parametrize(
+    "limits, text",
+    [
+        ("limits_spec_no_name.toml", "spec row 6 has no name"),
+        ("limits_spec_not_table.toml", "spec entry 2 is 'iip3', not a table"),
+        ("limits_spec_twice.toml", "specification row gain is given twice"),
+    ],
+)
+def test_spec_rows_that_cannot_be_told_apart(limits, text):
+    message = failure(SHEET, limits=CASES / limits)
+    assert f"limits file {CASES / limits}" in message
+    assert text in message
 
 
 # specification corners

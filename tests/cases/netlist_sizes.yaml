@@ -1,4 +1,4 @@
-# Test input for the netlist and sizes tests: a small K = 3 core, unlike design/sizes.yaml.
+# Test input for the netlist and sizes tests: a small K = 3 core, unlike design/sizes.yaml. The levels block comes last.
 doublet:
   ratio: 3
   length_um: 0.13
@@ -33,3 +33,7 @@ loads:
   length_um: 8
   if_cap_side_um: 20
   cm_cap_side_um: 6
+levels:
+  rfcm_level_v: 0.16
+  rfcm_level_ptat: true
+  locm_level_v: 0.16

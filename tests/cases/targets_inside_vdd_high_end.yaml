@@ -1,7 +1,7 @@
-# generated from targets/mixer.yaml by: sed -e 's/^  nominal: 1.2 V$/  nominal: 1.4 V/'
+# generated from targets/mixer.yaml by: sed -e 's/^  nominal: 1.2 V$/  nominal: 1.1 V/' -e 's/^  tolerance: 10 %$/  tolerance: 13 %/' -e 's/^  vdd: \[1.08 V, 1.2 V, 1.32 V\]$/  vdd: [1.2 V, 1.243 V]/'
 supply:
-  nominal: 1.4 V
-  tolerance: 10 %
+  nominal: 1.1 V
+  tolerance: 13 %
 
 # core plus bias, at every corner
 current:
@@ -50,5 +50,5 @@ corners:
   process: [tt, ss, ff]
   res: [typ, bcs, wcs]
   cap: [typ, bcs, wcs]
-  vdd: [1.08 V, 1.2 V, 1.32 V]
+  vdd: [1.2 V, 1.243 V]
   temp: [-45 degC, 27 degC, 85 degC]

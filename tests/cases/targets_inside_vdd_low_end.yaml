@@ -1,6 +1,6 @@
-# generated from targets/mixer.yaml by: sed -e 's/^  nominal: 1.2 V$/  nominal: 1.0 V/'
+# generated from targets/mixer.yaml by: sed -e 's/^  nominal: 1.2 V$/  nominal: 1.12 V/' -e 's/^  vdd: \[1.08 V, 1.2 V, 1.32 V\]$/  vdd: [1.008 V, 1.2 V]/'
 supply:
-  nominal: 1.0 V
+  nominal: 1.12 V
   tolerance: 10 %
 
 # core plus bias, at every corner
@@ -50,5 +50,5 @@ corners:
   process: [tt, ss, ff]
   res: [typ, bcs, wcs]
   cap: [typ, bcs, wcs]
-  vdd: [1.08 V, 1.2 V, 1.32 V]
+  vdd: [1.008 V, 1.2 V]
   temp: [-45 degC, 27 degC, 85 degC]
