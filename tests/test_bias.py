@@ -236,3 +236,13 @@ def test_switch_change_just_past_its_budget(sized, monkeypatch):
     monkeypatch.setattr(bias, "SWITCH_BUDGET_LSB", largest * 0.999)
     with pytest.raises(BiasError, match="LSB budget"):
         bias.check_budgets(sized)
+
+
+def test_report_refuses_sizes_without_levels(tmp_path, capsys):
+    text = (ROOT / "design" / "sizes.yaml").read_text()
+    start = text.index("levels:\n")
+    end = text.index("\n", text.index("locm_level_v", start)) + 1
+    path = tmp_path / "sizes.yaml"
+    path.write_text(text[:start] + text[end:])
+    assert bias.main(["report", "--sizes", str(path)]) == 2
+    assert f"sizes file {path} has no block 'levels'" in capsys.readouterr().err

@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
+from .. import sizes as sizes_file
 from ..gmid import table as gmid_table
 from .devices import Passives, SizingError
 
@@ -1095,10 +1096,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        core = yaml.safe_load(Path(args.sizes).read_text())
+        core = sizes_file.load(args.sizes, blocks=("doublet", "tails", "sinks", "quad", "levels"))
         with open(args.limits, "rb") as handle:
             corners = tomllib.load(handle)["corner"]
-    except (OSError, yaml.YAMLError, tomllib.TOMLDecodeError, KeyError) as error:
+    except (sizes_file.SizesError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"bias: cannot read the sizes or the corners: {error}", file=sys.stderr)
         return 2
     try:
