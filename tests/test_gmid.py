@@ -28,6 +28,57 @@ def test_lookup_against_second_runs(tables, tmp_path, point):
         assert row.passed, f"{row.quantity}: table {row.table:.5g}, ngspice {row.ngspice:.5g} at {row.point}"
 
 
+# a short NMOS sweep around the quad's switch sources, three steps on every axis
+SWITCH_GRID = sweep.Grid(lengths_um=[0.13, 0.14, 0.15], vds=[0.375, 0.4, 0.425], vsb=[0.3, 0.4, 0.5])
+
+# a switch of the quad's width at L, VGS, VDS and VSB all off the grid
+SWITCH_POINT = ("sg13_lv_nmos", 20, 8, 0.145, 0.613, 0.4125, 0.39)
+
+
+@pytest.fixture(scope="module")
+def switch_tables(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gmid_switch")
+    out = table.table_path("sg13_lv_nmos", "tt", 27, folder)
+    sweep.build("sg13_lv_nmos", "tt", 27, out, folder / "runs", grid=SWITCH_GRID, command="test")
+    return folder
+
+
+def test_lookup_against_second_runs_near_switch_sources(switch_tables, tmp_path):
+    found = table.load("sg13_lv_nmos", "tt", 27, switch_tables)
+    for row in check.compare(found, tmp_path, SWITCH_POINT):
+        assert row.passed, f"{row.quantity}: table {row.table:.5g}, ngspice {row.ngspice:.5g} at {row.point}"
+
+
+def test_gm_id_inversion_against_second_runs_near_switch_sources(switch_tables, tmp_path):
+    # the device run at the VGS the table gives for a gm/ID must reach that gm/ID
+    found = table.load("sg13_lv_nmos", "tt", 27, switch_tables)
+    device, w, ng, l, _, vds, vsb = SWITCH_POINT
+    target = 18.0
+    vgs = found.vgs_for_gm_id(target, l * 1e-6, vds, vsb)
+    rows = check.compare(found, tmp_path, (device, w, ng, l, vgs, vds, vsb))
+    measured = {row.quantity: row.ngspice for row in rows}
+    rows.append(check.Row("gm", f"gm/ID {target:g} 1/V at VGS {vgs:.4f}", target * measured["id"], measured["gm"]))
+    for row in rows:
+        assert row.passed, f"{row.quantity}: table {row.table:.5g}, ngspice {row.ngspice:.5g} at {row.point}"
+
+
+# With two VSB steps a neighbour index one too low wraps round to the other step, so a
+# swapped VSB neighbour in the column cut only shows on the three-step table.
+@pytest.mark.parametrize("which, l, vds, vsb", [
+    ("tables", 0.145e-6, 0.4125, 0.05),
+    ("switch_tables", 0.145e-6, 0.4125, 0.39),
+])
+def test_column_and_inversion_agree_with_lookup(request, which, l, vds, vsb):
+    found = table.load("sg13_lv_nmos", "tt", 27, request.getfixturevalue(which))
+    for quantity in ("gm_id", "id_w", "vth", "cgg_w"):
+        column = found.column(quantity, l, vds, vsb)
+        expected = [found.lookup(quantity, l, vgs, vds, vsb) for vgs in found.axes["vgs"]]
+        assert column == pytest.approx(expected, rel=1e-9, abs=1e-30), quantity
+    for target in (6.0, 12.0, 18.0):
+        vgs = found.vgs_for_gm_id(target, l, vds, vsb)
+        assert found.lookup("gm_id", l, vgs, vds, vsb) == pytest.approx(target, rel=1e-9)
+
+
 def test_second_runs_see_a_wrong_table(tables, tmp_path):
     # the NMOS table asked as if it were the PMOS one: every current row must miss
     found = table.load("sg13_lv_nmos", "tt", 27, tables)
@@ -124,6 +175,14 @@ def test_point_just_past_each_bound_fails(tmp_path, axis, low, high, past):
     for value, bound in ((low - past, "lower"), (high + past, "upper")):
         with pytest.raises(table.OutOfGrid, match=rf"gm_id at {axis} = .* past the {bound} bound"):
             found.lookup("gm_id", **dict(inside, **{axis: value}))
+    for value in (math.nan, math.inf, -math.inf):
+        point = dict(inside, **{axis: value})
+        with pytest.raises(table.OutOfGrid, match=rf"gm_id at {axis} = {value:g} "):
+            found.lookup("gm_id", **point)
+        if axis != "vgs":
+            point.pop("vgs")
+            with pytest.raises(table.OutOfGrid, match=rf"gm_id at {axis} = {value:g} "):
+                found.column("gm_id", **point)
 
 
 def test_gm_id_inverts_exactly(tmp_path):
