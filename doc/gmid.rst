@@ -1,7 +1,7 @@
 gm/ID tables
 ============
 
-The sizer takes its device data from tables swept out of the kit's PSP models. There is one table for each device (sg13_lv_nmos, sg13_lv_pmos), each model corner of cornerMOSlv (tt, ss, ff) and each temperature of the corner set (-45, 27 and 85 °C), so 18 in all. Each table comes from a single ngspice process that loads the models once and walks L, VSB and VDS with ``alter`` in a control loop, with a dc sweep of VGS at every step. ``make tables`` writes them to ``build/gmid/`` as ``DEVICE_CORNER_TEMPC.npz``, and nothing under ``build/`` is committed.
+The sizer takes its device data from tables swept out of the kit's PSP models. There is one table for each device (sg13_lv_nmos, sg13_lv_pmos), each model corner of cornerMOSlv (tt, ss, ff) and each temperature of the corner set (-45, 27 and 85 °C), so 18 in all. Each table comes from a single ngspice process that loads the models once and walks L, VSB and VDS with ``alter`` in a control loop, with a dc sweep of VGS at every step. ``make tables`` writes them to ``build/gmid/`` as ``DEVICE_CORNER_TEMPC.npz``, and nothing under ``build/`` is committed. The model corners and temperatures are the lists ``corners.process`` and ``corners.temp`` of the target sheet. ``python -m dubsy.gmid corners`` reads them through the sheet's own checks and writes them into ``build/gmid/corners.mk``, which the Makefile includes, so a temperature added to the sheet adds six sweeps (``tests/test_makefile.py`` runs ``make -n tables`` on a sheet with 0 °C added).
 
 Grid
 ----
@@ -156,7 +156,7 @@ The plot below is made by ``make tables`` from the 27 °C tables. It shows gm/ID
 Build time
 ----------
 
-Each sweep takes about 16 s of processor time, and the 18 run in parallel under make. Both times below are from a clean ``build/gmid`` and include the passives, the plot and the check.
+Each sweep takes about 16 s of processor time, and the 18 run in parallel under make, which takes one job a core by itself when no ``-j`` is given. Both times below are from a clean ``build/gmid`` and include the passives, the plot and the check.
 
 .. list-table::
    :header-rows: 1

@@ -101,10 +101,33 @@ The search
 
 The search tries three ratios K, four tail currents, two sink currents and two quad widths, 48 candidates in all. For each, the coupling capacitor is sized so that its reactance is 9 % of the switch-source impedance at tt, the IF capacitor and the load are set as above, and every figure is predicted at the six corners with an ideal servo that holds the doublet gm at its tt value (the study's stand-in for the bias cell). A candidate must meet the gain aim with gm 5 % low, the IIP3 row, the current budget with the bias part added, the stack margin and the IF window at every corner. Among those that do, the one with the largest smallest margin is taken, with 1 dB, 1 MHz, 0.2 mA and 25 mV weighed alike. When none does, the tool stops and names the row that binds on the candidate that came closest, with its figure and corner. A current budget below the smallest core of the search stops it at once. The bias cell is then sized for the chosen core, and the figures of ``reports/sizing.csv`` come from the real bias cell at each corner's trim code.
 
+Run time
+--------
+
+The search runs one candidate a worker, and ``make size`` starts one worker a core that the shell may use (``nproc`` without OMP_NUM_THREADS, which nproc would otherwise read as the core count). A cProfile run of one candidate's shaping at commit ed45aa3 took 45 s under the profiler, and 40 s of it went into 168,000 table interpolations. Most were calls for a single bias point, whose cost was numpy's per-call overhead, and 18 s came from solving the switch sources one LO phase at a time inside the 25-phase conversion. Four changes took that candidate to 7 s under the profiler, without touching the model:
+
+- a lookup at one bias point runs in plain floats, with the same arithmetic in the same order as the array path, so both give the same bits (``tests/test_size_model.py`` holds them against each other on every quantity)
+- the 25 LO phases of the conversion are solved in one vectorised bisection, and the doublet, tail and fold parameters, which do not move with the LO, are read once an operating point
+- the doublet's operating point and static sweep are kept across the load and capacitor steps of a candidate, which rebuild the core but leave the doublet alone (only results that were reached are kept, so an error is raised again on every call)
+- the nodal solver sums its stamps as Python numbers before one call into numpy
+
+The outputs did not move. ``design/sizes.yaml``, ``reports/sizing.csv`` and ``reports/doublet_ratio.csv`` came out byte-identical to the committed ones in every run below.
+
+=================================================== ======= ===== =========
+command                                             code    cores wall time
+=================================================== ======= ===== =========
+``python -m dubsy size --workers 8``                ed45aa3 8     192 s
+``taskset -c 0,1 python -m dubsy size --workers 2`` ed45aa3 2     614 s
+``make size`` on a clean clone                      427cf62 8     40 s
+``taskset -c 0,1 make size`` on a clean clone       427cf62 2     84 s
+=================================================== ======= ===== =========
+
+Each time is from ``time`` on this 8-core machine with the tables already built. The bias cell is sized after the search, in one process, and took 16 s of the 40 s on eight cores when it was timed apart with the committed core sizes.
+
 The sized core
 --------------
 
-The figures below come from the run of ``make size`` whose outputs are committed (``reports/sizing.csv``, ``design/sizes.yaml``), 3 min on eight cores. The search kept K = 6, 0.90 mA tails and 0.22 mA sinks at its tt design point, a 20 um quad in eight fingers, loads of rppd 2 um x 13.06 um, a 24.81 um IF capacitor and 45.6 um coupling capacitors. The gm target is 3.866 mS. The doublet sweep gave its worst-corner intercept at the same gm as -3.3, -1.8, 0.0, +2.5, +1.1 and -0.3 dBm for K = 3 to 8, and the search tried K = 5, 6 and 7.
+The figures below come from the run of ``make size`` whose outputs are committed (``reports/sizing.csv``, ``design/sizes.yaml``). The search kept K = 6, 0.90 mA tails and 0.22 mA sinks at its tt design point, a 20 um quad in eight fingers, loads of rppd 2 um x 13.06 um, a 24.81 um IF capacitor and 45.6 um coupling capacitors. The gm target is 3.866 mS. The doublet sweep gave its worst-corner intercept at the same gm as -3.3, -1.8, 0.0, +2.5, +1.1 and -0.3 dBm for K = 3 to 8, and the search tried K = 5, 6 and 7.
 
 ================= ==== ========= ========= ======== ========= ======== ======== ===========
 corner            code gain (dB) IIP3      idd (mA) IF corner bench gm quad     stack (mV)
