@@ -131,7 +131,8 @@ reports/layout_checks.txt: layout netlist
 
 checks: reports/layout_checks.txt
 
-signoff: layout netlist
+# the faults check of signoff runs pytest on a copy of the project
+signoff: $(VENV)/.installed-test layout netlist
 	@$(call timed,signoff,signoff run signoff/mixer.toml)
 
 unit: $(VENV)/.installed-test

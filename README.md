@@ -21,7 +21,7 @@ Both commands install what they need into `.venv` on first use, and both run one
 | Magic, netgen | called by signoff for extraction and LVS |
 | Python 3.11 | the `dubsy` package and its tests |
 
-The Python packages are listed in `pyproject.toml`: jinja2, PyYAML, numpy, klayout, laygo2, pint (units in the target sheet) and pydantic (its schema), plus matplotlib, which laygo2 imports at start-up, and psutil, which the kit's PCell library asks for. pytest is in the optional group `test`, which `make unit` and `make test` install.
+The Python packages are listed in `pyproject.toml`: jinja2, PyYAML, numpy, klayout, laygo2, pint (units in the target sheet) and pydantic (its schema), plus matplotlib, which laygo2 imports at start-up, and psutil, which the kit's PCell library asks for. pytest is in the optional group `test`, which `make unit`, `make signoff` (its faults check runs a test) and so `make` and `make test` install.
 
 Every package that `make venv` installs, dependencies of dependencies too, is pinned to one version in `constraints.txt`, which pip reads on every install, and the build backend is pinned in `pyproject.toml` (`setuptools==84.2.1`). So a new release on the registry changes no result until a pin is moved. To move one pin, edit its line in `constraints.txt`, then run `rm .venv/.installed .venv/.installed-test; make venv` and the CI script `.ci/run`. `make pins` rewrites the whole file from a fresh environment of the newest releases that `pyproject.toml` allows (it asks the registry), and `tests/test_environment.py` fails when an installed package is missing from the file or sits at another version.
 
