@@ -9,7 +9,7 @@ So far the switching quad (`dubsy_quad`) is drawn from source and passes DRC, LV
     make         # installs the Python environment, builds every layout and netlist, runs signoff and make predict
     make test    # unit tests, gm/ID tables, own layout checks, `signoff run signoff/mixer.toml` whole, then make predict
 
-Both commands install what they need into `.venv` on first use, and both run one job a core without a `-j` flag (the Makefile asks `nproc` for the cores this shell may use, so `taskset -c 0,1 make` runs two). An explicit `make -jN` sets another count. The steps of `make` and `make test` still run one after another, and only the gm/ID sweeps and the sizer's search run side by side. Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed off. `SIGNOFF OPEN` means every failing item is still on the pending list, and `SIGNOFF FAIL` fails the build.
+Both commands install what they need into `.venv` on first use, and both run one job a core without a `-j` flag (the Makefile asks `nproc` for the cores this shell may use, so `taskset -c 0,1 make` runs two). An explicit `make -jN` sets another count. The steps of `make` and `make test` still run one after another, and only the gm/ID sweeps and the sizer's search run side by side. On a fresh clone of commit ed580e9 on this 8-core machine, `make` took 442 s from an empty HOME (timed with bash's SECONDS around the command), of which the sizer took 38 s and `signoff run` 301 s. Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed off. `SIGNOFF OPEN` means every failing item is still on the pending list, and `SIGNOFF FAIL` fails the build.
 
 ## Tools
 
