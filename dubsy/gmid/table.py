@@ -67,8 +67,6 @@ class Table:
                 raise TableError(f"gm/ID table {self.path}: axis {axis} is missing or not increasing")
             self.axes[axis] = values.astype(float)
         self.lists = {axis: [float(value) for value in values] for axis, values in self.axes.items()}
-        self.brackets = {axis: (values, values[0], values[-1], EDGE[axis], len(values) - 2)
-                         for axis, values in self.lists.items()}
         shape = tuple(len(self.axes[axis]) for axis in AXES)
         self.data = {}
         for quantity in QUANTITIES:
@@ -99,15 +97,15 @@ class Table:
 
     def _bracket(self, quantity, axis, value):
         # plain floats and bisect: the sizers make a few hundred thousand scalar lookups a run
-        values, low, high, edge, last = self.brackets[axis]
-        # a NaN or an infinity fails the comparison too
-        if not low - edge <= value <= high + edge:
+        values = self.lists[axis]
+        low, high = values[0], values[-1]
+        unit = AXIS_UNITS[axis]
+        if not (math.isfinite(value) and low - EDGE[axis] <= value <= high + EDGE[axis]):
             bound = "lower" if value < low else "upper"
-            unit = AXIS_UNITS[axis]
             raise OutOfGrid(f"{quantity} at {axis} = {value:g} {unit} is past the {bound} bound of the table "
                             f"({low:g} to {high:g} {unit}) in {self.path}")
         value = min(max(value, low), high)
-        index = min(max(bisect.bisect_right(values, value) - 1, 0), last)
+        index = min(max(bisect.bisect_right(values, value) - 1, 0), len(values) - 2)
         left, right = values[index], values[index + 1]
         if axis in INVERSE_AXES:
             fraction = (1 / value - 1 / left) / (1 / right - 1 / left)
