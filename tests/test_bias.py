@@ -7,6 +7,7 @@ import pytest
 import yaml
 
 from dubsy import spice
+from dubsy.benches import ramp
 from dubsy.benches.ramp import trim_sources
 from dubsy.netlist import bias_context, render
 from dubsy.size import bias
@@ -238,11 +239,13 @@ def test_switch_change_just_past_its_budget(sized, monkeypatch):
         bias.check_budgets(sized)
 
 
-def test_report_refuses_sizes_without_levels(tmp_path, capsys):
+@pytest.mark.parametrize("command", [lambda path: bias.main(["report", "--sizes", path]),
+                                     lambda path: ramp.main(["--sizes", path])], ids=["report", "ramp"])
+def test_commands_refuse_sizes_without_levels(tmp_path, capsys, command):
     text = (ROOT / "design" / "sizes.yaml").read_text()
     start = text.index("levels:\n")
     end = text.index("\n", text.index("locm_level_v", start)) + 1
     path = tmp_path / "sizes.yaml"
     path.write_text(text[:start] + text[end:])
-    assert bias.main(["report", "--sizes", str(path)]) == 2
+    assert command(str(path)) == 2
     assert f"sizes file {path} has no block 'levels'" in capsys.readouterr().err

@@ -6,9 +6,9 @@ import tomllib
 from pathlib import Path
 
 import numpy as np
-import yaml
 
 from .. import netlist, spice
+from .. import sizes as sizes_file
 from ..size import bias
 
 
@@ -97,10 +97,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        core = yaml.safe_load(Path(args.sizes).read_text())
+        core = sizes_file.load(args.sizes, blocks=bias.CORE_BLOCKS)
         with open(args.limits, "rb") as handle:
             corners = tomllib.load(handle)["corner"]
-    except (OSError, yaml.YAMLError, tomllib.TOMLDecodeError, KeyError) as error:
+    except (sizes_file.SizesError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"ramp: cannot read the sizes or the corners: {error}", file=sys.stderr)
         return 2
     try:

@@ -7,7 +7,6 @@ from pathlib import Path
 
 from .. import targets as target_sheet
 from ..kit import KitError
-from ..targets import TargetError
 from ..wiring import number
 from . import check, sweep, table
 
@@ -26,10 +25,8 @@ def _command(argv):
 
 
 def write_corners(targets_path, limits_path, out, command):
-    """Make variables with the sheet's model corners and temperatures, each checked against the kit."""
+    """Make variables with the sheet's model corners and temperatures (each sweep checks its corner)."""
     corners = target_sheet.load(targets_path, limits=limits_path).corners
-    for process in corners.process:
-        sweep.check_names(next(iter(sweep.DEVICES)), process)
     temps = [f"{temp:g}" for temp in corners.temp]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -114,7 +111,7 @@ def main(argv=None):
             from . import plot as plotting
             plotting.draw(args.tables, args.out, command=_command(argv))
             print(f"gmid: {args.out}")
-    except (sweep.SweepError, table.TableError, check.CheckError, KitError, TargetError) as error:
+    except (sweep.SweepError, table.TableError, check.CheckError, KitError, target_sheet.TargetError) as error:
         print(f"gmid: {error}", file=sys.stderr)
         return 2
     return 0

@@ -27,6 +27,8 @@ PROCESSES = ("tt", "ss", "ff")
 RESISTOR_CORNERS = ("typ", "bcs", "wcs")
 TEMPS_C = (-45.0, 27.0, 85.0)
 SUPPLIES_V = (1.08, 1.2, 1.32)
+# blocks of design/sizes.yaml that the bias is sized from
+CORE_BLOCKS = ("doublet", "tails", "sinks", "quad", "levels")
 NOMINAL = {"name": "nominal", "process": "tt", "res": "typ", "cap": "typ", "vdd": 1.2, "temp": 27.0}
 
 # the study's trim replica holds the doublet drains here
@@ -290,10 +292,10 @@ def _flag(block, key, where):
 def read_core(core):
     if not isinstance(core, dict):
         raise BiasError("the core sizes are not a mapping")
-    for block in ("doublet", "tails", "sinks", "quad", "levels"):
+    for block in CORE_BLOCKS:
         if not isinstance(core.get(block), dict):
             raise BiasError(f"core sizes: there is no block '{block}'")
-    doublet, tails, sinks, quad, levels = (core[block] for block in ("doublet", "tails", "sinks", "quad", "levels"))
+    doublet, tails, sinks, quad, levels = (core[block] for block in CORE_BLOCKS)
     unit_width = _number(doublet, "unit_width_um", "doublet")
     quad_width = _number(quad, "switch_width_um", "quad")
     return Core(
@@ -1096,7 +1098,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        core = sizes_file.load(args.sizes, blocks=("doublet", "tails", "sinks", "quad", "levels"))
+        core = sizes_file.load(args.sizes, blocks=CORE_BLOCKS)
         with open(args.limits, "rb") as handle:
             corners = tomllib.load(handle)["corner"]
     except (sizes_file.SizesError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
