@@ -107,7 +107,7 @@ def test_ratio_is_needed(tmp_path):
         sizes.load(write(tmp_path, GOOD.replace("  ratio: 3\n", "")))
 
 
-@pytest.mark.parametrize("width", ["18.001", "17.999", "6"])
+@pytest.mark.parametrize("width", ["18.00003", "17.99997", "18.001", "17.999", "6"])
 def test_large_width_must_be_ratio_unit_widths(tmp_path, width):
     path = write(tmp_path, GOOD.replace("large_width_um: 18", f"large_width_um: {width}"))
     with pytest.raises(sizes.SizesError, match=rf"{re.escape(str(path))}: doublet.large_width_um must be "
