@@ -249,3 +249,11 @@ def test_commands_refuse_sizes_without_levels(tmp_path, capsys, command):
     path.write_text(text[:start] + text[end:])
     assert command(str(path)) == 2
     assert f"sizes file {path} has no block 'levels'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", [lambda limits: bias.main(["report", "--limits", limits]),
+                                     lambda limits: ramp.main(["--limits", limits])], ids=["report", "ramp"])
+def test_commands_refuse_a_missing_limits_file(tmp_path, capsys, command):
+    limits = tmp_path / "mixer.limits.toml"
+    assert command(str(limits)) == 2
+    assert f"limits file {limits} is missing" in capsys.readouterr().err

@@ -2,13 +2,11 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from .. import netlist, spice
-from .. import sizes as sizes_file
 from ..size import bias
 
 
@@ -97,11 +95,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        core = sizes_file.load(args.sizes, blocks=bias.CORE_BLOCKS)
-        with open(args.limits, "rb") as handle:
-            corners = tomllib.load(handle)["corner"]
-    except (sizes_file.SizesError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        print(f"ramp: cannot read the sizes or the corners: {error}", file=sys.stderr)
+        core, corners = bias.read_inputs(args.sizes, args.limits)
+    except bias.BiasError as error:
+        print(f"ramp: {error}", file=sys.stderr)
         return 2
     try:
         result = bias.size_bias(core, corners, tables=args.tables, passives=args.passives)

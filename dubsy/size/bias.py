@@ -10,7 +10,6 @@ and trim code.
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -18,6 +17,7 @@ import numpy as np
 import yaml
 
 from .. import sizes as sizes_file
+from .. import targets as target_sheet
 from ..gmid import table as gmid_table
 from .devices import Passives, SizingError
 
@@ -1088,6 +1088,14 @@ def _sizes(cell, nominal, choices, reach_up, reach_down):
     }
 
 
+def read_inputs(sizes_path, limits_path):
+    """The core sizes that the bias is sized from and the specification's corners."""
+    try:
+        return sizes_file.load(sizes_path, blocks=CORE_BLOCKS), target_sheet.spec_corners(limits_path)
+    except (sizes_file.SizesError, target_sheet.TargetError) as error:
+        raise BiasError(f"cannot read the sizes or the corners: {error}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dubsy.size.bias")
     parser.add_argument("command", choices=("report",))
@@ -1098,11 +1106,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        core = sizes_file.load(args.sizes, blocks=CORE_BLOCKS)
-        with open(args.limits, "rb") as handle:
-            corners = tomllib.load(handle)["corner"]
-    except (sizes_file.SizesError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        print(f"bias: cannot read the sizes or the corners: {error}", file=sys.stderr)
+        core, corners = read_inputs(args.sizes, args.limits)
+    except BiasError as error:
+        print(f"bias: {error}", file=sys.stderr)
         return 2
     try:
         result = size_bias(core, corners, tables=args.tables, passives=args.passives)
