@@ -208,6 +208,14 @@ class Wiring(Section):
     if_node: measured("fF", "F", 0, 1000)
 
 
+class Margins(Section):
+    """What the sizer asks above each row on the schematic, for the plates and the wiring it does not have."""
+    gain: level("dB", 0, 10)
+    iip3: level("dB", 0, 10)
+    if_corner: measured("%", "", 0, 20)
+    current: measured("mA", "A", 0, 10)
+
+
 class Corners(Section):
     process: Annotated[list[Literal["tt", "ss", "ff", "sf", "fs"]], Field(min_length=1)]
     res: Annotated[list[Literal["typ", "bcs", "wcs"]], Field(min_length=1)]
@@ -234,6 +242,7 @@ class Targets(Section):
     rf: Rf
     if_output: IfOutput
     wiring: Wiring
+    margins: Margins
     corners: Corners
 
 

@@ -30,7 +30,7 @@ def test_sheet_loads_in_si_units():
     assert sheet.current.budget == pytest.approx(3e-3)
     assert sheet.current.bias == pytest.approx(0.4e-3)
     assert sheet.gain.minimum == 10
-    assert sheet.gain.aim == 10.5
+    assert sheet.gain.aim == 11
     assert sheet.iip3.minimum == -5
     assert sheet.if_corner.nominal == pytest.approx(45e6)
     assert sheet.if_corner.minimum == pytest.approx(33.75e6)
@@ -47,6 +47,10 @@ def test_sheet_loads_in_si_units():
     assert sheet.if_output.frequency == pytest.approx(10e6)
     assert sheet.wiring.switch_source == pytest.approx(30e-15)
     assert sheet.wiring.if_node == pytest.approx(30e-15)
+    assert sheet.margins.gain == 1
+    assert sheet.margins.iip3 == 0.5
+    assert sheet.margins.if_corner == pytest.approx(0.02)
+    assert sheet.margins.current == pytest.approx(0.15e-3)
 
     assert sheet.corners.process == ["tt", "ss", "ff"]
     assert sheet.corners.res == ["typ", "bcs", "wcs"]
@@ -85,6 +89,7 @@ def test_sheet_is_read_only():
         ("targets_at_spec_current.yaml", lambda sheet: sheet.current.budget, 3e-3),
         ("targets_at_spec_if.yaml", lambda sheet: sheet.if_corner.maximum, 56.25e6),
         ("targets_at_spec_gm.yaml", lambda sheet: sheet.trim.window, 0.05),
+        ("targets_inside_margin_high.yaml", lambda sheet: sheet.margins.if_corner, 0.2),
     ],
 )
 def test_value_inside_passes(name, read, expected):
@@ -139,6 +144,11 @@ def test_value_inside_passes_with_corners_at_1v2(name, read, expected):
         ("targets_if_output_off.yaml", ["if_output.frequency", "lo.frequency", "rf.frequency"]),
         ("targets_uncovered_temp.yaml", ["corners.temp", "slow_hot", "fast_hot_high_res"]),
         ("targets_uncovered_process.yaml", ["corners.process", "fast_cold", "fast_hot_high_res"]),
+        ("targets_past_margin_gain.yaml", ["margins.gain", "10.1 dB"]),
+        ("targets_past_margin_negative.yaml", ["margins.iip3", "-0.1 dB"]),
+        ("targets_past_margin_if.yaml", ["margins.if_corner", "20.1 %"]),
+        ("targets_margin_wrong_unit.yaml", ["margins.current", "not a current"]),
+        ("targets_no_margins.yaml", ["margins", "missing"]),
     ],
 )
 def test_sheet_fault_names_the_key(name, keys):

@@ -46,6 +46,12 @@ wiring:
   switch_source: 30 fF
   if_node: 30 fF
 
+margins:
+  gain: 1 dB
+  iip3: 0.5 dB
+  if_corner: 2 %
+  current: 0.15 mA
+
 corners:
   process: [tt, ss, ff]
   res: [typ, bcs, wcs]
