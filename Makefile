@@ -93,7 +93,7 @@ reports/gmid_check.txt: dubsy/gmid/check.py dubsy/gmid/table.py $(GMID_TABLES)
 tables: $(GMID_TABLES) $(GMID)/passives.csv $(GMID_PLOT) reports/gmid_check.txt
 
 # sizes from the target sheet and the tables; the search runs one worker a core
-SIZE_SOURCES := $(wildcard dubsy/size/*.py) dubsy/targets.py $(TARGETS) $(LIMITS)
+SIZE_SOURCES := $(wildcard dubsy/size/*.py) dubsy/targets.py dubsy/plates.py $(TARGETS) $(LIMITS)
 
 design/sizes.yaml reports/sizing.csv reports/doublet_ratio.csv &: $(SIZE_SOURCES) $(GMID_TABLES) $(GMID)/passives.csv | $(VENV)/.installed
 	@$(call timed,size,$(PY) -m dubsy size --targets $(TARGETS) --limits $(LIMITS) --workers $(CORES))

@@ -11,6 +11,10 @@ from .layout.quad import SWITCH_ORDER, SWITCHES
 from .size.bias import NMOS, PMOS, BiasError
 
 
+# the bias cell's PMOS gate line, a port of the bias and of the loads, whose bleed sources are its units
+GATE_LINE = "pbias"
+
+
 def _environment():
     return jinja2.Environment(
         loader=jinja2.PackageLoader("dubsy", "templates"),
@@ -58,10 +62,21 @@ def doublet_context(sizes):
 
 def loads_context(sizes):
     loads = sizes["loads"]
+    try:
+        mirror = sizes["bias"]["mirror"]
+        unit, count = mirror["unit"], int(mirror["units"]["bleed"])
+        if count < 1:
+            raise ValueError(f"{count} bleed units")
+        bleed = {"count": count, "unit": _mos(unit["width_um"], unit["fingers"], unit["length_um"])}
+    except (KeyError, TypeError, ValueError) as error:
+        raise BiasError(f"the bias block of the sizes gives no bleed units ({type(error).__name__}: {error})") \
+            from None
     return {
         "load": {"w": _number(loads["width_um"]), "l": _number(loads["length_um"])},
         "if_cap": _number(loads["if_cap_side_um"]),
         "cm_cap": _number(loads["cm_cap_side_um"]),
+        "bleed": bleed,
+        "gate_line": GATE_LINE,
     }
 
 
@@ -91,13 +106,13 @@ def bias_context(sizes):
         groups = []
 
         # PMOS gate line: every unit a main device and its cascode, one middle node a branch
-        outputs = {"wide": "pg", "narrow": "g", "rfcm": "rfcm", "locm": "locm", "nbias": "nbias"}
+        outputs = {"wide": GATE_LINE, "narrow": "g", "rfcm": "rfcm", "locm": "locm", "nbias": "nbias"}
         devices = []
         for branch, out in outputs.items():
             for index in range(int(mirror["units"][branch])):
-                devices.append(_bias_mos(f"P{branch}{index + 1}", f"m{branch}", "pg", "vdd", "vdd", PMOS,
+                devices.append(_bias_mos(f"P{branch}{index + 1}", f"m{branch}", GATE_LINE, "vdd", "vdd", PMOS,
                                          unit["width_um"], unit["length_um"], unit["fingers"]))
-                devices.append(_bias_mos(f"C{branch}{index + 1}", out, "pg", f"m{branch}", "vdd", PMOS,
+                devices.append(_bias_mos(f"C{branch}{index + 1}", out, GATE_LINE, f"m{branch}", "vdd", PMOS,
                                          cascode["width_um"], cascode["length_um"], cascode["fingers"]))
         groups.append({"label": "PMOS gate line, main devices and cascodes", "devices": devices})
 
@@ -109,7 +124,7 @@ def bias_context(sizes):
 
         groups.append({"label": "beta-multiplier: wide device under its cascode, narrow diode", "devices": [
             *fingers("W", bias["wide"], "wd", "g", "src"),
-            _bias_mos("K1", "pg", "rfcm", "wd", "vss", NMOS, bias["cascode"]["width_um"],
+            _bias_mos("K1", GATE_LINE, "rfcm", "wd", "vss", NMOS, bias["cascode"]["width_um"],
                       bias["cascode"]["length_um"], bias["cascode"]["fingers"]),
             *fingers("N", bias["narrow"], "g", "g", "vss"),
         ]})
@@ -155,19 +170,19 @@ def bias_context(sizes):
 
         sense, release, kick = startup["sense"], startup["release"], startup["kick"]
         groups.append({"label": "start-up: kicks the gate line while the narrow diode is off", "devices": [
-            _bias_mos("Y1", "x", "g", "pg", "vdd", PMOS, sense["width_um"], sense["length_um"], sense["fingers"]),
+            _bias_mos("Y1", "x", "g", GATE_LINE, "vdd", PMOS, sense["width_um"], sense["length_um"], sense["fingers"]),
             _bias_mos("Y2", "x", "g", "vss", "vss", NMOS, release["width_um"], release["length_um"],
                       release["fingers"]),
-            _bias_mos("Y3", "pg", "x", "vss", "vss", NMOS, kick["width_um"], kick["length_um"], kick["fingers"]),
+            _bias_mos("Y3", GATE_LINE, "x", "vss", "vss", NMOS, kick["width_um"], kick["length_um"], kick["fingers"]),
         ]})
     except (KeyError, TypeError, ValueError) as error:
         raise BiasError(f"the bias block of the sizes is incomplete or garbled ({type(error).__name__}: {error})") \
             from None
-    return {"trim_ports": " ".join(f"trim{bit}" for bit in range(bits)), "groups": groups}
+    return {"trim_ports": " ".join(f"trim{bit}" for bit in range(bits)), "gate_line": GATE_LINE, "groups": groups}
 
 
 def mixer_context(sizes):
-    return {}
+    return {"gate_line": GATE_LINE}
 
 
 CONTEXTS = {

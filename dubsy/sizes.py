@@ -14,6 +14,7 @@ REQUIRED = {
     "sinks": ("width_um", "fingers", "length_um", "current_ma"),
     "quad": ("switch_width_um", "fingers", "length_um"),
     "loads": ("width_um", "length_um", "if_cap_side_um", "cm_cap_side_um"),
+    "bleed": ("current_ma", "drop_v"),
 }
 
 # levels of the bias cell's rfcm and locm replicas, which the bias sizer reads

@@ -17,10 +17,12 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "gmid"
 PASSIVES = TABLES / "passives.csv"
 CORE = yaml.safe_load((ROOT / "tests" / "cases" / "bias_core.yaml").read_text())
+# the loads of the same point, for rendering dubsy_loads on the sized bias
+LOADS = yaml.safe_load((ROOT / "tests" / "cases" / "netlist_f8_sizes.yaml").read_text())["loads"]
 with open(ROOT / "signoff" / "mixer.limits.toml", "rb") as handle:
     CORNERS = tomllib.load(handle)["corner"]
 TT = {"name": "tt", "process": "tt", "res": "typ", "cap": "typ", "vdd": 1.2, "temp": 27.0}
-PORTS = "vdd vss trim0 trim1 trim2 trim3 nbias rfcm locm"
+PORTS = "vdd vss trim0 trim1 trim2 trim3 nbias pbias rfcm locm"
 
 
 @pytest.fixture(scope="module")
@@ -43,7 +45,7 @@ def bench(netlist, corner, codes, body):
         netlist,
         f"Vdd vdd 0 {vdd:g}",
         *trim_sources(vdd, codes[0]),
-        "Xbias vdd 0 trim0 trim1 trim2 trim3 nbias rfcm locm dubsy_bias",
+        "Xbias vdd 0 trim0 trim1 trim2 trim3 nbias pbias rfcm locm dubsy_bias",
         ".control",
         "option numdgt=7",
     ]
@@ -201,7 +203,8 @@ def test_netlist_holds_kit_instances_only(sized, netlist):
     assert all(line.split()[5] in ("sg13_lv_nmos", "sg13_lv_pmos") or line.split()[4] == "rppd"
                for line in devices)
     assert not any(" m=" in line for line in devices)
-    units = sum(sized.sizes["mirror"]["units"].values())
+    # the bleed units are drawn in dubsy_loads, not here
+    units = sum(count for branch, count in sized.sizes["mirror"]["units"].items() if branch != "bleed")
     assert sum(" sg13_lv_pmos " in line for line in devices) == 2 * units + 1
 
 
@@ -237,6 +240,88 @@ def test_switch_change_just_past_its_budget(sized, monkeypatch):
     monkeypatch.setattr(bias, "SWITCH_BUDGET_LSB", largest * 0.999)
     with pytest.raises(BiasError, match="LSB budget"):
         bias.check_budgets(sized)
+
+
+# bleed sources
+
+def test_bleed_units_carry_the_asked_current(sized):
+    units = sized.sizes["mirror"]["units"]["bleed"]
+    nominal = sized.currents(bias.NOMINAL, sized.sizes["ladder"]["nominal_code"])
+    per_unit = nominal.bleed_a / units
+    assert abs(units * per_unit - CORE["bleed"]["current_ma"] * 1e-3) <= per_unit / 2
+    assert sized.sizes["nominal"]["bleed_ua"] == pytest.approx(nominal.bleed_a * 1e6, abs=1e-3)
+
+
+@pytest.mark.parametrize("bleed", [None, 0.11], ids=["absent", "not a mapping"])
+def test_core_without_a_bleed_block_fails(bleed):
+    core = {block: value for block, value in CORE.items() if block != "bleed"}
+    if bleed is not None:
+        core["bleed"] = bleed
+    with pytest.raises(BiasError, match="no block 'bleed'"):
+        bias.size_bias(core, CORNERS, tables=TABLES, passives=PASSIVES)
+
+
+@pytest.mark.parametrize("key, value", [("current_ma", 0), ("current_ma", -0.11), ("current_ma", "half"),
+                                        ("current_ma", True), ("drop_v", 0), ("drop_v", -0.24)])
+def test_bleed_figure_that_is_not_positive_fails(key, value):
+    core = copy.deepcopy(CORE)
+    core["bleed"][key] = value
+    with pytest.raises(BiasError, match=rf"bleed\.{key} must be a positive number"):
+        bias.size_bias(core, CORNERS, tables=TABLES, passives=PASSIVES)
+
+
+def test_bleed_figures_just_above_zero_are_read():
+    core = copy.deepcopy(CORE)
+    core["bleed"] = {"current_ma": 1e-6, "drop_v": 1e-6}
+    read = bias.read_core(core)
+    assert (read.bleed_current_a, read.bleed_drop_v) == (1e-9, 1e-6)
+
+
+def loads_with(bias_block):
+    return render("dubsy_loads", dict(CORE, loads=LOADS, bias=bias_block), "tests/cases/bias_core.yaml")
+
+
+def bleed_devices(text):
+    """Each bleed source of a rendered dubsy_loads by name, as (side, nodes, model, parameters)."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"X[A-Z]bleed_([pn])\d+ ", line)
+        if match:
+            words = line.split()
+            found[words[0]] = (match.group(1), words[1:5], words[5], dict(word.split("=") for word in words[6:]))
+    return found
+
+
+def test_loads_hold_the_bleed_units_on_the_gate_line(sized):
+    unit = sized.sizes["mirror"]["unit"]
+    units = sized.sizes["mirror"]["units"]["bleed"]
+    devices = bleed_devices(loads_with(sized.sizes))
+    assert sorted(devices) == sorted(f"XPbleed_{side}{index}" for side in "pn" for index in range(1, units + 1))
+    for side, nodes, model, parameters in devices.values():
+        assert nodes == [f"if{side}", "pbias", "vdd", "vdd"] and model == "sg13_lv_pmos"
+        assert set(parameters) == {"w", "l", "ng"}
+        assert float(parameters["w"].removesuffix("u")) == unit["width_um"]
+        assert float(parameters["l"].removesuffix("u")) == unit["length_um"]
+        assert int(parameters["ng"]) == unit["fingers"]
+
+
+def test_one_bleed_unit_gives_one_a_side(sized):
+    block = copy.deepcopy(sized.sizes)
+    block["mirror"]["units"]["bleed"] = 1
+    assert sorted(bleed_devices(loads_with(block))) == ["XPbleed_n1", "XPbleed_p1"]
+
+
+@pytest.mark.parametrize("change", ["no count", "zero", "no mirror"])
+def test_loads_without_bleed_units_fail(sized, change):
+    block = copy.deepcopy(sized.sizes)
+    if change == "no count":
+        del block["mirror"]["units"]["bleed"]
+    elif change == "zero":
+        block["mirror"]["units"]["bleed"] = 0
+    else:
+        del block["mirror"]
+    with pytest.raises(BiasError, match="gives no bleed units"):
+        loads_with(block)
 
 
 @pytest.mark.parametrize("command", [lambda path: bias.main(["report", "--sizes", path]),

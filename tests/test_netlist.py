@@ -14,17 +14,17 @@ CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "netlist_sizes.yaml"
 
 PORTS = {
-    "dubsy_bias": ("vdd", "vss", "trim0", "trim1", "trim2", "trim3", "nbias", "rfcm", "locm"),
+    "dubsy_bias": ("vdd", "vss", "trim0", "trim1", "trim2", "trim3", "nbias", "pbias", "rfcm", "locm"),
     "dubsy_doublet": ("rfp", "rfn", "sp", "sn", "nbias", "vdd", "vss"),
     "dubsy_quad": ("ifp", "ifn", "lop", "lon", "sp", "sn", "vss"),
-    "dubsy_loads": ("ifp", "ifn", "vdd", "vss"),
+    "dubsy_loads": ("ifp", "ifn", "pbias", "vdd", "vss"),
     "dubsy_mixer": ("vdd", "vss", "rfp", "rfn", "lop", "lon", "ifp", "ifn",
                     "trim0", "trim1", "trim2", "trim3", "rfcm", "locm"),
 }
 CELLS = tuple(PORTS)
 KIT_NODES = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2}
 
-# device name stem: sizes block and the keys of total width, finger count and length
+# device name stem: sizes block (a path where it is nested) and the keys of total width, finger count and length
 MOS_GROUPS = {
     "dubsy_doublet": {
         "Ma1": ("doublet", "unit_width_um", "unit_fingers", "length_um"),
@@ -177,18 +177,33 @@ def mos_totals(instances):
     return totals
 
 
+def mos_groups(cell, values):
+    """MOS_GROUPS of a cell, with the loads' bleed sources, units.bleed mirror units on each IF node."""
+    groups = dict(MOS_GROUPS[cell])
+    if cell == "dubsy_loads":
+        for side in ("p", "n"):
+            for index in range(1, values["bias"]["mirror"]["units"]["bleed"] + 1):
+                groups[f"Pbleed_{side}{index}"] = (("bias", "mirror", "unit"), "width_um", "fingers", "length_um")
+    return groups
+
+
 def check_sizes(instances, cell, values):
     totals = mos_totals(instances)
-    if set(totals) != set(MOS_GROUPS[cell]):
-        raise NetlistFault(f"{cell} devices {sorted(totals)}, expected {sorted(MOS_GROUPS[cell])}")
-    for stem, (block, width_key, fingers_key, length_key) in MOS_GROUPS[cell].items():
+    groups = mos_groups(cell, values)
+    if set(totals) != set(groups):
+        raise NetlistFault(f"{cell} devices {sorted(totals)}, expected {sorted(groups)}")
+    for stem, (path, width_key, fingers_key, length_key) in groups.items():
         total = totals[stem]
-        wanted = (values[block][width_key], values[block][fingers_key], {values[block][length_key]})
+        block = values
+        for key in (path,) if isinstance(path, str) else path:
+            block = block[key]
+        name = path if isinstance(path, str) else ".".join(path)
+        wanted = (block[width_key], block[fingers_key], {block[length_key]})
         if (not math.isclose(total["width"], wanted[0], rel_tol=1e-9) or total["fingers"] != wanted[1]
                 or total["lengths"] != wanted[2]):
             raise NetlistFault(f"{cell}.{stem}: {total['width']:g} um, {total['fingers']} fingers, L {total['lengths']}, "
-                               f"expected {block}.{width_key} = {wanted[0]:g}, {block}.{fingers_key} = {wanted[1]}, "
-                               f"{block}.{length_key} = {wanted[2]}")
+                               f"expected {name}.{width_key} = {wanted[0]:g}, {name}.{fingers_key} = {wanted[1]}, "
+                               f"{name}.{length_key} = {wanted[2]}")
     passives = {name: parameters for name, _, model, parameters in instances if model in ("rppd", "cap_cmim")}
     if set(passives) != set(PASSIVES[cell]):
         raise NetlistFault(f"{cell} passives {sorted(passives)}, expected {sorted(PASSIVES[cell])}")
@@ -242,6 +257,13 @@ def test_doublet_is_cross_coupled(design):
 def test_top_holds_one_instance_of_each_cell(design):
     models = sorted(model for _, _, model, _ in check_cell(netlist.render("dubsy_mixer", design, "s"), "dubsy_mixer"))
     assert models == ["dubsy_bias", "dubsy_doublet", "dubsy_loads", "dubsy_quad"]
+
+
+def test_gate_line_joins_the_bias_and_the_loads(design):
+    instances = check_cell(netlist.render("dubsy_mixer", design, "s"), "dubsy_mixer")
+    nets = {model: dict(zip(PORTS[model], nodes)) for _, nodes, model, _ in instances}
+    assert nets["dubsy_bias"]["pbias"] == nets["dubsy_loads"]["pbias"] == "pbias"
+    assert "pbias" not in PORTS["dubsy_mixer"]
 
 
 def test_command_writes_spice_and_cdl_views(tmp_path, capsys):

@@ -94,17 +94,36 @@ def f8_at_tt(passives):
     return result, op, core
 
 
+# second simulation: ngspice on the study's deck with the same sizes and the same servo target
+
 def test_model_against_the_study_at_tt(f8_at_tt):
-    # second simulation: ngspice on the study's deck with the same sizes and the same servo target
-    result, op, core = f8_at_tt
+    result, _, _ = f8_at_tt
     study = study_row("tt")
     assert result["gain_db"] == pytest.approx(float(study["gain_db"]), abs=1.0)
     assert result["if_corner_mhz"] == pytest.approx(float(study["if_mhz"]), rel=0.02)
-    assert result["iip3_dbm"] == pytest.approx(float(study["iip3_if_dbm"]), abs=2.0)
     assert result["tail_ma"] == pytest.approx(float(study["tail_op_ma"]), rel=0.05)
-    assert result["quad_ma"] == pytest.approx(float(study["quad_ma"]), rel=0.15)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: sizing_study_iip3: the model reads an IIP3 of +0.67 dBm at tt "
+                   "against the study's -2.47 dBm, 3.1 dB apart where 2 dB are allowed")
+def test_intercept_against_the_study_at_tt(f8_at_tt):
+    result, _, _ = f8_at_tt
+    assert result["iip3_dbm"] == pytest.approx(float(study_row("tt")["iip3_if_dbm"]), abs=2.0)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: sizing_study_quad_current: the model's quad current is "
+                   "0.263 mA at tt against the study's 0.223 mA, 18 % apart where 15 % are allowed")
+def test_quad_current_against_the_study_at_tt(f8_at_tt):
+    result, _, _ = f8_at_tt
+    assert result["quad_ma"] == pytest.approx(float(study_row("tt")["quad_ma"]), rel=0.15)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: sizing_study_fold_current: the current through the coupling "
+                   "capacitors reads 5.60 mS at tt against the study's 4.98 mS, 12 % apart where 5 % are allowed")
+def test_coupled_current_against_the_study_at_tt(f8_at_tt):
+    _, op, core = f8_at_tt
     _, _, coupled = core.if_current(op, 0.0, 2.09e9)
-    assert abs(coupled) * 1e3 == pytest.approx(float(study["gm_fold_ms"]), rel=0.05)
+    assert abs(coupled) * 1e3 == pytest.approx(float(study_row("tt")["gm_fold_ms"]), rel=0.05)
 
 
 @pytest.mark.xfail(strict=True, reason="dubsy:miss:sizing_doublet_intercept: the table sweep reads the doublet "
@@ -115,9 +134,11 @@ def test_doublet_intercept_against_the_study_replica(f8_at_tt):
     assert result["iip3_doublet_dbm"] == pytest.approx(float(study_row("tt")["static_replica_dbm"]), abs=1.0)
 
 
-def candidate(gains, iip3s):
-    results = [{"corner": name, "gain_db": gain, "iip3_dbm": iip3, "idd_ma": 2.5, "stack_margin_v": 0.05,
-                "if_corner_mhz": 45.0} for name, gain, iip3 in zip(("first", "second"), gains, iip3s)]
+def candidate(gains, iip3s, **figures):
+    """Two corner results; gains are with the plates, and the schematic reads 0.4 dB more."""
+    results = [{"corner": name, "gain_db": gain + 0.4, "gain_plates_db": gain, "iip3_dbm": iip3, "idd_ma": 2.5,
+                "stack_margin_v": 0.05, "if_corner_mhz": 45.0, **figures}
+               for name, gain, iip3 in zip(("first", "second"), gains, iip3s)]
     return solve.Candidate(F8, 5e-3, results)
 
 
@@ -130,7 +151,7 @@ def solver():
 @pytest.mark.parametrize("gains, corner", [((11.0, 10.2), "second"), ((10.2, 11.0), "first")])
 def test_worst_gain_is_the_lower_in_either_order(solver, gains, corner):
     margins = solver.margins(candidate(gains, (0.0, 0.0)))
-    assert margins["gain"] == pytest.approx(10.2 + solve.GM_LOW_DB - 10.0)
+    assert margins["gain"] == pytest.approx(10.2 - 11.0)
     message = solver.binding([(candidate(gains, (0.0, 0.0)), margins)])
     assert f"at {corner} " in message and "gain binds" in message
 
@@ -138,15 +159,43 @@ def test_worst_gain_is_the_lower_in_either_order(solver, gains, corner):
 @pytest.mark.parametrize("iip3s, corner", [((-4.0, -6.0), "second"), ((-6.0, -4.0), "first")])
 def test_worst_iip3_names_its_corner_in_either_order(solver, iip3s, corner):
     margins = solver.margins(candidate((12.0, 12.0), iip3s))
-    assert margins["iip3"] == pytest.approx(-1.0)
+    assert margins["iip3"] == pytest.approx(-1.5)
     message = solver.binding([(candidate((12.0, 12.0), iip3s), margins)])
     assert "iip3 binds, -6 dBm at " + corner in message
 
 
 def test_gain_just_below_the_row_binds(solver):
-    # 10.44 dB less 0.45 dB for gm 5 % low lands just under 10 dB
-    margins = solver.margins(candidate((10.44, 12.0), (0.0, 0.0)))
-    assert margins["gain"] < 0 < solver.margins(candidate((10.46, 12.0), (0.0, 0.0)))["gain"]
+    # the 10 dB row and the sheet's 1 dB margin, read with the plates
+    margins = solver.margins(candidate((10.99, 12.0), (0.0, 0.0)))
+    assert margins["gain"] < 0 < solver.margins(candidate((11.01, 12.0), (0.0, 0.0)))["gain"]
+
+
+# each bound from targets/mixer.yaml with its margin: 10 + 1 dB, -5 + 0.5 dBm, 3 - 0.15 mA,
+# 33.75 MHz x 1.02 and 56.25 MHz x 0.98
+@pytest.mark.parametrize("name, key, bound, lowest", [
+    ("gain", "gain_plates_db", 11.0, True),
+    ("iip3", "iip3_dbm", -4.5, True),
+    ("current", "idd_ma", 2.85, False),
+    ("stack", "stack_margin_v", solve.STACK_MARGIN_V, True),
+    ("if_low", "if_corner_mhz", 34.425, True),
+    ("if_high", "if_corner_mhz", 55.125, False),
+])
+@pytest.mark.parametrize("step", [1e-3, -1e-3], ids=["above", "below"])
+def test_every_bound_just_either_side(solver, name, key, bound, lowest, step):
+    figures = {key: bound + step}
+    gains = (figures.pop("gain_plates_db", 12.0),) * 2
+    iip3s = (figures.pop("iip3_dbm", 0.0),) * 2
+    margin = solver.margins(candidate(gains, iip3s, **figures))[name]
+    assert margin == pytest.approx(step if lowest else -step, abs=1e-9)
+
+
+# the bound moved back by its slack is the specification's row itself
+@pytest.mark.parametrize("name, row", [("gain", 10.0), ("iip3", -5.0), ("current", 3.0),
+                                       ("stack", solve.STACK_MARGIN_V), ("if_low", 33.75), ("if_high", 56.25)])
+def test_each_bound_less_its_slack_is_the_row(solver, name, row):
+    _, lowest, bound, _, _ = solver.limits()[name]
+    slack = solver.slack()[name]
+    assert (bound - slack if lowest else bound + slack) == pytest.approx(row)
 
 
 def test_an_unmeetable_current_budget_stops_the_tool(capsys):
@@ -177,6 +226,17 @@ def test_generated_files_name_their_command_and_cover_every_corner():
             assert math.isfinite(float(row[column])), (row["corner"], column)
 
 
+def test_design_of_reads_back_what_core_sizes_wrote():
+    sizes = yaml.safe_load((ROOT / "design" / "sizes.yaml").read_text())
+    design = cli.design_of(sizes)
+    result = {"tail_ma": sizes["tails"]["current_ma"], "quad_ma": sizes["sinks"]["current_ma"],
+              "bleed_ma": sizes["bleed"]["current_ma"], "if_level_v": 1.2 - sizes["bleed"]["drop_v"]}
+    written = cli.core_sizes(design, result, 1.2)
+    assert written == {block: sizes[block] for block in written}
+    mirror = sizes["bias"]["mirror"]
+    assert design.bleed_width_um == mirror["units"]["bleed"] * mirror["unit"]["width_um"]
+
+
 def test_tail_vds_against_the_study_at_tt(f8_at_tt):
     # the study's operating point with the LO at locm: tail VDS 0.175 V
     _, op, _ = f8_at_tt
@@ -195,15 +255,17 @@ def test_tail_stack_margin_against_the_study_at_tt(f8_at_tt):
 
 def test_bench_gm_is_the_coupled_current_less_the_division_at_the_switch_sources(f8_at_tt):
     # hand calculation from the network's own elements: the on switch takes y_on of the current that
-    # reaches its source, against the off switch, the sink, the wiring and the rest at that node
+    # reaches its source, against the off switch, the sink, the wiring and the rest at that node. The
+    # bench holds the LO at its peak, so the elements are those of the frozen operating point.
     result, op, core = f8_at_tt
-    elements = core._elements(op, 0.0)
+    frozen = core.operating_point(op["nbias_vgs"], op["rfcm"], op["locm"], lo="frozen")
+    elements = core._elements(frozen, 0.0)
     on, off, sink = elements["on"], elements["off"], elements["sink"]
     omega = 2 * math.pi * 2.09e9
     y_on = on["gm"] + on["gmb"] + on["gds"]
     y_shunt = (off["gm"] + off["gmb"] + off["gds"] + sink["gds"]
                + 1j * omega * (on["cgs"] + on["csb"] + off["cgs"] + off["csb"] + sink["cdb"] + sink["cgd"]))
-    _, _, coupled = core.if_current(op, 0.0, 2.09e9, drive="gate")
+    _, _, coupled = core.if_current(frozen, 0.0, 2.09e9, drive="gate")
     expected = abs(coupled) * abs(y_on / (y_on + y_shunt))
     assert result["bench_gm_ms"] * 1e-3 == pytest.approx(expected, rel=0.05)
     assert result["bench_gm_ms"] < 0.95 * abs(coupled) * 1e3

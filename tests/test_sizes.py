@@ -130,6 +130,33 @@ def test_doublet_cell_gets_the_ratio_check(tmp_path, capsys):
     assert not (tmp_path / "cells" / "dubsy_doublet.spice").exists()
 
 
+# bleed block
+
+BLEED = "bleed:\n  current_ma: 0.06\n  drop_v: 0.1\n"
+
+
+def bleed_block(**figures):
+    figures = {"current_ma": "0.06", "drop_v": "0.1", **figures}
+    return "bleed:\n" + "".join(f"  {key}: {value}\n" for key, value in figures.items())
+
+
+def test_missing_bleed_block_fails(tmp_path):
+    with pytest.raises(sizes.SizesError, match="no block 'bleed'"):
+        sizes.load(write(tmp_path, GOOD.replace(BLEED, "")))
+
+
+@pytest.mark.parametrize("key, value", [("current_ma", "0"), ("current_ma", "-0.06"), ("current_ma", "half"),
+                                        ("drop_v", "0"), ("drop_v", "-0.1")])
+def test_bleed_figure_must_be_positive(tmp_path, key, value):
+    with pytest.raises(sizes.SizesError, match=f"bleed.{key} must be a positive number"):
+        sizes.load(write(tmp_path, GOOD.replace(BLEED, bleed_block(**{key: value}))))
+
+
+def test_smallest_bleed_loads(tmp_path):
+    text = GOOD.replace(BLEED, bleed_block(current_ma="0.001", drop_v="0.001"))
+    assert sizes.load(write(tmp_path, text))["bleed"] == {"current_ma": 0.001, "drop_v": 0.001}
+
+
 # levels block
 
 

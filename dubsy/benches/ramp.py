@@ -35,7 +35,7 @@ def ramp(cell_text, corner, code, folder, rise=10e-6):
         cell_text,
         f"Vdd vdd 0 pwl(0 0 {rise:g} {vdd:g})",
         *trim_sources(vdd, code, rise=rise),
-        "Xbias vdd 0 trim0 trim1 trim2 trim3 nbias rfcm locm dubsy_bias",
+        "Xbias vdd 0 trim0 trim1 trim2 trim3 nbias pbias rfcm locm dubsy_bias",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

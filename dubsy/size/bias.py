@@ -28,7 +28,7 @@ RESISTOR_CORNERS = ("typ", "bcs", "wcs")
 TEMPS_C = (-45.0, 27.0, 85.0)
 SUPPLIES_V = (1.08, 1.2, 1.32)
 # blocks of design/sizes.yaml that the bias is sized from
-CORE_BLOCKS = ("doublet", "tails", "sinks", "quad", "levels")
+CORE_BLOCKS = ("doublet", "tails", "sinks", "quad", "levels", "bleed")
 NOMINAL = {"name": "nominal", "process": "tt", "res": "typ", "cap": "typ", "vdd": 1.2, "temp": 27.0}
 
 # the study's trim replica holds the doublet drains here
@@ -105,6 +105,8 @@ class Core:
     rfcm_level_ptat: bool
     locm_level_v: float
     locm_level_ptat: bool
+    bleed_current_a: float = 0.0
+    bleed_drop_v: float = 0.25
 
     def stand_in(self, name, corner):
         """The study's ideal level under the rfcm or the locm replica at a corner (V)."""
@@ -154,6 +156,8 @@ class Point:
     nbias_vds      VDS of the nbias device (V); its cascode holds it near the tails' own VDS, not at nbias_vgs
     supply_a       current the cell draws from vdd (A): every PMOS branch and the start-up leakage
     startup_a      leakage of the start-up devices, sense PMOS and kick device (A)
+    bleed_a        one IF node's bleed source, main devices of the gate line into vdd - bleed_drop_v (A); it flows
+                   through the switches into the sinks, so it is not the cell's own current
     rfcm, locm     the common-mode references (V), no DC load
     rfcm_level     rfcm_level and locm_level: the rppd levels under the two replicas (V)
     tail_a         one tail of the trim replica on this nbias (A), at tail_vds (V)
@@ -172,6 +176,7 @@ class Point:
     rfcm_a: float
     locm_a: float
     nbias_a: float
+    bleed_a: float
     nbias_vgs: float
     nbias_density: float
     nbias_vds: float
@@ -295,7 +300,7 @@ def read_core(core):
     for block in CORE_BLOCKS:
         if not isinstance(core.get(block), dict):
             raise BiasError(f"core sizes: there is no block '{block}'")
-    doublet, tails, sinks, quad, levels = (core[block] for block in CORE_BLOCKS)
+    doublet, tails, sinks, quad, levels, bleed = (core[block] for block in CORE_BLOCKS)
     unit_width = _number(doublet, "unit_width_um", "doublet")
     quad_width = _number(quad, "switch_width_um", "quad")
     return Core(
@@ -315,6 +320,8 @@ def read_core(core):
         rfcm_level_ptat=_flag(levels, "rfcm_level_ptat", "levels"),
         locm_level_v=_number(levels, "locm_level_v", "levels"),
         locm_level_ptat=_flag(levels, "locm_level_ptat", "levels"),
+        bleed_current_a=_number(bleed, "current_ma", "bleed") * 1e-3,
+        bleed_drop_v=_number(bleed, "drop_v", "bleed"),
     )
 
 
@@ -386,6 +393,10 @@ class PmosUnit:
         self.gate = vdd - self.vsg
         self.middle = vdd - main_vsd
         self._cache = {}
+
+    def main_current(self, node):
+        """Current of a main device alone, drain on node, as the bleed sources are."""
+        return self.width * self.pmos.lookup("id_w", self.length, self.vsg, self.vdd - node, 0.0)
 
     def current(self, node):
         """Current of one unit into an output node."""
@@ -497,6 +508,9 @@ class Cell:
         def output(name, node):
             return units[name] * mirror.current(node)
 
+        def bleed(node):
+            return units.get("bleed", 0) * mirror.main_current(node)
+
         vsg = mirror.vsg
 
         narrow_width = design.narrow_um * 1e-6
@@ -538,6 +552,7 @@ class Cell:
             "rfcm": rfcm, "rfcm_a": rfcm_a, "rfcm_level": rfcm_level,
             "locm": locm, "locm_a": locm_a, "locm_level": locm_level,
             "resistance": resistance, "switched": switched, "source": source, "drain": drain, "output": output,
+            "bleed_a": bleed(vdd - core.bleed_drop_v), "bleed": bleed,
         }
 
     def loop_current(self, corner, code):
@@ -643,7 +658,7 @@ class Cell:
             corner=corner["name"], code=int(code), branch_a=current, narrow_a=nodes["narrow_a"],
             resistance=nodes["resistance"], switch_ohm=nodes["switched"], source=nodes["source"],
             gate=nodes["gate"], pmos_gate=nodes["pmos_gate"], wide_drain=nodes["drain"],
-            rfcm_a=nodes["rfcm_a"], locm_a=nodes["locm_a"], nbias_a=nbias_a,
+            rfcm_a=nodes["rfcm_a"], locm_a=nodes["locm_a"], nbias_a=nbias_a, bleed_a=nodes["bleed_a"],
             nbias_vgs=nbias_vgs, nbias_density=nbias_density, nbias_vds=nbias_vds,
             supply_a=supply, startup_a=startup, rfcm=nodes["rfcm"], locm=nodes["locm"],
             rfcm_level=nodes["rfcm_level"], locm_level=nodes["locm_level"],
@@ -810,6 +825,8 @@ class Bias:
             f"nominal (tt, typ, 27 C, 1.2 V, code {nominal.code}): branch {nominal.branch_a * 1e6:.2f} uA, "
             f"VGS difference {nominal.source * 1e3:.1f} mV, ladder {nominal.resistance:.0f} ohm, "
             f"cell {nominal.supply_a * 1e6:.1f} uA, tail {nominal.tail_a * 1e3:.3f} mA, "
+            f"bleed {nominal.bleed_a * 1e6:.1f} uA a node from {cell.design.units['bleed']} units "
+            f"(core asks {cell.core.bleed_current_a * 1e6:.1f} uA), "
             f"replica gm {cell.target_gm * 1e3:.3f} mS (the target of every row)",
             f"ladder: LSB {ladder['lsb_ohm']:.1f} ohm, reach +{100 * ladder['reach_up']:.1f} / "
             f"-{100 * ladder['reach_down']:.1f} % about code {ladder['nominal_code']}, a high trim bit shorts "
@@ -834,7 +851,7 @@ class Bias:
                 f"rfcm {point.rfcm:.4f} V on {point.rfcm_level:.4f} V (stand-in "
                 f"{cell.core.stand_in('rfcm', corner):.4f} V), locm {point.locm:.4f} V on {point.locm_level:.4f} V "
                 f"(stand-in {cell.core.stand_in('locm', corner):.4f} V), "
-                f"tail {point.tail_a * 1e3:.3f} mA")
+                f"tail {point.tail_a * 1e3:.3f} mA, bleed {point.bleed_a * 1e6:.1f} uA a node")
         return lines
 
 
@@ -996,6 +1013,10 @@ def _size(core, corners, models, choices, trim_bits, trim_reach, rfcm_level_v):
     if not candidates:
         raise BiasError("no nbias device size gives the tail current")
     _, units["nbias"], design.nbias_fingers, design.nbias_cascode_fingers = min(candidates)
+    # bleed sources: main devices of the gate line's units, as many as carry the core's bleed current
+    units["bleed"] = 1
+    per_unit = nodes["bleed"](float(NOMINAL["vdd"]) - core.bleed_drop_v)
+    units["bleed"] = max(1, round(core.bleed_current_a / per_unit))
     cell._points.clear()
 
     nominal = cell.point(NOMINAL, code)
@@ -1050,6 +1071,7 @@ def _sizes(cell, nominal, choices, reach_up, reach_down):
             "rfcm_to_wide": round(units["rfcm"] / units["wide"], 6),
             "locm_to_wide": round(units["locm"] / units["wide"], 6),
             "nbias_to_wide": round(units["nbias"] / units["wide"], 6),
+            "bleed_to_wide": round(units["bleed"] / units["wide"], 6),
             "tail_to_nbias": round(core.tail_width_um / nbias_width, 6),
             "sink_to_nbias": round(core.sink_width_um / nbias_width, 6),
         },
@@ -1082,6 +1104,7 @@ def _sizes(cell, nominal, choices, reach_up, reach_down):
             "locm_v": round(nominal.locm, 5),
             "locm_level_v": round(nominal.locm_level, 5),
             "supply_ua": round(nominal.supply_a * 1e6, 3),
+            "bleed_ua": round(nominal.bleed_a * 1e6, 3),
             "tail_ma": round(nominal.tail_a * 1e3, 5),
             "replica_gm_ms": round(nominal.replica_gm * 1e3, 5),
         },

@@ -24,8 +24,17 @@ SWEEP_POINTS = 41
 QUAD_SPAN = 0.6
 QUAD_POINTS = 13
 # differential IF displacement for the swing term
-SWING_STEP_V = 0.1
+SWING_STEP_V = 0.05
 BISECTION_STEPS = 48
+LO_MODES = ("running", "frozen")
+# LO period grid of the switch-source trajectory, a multiple of four so that the peak and the crossing
+# fall on it
+TRAJECTORY_STEPS = 240
+NEWTON_STEPS = 40
+# even sidebands of the switch-source node on either side of the RF
+SIDEBANDS = 8
+# tone power of the two-tone bench, whose IF swing the bleed sources must take in saturation
+TWOTONE_PIN_DBM = -30.0
 
 
 # Results that depend only on the doublet, tails and fold, kept across the load and capacitor steps of
@@ -74,6 +83,11 @@ class Design:
     locm_level: float
     tail_current: float
     sink_current: float
+    # current past each load into its IF node, carried by the sinks with the rest, and the devices
+    # that carry it (main devices of the bias cell's PMOS units, drains on the IF node)
+    bleed_current: float = 0.0
+    bleed_width_um: float = 0.0
+    bleed_length_um: float = 1.0
 
     @property
     def large_width_um(self):
@@ -106,9 +120,13 @@ class Corner:
 class Core:
     """The core's devices at one corner, with the wiring allowance on the switch sources and IF nodes."""
 
-    def __init__(self, design, corner, passives, wiring_source=30e-15, wiring_if=30e-15, tables="build/gmid"):
+    def __init__(self, design, corner, passives, wiring_source=30e-15, wiring_if=30e-15, tables="build/gmid",
+                 lo_hz=2.1e9, plate=0.0):
         self.design = design
         self.corner = corner
+        self.lo_hz = lo_hz
+        # bottom plate of each coupling capacitor, on its switch source
+        self.plate = plate
         self.wiring_source = wiring_source
         self.wiring_if = wiring_if
         d, c = design, corner
@@ -122,6 +140,7 @@ class Core:
         self.fold = mos(PMOS, d.fold_width_um, d.fold_length_um)
         self.sink = mos(NMOS, d.sink_width_um, d.sink_length_um)
         self.switch = mos(NMOS, d.switch_width_um, d.switch_length_um)
+        self.bleed = mos(PMOS, d.bleed_width_um, d.bleed_length_um) if d.bleed_current > 0 else None
         self.load_ohm = passives.rppd_ohm(d.load_width_um, d.load_length_um, c.res, c.temp)
         self.sense_ohm = passives.rppd_ohm(d.sense_width_um, d.sense_length_um, c.res, c.temp)
         self.couple = passives.cmim_farad(d.couple_side_um, d.couple_side_um, c.cap)
@@ -131,31 +150,176 @@ class Core:
 
     # operating point
 
-    def operating_point(self, nbias_vgs, rfcm, locm):
-        d, c = self.design, self.corner
-        tail_node, tail_current, fold_node = self._doublet_point(nbias_vgs, rfcm)
+    def operating_point(self, nbias_vgs, rfcm, locm, lo="running"):
+        """DC operating point with the LO running, or frozen at its peak (lo="frozen").
 
-        source = 0.2
-        if_node = c.vdd - 0.3
-        for _ in range(40):
-            sink_current = self.sink.current(nbias_vgs, source)
-            if_node = c.vdd - self.load_ohm * sink_current
-            new_source = locm - self.switch.vgs_for(sink_current / 2, if_node - source, source)
-            if new_source < 0.05:
-                raise SizingError(f"{c.name}: the switch sources fall to {new_source:.3f} V, below the tables' 50 mV")
-            if abs(new_source - source) < 1e-7:
-                source = new_source
+        The sinks are short devices whose current rises with their VDS, and their drains follow the
+        switch sources at twice the LO frequency. With the LO running the load therefore carries the
+        sink current averaged over the LO period, which is 12 to 15 % above its value at the crossing.
+        """
+        c = self.corner
+        if lo not in LO_MODES:
+            raise SizingError(f"LO mode {lo!r} is neither running nor frozen")
+        tail_node, tail_current, fold_node = self._doublet_point(nbias_vgs, rfcm)
+        trial = {"key": (nbias_vgs, rfcm, locm, lo, "trial"), "corner_vdd": c.vdd, "nbias_vgs": nbias_vgs,
+                 "rfcm": rfcm, "locm": locm, "tail_node": tail_node, "tail_current": tail_current,
+                 "fold_node": fold_node, "unit_vgs": rfcm - tail_node, "if_node": c.vdd - 0.3}
+        bleed = self.design.bleed_current
+        trajectory = None
+        capacitance = None
+
+        def level_error(if_node):
+            """IF level that the load's current gives, less the level assumed, and the sink current."""
+            nonlocal trajectory, capacitance
+            trial["if_node"] = if_node
+            if lo == "running":
+                if capacitance is None:
+                    capacitance = self.source_capacitance(trial)
+                trajectory = self.source_trajectory(trial, trajectory, capacitance=capacitance)
+                sink_current = float(np.mean(self.sink.current(nbias_vgs, trajectory)))
+            else:
+                sources, _, _ = self.switch_sources(trial, [0.0])
+                if float(sources[0]) < 0.05:
+                    raise SizingError(f"{c.name}: the switch sources fall to {float(sources[0]):.3f} V, below the "
+                                      f"tables' 50 mV")
+                sink_current = float(self.sink.current(nbias_vgs, float(sources[0])))
+            return c.vdd - self.load_ohm * (sink_current - bleed) - if_node, sink_current
+
+        # secant steps on the IF level; the sinks move it only through their VDS, so a few steps do
+        first = c.vdd - self.load_ohm * (self.design.sink_current - bleed)
+        first_error, sink_current = level_error(first)
+        second = first + first_error
+        for _ in range(30):
+            # a secant step that leaves the tables is halved back towards the last level that did not
+            for _ in range(8):
+                try:
+                    second_error, sink_current = level_error(second)
+                    break
+                except SizingError:
+                    second = 0.5 * (first + second)
+            else:
+                second_error, sink_current = level_error(second)
+            if abs(second_error) < 1e-7:
                 break
-            source = 0.5 * (source + new_source)
-        sink_current = self.sink.current(nbias_vgs, source)
-        if_node = c.vdd - self.load_ohm * sink_current
-        unit_vgs = rfcm - tail_node
-        return {
-            "key": (nbias_vgs, rfcm, locm), "corner_vdd": c.vdd,
-            "nbias_vgs": nbias_vgs, "rfcm": rfcm, "locm": locm,
-            "tail_node": tail_node, "tail_current": tail_current, "fold_node": fold_node,
-            "unit_vgs": unit_vgs, "source_balanced": source, "sink_current": sink_current, "if_node": if_node,
-        }
+            if second_error == first_error:
+                raise SizingError(f"{c.name}: the IF level does not settle with the LO {lo}")
+            first, first_error, second = second, second_error, second - second_error * (second - first) / (
+                second_error - first_error)
+        else:
+            raise SizingError(f"{c.name}: the IF level does not settle with the LO {lo}")
+        crossing, _, _ = self.switch_sources(trial, [math.pi / 2])
+        trial.update({"key": (nbias_vgs, rfcm, locm, lo), "lo": lo, "source_balanced": float(crossing[0]),
+                      "sink_current": sink_current, "trajectory": trajectory})
+        return trial
+
+    def _steady(self, op):
+        """Small-signal parameters of the doublet, tails and fold, which do not move with the LO."""
+        steady_key = (op["key"], "steady")
+        if steady_key not in self._cache:
+            vds_doublet = op["fold_node"] - op["tail_node"]
+            fold_vsg = self.fold.vgs_for(op["tail_current"], op["corner_vdd"] - op["fold_node"])
+            self._cache[steady_key] = {
+                "unit": self.unit.small_signal(op["unit_vgs"], vds_doublet, op["tail_node"]),
+                "large": self.large.small_signal(op["unit_vgs"], vds_doublet, op["tail_node"]),
+                "tail": self.tail.small_signal(op["nbias_vgs"], op["tail_node"]),
+                "fold": self.fold.small_signal(fold_vsg, op["corner_vdd"] - op["fold_node"]),
+            }
+        return self._cache[steady_key]
+
+    def bleed_elements(self, op):
+        """Gate voltage, VSD and small-signal elements of one bleed source; its gate line is AC ground."""
+        if self.bleed is None:
+            return None
+        key = (op["key"], "bleed")
+        if key not in self._cache:
+            vsd = max(op["corner_vdd"] - op["if_node"], 0.05)
+            vsg = self.bleed.vgs_for(self.design.bleed_current, vsd)
+            self._cache[key] = {"vsg": vsg, "vsd": vsd, **self.bleed.small_signal(vsg, vsd)}
+        return self._cache[key]
+
+    def bleed_capacitance(self, op):
+        """Drain and gate-drain capacitance of one bleed source on its IF node."""
+        elements = self.bleed_elements(op)
+        return 0.0 if elements is None else elements["cdb"] + elements["cgd"]
+
+    def bleed_conductance(self, op):
+        elements = self.bleed_elements(op)
+        return 0.0 if elements is None else elements["gds"]
+
+    def source_capacitance(self, op):
+        """Capacitance that holds a switch-source node against the LO's even harmonics (common mode).
+
+        The coupling capacitor counts in series with the fold node, whose PMOS is a current source at
+        these frequencies because its gate node is held by its own gate capacitance.
+        """
+        steady = self._steady(op)
+        unit, large, fold = steady["unit"], steady["large"], steady["fold"]
+        fold_node = fold["cdb"] + fold["cgd"] + unit["cdb"] + unit["cgd"] + large["cdb"] + large["cgd"]
+        series = self.couple * fold_node / (self.couple + fold_node)
+        crossing, _, _ = self.switch_sources(op, [math.pi / 2])
+        source = float(crossing[0])
+        switch = self.switch.small_signal(max(op["locm"] - source, 0.0), op["if_node"] - source, source)
+        sink = self.sink.small_signal(op["nbias_vgs"], source)
+        return (series + sink["cdb"] + sink["cgd"] + 2 * (switch["cgs"] + switch["csb"]) + self.wiring_source
+                + self.plate)
+
+    def source_trajectory(self, op, start=None, if_offset=0.0, capacitance=None):
+        """Switch-source voltage at TRAJECTORY_STEPS phases over one LO period, periodic steady state.
+
+        The node's capacitance holds it near its mean, so the switches do not settle at each LO phase
+        as a quasi-static model has them: the on switch sees the whole LO swing at its gate and a lower
+        source than a static solution gives, which is what takes it into triode at the LO peak at a
+        low supply. Backward Euler on the periodic phase grid, solved by Newton.
+        """
+        d = self.design
+        steps = TRAJECTORY_STEPS
+        phases = np.arange(steps) * 2 * math.pi / steps
+        gate_on = op["locm"] + d.lo_amplitude * np.cos(phases)
+        gate_off = op["locm"] - d.lo_amplitude * np.cos(phases)
+        drain_on = op["if_node"] + if_offset / 2
+        drain_off = op["if_node"] - if_offset / 2
+        drain = min(drain_on, drain_off)
+        if capacitance is None:
+            capacitance = self.source_capacitance(op)
+        charge = 2 * math.pi * self.lo_hz * capacitance / (2 * math.pi / steps)
+        step_v = 1e-4
+
+        def net_current(source):
+            """Current into the node: switch channels in, sink out."""
+            if float(np.min(source)) < 0.05 or float(np.max(source)) > drain - 0.05:
+                raise SizingError(f"{self.corner.name}: the switch sources leave the tables ({float(np.min(source)):.3f}"
+                                  f" to {float(np.max(source)):.3f} V) with the LO running")
+            pair = (self.switch.current(np.maximum(gate_on - source, 0.0), drain_on - source, source)
+                    + self.switch.current(np.maximum(gate_off - source, 0.0), drain_off - source, source))
+            return pair - self.sink.current(op["nbias_vgs"], source)
+
+        if start is None:
+            quasi, _, _ = self.switch_sources(op, [0.0, math.pi / 2])
+            start = np.full(steps, float(np.mean(quasi)))
+        source = np.array(start, float)
+        for _ in range(NEWTON_STEPS):
+            current = net_current(source)
+            slope = (net_current(source + step_v) - current) / step_v
+            residual = charge * (source - np.roll(source, 1)) - current
+            if float(np.max(np.abs(residual))) < 1e-10:
+                return source
+            jacobian = np.diag(charge - slope)
+            jacobian[np.arange(steps), np.arange(steps) - 1] -= charge
+            change = np.linalg.solve(jacobian, -residual)
+            # keep a step inside the tables
+            source = source + np.clip(change, -0.05, 0.05)
+            source = np.clip(source, 0.05, drain - 0.05)
+        raise SizingError(f"{self.corner.name}: the switch-source trajectory does not settle")
+
+    def source_at(self, op, phases):
+        """Switch-source voltage at each LO phase: the trajectory with the LO running, the static solution
+        with it frozen."""
+        if op.get("trajectory") is None:
+            sources, _, _ = self.switch_sources(op, phases)
+            return sources
+        grid = np.arange(TRAJECTORY_STEPS + 1) * 2 * math.pi / TRAJECTORY_STEPS
+        values = np.append(op["trajectory"], op["trajectory"][0])
+        return np.interp(np.mod(np.asarray(phases, float), 2 * math.pi), grid, values)
 
     def _doublet_point(self, nbias_vgs, rfcm):
         """Tail node, tail current and fold node, which the loads and the quad do not move."""
@@ -182,8 +346,9 @@ class Core:
     def switch_sources(self, op, phases, if_offset=0.0, pair_current=None):
         """Common source voltage of one switch pair at each LO phase, and the two drain currents.
 
-        The pair carries pair_current (the sink current when None), the drain of the lop switch sits
-        at the IF level plus half of if_offset and the other at the IF level less half of it.
+        The pair carries pair_current, or when it is None what the sink carries at that source voltage.
+        The drain of the lop switch sits at the IF level plus half of if_offset and the other at the IF
+        level less half of it.
         """
         d = self.design
         phases = np.asarray(phases, float)
@@ -191,8 +356,13 @@ class Core:
         gate_off = op["locm"] - d.lo_amplitude * np.cos(phases)
         drain_on = op["if_node"] + if_offset / 2
         drain_off = op["if_node"] - if_offset / 2
-        total = np.full(phases.shape, op["sink_current"]) if pair_current is None else np.asarray(pair_current, float)
-        low = np.full(phases.shape, 0.0)
+        fixed = None if pair_current is None else np.broadcast_to(np.asarray(pair_current, float), phases.shape)
+
+        def wanted(source):
+            return self.sink.current(op["nbias_vgs"], source) if fixed is None else fixed
+
+        # the sink tables start at a VDS of 50 mV
+        low = np.full(phases.shape, 0.0 if fixed is not None else 0.05)
         high = np.minimum(np.maximum(gate_on, gate_off), min(drain_on, drain_off) - 0.05)
 
         def currents(source):
@@ -203,11 +373,12 @@ class Core:
         for _ in range(BISECTION_STEPS):
             middle = 0.5 * (low + high)
             first, second = currents(middle)
-            above = first + second > total
+            above = first + second > wanted(middle)
             low = np.where(above, middle, low)
             high = np.where(above, high, middle)
         source = 0.5 * (low + high)
         first, second = currents(source)
+        total = wanted(source)
         if np.any(np.abs(first + second - total) > 1e-3 * total):
             raise SizingError(f"{self.corner.name}: the switch pair cannot carry {np.max(total) * 1e3:.3f} mA "
                               f"inside the tables")
@@ -228,22 +399,12 @@ class Core:
         The doublet, tails and fold do not move with the LO, so they are read once an operating point.
         """
         d = self.design
-        steady_key = (op["key"], "steady")
-        if steady_key not in self._cache:
-            vds_doublet = op["fold_node"] - op["tail_node"]
-            fold_vsg = self.fold.vgs_for(op["tail_current"], op["corner_vdd"] - op["fold_node"])
-            self._cache[steady_key] = {
-                "unit": self.unit.small_signal(op["unit_vgs"], vds_doublet, op["tail_node"]),
-                "large": self.large.small_signal(op["unit_vgs"], vds_doublet, op["tail_node"]),
-                "tail": self.tail.small_signal(op["nbias_vgs"], op["tail_node"]),
-                "fold": self.fold.small_signal(fold_vsg, op["corner_vdd"] - op["fold_node"]),
-            }
-        steady = self._cache[steady_key]
+        steady = self._steady(op)
         keys = [(op["key"], round(float(phase), 12)) for phase in phases]
         wanted = [float(phase) for phase, key in zip(phases, keys) if key not in self._cache]
         if not wanted:
             return
-        sources, _, _ = self.switch_sources(op, wanted)
+        sources = self.source_at(op, wanted)
         for phase, source in zip(wanted, sources.tolist()):
             gate_on = op["locm"] + d.lo_amplitude * math.cos(phase)
             gate_off = op["locm"] - d.lo_amplitude * math.cos(phase)
@@ -288,19 +449,19 @@ class Core:
             net.mos("ifn", "lon", "sp", "0", off)
             net.mos("ifn", "lop", "sn", "0", on)
             net.mos("ifp", "lon", "sn", "0", off)
-        net.capacitor("sp", "0", self.wiring_source)
-        net.capacitor("sn", "0", self.wiring_source)
+        net.capacitor("sp", "0", self.wiring_source + self.plate)
+        net.capacitor("sn", "0", self.wiring_source + self.plate)
 
         # loads and IF capacitors
         if hold_if:
             net.drive("ifp", 0)
             net.drive("ifn", 0)
         else:
-            net.resistor("ifp", "0", self.load_ohm)
-            net.resistor("ifn", "0", self.load_ohm)
+            net.resistor("ifp", "0", 1 / (1 / self.load_ohm + self.bleed_conductance(op)))
+            net.resistor("ifn", "0", 1 / (1 / self.load_ohm + self.bleed_conductance(op)))
             net.capacitor("ifp", "ifn", self.if_cap)
-            net.capacitor("ifp", "0", self.cm_cap + self.wiring_if)
-            net.capacitor("ifn", "0", self.cm_cap + self.wiring_if)
+            net.capacitor("ifp", "0", self.cm_cap + self.wiring_if + self.bleed_capacitance(op))
+            net.capacitor("ifn", "0", self.cm_cap + self.wiring_if + self.bleed_capacitance(op))
         net.drive("lop", 0)
         net.drive("lon", 0)
         return net, {"on": on, "off": off}
@@ -336,14 +497,89 @@ class Core:
         current, _, _ = self.if_current(op, 0.0, frequency, drive="gate")
         return abs(current)
 
-    def conversion(self, op, rf_hz):
-        """IF current per volt of source EMF through the LPTV first harmonic of the quasi-static steering."""
-        phases = np.linspace(0.0, math.pi, PHASES)
-        self.prepare_phases(op, phases)
-        transfer = np.array([self.if_current(op, phase, rf_hz)[0] for phase in phases])
-        # (1/pi) over a whole period of an even function is (2/pi) over half of it
-        first = 2 / math.pi * np.trapezoid(transfer * np.cos(phases), phases)
-        return abs(first) / 2, phases, transfer
+    def conversion(self, op, rf_hz, if_offset=0.0, trajectory=None):
+        """IF current per volt of source EMF, from the conversion matrix of the switch-source node.
+
+        The switches are time-varying conductances along the large-signal trajectory of their source
+        node. Everything else on that node is a linear admittance, taken at each sideband rf + k lo
+        (k even, because the node moves at twice the LO). The node's sideband voltages are solved
+        together, and the IF current is the LO's odd harmonics of the pair's difference applied to them.
+        The RF and LO frequencies are close, so the node's capacitance does not settle within an LO
+        phase, which a phase-by-phase solution of the network at the RF would assume.
+        """
+        d = self.design
+        if op.get("trajectory") is None:
+            raise SizingError(f"{self.corner.name}: the conversion needs the LO running")
+        steps = TRAJECTORY_STEPS
+        phases = np.arange(steps) * 2 * math.pi / steps
+        source = op["trajectory"] if trajectory is None else trajectory
+        on = self.switch.small_signal(np.maximum(op["locm"] + d.lo_amplitude * np.cos(phases) - source, 0.0),
+                                      op["if_node"] + if_offset / 2 - source, source)
+        off = self.switch.small_signal(np.maximum(op["locm"] - d.lo_amplitude * np.cos(phases) - source, 0.0),
+                                       op["if_node"] - if_offset / 2 - source, source)
+        first = on["gm"] + on["gmb"] + on["gds"]
+        second = off["gm"] + off["gmb"] + off["gds"]
+        pair = np.fft.fft(first + second) / steps
+        difference = np.fft.fft(first - second) / steps
+        switch_caps = float(np.mean(on["cgs"] + on["csb"] + off["cgs"] + off["csb"]))
+
+        orders = list(range(-SIDEBANDS, SIDEBANDS + 1, 2))
+        matrix = np.zeros((len(orders), len(orders)), complex)
+        for row, order in enumerate(orders):
+            frequency = rf_hz + order * self.lo_hz
+            matrix[row, row] += (self.source_admittance(op, frequency, "differential")
+                                 + 1j * 2 * math.pi * frequency * switch_caps)
+            for column, other in enumerate(orders):
+                matrix[row, column] += pair[(order - other) % steps]
+        injected = np.zeros(len(orders), complex)
+        injected[orders.index(0)] = norton_current(self, op, rf_hz)
+        voltages = np.linalg.solve(matrix, injected)
+        current = 2 * sum(difference[(-1 - order) % steps] * voltage for order, voltage in zip(orders, voltages))
+        return abs(current), orders, voltages
+
+    def running_if_impedance(self, op, frequency, if_offset=0.0, trajectory=None):
+        """Differential IF impedance with the LO running, the quad's time-averaged loading counted.
+
+        An IF voltage drives each switch through its drain conductance, and the switch-source nodes carry
+        that current back to the other IF node through the other switch of the pair, so the quad shunts
+        the IF port, most at the crossing and with a switch in triode. The switch-source voltage has odd
+        LO sidebands here, because the two IF nodes swing in opposite senses.
+        """
+        d = self.design
+        if op.get("trajectory") is None:
+            raise SizingError(f"{self.corner.name}: the running IF impedance needs the LO running")
+        steps = TRAJECTORY_STEPS
+        phases = np.arange(steps) * 2 * math.pi / steps
+        source = op["trajectory"] if trajectory is None else trajectory
+        on = self.switch.small_signal(np.maximum(op["locm"] + d.lo_amplitude * np.cos(phases) - source, 0.0),
+                                      op["if_node"] + if_offset / 2 - source, source)
+        off = self.switch.small_signal(np.maximum(op["locm"] - d.lo_amplitude * np.cos(phases) - source, 0.0),
+                                       op["if_node"] - if_offset / 2 - source, source)
+        first = on["gm"] + on["gmb"] + on["gds"]
+        second = off["gm"] + off["gmb"] + off["gds"]
+        pair = np.fft.fft(first + second) / steps
+        difference = np.fft.fft(first - second) / steps
+        drive = np.fft.fft((on["gds"] - off["gds"]) / 2) / steps
+        outputs = np.fft.fft(on["gds"] + off["gds"]) / steps
+        switch_caps = float(np.mean(on["cgs"] + on["csb"] + off["cgs"] + off["csb"]))
+
+        orders = list(range(-SIDEBANDS - 1, SIDEBANDS + 2, 2))
+        matrix = np.zeros((len(orders), len(orders)), complex)
+        injected = np.zeros(len(orders), complex)
+        for row, order in enumerate(orders):
+            sideband = frequency + order * self.lo_hz
+            matrix[row, row] += (self.source_admittance(op, sideband, "differential")
+                                 + 1j * 2 * math.pi * sideband * switch_caps)
+            for column, other in enumerate(orders):
+                matrix[row, column] += pair[(order - other) % steps]
+            injected[row] = drive[order % steps]
+        voltages = np.linalg.solve(matrix, injected)
+        quad = outputs[0] - 2 * sum(difference[(-order) % steps] * voltage for order, voltage in zip(orders, voltages))
+
+        omega = 2 * math.pi * frequency
+        rest = 1 / self.load_ohm + self.bleed_conductance(op) + 2j * omega * self.if_cap + 1j * omega * (self.cm_cap + self.wiring_if
+                                                                              + self.bleed_capacitance(op))
+        return 1 / (rest + quad)
 
     def if_corner(self, op, low_hz=1e6, high_hz=1e9):
         reference = abs(self.if_impedance(op, REFERENCE_HZ))
@@ -436,8 +672,7 @@ class Core:
         d = self.design
         gate_on = op["locm"] + d.lo_amplitude
         gate_off = op["locm"] - d.lo_amplitude
-        source, _, _ = self.switch_sources(op, [0.0])
-        centre = float(source[0])
+        centre = float(self.source_at(op, [0.0])[0])
         offsets = np.linspace(-0.03, 0.03, 13)
         nodes = centre + offsets
         pair = (self.switch.current(np.maximum(gate_on - nodes, 0), op["if_node"] - nodes, nodes)
@@ -455,42 +690,55 @@ class Core:
         epsilon = g3 - 2 / 3 * g2**2 * (2 * impedance(beat_hz, "common") + impedance(2 * rf_hz, "common"))
         return shunt * epsilon * z_rf**3 / g1
 
-    def swing_cubic(self, op):
-        """Relative change of the conversion per volt squared of differential IF swing."""
-        phases = np.linspace(0.0, math.pi, PHASES)
-        step = 1e-3 * op["sink_current"]
+    def swing_cubic(self, op, rf_hz):
+        """Relative change of the conversion per volt squared of differential IF swing.
 
-        def first_harmonic(offset):
-            values = []
-            for sign in (1, -1):
-                total = np.full(phases.shape, op["sink_current"] + sign * step / 2)
-                _, first, second = self.switch_sources(op, phases, if_offset=offset, pair_current=total)
-                values.append(first - second)
-            steering = (values[0] - values[1]) / step
-            return 2 / math.pi * np.trapezoid(steering * np.cos(phases), phases)
+        The IF swing is slow against the LO, so each pair sees its two drains displaced in opposite
+        senses for many LO periods; the pair's trajectory and conversion are solved again there. A switch
+        near triode at the LO peak makes this the largest term at a low supply.
+        """
+        if_hz = abs(self.lo_hz - rf_hz)
+        centre = self.conversion(op, rf_hz)[0] * abs(self.running_if_impedance(op, if_hz))
+        shifted = []
+        for offset in (SWING_STEP_V, -SWING_STEP_V):
+            trajectory = self.source_trajectory(op, op["trajectory"], if_offset=offset)
+            value = (self.conversion(op, rf_hz, if_offset=offset, trajectory=trajectory)[0]
+                     * abs(self.running_if_impedance(op, if_hz, if_offset=offset, trajectory=trajectory)))
+            shifted.append(value)
+        return (0.5 * sum(shifted) / centre - 1) / SWING_STEP_V**2
 
-        centre = first_harmonic(0.0)
-        # the pair on sn sees the offset the other way round
-        shifted = 0.5 * (first_harmonic(SWING_STEP_V) + first_harmonic(-SWING_STEP_V))
-        return (shifted / centre - 1) / SWING_STEP_V**2
-
-    def stack(self, op):
-        """VDS above the saturation estimate of every device in the signal path, at DC, the quad at its crossing."""
-        c = self.corner
-        phases = np.array([0.0, math.pi / 2])
-        sources, _, _ = self.switch_sources(op, phases)
-        balanced = float(sources[1])
+    def stack(self, op, if_swing=0.0):
+        """VDS above the saturation estimate of every device in the signal path, the quad at its crossing and
+        the on switch at the LO peak, and the bleed source's VSD less the IF swing of one side (if_swing)."""
+        c, d = self.corner, self.design
+        crossing, _, _ = self.switch_sources(op, [math.pi / 2])
+        balanced = float(crossing[0])
+        if op.get("trajectory") is None:
+            phases = np.array([0.0, math.pi / 2])
+            sources, _, _ = self.switch_sources(op, phases)
+        else:
+            phases = np.arange(TRAJECTORY_STEPS) * 2 * math.pi / TRAJECTORY_STEPS
+            sources = op["trajectory"]
+        gates = op["locm"] + d.lo_amplitude * np.cos(phases)
         vds_doublet = op["fold_node"] - op["tail_node"]
         fold_vsg = self.fold.vgs_for(op["tail_current"], c.vdd - op["fold_node"])
+        switch_margins = (op["if_node"] - sources
+                          - self.switch.vdsat(np.maximum(gates - sources, 0.0), op["if_node"] - sources, sources))
+        sink_margins = sources - self.sink.vdsat(np.full(sources.shape, op["nbias_vgs"]), sources)
         margins = {
             "tail": op["tail_node"] - self.tail.vdsat(op["nbias_vgs"], op["tail_node"]),
             "doublet": vds_doublet - self.unit.vdsat(op["unit_vgs"], vds_doublet, op["tail_node"]),
             "fold": c.vdd - op["fold_node"] - self.fold.vdsat(fold_vsg, c.vdd - op["fold_node"]),
-            "sink": balanced - self.sink.vdsat(op["nbias_vgs"], balanced),
+            "sink": float(np.min(sink_margins)),
             # switches at the crossing, where the pair steers as a differential pair
             "switch": op["if_node"] - balanced - self.switch.vdsat(op["locm"] - balanced, op["if_node"] - balanced,
                                                                    balanced),
+            # the lop switch over the LO period, its least margin near the LO peak
+            "switch_peak": float(np.min(switch_margins)),
         }
+        bleed = self.bleed_elements(op)
+        if bleed is not None:
+            margins["bleed"] = bleed["vsd"] - self.bleed.vdsat(bleed["vsg"], bleed["vsd"]) - if_swing
         return margins
 
 
@@ -506,9 +754,16 @@ def norton_current(core, op, rf_hz):
 
 
 def evaluate(design, corner, state, passives, rf_hz=2.09e9, lo_hz=2.1e9, wiring_source=30e-15, wiring_if=30e-15,
-             tables="build/gmid", linearity_terms=True):
-    """Every predicted figure of the core at one corner for one bias state (nbias_vgs, rfcm, locm, supply)."""
-    core = Core(design, corner, passives, wiring_source, wiring_if, tables)
+             tables="build/gmid", linearity_terms=True, plate=0.0, plate_check=0.0):
+    """Every predicted figure of the core at one corner for one bias state (nbias_vgs, rfcm, locm, supply,
+    and the bleed current where the bias cell gives it).
+
+    With plate_check, the gain is also solved with that much bottom-plate capacitance on each switch
+    source (gain_plates_db), which the schematic does not have and extraction will.
+    """
+    if "bleed" in state:
+        design = replace(design, bleed_current=state["bleed"])
+    core = Core(design, corner, passives, wiring_source, wiring_if, tables, lo_hz=lo_hz, plate=plate)
     op = core.operating_point(state["nbias_vgs"], state["rfcm"], state["locm"])
     op["corner_vdd"] = corner.vdd
     result = {"corner": corner.name, "load_ohm": core.load_ohm, "tail_ma": op["tail_current"] * 1e3,
@@ -516,10 +771,19 @@ def evaluate(design, corner, state, passives, rf_hz=2.09e9, lo_hz=2.1e9, wiring_
 
     # gain
     per_emf, _, _ = core.conversion(op, rf_hz)
-    impedance = abs(core.if_impedance(op, IF_HZ))
+    impedance = abs(core.running_if_impedance(op, abs(lo_hz - rf_hz)))
     voltage_gain = per_emf * impedance
     result["gain_db"] = 20 * math.log10(voltage_gain)
-    result["bench_gm_ms"] = core.bench_gm(op, rf_hz) * 1e3
+    if plate_check:
+        plated = Core(design, corner, passives, wiring_source, wiring_if, tables, lo_hz=lo_hz, plate=plate + plate_check)
+        plated_op = plated.operating_point(state["nbias_vgs"], state["rfcm"], state["locm"])
+        plated_gain = (plated.conversion(plated_op, rf_hz)[0]
+                       * abs(plated.running_if_impedance(plated_op, abs(lo_hz - rf_hz))))
+        result["gain_plates_db"] = 20 * math.log10(plated_gain)
+
+    # the IF band and the transconductance bench hold the LO at its peak
+    frozen = core.operating_point(state["nbias_vgs"], state["rfcm"], state["locm"], lo="frozen")
+    result["bench_gm_ms"] = core.bench_gm(frozen, rf_hz) * 1e3
     inputs, output = core.doublet_sweep(op, span=1e-3, points=3)
     doublet_gm = (output[-1] - output[0]) / (inputs[-1] - inputs[0])
     result["doublet_gm_ms"] = doublet_gm * 1e3
@@ -529,13 +793,19 @@ def evaluate(design, corner, state, passives, rf_hz=2.09e9, lo_hz=2.1e9, wiring_
     result["idd_ma"] = (2 * op["tail_current"] + 2 * op["sink_current"] + state["supply"]) * 1e3
 
     # IF corner
-    result["if_corner_mhz"] = core.if_corner(op) / 1e6
+    result["if_corner_mhz"] = core.if_corner(frozen) / 1e6
 
     # stack
-    margins = core.stack(op)
+    # one IF node's peak with both tones of the two-tone bench in phase
+    result["if_swing_v"] = voltage_gain * linearity.source_emf(TWOTONE_PIN_DBM, linearity.SOURCE_OHM)
+    margins = core.stack(op, result["if_swing_v"])
     worst = min(margins, key=margins.get)
     result["stack_margin_v"] = margins[worst]
     result["stack_device"] = worst
+    result["switch_margin_v"] = margins["switch_peak"]
+    result["bleed_margin_v"] = margins.get("bleed", math.nan)
+    result["bleed_ma"] = design.bleed_current * 1e3
+    result["if_level_v"] = op["if_node"]
 
     # noise figure, expression (2) with the unit device's overdrive and noise factor
     unit = core.unit.small_signal(op["unit_vgs"], op["fold_node"] - op["tail_node"], op["tail_node"])
@@ -555,7 +825,7 @@ def evaluate(design, corner, state, passives, rf_hz=2.09e9, lo_hz=2.1e9, wiring_
         doublet_ratio = fit[3] / fit[1]
         into_quad, _, _ = core.if_current(op, 0.0, rf_hz)
         quad_ratio = core.quad_cubic(op) * abs(into_quad) ** 2
-        swing_ratio = core.swing_cubic(op) * voltage_gain**2
+        swing_ratio = core.swing_cubic(op, rf_hz) * voltage_gain**2
         division_ratio = core.division_cubic(op, rf_hz, abs(rf_hz - lo_hz)) * abs(norton_current(core, op, rf_hz)) ** 2
         terms = {"doublet": doublet_ratio, "quad": quad_ratio, "division": division_ratio, "swing": swing_ratio}
         for name, ratio in terms.items():

@@ -4,6 +4,8 @@ import math
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 
+from .. import plates
+from .bias import Choices, TABLE_FINGER_UM
 from .core import Core, Corner, Design, evaluate, ratio_sweep, servo_state
 from .devices import NMOS, Device, Passives, SizingError
 
@@ -33,6 +35,13 @@ CM_CAP_SIDE_UM = 8.0
 RFCM_LEVEL_V = 0.16
 LOCM_LEVEL_V = 0.16
 
+# The bleed sources are main devices of the bias cell's PMOS units; one carries about 7.2 uA at tt (a 43 uA
+# branch over six wide units), which sets how many, and so how much drain capacitance, a bleed current
+# puts on its IF node during the search.
+PMOS_UNIT_A = 7.2e-6
+BLEED_UNIT_UM = Choices().pmos_unit_fingers * TABLE_FINGER_UM
+BLEED_UNIT_LENGTH_UM = Choices().pmos_length_um
+
 # the coupling capacitor may add this fraction of the switch-source impedance in series
 COUPLING_FRACTION = 0.09
 # least VDS above 2/(gm/ID) of any device in the signal path, at every corner
@@ -42,9 +51,13 @@ GM_LOW_DB = 20 * math.log10(0.95)
 
 MARGIN_WEIGHT = {"gain": 1.0, "iip3": 1.0, "current": 5.0, "stack": 40.0, "if_low": 1.0, "if_high": 1.0}
 
-TAIL_CURRENTS_MA = (0.8, 0.85, 0.9, 0.95)
-SINK_CURRENTS_MA = (0.2, 0.22)
-SWITCH_FINGERS = (4, 8)
+TAIL_CURRENTS_MA = (0.8, 0.85, 0.9)
+SINK_CURRENTS_MA = (0.22,)
+SWITCH_FINGERS = (8,)
+# share of the sink current that the bleed sources carry past the loads, and the level under the locm
+# replica; both move the switches' VDS at the LO peak against the sinks' VDS at the crossing
+BLEED_SHARES = (0.25, 0.35, 0.45)
+LOCM_LEVELS_V = (0.04, 0.1)
 
 
 class Infeasible(SizingError):
@@ -63,9 +76,11 @@ def even(count):
 
 
 def build(tail_ma, sink_ma, lo_amplitude, load_length_um=11.55, if_cap_side_um=27.0, couple_side_um=48.0, ratio=RATIO,
-          switch_fingers=None):
+          switch_fingers=None, bleed_share=0.0, locm_level=LOCM_LEVEL_V):
     tail = tail_ma * 1e-3
     sink = sink_ma * 1e-3
+    bleed = bleed_share * sink
+    bleed_units = max(1, round(bleed / PMOS_UNIT_A)) if bleed > 0 else 0
     unit_fingers = even(tail / (1 + ratio) / UNIT_DENSITY / UNIT_FINGER_UM / 1e-6)
     tail_fingers = even(tail / TAIL_DENSITY / TAIL_FINGER_UM / 1e-6)
     fold_fingers = even(tail / FOLD_DENSITY / FOLD_FINGER_UM / 1e-6)
@@ -83,7 +98,8 @@ def build(tail_ma, sink_ma, lo_amplitude, load_length_um=11.55, if_cap_side_um=2
         switch_width_um=switch_fingers * SWITCH_FINGER_UM, switch_fingers=switch_fingers,
         switch_length_um=SWITCH_LENGTH_UM, load_width_um=LOAD_WIDTH_UM, load_length_um=load_length_um,
         if_cap_side_um=if_cap_side_um, cm_cap_side_um=CM_CAP_SIDE_UM, lo_amplitude=lo_amplitude,
-        rfcm_level=RFCM_LEVEL_V, locm_level=LOCM_LEVEL_V, tail_current=tail, sink_current=sink)
+        rfcm_level=RFCM_LEVEL_V, locm_level=locm_level, tail_current=tail, sink_current=sink,
+        bleed_current=bleed, bleed_width_um=bleed_units * BLEED_UNIT_UM, bleed_length_um=BLEED_UNIT_LENGTH_UM)
 
 
 def doublet_gm(design, corner, passives, tables, state):
@@ -135,12 +151,12 @@ def if_cap_side(design, reference, passives, aim_hz, wiring_if, tables):
     side = design.if_cap_side_um
     for _ in range(6):
         trial = replace(design, if_cap_side_um=side)
-        core = Core(trial, reference, passives, wiring_if=wiring_if, tables=tables)
-        op = core.operating_point(state["nbias_vgs"], state["rfcm"], state["locm"])
+        core = Core(trial, reference, passives, wiring_source=0.0, wiring_if=wiring_if, tables=tables)
+        op = core.operating_point(state["nbias_vgs"], state["rfcm"], state["locm"], lo="frozen")
         corner = core.if_corner(op)
         if abs(corner / aim_hz - 1) < 2e-4:
             break
-        total = 2 * core.if_cap + core.cm_cap + wiring_if
+        total = 2 * core.if_cap + core.cm_cap + wiring_if + core.bleed_capacitance(op)
         wanted = total * corner / aim_hz
         farad = max(core.if_cap + (wanted - total) / 2, 0.1e-12)
         side = passives.cmim_side_um(farad, reference.cap)
@@ -151,8 +167,8 @@ def corner_result(design, corner, gm_target, passives, tables, options):
     try:
         state = servo_state(design, corner, passives, gm_target, tables=tables, bias_supply=options["bias_supply"])
         result, _, _ = evaluate(design, corner, state, passives, rf_hz=options["rf_hz"], lo_hz=options["lo_hz"],
-                                wiring_source=options["wiring_source"], wiring_if=options["wiring_if"],
-                                tables=tables, linearity_terms=options["linearity"])
+                                wiring_source=0.0, wiring_if=0.0, tables=tables,
+                                linearity_terms=options["linearity"], plate_check=plates.plate_farad(design.couple_side_um))
     except SizingError as error:
         return {"corner": corner.name, "error": str(error)}
     result.pop("terms", None)
@@ -160,11 +176,12 @@ def corner_result(design, corner, gm_target, passives, tables, options):
 
 
 def shape_job(arguments):
-    solver, ratio, tail_ma, sink_ma, switch_fingers = arguments
+    solver, ratio, tail_ma, sink_ma, switch_fingers, bleed_share, locm_level = arguments
     try:
-        return solver.shape(tail_ma, sink_ma, switch_fingers, ratio)
+        return solver.shape(tail_ma, sink_ma, switch_fingers, ratio, bleed_share, locm_level)
     except SizingError as error:
-        design = build(tail_ma, sink_ma, solver.targets.lo.amplitude, ratio=ratio, switch_fingers=switch_fingers)
+        design = build(tail_ma, sink_ma, solver.targets.lo.amplitude, ratio=ratio, switch_fingers=switch_fingers,
+                       bleed_share=bleed_share, locm_level=locm_level)
         return Candidate(design, 0.0, [{"corner": "tt", "error": str(error)}])
 
 
@@ -178,9 +195,9 @@ class Solver:
         self.workers = workers
         self.reference = Corner("tt", "tt", "typ", "typ", targets.supply.nominal, 27.0)
         self.options = {"rf_hz": targets.rf.frequency, "lo_hz": targets.lo.frequency,
-                        "wiring_source": targets.wiring.switch_source, "wiring_if": targets.wiring.if_node,
                         "bias_supply": targets.current.bias, "linearity": True}
         self.log = []
+        self.short = {}
         self.ratios = (RATIO,)
         self.ratio_rows = {}
 
@@ -210,16 +227,23 @@ class Solver:
                    for corner in self.corners]
         return Candidate(design, gm_target, results)
 
-    def shape(self, tail_ma, sink_ma, switch_fingers=None, ratio=RATIO):
-        """Coupling and IF capacitors, then the load length for the gain aim at the worst corner."""
+    def shape(self, tail_ma, sink_ma, switch_fingers=None, ratio=RATIO, bleed_share=0.0, locm_level=LOCM_LEVEL_V):
+        """Coupling and IF capacitors, then the load length for the gain aim at the worst corner.
+
+        The coupling capacitor is sized with its own bottom plate on the switch source, and the gain aim is
+        held with the plates counted and gm 5 % low. The IF capacitor is set on the schematic, because the
+        IF margin covers the wiring.
+        """
         t = self.targets
-        design = build(tail_ma, sink_ma, t.lo.amplitude, ratio=ratio, switch_fingers=switch_fingers)
+        design = build(tail_ma, sink_ma, t.lo.amplitude, ratio=ratio, switch_fingers=switch_fingers,
+                       bleed_share=bleed_share, locm_level=locm_level)
+        plate = plates.plate_farad(design.couple_side_um)
         design = replace(design, couple_side_um=coupling_side(design, self.reference, self.passives, t.rf.frequency,
-                                                              t.wiring.switch_source, self.tables))
+                                                              plate, self.tables))
         aim = t.if_corner.aim
-        for _ in range(3):
-            design = replace(design, if_cap_side_um=if_cap_side(design, self.reference, self.passives, aim,
-                                                                t.wiring.if_node, self.tables))
+        for _ in range(4):
+            design = replace(design, if_cap_side_um=if_cap_side(design, self.reference, self.passives, aim, 0.0,
+                                                                self.tables))
             candidate = self.evaluate(design, linearity=False)
             if any("error" in result for result in candidate.results):
                 return candidate
@@ -227,27 +251,32 @@ class Solver:
             lowest = min(result["if_corner_mhz"] for result in candidate.results) * 1e6
             highest = max(result["if_corner_mhz"] for result in candidate.results) * 1e6
             aim *= math.sqrt(t.if_corner.minimum * t.if_corner.maximum / (lowest * highest))
-            worst_gain = min(result["gain_db"] for result in candidate.results) + GM_LOW_DB
+            worst_gain = min(result["gain_plates_db"] for result in candidate.results) + GM_LOW_DB
             scale = 10 ** ((t.gain.aim - worst_gain) / 20)
             if abs(scale - 1) < 0.002 and abs(lowest * highest / (t.if_corner.minimum * t.if_corner.maximum) - 1) < 0.002:
                 break
             load = self.passives.rppd_ohm(design.load_width_um, design.load_length_um, "typ", 27) * scale
             design = replace(design, load_length_um=round(
                 self.passives.rppd_length_um(load, design.load_width_um, "typ", 27), 2))
-        design = replace(design, if_cap_side_um=if_cap_side(design, self.reference, self.passives, aim,
-                                                            t.wiring.if_node, self.tables))
+        design = replace(design, if_cap_side_um=if_cap_side(design, self.reference, self.passives, aim, 0.0,
+                                                            self.tables))
         return self.evaluate(design)
 
     def limits(self):
-        """Each constraint: its figure, whether its worst corner is the lowest, its limit, unit and row."""
+        """Each constraint: its figure, whether its worst corner is the lowest, its bound, unit and row.
+
+        Every bound but the stack's is the specification's row moved inward by the target sheet's margin;
+        the gain is read with the coupling capacitors' bottom plates on the switch sources.
+        """
         t = self.targets
+        m = t.margins
         return {
-            "gain": ("gain_db", True, t.gain.minimum, "dB with gm 5 % low", "gain"),
-            "iip3": ("iip3_dbm", True, t.iip3.minimum, "dBm", "iip3"),
-            "current": ("idd_ma", False, t.current.budget * 1e3, "mA", "current"),
+            "gain": ("gain_plates_db", True, t.gain.minimum + m.gain, "dB with the plates", "gain"),
+            "iip3": ("iip3_dbm", True, t.iip3.minimum + m.iip3, "dBm", "iip3"),
+            "current": ("idd_ma", False, (t.current.budget - m.current) * 1e3, "mA", "current"),
             "stack": ("stack_margin_v", True, STACK_MARGIN_V, "V", "stack"),
-            "if_low": ("if_corner_mhz", True, t.if_corner.minimum / 1e6, "MHz", "if_corner"),
-            "if_high": ("if_corner_mhz", False, t.if_corner.maximum / 1e6, "MHz", "if_corner"),
+            "if_low": ("if_corner_mhz", True, t.if_corner.minimum * (1 + m.if_corner) / 1e6, "MHz", "if_corner"),
+            "if_high": ("if_corner_mhz", False, t.if_corner.maximum * (1 - m.if_corner) / 1e6, "MHz", "if_corner"),
         }
 
     def worst(self, candidate, name):
@@ -255,7 +284,7 @@ class Solver:
         key, lowest, _, _, _ = self.limits()[name]
         pick = min if lowest else max
         result = pick(candidate.results, key=lambda item: item[key])
-        return result, result[key] + (GM_LOW_DB if name == "gain" else 0.0)
+        return result, result[key]
 
     def margins(self, candidate):
         """Margin of every constraint at its worst corner, in the constraint's unit."""
@@ -271,20 +300,37 @@ class Solver:
     def solve(self):
         self.floor()
         self.choose_ratios()
-        grid = [(self, ratio, tail_ma, sink_ma, fingers) for ratio in self.ratios for tail_ma in TAIL_CURRENTS_MA
-                for sink_ma in SINK_CURRENTS_MA for fingers in SWITCH_FINGERS]
+        grid = [(self, ratio, tail_ma, sink_ma, fingers, share, level) for ratio in self.ratios
+                for tail_ma in TAIL_CURRENTS_MA for sink_ma in SINK_CURRENTS_MA for fingers in SWITCH_FINGERS
+                for share in BLEED_SHARES for level in LOCM_LEVELS_V]
         with ProcessPoolExecutor(max_workers=self.workers) as pool:
             shaped = list(pool.map(shape_job, grid))
         candidates = []
-        for (_, _, tail_ma, sink_ma, _), candidate in zip(grid, shaped):
+        for (_, _, tail_ma, sink_ma, _, _, _), candidate in zip(grid, shaped):
             margins = self.margins(candidate)
             self.log.append((tail_ma, sink_ma, candidate, margins))
             candidates.append((candidate, margins))
         feasible = [(candidate, margins) for candidate, margins in candidates
                     if "error" not in margins and all(value >= 0 for value in margins.values())]
         if not feasible:
-            raise Infeasible(self.binding(candidates))
+            # the margins are asked for, the rows are not negotiable: take the candidate that comes closest
+            # to the margins among those that meet every row, and say which margins fall short
+            slack = self.slack()
+            feasible = [(candidate, margins) for candidate, margins in candidates if "error" not in margins
+                        and all(value + slack[name] >= 0 for name, value in margins.items())]
+            if not feasible:
+                raise Infeasible(self.binding(candidates))
+            chosen, margins = max(feasible, key=lambda item: self.score(item[1]))
+            self.short = {name: value for name, value in margins.items() if value < 0}
+            return chosen
         return max(feasible, key=lambda item: self.score(item[1]))[0]
+
+    def slack(self):
+        """How far each constraint's bound lies inside its row: the target sheet's margin in its unit."""
+        t = self.targets
+        m = t.margins
+        return {"gain": m.gain, "iip3": m.iip3, "current": m.current * 1e3, "stack": 0.0,
+                "if_low": t.if_corner.minimum * m.if_corner / 1e6, "if_high": t.if_corner.maximum * m.if_corner / 1e6}
 
     @staticmethod
     def score(margins):

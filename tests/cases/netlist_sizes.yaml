@@ -1,4 +1,5 @@
 # Test input for the netlist and sizes tests: a small K = 3 core, unlike design/sizes.yaml. The levels block comes last.
+# Of the bias block, only the mirror's unit and bleed count are given, which the loads read.
 doublet:
   ratio: 3
   length_um: 0.13
@@ -33,6 +34,17 @@ loads:
   length_um: 8
   if_cap_side_um: 20
   cm_cap_side_um: 6
+bleed:
+  current_ma: 0.06
+  drop_v: 0.1
+bias:
+  mirror:
+    unit:
+      width_um: 4
+      fingers: 2
+      length_um: 1
+    units:
+      bleed: 3
 levels:
   rfcm_level_v: 0.16
   rfcm_level_ptat: true

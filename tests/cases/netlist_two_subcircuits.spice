@@ -1,5 +1,5 @@
 * test input: dubsy_loads followed by a second subcircuit in the same file
-.subckt dubsy_loads ifp ifn vdd vss
+.subckt dubsy_loads ifp ifn pbias vdd vss
 XRload_p vdd ifp vss rppd w=2u l=11.55u b=0
 XRload_n vdd ifn vss rppd w=2u l=11.55u b=0
 .ends dubsy_loads
