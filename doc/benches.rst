@@ -73,21 +73,21 @@ iip3_log                 10 log of the tone levels becomes 20 log          the i
 The block on its schematic
 --------------------------
 
-The figures below come from ``make signoff`` of 4a36395 on eight cores, with the sizer's trim codes. The run of 5e12faa read the same figures.
+The figures below come from the signoff run of ``make predict`` on the sizes of db53f8b (the block with bleed sources, ``doc/gain_budget.rst``) on eight cores, with the sizer's trim codes. ``study/closure/closure.py s2_sized`` ran the same decks on the same cells and read the same figures.
 
 ================= ==== ========= ========== ======== =========
 corner            code gain (dB) IIP3 (dBm) idd (mA) IF corner
                                                      (MHz)
 ================= ==== ========= ========== ======== =========
-tt                8    11.49     -1.83      2.614    43.86
-slow_hot          11   10.48     -5.96      2.639    32.58
-slow_hot_high     11   11.94     -1.54      2.772    35.89
-fast_cold         2    11.33     -1.61      2.401    55.70
-slow_cold_low_res 2    11.15     -3.21      2.223    55.38
-fast_hot_high_res 11   10.07     -5.51      2.737    31.24
+tt                8    12.13     -0.89      2.497    43.61
+slow_hot          11   11.94     -1.94      2.503    34.89
+slow_hot_high     11   12.59     -0.55      2.621    35.75
+fast_cold         3    12.10     -1.14      2.361    55.32
+slow_cold_low_res 3    11.90     -2.95      2.162    55.05
+fast_hot_high_res 11   11.85     -1.30      2.636    34.39
 ================= ==== ========= ========== ======== =========
 
-Gain and current meet their rows at every corner, gain by only 0.07 dB at fast_hot_high_res. IIP3 and the IF corner miss at the two hot corners at 1.08 V, slow_hot and fast_hot_high_res, as the transient runs outside the project had already shown. Both rows stay open on the pending list for the schematic, and the closure of those corners is the next step of the plan.
+Every row is met at every corner on the schematic. The least gain is 11.85 dB (fast_hot_high_res), the least IIP3 -2.95 dBm (slow_cold_low_res), the largest current 2.636 mA (fast_hot_high_res), and the IF corner spans 34.39 to 55.32 MHz. The block before the bleed sources (4a36395) read 10.07 to 11.94 dB, -5.96 to -1.54 dBm, up to 2.772 mA and 31.24 to 55.70 MHz, missing IIP3 and the IF corner at slow_hot and fast_hot_high_res. The runs of the next sections were made on that earlier block.
 
 The short supply reading
 ------------------------

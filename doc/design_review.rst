@@ -16,12 +16,12 @@ The plan was reviewed before design work. Each finding below has the case that b
      - At fast_cold and slow_cold_low_res the load is about 0.89 of typical and trim can leave gm 5 % low, so 8.0 to 8.7 mS with 2 to 3 dB of losses gives 8.9 to 9.9 dB against the 10 dB row.
      - high
      - The sizer solves gain at the bcs, -45 °C corners with gm 5 % low and every loss counted, and bleed, load and overdrive are solved together. The tt gain after losses must come out near 11.5 dB or more.
-     - ``make size``: the search sets the loads for 10.5 dB at the worst corner with gm 5 % low and every loss in ``doc/sizing.rst`` counted, and ``reports/sizing.csv`` holds the predicted gain at every corner. ``tests/test_size_model.py`` (gain just past the row with gm 5 % low, the worst corner in both orders, the model against the study). The conversion bench reads the schematic at every corner in signoff (10.07 dB at fast_hot_high_res, the least), and ``make predict`` holds the prediction against it. The extracted block waits for ``mixer:spec:gain``.
+     - ``make size``: the search sets the loads for 11 dB at the worst corner with the coupling capacitors' bottom plates, gm 5 % low and every loss in ``doc/sizing.rst`` counted, and ``reports/sizing.csv`` holds the predicted gain at every corner. ``tests/test_size_model.py`` (gain just past the row with gm 5 % low, the worst corner in both orders, the model against the study). The conversion bench reads the schematic at every corner in signoff (11.85 dB at fast_hot_high_res, the least), and ``make predict`` holds the prediction against it. The extracted block waits for ``mixer:spec:gain``.
    * - R2 current and stack at 85 °C
      - At slow_hot and fast_hot_high_res the constant-gm bias raises the current about 14 %, so 2.7 mA becomes 2.9 to 3.08 mA, and the stack needs 1.09 to 1.13 V against 1.08 V.
      - high
      - Current and stack are checked at every 85 °C corner with the load at wcs and the trim code of that corner. The tt current comes down to about 2.6 mA and the bleed fraction rises to about 0.58.
-     - ``make size``: current and stack margin at every corner of the specification with the load and the bias cell's trim code of that corner, in ``reports/sizing.csv``. The supply bench reads the schematic at every corner in signoff (2.772 mA at slow_hot_high, the most), and ``make predict`` holds the prediction against it. The stack margin is not yet held against ngspice (``dubsy:sizing``).
+     - ``make size``: current and stack margin at every corner of the specification with the load and the bias cell's trim code of that corner, in ``reports/sizing.csv``. The supply bench reads the schematic at every corner in signoff (2.636 mA at fast_hot_high_res, the most), and ``make predict`` holds the prediction against it. The stack margin is read on the block by the margins deck of ``study/closure`` (``doc/sizing.rst``) but is not in the prediction table (``dubsy:sizing``).
    * - R3 what the gm bench reads
      - At tt the doublet current divides between the on switch and the capacitance at the switch source, so the bench reads 0.83 to 0.90 of the doublet gm and a perfect part reads -10 to -17 %.
      - high
@@ -58,7 +58,7 @@ The plan was reviewed before design work. Each finding below has the case that b
      - The bias branch runs at about 25 uA with a reference near 2 kohm, the switch on-resistance is modelled at every corner, and only its change within one row is budgeted at half an LSB.
      - ``make size`` sizes the branch at 43 uA (tt) and prints the switch on-resistance change of every trim row in LSB against the half-LSB budget. The drawn cell waits for ``dubsy:cell:bias``.
 
-The review also found the IF corner budget closing only if the pole is centred near 43 MHz at tt with the switch and wiring capacitance counted. ``make size`` computes the IF corner at every corner of the specification from a network that holds the switch drains, the 30 fF of wiring on each IF node and the capacitors to ground, sets the differential capacitor first for 43 MHz at tt and then for equal margin at both ends of the window, and writes the predicted corner to ``reports/sizing.csv``. ``tests/test_size_model.py`` holds that model against the study's ngspice reading of point ``f8_chosen`` within 2 %. The ifband bench reads the schematic at every corner in signoff: 31.24 to 55.70 MHz, outside the window at slow_hot and fast_hot_high_res (``mixer:spec:if_corner/schematic``).
+The review also found the IF corner budget closing only if the pole is centred near 43 MHz at tt with the switch and wiring capacitance counted. ``make size`` computes the IF corner at every corner of the specification from a network that holds the switch drains, the 30 fF of wiring on each IF node and the capacitors to ground, sets the differential capacitor first for 43 MHz at tt and then for equal margin at both ends of the window, and writes the predicted corner to ``reports/sizing.csv``. ``tests/test_size_model.py`` holds that model against the study's ngspice reading of point ``f8_chosen`` within 2 %. The ifband bench reads the schematic at every corner in signoff: 34.39 to 55.32 MHz, inside the window but short of the 2 % margin that the target sheet asks at both ends (``dubsy:miss:if_corner_margin``).
 
 Second reading of the plan
 --------------------------
@@ -163,3 +163,93 @@ The folded core of the gain budget study (``doc/gain_budget.rst``, point ``f8_ch
      - medium
      - The replicas of the bias cell are sized for matching, and the mismatch bench also reads the least VDS less vdss of every tail and sink.
      - Not built yet: ``dubsy:cell:bias`` and ``mixer:spec:offset*``.
+
+Review of the bleed sources and the lower LO common mode
+--------------------------------------------------------
+
+The topology change of the closure work (``doc/gain_budget.rst``, closure of the hot, low-supply corners) was reviewed by a reader who saw only the requirement text of record and a description of the change with the runs on ideal bleed sources (l3, l4 and l6). The description gave the bleed as whole gate-line units, a main device under a cascode, 16 a side at 0.11 mA. The reader simulated nothing. The findings below are in the reader's order, with what the block as now sized does about each and the run or row that covers it. The runs are points of ``study/closure`` on the block of ``design/sizes.yaml`` (s2_sized: 8 single-device units a side, 0.055 mA), read at all six corners unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1 ideal sources
+     - The runs behind the change used ideal bleed sources, which have no drain capacitance, noise, mismatch or compliance limit.
+     - must cover
+     - Confirmed. The first block sized with real units lost 5 to 7 dB of IIP3 (-6.97 to -9.12 dBm) that ideal sources did not show (T3). The bleed is now single devices with their headroom in the sizer's stack margin, and the block was run with its real units.
+     - The four benches and the margins deck on s2_sized at six corners, and the probes x1 to x3. After extraction: ``mixer:spec:*`` rows of the extracted block.
+   * - T2 IF corner at the window's edge
+     - l6 reached 56.19 MHz against 56.25 MHz, and the bleed drain capacitance does not track rppd or cap_cmim.
+     - must cover
+     - The sizer counts the bleed's drain capacitance and output conductance in its IF network. s2_sized reads 34.39 to 55.32 MHz, inside the row but 1.65 and 1.90 % inside its ends against the 2 % asked. The bleed moves the IF corner by 1.1 to 1.2 % and spreads it by 0.1 % (``study/closure/if_spread.py``).
+     - ifband on s2_sized, the wiring points w1 to w5 (``doc/sizing.rst``), ``dubsy:miss:if_corner_margin``. The crossings that the reader named (rppd low, ff, 1.32 V and rppd high, ss, 1.08 V at both temperatures) are not run: ``dubsy:crossings``. Extracted: ``mixer:spec:if_corner``.
+   * - T3 bleed compliance
+     - The bleed's VSD is only the load drop, so the upward IF swing can push it out of saturation, which is a third-order source that ideal sources cannot show.
+     - must cover
+     - Confirmed, and it was the largest effect found: at a 0.27 V drop the cascoded unit sat -7 to +1 mV above vdss and IIP3 fell to -7 to -9 dBm, and a main device alone did no better at that drop (x3). The sizer now keeps VSD less vdss less the two-tone swing of one IF node at least 25 mV at every corner, and the search moved to a smaller bleed with a larger drop.
+     - Margins deck on s2_sized: the bleed's least VSD less vdss over 20 LO periods is 100 mV (slow_cold_low_res) to 172 mV, and IIP3 -0.55 to -2.95 dBm at six corners. The check at a second tone level (slope 3) is not run on s2_sized.
+   * - T4 bleed mismatch and offset
+     - Bleed mismatch goes into the output offset as a current times the load.
+     - must cover
+     - The block has half the bleed current on half the gate area that the reader assumed, so by the usual area law its bleed offset is about 0.7 of the reader's estimate of 10 to 12 mV (3 sigma). It was not simulated.
+     - Not built yet: ``mixer:spec:offset*`` (the mismatch bench must put mismatch on the bleed units).
+   * - T5 sink margin with LO ripple
+     - The lower locm leaves the sinks little VDS, and the switch-source node carries LO ripple, so the sinks may dip into triode on each LO cycle.
+     - must cover
+     - The margins deck reads the sink's least VDS less vdss over the LO period, ripple included: 45 mV at slow_hot and fast_hot_high_res, 57 to 89 mV elsewhere. The current fall from l4 to l6 (50 uA) is the sinks' lower VDS through their output conductance at L = 0.3 um, not triode, since their least margin stayed 69 mV or more in l6.
+     - Margins deck on s2_sized and l6. The cold crossings at 1.08 V are not run (``dubsy:crossings``). Mismatch on the sinks: ``mixer:spec:offset*``.
+   * - T6 bleed against the sinks' share
+     - The bleed and the sinks come from devices of different L, so their ratio drifts over corners and codes, and a bleed near the sinks' share would starve the loads.
+     - must cover
+     - The ratio of bleed to sink current of one IF node, from the sizer's model with the bias cell at every code, is 0.203 to 0.239 over six corners and all 16 codes, far from the 0.7 that the reader gave as a bound.
+     - ``study/closure/bleed_ratio.py`` (``bleed_ratio.txt``). Not held against ngspice at every code.
+   * - T7 start-up with more load on the gate line
+     - The bleed units add gate capacitance to the bias cell's gate line, which slows start-up.
+     - must cover
+     - The 16 main devices (80 um²) add about 11 % to the gate area on the gate line (50 units of 15 um²). The ramp bench runs the bias cell alone, so it does not see them yet.
+     - Not run: ``dubsy:cell:bias`` (start-up from a supply ramp with the loads on the gate line).
+   * - T8 the model with the bleed
+     - The sizer must count the bleed's output resistance in the load and its drain capacitance on each IF node to ground, not across the IF capacitor.
+     - must cover
+     - The core model puts both on each IF node to ground (``dubsy/size/core.py``, ``bleed_elements``).
+     - ``make predict`` (``reports/prediction.csv``) and ``study/closure/if_spread.py``: IF corner within 0.4 % of the bench at every corner.
+   * - T9 bleed noise
+     - The bleed's drain noise enters the IF nodes directly and may cost several dB of noise figure.
+     - should cover
+     - With 0.055 mA instead of 0.11 mA the bleed's gm is about half the reader's estimate. Not simulated.
+     - Not built yet: ``dubsy:noise_model``.
+   * - T10 supply rejection
+     - Above the frequency where pbias stops following vdd, supply ripple reaches the IF nodes through the bleed.
+     - should cover
+     - No requirement row holds it. Not run.
+     - Not run.
+   * - T11 LO ripple on pbias
+     - Ripple on the IF nodes couples through the bleed devices' gate-drain capacitance into pbias, which also sets the tails and sinks.
+     - should cover
+     - Part of it seen: on the first sized block, buffering the bleed gates from pbias (x1) gave 0.6 to 1.6 dB of IIP3 back. The single-device units have a quarter of the cascodes' gate-drain width. No decoupling capacitor is placed yet.
+     - x1 in ``study/closure/attempt_cascoded_bleed.txt``. Not run on s2_sized.
+   * - T12 layout
+     - The bleed units bring PMOS wells next to the quad and need matching, ties and the ring and shield check.
+     - should cover
+     - The loads cell is not drawn yet.
+     - ``dubsy:cell:loads``, ``dubsy:layout_check``, ``dubsy:own_rules``, ``dubsy:klayout_lvs``.
+   * - T13 locm level
+     - At a 0.04 V level locm rests almost wholly on the replica's VGS and moves with temperature and trim.
+     - note
+     - locm reads 0.517 to 0.661 V over the six corners in the margins deck.
+     - Margins deck on s2_sized (``locm_v`` in ``study/closure/results.csv``).
+   * - T14 IF common mode
+     - The IF common mode now depends on a current difference and moves more over the corners.
+     - note
+     - The IF node reads 0.647 to 0.988 V over the six corners (mean over the LO period).
+     - Margins deck on s2_sized (``if_mean_v``).
+   * - T15 planted faults
+     - The faults must still fail with the bleed present.
+     - note
+     - ``load_halved`` still halves the loads and must fail the gain row. The mirror and picker faults are not written yet.
+     - signoff's faults check (``load_halved``, ``iip3_log``); ``dubsy:fault:mirror_ratio``, ``dubsy:fault:picker_best``.

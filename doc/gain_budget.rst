@@ -152,6 +152,95 @@ Point ``a3_short_load`` is p5 with the load shortened from 13.35 um to 8.5 um. T
 
 Attempts 2 and 3 together with more quad current (``a23_lo70_bleed70``: LO 0.7 V, bleed 0.7 of the tail, loads of 1.34 kohm) reached -4.7 to -6.4 dBm with the worst gain at 9.63 dB (fast_hot_high_res). That was the best stacked point.
 
+Closure of the hot, low-supply corners
+--------------------------------------
+
+The block that the first search sized (``sizes`` of a227782) met every row at four corners but missed IIP3 and the IF corner at slow_hot and fast_hot_high_res, and held the gain there by 0.07 dB. We changed the core in two ways, and the search of ``make size`` now sizes the changed core.
+
+The change
+~~~~~~~~~~
+
+**Bleed sources.** Each IF node gets a PMOS current source from vdd that carries part of the sinks' DC current past its load. The sources are main devices of the bias cell's gate-line units (5 um, ng 2, L = 1 um), repeated as separate instances in ``dubsy_loads`` with their gates on the bias cell's gate line, which is now a port (``pbias``) of ``dubsy_bias`` and ``dubsy_loads``. The load then drops less for the same length, so the search can buy gain with a longer load or switch headroom with a lower drop. The bleed current flows on through the switches into the sinks, so the supply current is still the tails, the sinks and the bias cell.
+
+**Lower LO common mode.** The rppd level under the locm replica goes from 0.16 V to 0.04 V, which moves locm down by about 120 mV at every corner (0.52 to 0.66 V). The switch sources follow the LO common mode, so the on switch keeps its VDS at the LO peak while the sinks give up part of theirs.
+
+The search of ``make size`` tries three bleed shares (0.25, 0.35 and 0.45 of the sink current) and two locm levels (0.04 and 0.1 V) on every K and tail current, and took a bleed of 0.055 mA a node (8 units) with the 0.04 V level, a 15.98 um load and a 22.35 um IF capacitor.
+
+Why the hot corners lost
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The points below ran the project's four benches and a margins deck (``study/closure/margins.sp``: least VDS less vdss of each device over 20 LO periods) on variants of the rendered block, with the sizer's trim codes. The figures are in ``study/closure/results.csv`` and come from ``python study/closure/closure.py POINT`` (points in ``study/closure/points.toml``).
+
+================== ================================ ====== ====== ====== ========= =========
+point              change from the block            gain   IIP3   IF     switch    sink
+                                                    (dB)   (dBm)  (MHz)  margin    margin
+                                                                         (mV)      (mV)
+================== ================================ ====== ====== ====== ========= =========
+c0_block           none, at slow_hot                10.48  -5.96  32.58  -46       147
+c0_block           none, at fast_hot_high_res       10.07  -5.51  31.24  -71       148
+c1_locm_low        locm 60 mV lower, fhhr           10.89  -4.26  34.18  -2        107
+c2_loads_high      loads on their own 1.32 V, fhhr  11.49  -1.33  35.44  145       166
+================== ================================ ====== ====== ====== ========= =========
+
+The switch-source node holds about 240 fF and swings only about 70 mV over the LO period, so the on switch sees the whole LO swing on its gate, while its drain sits a full load drop below the 1.08 V supply. At 85 °C it enters triode at the LO peak (margin -46 and -71 mV). Lifting the loads alone to 1.32 V gave back 1.0 to 1.4 dB of gain, 4 dB of IIP3 and 3 to 4 MHz of IF corner, so the loss is the switches' headroom at the LO peak and not the transconductor. The IF corner fell with it because a switch in triode loads the IF node, which the sizer's model now counts (``doc/sizing.rst``).
+
+Attempts
+~~~~~~~~
+
+Every attempt ran at all six corners of the specification on the schematic. The first four used an ideal current source from vdd into each IF node in place of the bleed devices, and scaled the loads and the IF capacitor of the rendered block by hand.
+
+=================== ====================================================== ====== ============== ============= ======
+point               change                                                 worst  IIP3           IF corner     idd
+                                                                           gain   (dBm)          (MHz)         max
+                                                                           (dB)                                (mA)
+=================== ====================================================== ====== ============== ============= ======
+c0_block            the block of a227782 (issue figures at fc, sclr)       10.07  -5.96 to -1.54 31.24 to 55.71 2.77
+l1_locm_law         locm falls 0.708 V/V with the supply below 1.32 V,     11.56  -3.89 to -1.63 34.69 to 54.76 2.77
+                    loads 8 % longer, IF capacitor area 6 % smaller
+l3_bleed_110        ideal 110 uA bleed, loads x1.2, IF area x0.8           12.47  -3.37 to -1.03 35.17 to 57.05 2.78
+l4_bleed_130        ideal 130 uA bleed, loads x1.3, IF area x0.75          13.03  -3.29 to -1.04 34.38 to 55.82 2.78
+l6_bleed_locm_lower l4 with locm 120 mV lower                              13.17  -3.43 to -1.09 35.41 to 56.19 2.73
+first sized         make size with cascoded bleed units (0.110 mA a node,  12.24  -9.12 to -6.97 35.22 to 54.48 2.67
+                    16 units), locm level 0.04 V, loads 15.42 um
+s2_sized            make size with single-device bleed (0.055 mA a node,   11.85  -2.95 to -0.55 34.39 to 55.32 2.64
+                    8 units), locm level 0.04 V, loads 15.98 um
+=================== ====================================================== ====== ============== ============= ======
+
+l1 showed that a locm that follows the supply closes the rows but leaves the sinks 25 mV at the hot corners, which mismatch would eat. The ideal bleed points l3 to l6 showed that a bleed buys gain and switch headroom together, but the IF spread (1.59 to 1.62 to 1) then sits at the edge of the window's 1.67. l6 was the first point that met every row with the margins asked below, on ideal sources.
+
+The first sized block, with the bleed built from whole gate-line units (a main device under a cascode, as every branch of the bias cell has), lost 5 to 7 dB of IIP3 at every corner. Four probes at tt, slow_cold_low_res and fast_hot_high_res separated the cause (``study/closure/attempt_cascoded_bleed.txt``):
+
+==================== ============================================================ ==================
+probe                change from the first sized block                            IIP3 (dBm)
+==================== ============================================================ ==================
+first sized          none; the cascode keeps -7 to +1 mV above vdss               -7.91, -9.12, -6.97
+x1_bleed_buffered    bleed gates driven from pbias through an ideal buffer        -6.33, -7.63, -5.50
+x2_bleed_ideal       bleed devices replaced by an ideal 107 uA                    -1.26, -3.15, -1.00
+x3_bleed_single      main devices alone, no cascode, at the same drop             -7.70, -8.79, -6.88
+==================== ============================================================ ==================
+
+The bleed devices themselves were the cause. At a 0.27 V drop neither the cascoded unit nor a main device alone stays in saturation over the IF swing of the two-tone bench, about 85 mV a node at -30 dBm a tone, and a source near triode is a strong cubic conductance on the IF node. What the bleed picks up and returns to the bias cell through its gate line costs another 0.6 to 1.6 dB (x1 against the first). The sizer now holds each bleed source's VSD less its vdss less that IF swing to the stack margin of 25 mV, with the swing taken from its own gain prediction at each corner, and the bleed unit is the main device alone, which needs less VSD than the stacked pair. The search then moved to a quarter of the sink current, and s2_sized, the block of ``design/sizes.yaml``, keeps its bleed 100 to 172 mV above vdss without the swing.
+
+The chosen block against the margins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The search asks for these margins on the schematic at every corner (``margins`` in ``targets/mixer.yaml``): gain 1.0 dB above its row plus what the coupling capacitors' bottom plates cost, IIP3 0.5 dB above its row, the IF corner 2 % inside the window at both ends, and core plus bias current 0.15 mA under its row. The plates are the Metal5 bottom plates of the two 55.3 um coupling capacitors, 27.9 fF each on the switch sources from the kit's Magic extraction figures (``dubsy/plates.py``), and point w0_plates adds them to the schematic.
+
+================== ====== ====== ====== ====== ====== ====== ====== ======
+corner             gain   gain   plate  IIP3   IF     idd    switch bleed
+                   (dB)   plates cost   (dBm)  (MHz)  (mA)   margin margin
+                          (dB)   (dB)                        (mV)   (mV)
+================== ====== ====== ====== ====== ====== ====== ====== ======
+tt                 12.13  11.79  0.34   -0.89  43.61  2.497  327    140
+slow_hot           11.94  11.56  0.38   -1.94  34.89  2.503  170    153
+slow_hot_high      12.59  12.22  0.37   -0.55  35.75  2.621  383    167
+fast_cold          12.10  11.78  0.32   -1.14  55.32  2.361  509    119
+slow_cold_low_res  11.90  11.57  0.33   -2.95  55.05  2.162  311    100
+fast_hot_high_res  11.85  11.48  0.37   -1.30  34.39  2.636  139    172
+================== ====== ====== ====== ====== ====== ====== ====== ======
+
+Gain holds its margin at every corner, by 0.48 dB at fast_hot_high_res (11.85 against 10 + 1.0 + 0.37 dB), IIP3 by 1.55 dB at slow_cold_low_res, and current by 0.21 mA at fast_hot_high_res. The IF corner meets its row but not the whole margin. It sits 1.65 % inside the window's top at fast_cold (55.32 against 56.25 MHz, 55.125 MHz with the margin) and 1.90 % inside its bottom at fast_hot_high_res (34.39 against 33.75 MHz, 34.425 MHz with the margin). Its spread, 1.609 to 1, is larger than the 1.601 that the two margins leave, and rppd and cap_cmim alone take 1.49 of it (``doc/sizing.rst``), so no IF capacitor meets both ends. That shortfall is the listed miss ``dubsy:miss:if_corner_margin``.
+
 Earlier points
 --------------
 

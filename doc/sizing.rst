@@ -16,8 +16,8 @@ key                          value                 used for
 supply                       1.2 V, 10 %           corner supplies
 current.budget, .bias        3 mA, 0.4 mA          the current row, and the part held for the bias
                                                    cell during the search
-gain.minimum, .aim           10 dB, 10.5 dB        the gain row, and the gain the load is set for at
-                                                   the worst corner with gm 5 % low
+gain.minimum, .aim           10 dB, 11 dB          the gain row, and the gain the load is set for at
+                                                   the worst corner with the plates and gm 5 % low
 iip3.minimum                 -5 dBm                the IIP3 row
 if_corner                    45 MHz, 25 %, 43 MHz  the IF window, and the first aim at tt
 trim                         4 bits, 15 %, 5 %     ladder bits, ladder reach, gm window
@@ -25,6 +25,8 @@ lo, rf                       2.1 GHz, 0.3 V;       LO drive a leg, tones, source
                              2.09 GHz, 50 ohm
 wiring                       30 fF, 30 fF          on each switch-source node and each IF node
                                                    (review cases F4 and F6)
+margins                      1 dB, 0.5 dB, 2 %,    asked above the gain (with the plates), IIP3,
+                             0.15 mA               IF window and current rows on the schematic
 corners                      tt ss ff, typ bcs     the corner set
                              wcs, 1.08 to 1.32 V,
                              -45 to 85 °C
@@ -48,7 +50,11 @@ Gain with every loss counted
 
 The doublet's gm at zero input comes from a static sweep of the four devices in the tables, with each tail at the current of its mirror at its own VDS (review case F1). The rest is a small-signal network of the whole core at 2.09 GHz, built from the tables' gm, gmb, gds and capacitances at each device's operating point: the 25 ohm source legs, the doublet and its tail nodes, the fold PMOS with its sense resistors, the coupling capacitors, the sinks, the four switches, the 30 fF of wiring on each switch source and the loads with the IF capacitors. The tables carry no source junction, so each device's drain junction stands in for it.
 
-The LO is treated as quasi-static. At 25 phases over half an LO period the switch pair is solved from the tables for its common source voltage, the network is solved at 2.09 GHz with the switches at that phase, and the differential current into the IF nodes is taken. Its first Fourier coefficient over the LO period, halved, is the IF current per volt of source EMF. An ideal square-wave commutation gives (2/pi) gm there, so this one number counts the fold division, the coupling capacitor, the division at the switch sources (design review R3), and incomplete switching at a corner where the LO overdrive is small (R1). The IF current times the IF impedance at 10 MHz, from the same network with the LO frozen, is the conversion gain. The search sets the loads for the gain aim at the worst corner with gm 5 % low, that is 0.45 dB below the prediction.
+The LO runs in the model. The switch-source node holds about 240 fF (the coupling capacitor in series with the fold node, the sink, two switches, wiring and the bottom plate), so it cannot follow the LO: it swings only about 70 mV over a period, and the on switch sees the whole LO swing on its gate. The model finds that periodic trajectory with backward Euler on a 240-step grid over one LO period, with the pair current from the sink at its own VDS, and solves the IF level together with it, so the sink current is the period average (12 to 15 % above its value at the crossing). Each switch's conductance over the period then enters a conversion matrix at the switch-source node, with the even LO sidebands up to the eighth on either side of the RF, and the IF current per volt of source EMF comes out of that matrix. It counts the fold division, the coupling capacitor, the division at the switch sources (design review R3), incomplete switching (R1) and the on switch near triode at the LO peak, which cost the hot corners their gain.
+
+The quad also loads the IF port while it switches: its odd sidebands, seen from the IF nodes, are a linear periodically varying conductance. The IF impedance at 10 MHz is therefore taken with the LO running, which read 1392 ohm at tt and 1311 ohm at slow_hot against 1624 and 1713 ohm with the LO frozen, and this was the 1 to 2.5 dB by which the first model overstated the gain. The IF current times that impedance is the conversion gain.
+
+The coupling capacitors' Metal5 bottom plates are not in the kit's cap_cmim model, but extraction will see them on the switch sources. The sizer reads the plate's area and perimeter capacitance from the kit's Magic extraction rules (``dubsy/plates.py``, 7.136 aF/um² and 27.527 aF/um, the first style), 27.9 fF for a 55.3 um capacitor, and predicts the gain with them as well (``gain_plates_db``). The search sets the loads for the gain aim at the worst corner on that figure with gm 5 % low, that is 0.45 dB below it.
 
 The transconductance bench
 --------------------------
@@ -82,24 +88,24 @@ Each K from 3 to 8 is swept at every corner of the specification at the same zer
 IF corner
 ---------
 
-The IF corner is the -3 dB frequency of the IF impedance of the same network with the LO frozen, relative to 1 MHz. It counts the switch drains, which couple the capacitance at the switch sources onto the IF nodes (the more so when the on switch is near triode), the 30 fF of wiring on each IF node, and the two small capacitors from the IF nodes to ground that the study added against the LO ripple. The differential capacitor is first set for the target sheet's 43 MHz at tt and then for the same ratio of margin at both ends of the window over the six corners.
+The IF corner is the -3 dB frequency of the IF impedance of the same network with the LO frozen at its peak, relative to 1 MHz, as the ifband bench reads it. It counts the loads at the corner's rppd and temperature, the IF capacitors at its cap_cmim, the bleed sources' drain capacitance and output conductance on each IF node, and the switch drains, which couple the capacitance at the switch sources, through the on switch and the coupling capacitors, onto the IF nodes (the more so when the on switch is near triode). The differential capacitor is set on the schematic, first for the target sheet's 43 MHz at tt and then for the same ratio of margin at both ends of the window over the six corners, because the IF margin covers the wiring.
 
 Current and stack
 -----------------
 
-The supply current is two tails, two sinks and the bias cell, each tail and sink at its own VDS on the nbias line of the bias cell. The stack margin is the least VDS above 2/(gm/ID) over the tails, the doublet, the fold PMOS and the sinks, and of the switches at the LO crossing, where the pair steers as a differential pair. The search asks for 25 mV at every corner.
+The supply current is two tails, two sinks and the bias cell, each tail and sink at its own VDS on the nbias line of the bias cell. The bleed current is part of the sinks' current, so it adds nothing. The stack margin is the least VDS above 2/(gm/ID) over the tails, the doublet, the fold PMOS, the sinks over the LO period, the switches at the LO crossing, where the pair steers as a differential pair, and the on switch over the LO period. For the bleed sources it is their VSD above 2/(gm/ID) less the IF swing of one node at the two-tone bench's level (both tones in phase at -30 dBm, the predicted gain times the source EMF, about 85 mV), because a bleed source that leaves saturation over that swing cost the first sized block 5 to 7 dB of IIP3 (``doc/gain_budget.rst``). The search asks for 25 mV at every corner.
 
 The bias cell
 -------------
 
-The bias cell is a beta-multiplier whose wide device is two doublet unit fingers at the doublet's density and length (R8), on a 4-bit rppd ladder (a high trim bit shorts its segment, so a higher code lowers the resistance and raises gm). A cascode with its gate on rfcm holds the wide device's drain, and every PMOS unit has its own cascode, because the drain-induced barrier lowering of the 0.13 um device moved the replica gm by ±8 % over 1.08 to 1.32 V without them. The branch runs at 43 uA at tt (the wide device is two unit fingers at the doublet's density) with 141 mV between the two gate voltages (case S2 asked for more than the bare cell's 42 mV) and a 3.27 kohm reference at code 8. That is more current than the plan's 25 uA, and the ladder switches still change by at most 0.27 LSB within a row. A 1 mV offset on the wide device moves the replica gm by 0.67 %, so a threshold sigma near 9 mV for devices of this area would give the replica about 6 % of gm at one sigma, more than the ±5 % row holds at three sigma. That is an estimate, not a run, and the mismatch runs of the bias cell wait for ``dubsy:cell:bias``. The nbias device sits under a cascode of doublet fingers so that it runs at about the tails' VDS. rfcm and locm are one-finger replicas of a doublet unit and of a quad finger standing on rppd resistors that carry mirrored currents. A start-up device kicks the gate line while the loop sits at zero current and carries under 10 nA once started. Supply ramps from 0 V in 10 us on the cell as sized for the core of point ``f8_chosen``, run while the cell was built and not kept, showed the kick device conduct (1.3 uA peak at tt, 2.0 uA at ss, -45 °C, 1.08 V) and release, but at the three 85 °C corners leakage starts the loop before the kick device reaches 1 % of the branch current, so a start-up bench that asks to see the kick at every corner (review case S1) needs its criterion restated for the hot corners.
+The bias cell is a beta-multiplier whose wide device is two doublet unit fingers at the doublet's density and length (R8), on a 4-bit rppd ladder (a high trim bit shorts its segment, so a higher code lowers the resistance and raises gm). A cascode with its gate on rfcm holds the wide device's drain, and every PMOS unit has its own cascode, because the drain-induced barrier lowering of the 0.13 um device moved the replica gm by ±8 % over 1.08 to 1.32 V without them. The branch runs at 35.6 uA at tt (the wide device is two unit fingers at the doublet's density) with 132 mV between the two gate voltages (case S2 asked for more than the bare cell's 42 mV) and a 3.70 kohm reference at code 8. That is more current than the plan's 25 uA, and the ladder switches still change by at most 0.28 LSB within a row. A 1 mV offset on the wide device moves the replica gm by 0.82 %, so a threshold sigma near 9 mV for devices of this area would give the replica about 7 % of gm at one sigma, more than the ±5 % row holds at three sigma. That is an estimate, not a run, and the mismatch runs of the bias cell wait for ``dubsy:cell:bias``. The nbias device sits under a cascode of doublet fingers so that it runs at about the tails' VDS. The bleed sources of the core are main devices of the same gate-line units, so their count (8 a side for 55 uA) is set here from the current that one main device carries into an IF node at the core's drop. rfcm and locm are one-finger replicas of a doublet unit and of a quad finger standing on rppd resistors that carry mirrored currents. A start-up device kicks the gate line while the loop sits at zero current and carries under 10 nA once started. Supply ramps from 0 V in 10 us on the cell as sized for the core of point ``f8_chosen``, run while the cell was built and not kept, showed the kick device conduct (1.3 uA peak at tt, 2.0 uA at ss, -45 °C, 1.08 V) and release, but at the three 85 °C corners leakage starts the loop before the kick device reaches 1 % of the branch current, so a start-up bench that asks to see the kick at every corner (review case S1) needs its criterion restated for the hot corners.
 
 For each trim row (cornerMOSlv against cornerRES) the bias picks the code whose worst replica gm error over -45, 27 and 85 °C and 1.08, 1.2 and 1.32 V is smallest, and ``make size`` prints the residual over those nine points and the change of the trim switches' on-resistance within the row in LSB against the half-LSB budget (R9). The predicted figures of each corner use its row's code. The trim step of a later issue will pick the codes with the transconductance bench on the whole block instead.
 
 The search
 ----------
 
-The search tries three ratios K, four tail currents, two sink currents and two quad widths, 48 candidates in all. For each, the coupling capacitor is sized so that its reactance is 9 % of the switch-source impedance at tt, the IF capacitor and the load are set as above, and every figure is predicted at the six corners with an ideal servo that holds the doublet gm at its tt value (the study's stand-in for the bias cell). A candidate must meet the gain aim with gm 5 % low, the IIP3 row, the current budget with the bias part added, the stack margin and the IF window at every corner. Among those that do, the one with the largest smallest margin is taken, with 1 dB, 1 MHz, 0.2 mA and 25 mV weighed alike. When none does, the tool stops and names the row that binds on the candidate that came closest, with its figure and corner. A current budget below the smallest core of the search stops it at once. The bias cell is then sized for the chosen core, and the figures of ``reports/sizing.csv`` come from the real bias cell at each corner's trim code.
+The search tries the ratios K next to the best doublet intercept (K = 7 and 8 for the committed sizes, since 9 is outside the sweep), three tail currents (0.8, 0.85 and 0.9 mA), one sink current (0.22 mA) and one quad width (eight fingers of 2.5 um), three bleed shares (0.25, 0.35 and 0.45 of the sink current) and two locm levels (0.04 and 0.1 V), 36 candidates in all. For each, the coupling capacitor is sized with its own bottom plate so that its reactance is 9 % of the switch-source impedance at tt, the IF capacitor and the load are set as above, and every figure is predicted on the schematic at the six corners with an ideal servo that holds the doublet gm at its tt value (the study's stand-in for the bias cell). A candidate must meet, at every corner, the gain with the plates 1.0 dB above its row, IIP3 0.5 dB above its row, current 0.15 mA under the budget with the bias part added, the IF corner 2 % inside the window at both ends (the target sheet's margins) and the stack margin. Among those that do, the one with the largest smallest margin is taken, with 1 dB, 1 MHz, 0.2 mA and 25 mV weighed alike. When none does, the tool takes the candidate with the largest smallest margin among those that meet every row itself, prints each margin that falls short with its figure (``MARGIN SHORT``), and goes on. When no candidate meets the rows, it stops and names the row that binds on the candidate that came closest, with its figure and corner. A current budget below the smallest core of the search stops it at once. The bias cell is then sized for the chosen core, and the figures of ``reports/sizing.csv`` come from the real bias cell at each corner's trim code.
 
 Run time
 --------
@@ -124,56 +130,83 @@ command                                             code    cores wall time
 
 Each time is from ``time`` on this 8-core machine with the tables already built. The bias cell is sized after the search, in one process, and took 16 s of the 40 s on eight cores when it was timed apart with the committed core sizes.
 
+The closure work made each candidate about four times dearer (the LO-running trajectory, the conversion matrix and a second solve with the plates at every corner). The search gained the bleed share and the locm level but lost a tail current, a sink current and a quad width, so it tries 36 candidates against 48 before. On this machine with nothing else running, ``make size`` (the sizer and the bias cell) took 121 s on eight cores and 355 s under ``taskset -c 0,1``, timed with ``/usr/bin/time`` on the sizes of ``design/sizes.yaml`` as committed, which came out byte-identical in both runs.
+
 The sized core
 --------------
 
-The figures below come from the run of ``make size`` whose outputs are committed (``reports/sizing.csv``, ``design/sizes.yaml``). The search kept K = 6, 0.90 mA tails and 0.22 mA sinks at its tt design point, a 20 um quad in eight fingers, loads of rppd 2 um x 13.06 um, a 24.81 um IF capacitor and 45.6 um coupling capacitors. The gm target is 3.866 mS. The doublet sweep gave its worst-corner intercept at the same gm as -3.3, -1.8, 0.0, +2.5, +1.1 and -0.3 dBm for K = 3 to 8, and the search tried K = 5, 6 and 7.
+The figures below come from the run of ``make size`` whose outputs are committed (``reports/sizing.csv``, ``design/sizes.yaml``). The search kept K = 7, 0.85 mA tails and 0.22 mA sinks at its tt design point, a bleed of 0.055 mA a node (8 units a side), the 0.04 V locm level, a 20 um quad in eight fingers, loads of rppd 2 um x 15.98 um, a 22.35 um IF capacitor and 55.3 um coupling capacitors. The gm target is 3.823 mS. The doublet sweep gave its worst-corner intercept at the same gm as -3.1, -1.9, -1.0, -0.4, -0.1 and +0.2 dBm for K = 3 to 8, and the search tried K = 7 and 8. No candidate met every margin, and the one taken falls short of the IF margin at both ends (``doc/gain_budget.rst``).
 
-================= ==== ========= ========= ======== ========= ======== ======== ===========
-corner            code gain (dB) IIP3      idd (mA) IF corner bench gm quad     stack (mV)
-                                 (dBm)              (MHz)     (mS)     (mA)
-================= ==== ========= ========= ======== ========= ======== ======== ===========
-tt                8    11.71     -3.25     2.546    43.89     3.866    0.229    55 (tail)
-slow_hot          11   11.89     -2.82     2.568    34.90     3.685    0.231    48 (tail)
-slow_hot_high     11   12.36     -2.40     2.709    35.96     3.828    0.243    69 (tail)
-fast_cold         2    10.96     -4.34     2.332    55.44     3.856    0.210    54 (tail)
-slow_cold_low_res 2    10.94     -4.30     2.158    55.25     3.842    0.196    30 (tail)
-fast_hot_high_res 11   11.87     -1.82     2.672    34.22     3.726    0.239    62 (tail)
-================= ==== ========= ========= ======== ========= ======== ======== ===========
+================= ==== ====== ====== ====== ====== ======= ========== ========= ========
+corner            code gain   gain   IIP3   idd    IF      stack      bleed     bench gm
+                       (dB)   plates (dBm)  (mA)   corner  (mV)       margin    (mS)
+                              (dB)                 (MHz)              (mV)
+================= ==== ====== ====== ====== ====== ======= ========== ========= ========
+tt                8    12.36  12.03  3.32   2.492  43.73   56 (tail)  98        3.823
+slow_hot          11   12.18  11.82  1.44   2.494  35.01   49 (tail)  108       3.598
+slow_hot_high     11   12.83  12.47  1.26   2.619  35.85   68 (tail)  117       3.723
+fast_cold         3    12.32  12.02  3.58   2.366  55.40   58 (tail)  81        3.984
+slow_cold_low_res 3    12.12  11.79  -2.47  2.145  55.23   31 (tail)  61        3.928
+fast_hot_high_res 11   12.07  11.71  -0.02  2.626  34.48   65 (tail)  130       3.640
+================= ==== ====== ====== ====== ====== ======= ========== ========= ========
 
-Every binding row is predicted met at every corner: worst gain 10.94 dB (slow_cold_low_res), worst IIP3 -4.34 dBm (fast_cold), largest current 2.709 mA (slow_hot_high, with 0.29 mA of bias cell), IF corner 34.22 to 55.44 MHz and the thinnest stack margin 30 mV on the tails at slow_cold_low_res. The quad column is the switch current of each side, which in the folded core is the sink current rather than a tail current less a bleed.
+The bleed margin is the bleed's VSD above 2/(gm/ID) less the two-tone IF swing of one node (80 to 88 mV). The columns ``gain_wired_db``, ``iip3_wired_dbm`` and ``if_corner_wired_mhz`` of ``reports/sizing.csv`` add the plates and the target sheet's 30 fF on each switch source and IF node: 11.32 dB of gain at the worst corner and 33.88 to 54.26 MHz of IF corner.
 
 The model against ngspice
 -------------------------
 
-The rendered block itself, with its own bias cell at code 8, has one ngspice run so far: the .op of ``tests/test_netlist.py`` at tt, 27 °C and 1.2 V. It drew 2.545 mA with 0.9065 mA in each tail, 0.2291 mA in each sink, rfcm at 0.7099 V and locm at 0.7211 V, against 2.546 mA, 0.9069 mA, 0.2293 mA, 0.7097 V and 0.7210 V in the sizer's tt line. Its tails sat at 0.164 V against a vdss of 0.132 V.
+Before the benches existed, the model was held against the study's ngspice runs of point ``f8_chosen`` (study deck, stand-in bias with its servo, no wiring capacitance), and ``tests/test_size_model.py`` still checks that point at tt within 1 dB of gain, 2 dB of IIP3, 2 % of IF corner and 5 % of tail current. With the LO running in the model it reads 11.37 against 11.15 dB, 43.74 against 43.63 MHz and 0.895 against 0.876 mA. Three of its figures now miss and are listed: IIP3 (+0.67 against -2.47 dBm, ``dubsy:miss:sizing_study_iip3``), and the quad current and the current through the coupling capacitors (``dubsy:miss:sizing_study_quad_current`` and ``dubsy:miss:sizing_study_fold_current``), which the model now reports with the LO running, while the study read them with the LO at locm and at its peak.
 
-The model was held against the study's ngspice runs of point ``f8_chosen`` (study deck, stand-in bias with its servo, no wiring capacitance), at the same sizes, the same servo target and the study's own rfcm and locm at each corner. ``tests/test_size_model.py`` checks the tt column within 1 dB, 2 dB, 2 %, 5 % and 5 %, and the tail VDS within 10 mV.
+The mechanism of the loss at 1.08 V and 85 °C was found on the rendered block (``doc/gain_budget.rst``) and put into the model: the on switch near triode at the LO peak, the LO-averaged sink current and the quad's loading of the IF port. The model then read the committed benches of the block before this change within 0.21 to 0.58 dB of gain, 0.5 % of current and 1.0 to 1.5 % of IF corner at all six corners, where the earlier model had missed by up to 1.8 dB and 9.6 %.
 
-================= ============= ============= ============= =========== ===========
-corner            gain (dB)     IIP3 (dBm)    IF (MHz)      tail (mA)   coupling
-                  model / spice model / spice model / spice model/spice current (mS)
-================= ============= ============= ============= =========== ===========
-tt                11.42 / 11.15 -2.94 / -2.47 43.92 / 43.63 0.895/0.876 4.81 / 4.98
-slow_hot          11.78 / 11.16 -3.09 / -3.79 35.49 / 34.94 0.936/0.922 4.67 / 4.86
-slow_hot_high     11.75 / 11.71 -3.36 / -2.14 36.05 / 35.81 0.931/0.945 4.62 / 4.93
-fast_cold         10.68 / 10.90 -4.71 / -2.67 55.28 / 55.00 0.801/0.802 4.80 / 5.08
-slow_cold_low_res 10.72 / 10.76 -4.39 / -3.99 55.12 / 54.78 0.748/0.740 4.84 / 5.06
-fast_hot_high_res 11.75 / 11.01 -3.39 / -3.63 35.13 / 34.40 0.969/0.963 4.65 / 4.86
-================= ============= ============= ============= =========== ===========
+The margins deck of ``study/closure`` reads the least VDS less vdss of each device over 20 LO periods on the block. Against the model's margins (2/(gm/ID) for the knee): the on switch at the LO peak reads 139 to 509 mV on the bench against 172 to 535 mV, and the bleed, without the swing, 100 to 172 mV against 142 to 210 mV, so the model's knee estimate is 36 to 45 mV optimistic on the bleed, as it is on the tails (``dubsy:miss:sizing_stack_estimate``).
 
-The IF corner holds within 2.1 % and the tail current within 2.6 %, and the current through the coupling capacitors reads 3 to 6 % low. The gain is 0.2 dB low to 0.7 dB high, most high at the hot 1.08 V corners, and the IIP3 spreads from 2.0 dB low (fast_cold) to 0.7 dB high (slow_hot).
+Room for extraction
+-------------------
 
-Two parts of the model miss their own comparison at tt, and both stay in ``tests/test_size_model.py`` as listed misses. The doublet term reads 6.1 dBm where the study's static sweep of its replica, at the same tail level, read 3.1 dBm (``dubsy:miss:sizing_doublet_intercept``). The doublet cancels most of each device's cubic term, and what is left is read from tables with a 20 mV VGS step and linear interpolation, which is coarse for a third derivative. The stack estimate 2/(gm/ID) puts the tail knee at 0.109 V where the model itself reports a vdss of 0.132 V (``dubsy:miss:sizing_stack_estimate``), so the tail and sink margins of ``reports/sizing.csv`` are about 20 mV better than the model's vdss would give.
+The schematic has no wiring and no bottom plates. The table below is the cost of each, read with the project's conversion, two-tone and ifband decks on the rendered block with capacitance to ground added on both nodes of a pair (``study/closure``, points w0 to w5). w0 adds the coupling capacitors' bottom plates (27.9 fF on each switch source), a known part of the layout that the sizer counts, and the other rows add each node's budget on top of w0.
 
-The sized core was then run on the same study deck as point ``s1_sized`` (``study/gain_budget/points_folded.toml``), with the sizer's 30 fF of wiring and the mirror ratio set for its tt current. That run took its loads from an earlier ``make size`` (13.1 um, before the rppd width figure was corrected), 0.3 % longer than the committed 13.06 um. That run is not the sized block: its bias is the study's stand-in, whose tails carry 4 to 8 % more than the sizer's bias cell at the hot corners and whose locm differs by up to 60 mV. It read 11.48, 11.18, 12.03, 11.32, 11.17 and 10.87 dB, IIP3 of -1.84, -5.09, -1.52, -1.66, -3.30 and -5.16 dBm, and IF corners of 43.39, 34.00, 35.67, 54.81, 54.51 and 33.03 MHz at the six corners in the order of the table above. At slow_hot and fast_hot_high_res the IIP3 misses the -5 dBm row and at fast_hot_high_res the IF corner misses 33.75 MHz, where the sizer predicts -2.82 and -1.82 dBm and 34.22 MHz. The model misses a loss at 1.08 V and 85 °C, where the switches sit closest to triode at the LO peak (a mean switch VDS of 0.27 to 0.29 V in that run, against 0.40 to 0.60 V at the other corners). This is the listed miss ``dubsy:miss:sizing_hot_corners``, and the benches on the block with its own bias cell (``make predict``) will settle it. One attempt at the missing loss was made and not kept: the swing term taken from the whole network, with the LPTV conversion recomputed with the IF nodes displaced by ±50 mV, moved the IIP3 of ``f8_chosen`` by no more than 0.2 dB at any corner, so the loss is not the output swing as the model describes it.
+================================= ================ ================ =============== ==================
+added on each node of the pair    gain (dB)        IIP3 (dB)        IF corner (%)   worst gain, IF
+                                  sh / fhhr / sclr sh / fhhr / sclr sh / fhhr / fc  (dB, MHz)
+================================= ================ ================ =============== ==================
+plates, 27.9 fF on sp, sn (w0)    -0.38/-0.37/-0.33 +0.17/+0.19/+0.19 -0.1/-0.1/-0.1 11.48, 34.35
+25 fF on the fold nodes (w1)      -0.35/-0.35/-0.32 +0.19/+0.21/+0.20  0.0/ 0.0/ 0.0 11.13, 34.36
+30 fF on the switch sources (w2)  -0.40/-0.40/-0.36 +0.22/+0.23/+0.23 -0.1/-0.1/-0.1 11.08, 34.32
+30 fF on the IF nodes (w3)         0.00/ 0.00/ 0.00 +0.04/+0.07/+0.04 -1.6/-1.5/-1.9 11.48, 33.83
+30 fF on the tail drains (w4)     +0.10/+0.10/+0.11 -0.15/-0.19/-0.16  0.0/ 0.0/ 0.0 11.58, 34.36
+all four budgets (w5)             -0.64/-0.64/-0.57 +0.31/+0.33/+0.32 -1.6/-1.6/-2.0 10.84, 33.80
+================================= ================ ================ =============== ==================
+
+Each wiring row is the change against w0, at slow_hot (sh), fast_hot_high_res (fhhr) and slow_cold_low_res (sclr) for gain and IIP3, and at slow_hot, fast_hot_high_res and fast_cold (fc) for the IF corner, the two ends of the window. The plates row is against the schematic. These are the wiring budget that the layouts of the doublet, the loads and the whole block will be held to: 25 fF on each fold node, 30 fF on each switch source, IF node and tail drain. With the plates and all four budgets the block keeps 0.84 dB of gain above its row at fast_hot_high_res and its IF corner 0.15 % inside the window's bottom (33.80 against 33.75 MHz), so the IF capacitor will be set again from the extracted block. Capacitance on the tail drains raises the gain slightly and lowers IIP3, because it shunts the doublet's common-mode tail node, which returns part of its cubic term.
+
+The IF corner's spread by cause
+-------------------------------
+
+``study/closure/if_spread.py`` splits the sizer's IF corner at each corner into factors against an RC pole of the loads and IF capacitors at tt: the rppd corner, the loads' temperature coefficient, the cap_cmim corner, the bleed sources on the IF nodes, and the rest, which is the path through the on switch and the coupling capacitors. The model's figure is within 0.4 % of the ifband reading at every corner (``study/closure/if_spread.txt``).
+
+================= ====== =========== ======== ====== ============ ======= =======
+corner            rppd   temperature cap_cmim bleed  switch path  model   bench
+                                                                  (MHz)   (MHz)
+================= ====== =========== ======== ====== ============ ======= =======
+tt                1.000  1.000       1.000    0.988  0.936        43.73   43.61
+slow_hot          0.910  0.990       0.910    0.989  0.913        35.01   34.89
+slow_hot_high     0.910  0.990       0.910    0.989  0.935        35.85   35.75
+fast_cold         1.109  1.009       1.111    0.988  0.955        55.40   55.32
+slow_cold_low_res 1.109  1.009       1.111    0.989  0.951        55.23   55.05
+fast_hot_high_res 0.910  0.990       0.910    0.989  0.900        34.48   34.39
+spread            1.218  1.019       1.221    1.001  1.061        1.607   1.609
+================= ====== =========== ======== ====== ============ ======= =======
+
+Every corner of the specification moves cornerRES and cornerCAP together, so rppd and cap_cmim multiply to 1.49 of the spread, and the switch path adds 1.06 because the on switch loads the IF node most at 1.08 V and 85 °C. The window allows 1.67, and 1.60 with the 2 % margin at both ends, so the passives and the switch path leave no room for the margin whatever the IF capacitor is.
 
 Limits of the model
 -------------------
 
-- The switching is quasi-static: the capacitance at the switch sources is charged through the switch conductance of each LO phase, but the LO edge itself is not simulated, so the slew of the switch-source node at the fold (review case F6) is only partly counted.
+- The switch-source trajectory is solved with the LO running, but the conversion matrix takes each switch's small-signal conductance along it, so the large-signal slew of that node at the LO edge (review case F6) is counted only through the trajectory.
+- The IIP3 terms do not hold on the block: the sizer is 3.4 to 4.7 dB optimistic at tt, slow_hot and fast_cold and within 1.8 dB elsewhere. The bleed's own distortion, which cost the first sized block 5 to 7 dB, enters the model only as a headroom margin.
 - The division term freezes the LO at its peak, so the crossing, where the sinks sit closest to their knee, adds nothing to it.
-- The stack margin uses 2/(gm/ID) for the knee, which reads about 20 mV below the model's vdss on the tails and sinks.
+- The stack margin uses 2/(gm/ID) for the knee, which reads about 20 mV below the model's vdss on the tails and sinks and 36 to 45 mV below ngspice's vdss on the bleed.
 - The tables carry no source junction and are swept on 2.5 um fingers, which every device of the sized core uses. The sweep's per-device parts are counted once a device group, not once a finger.
 - The noise figure is the paper's expression, not the quasi-static noise bench.
 
@@ -198,24 +231,18 @@ The prediction table
 
 ``make predict`` runs ``signoff run`` and then ``python -m dubsy.predict``, which reads the predicted figures of ``reports/sizing.csv`` and the schematic readings that the run left in ``build/signoff/mixer/spec/values.csv``, and writes ``reports/prediction.csv`` with the difference and the tolerance of every figure at every corner. A relative difference is taken against the measured figure. A difference past its tolerance is printed as a miss, and the step still exits zero. A missing corner, figure or file, or a garbled number, stops it. The cases are in ``tests/test_predict.py``.
 
-The committed table comes from the signoff run of 4a36395 (``doc/benches.rst``), with the sizer's trim codes:
+The committed table comes from the signoff run of ``make predict`` on the sizes of this section, with the sizer's trim codes:
 
 ================= ============== ============== ============== ==============
 corner            gain (dB)      current (mA)   IIP3 (dBm)     IF corner (MHz)
                   model / bench  model / bench  model / bench  model / bench
 ================= ============== ============== ============== ==============
-tt                11.71 / 11.49  2.546 / 2.614  -3.25 / -1.83  43.89 / 43.86
-slow_hot          11.89 / 10.48  2.568 / 2.639  -2.83 / -5.96  34.90 / 32.58
-slow_hot_high     12.36 / 11.94  2.709 / 2.772  -2.40 / -1.54  35.96 / 35.89
-fast_cold         10.96 / 11.33  2.332 / 2.401  -4.34 / -1.61  55.44 / 55.70
-slow_cold_low_res 10.94 / 11.15  2.158 / 2.223  -4.30 / -3.21  55.25 / 55.38
-fast_hot_high_res 11.87 / 10.07  2.672 / 2.737  -1.82 / -5.51  34.22 / 31.24
+tt                12.36 / 12.13  2.492 / 2.497  3.32 / -0.89   43.73 / 43.61
+slow_hot          12.18 / 11.94  2.494 / 2.503  1.44 / -1.94   35.01 / 34.89
+slow_hot_high     12.83 / 12.59  2.619 / 2.621  1.26 / -0.55   35.85 / 35.75
+fast_cold         12.32 / 12.10  2.366 / 2.361  3.58 / -1.14   55.40 / 55.32
+slow_cold_low_res 12.12 / 11.90  2.145 / 2.162  -2.47 / -2.95  55.23 / 55.05
+fast_hot_high_res 12.07 / 11.85  2.626 / 2.636  -0.02 / -1.30  34.48 / 34.39
 ================= ============== ============== ============== ==============
 
-Seventeen of the 24 figures hold their tolerance. The current reads 2.3 to 2.9 % above the model at every corner. The seven misses are listed in ``signoff/pending``:
-
-- gain at slow_hot (+1.41 dB) and fast_hot_high_res (+1.80 dB), against ±1.0 dB (``dubsy:miss:prediction_gain``),
-- IIP3 at slow_hot (+3.14 dB), fast_hot_high_res (+3.69 dB) and fast_cold (-2.73 dB), against ±2.0 dB (``dubsy:miss:prediction_iip3``),
-- IF corner at slow_hot (+7.1 %) and fast_hot_high_res (+9.6 %), against ±3 % (``dubsy:miss:prediction_if_corner``).
-
-Every miss but one is at the two corners at 1.08 V and 85 °C, where the model is optimistic in all three figures, as the study deck had shown (``dubsy:miss:sizing_hot_corners``). At fast_cold the model is 2.7 dB pessimistic in IIP3. The gm bench prediction (``bench_gm_ms``) and the stack margin are not held against ngspice yet.
+Twenty-one of the 24 figures hold their tolerance. Gain reads 0.22 to 0.24 dB high, current within 0.8 % and IF corner within 0.34 % at every corner, so the hot corners no longer stand apart. IIP3 misses at tt (+4.21 dB), slow_hot (+3.37 dB) and fast_cold (+4.72 dB), against ±2.0 dB (``dubsy:miss:prediction_iip3``), and slow_hot keeps ``dubsy:miss:sizing_hot_corners`` open for that figure alone. The gm bench prediction (``bench_gm_ms``) is not held against ngspice yet.

@@ -497,19 +497,11 @@ class Core:
         current, _, _ = self.if_current(op, 0.0, frequency, drive="gate")
         return abs(current)
 
-    def conversion(self, op, rf_hz, if_offset=0.0, trajectory=None):
-        """IF current per volt of source EMF, from the conversion matrix of the switch-source node.
-
-        The switches are time-varying conductances along the large-signal trajectory of their source
-        node. Everything else on that node is a linear admittance, taken at each sideband rf + k lo
-        (k even, because the node moves at twice the LO). The node's sideband voltages are solved
-        together, and the IF current is the LO's odd harmonics of the pair's difference applied to them.
-        The RF and LO frequencies are close, so the node's capacitance does not settle within an LO
-        phase, which a phase-by-phase solution of the network at the RF would assume.
-        """
+    def _switch_spectra(self, op, if_offset, trajectory, what):
+        """Both switches of a pair along the source trajectory, and the LO harmonics of their conductances."""
         d = self.design
         if op.get("trajectory") is None:
-            raise SizingError(f"{self.corner.name}: the conversion needs the LO running")
+            raise SizingError(f"{self.corner.name}: {what} needs the LO running")
         steps = TRAJECTORY_STEPS
         phases = np.arange(steps) * 2 * math.pi / steps
         source = op["trajectory"] if trajectory is None else trajectory
@@ -522,6 +514,20 @@ class Core:
         pair = np.fft.fft(first + second) / steps
         difference = np.fft.fft(first - second) / steps
         switch_caps = float(np.mean(on["cgs"] + on["csb"] + off["cgs"] + off["csb"]))
+        return on, off, pair, difference, switch_caps
+
+    def conversion(self, op, rf_hz, if_offset=0.0, trajectory=None):
+        """IF current per volt of source EMF, from the conversion matrix of the switch-source node.
+
+        The switches are time-varying conductances along the large-signal trajectory of their source
+        node. Everything else on that node is a linear admittance, taken at each sideband rf + k lo
+        (k even, because the node moves at twice the LO). The node's sideband voltages are solved
+        together, and the IF current is the LO's odd harmonics of the pair's difference applied to them.
+        The RF and LO frequencies are close, so the node's capacitance does not settle within an LO
+        phase, which a phase-by-phase solution of the network at the RF would assume.
+        """
+        on, off, pair, difference, switch_caps = self._switch_spectra(op, if_offset, trajectory, "the conversion")
+        steps = TRAJECTORY_STEPS
 
         orders = list(range(-SIDEBANDS, SIDEBANDS + 1, 2))
         matrix = np.zeros((len(orders), len(orders)), complex)
@@ -545,23 +551,11 @@ class Core:
         the IF port, most at the crossing and with a switch in triode. The switch-source voltage has odd
         LO sidebands here, because the two IF nodes swing in opposite senses.
         """
-        d = self.design
-        if op.get("trajectory") is None:
-            raise SizingError(f"{self.corner.name}: the running IF impedance needs the LO running")
+        on, off, pair, difference, switch_caps = self._switch_spectra(op, if_offset, trajectory,
+                                                                      "the running IF impedance")
         steps = TRAJECTORY_STEPS
-        phases = np.arange(steps) * 2 * math.pi / steps
-        source = op["trajectory"] if trajectory is None else trajectory
-        on = self.switch.small_signal(np.maximum(op["locm"] + d.lo_amplitude * np.cos(phases) - source, 0.0),
-                                      op["if_node"] + if_offset / 2 - source, source)
-        off = self.switch.small_signal(np.maximum(op["locm"] - d.lo_amplitude * np.cos(phases) - source, 0.0),
-                                       op["if_node"] - if_offset / 2 - source, source)
-        first = on["gm"] + on["gmb"] + on["gds"]
-        second = off["gm"] + off["gmb"] + off["gds"]
-        pair = np.fft.fft(first + second) / steps
-        difference = np.fft.fft(first - second) / steps
         drive = np.fft.fft((on["gds"] - off["gds"]) / 2) / steps
         outputs = np.fft.fft(on["gds"] + off["gds"]) / steps
-        switch_caps = float(np.mean(on["cgs"] + on["csb"] + off["cgs"] + off["csb"]))
 
         orders = list(range(-SIDEBANDS - 1, SIDEBANDS + 2, 2))
         matrix = np.zeros((len(orders), len(orders)), complex)
