@@ -231,7 +231,7 @@ The topology change of the closure work (``doc/gain_budget.rst``, closure of the
    * - T11 LO ripple on pbias
      - Ripple on the IF nodes couples through the bleed devices' gate-drain capacitance into pbias, which also sets the tails and sinks.
      - should cover
-     - Part of it seen: on the first sized block, buffering the bleed gates from pbias (x1) gave 0.6 to 1.6 dB of IIP3 back. The single-device units have a quarter of the cascodes' gate-drain width. No decoupling capacitor is placed yet.
+     - Part of it seen: on the first sized block, buffering the bleed gates from pbias gave 1.5 to 1.6 dB of IIP3 back with the cascoded units (x1) and 0.6 dB with main devices alone (x4). The block's units are main devices alone, with a quarter of the cascodes' gate-drain width. No decoupling capacitor is placed yet.
      - x1 in ``study/closure/attempt_cascoded_bleed.txt``. Not run on s2_sized.
    * - T12 layout
      - The bleed units bring PMOS wells next to the quad and need matching, ties and the ring and shield check.

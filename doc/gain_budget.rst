@@ -206,7 +206,7 @@ s2_sized            make size with single-device bleed (0.055 mA a node,   11.85
                     8 units), locm level 0.04 V, loads 15.98 um
 =================== ====================================================== ====== ============== ============= ======
 
-l1 showed that a locm that follows the supply closes the rows but leaves the sinks 25 mV at the hot corners, which mismatch would eat. The ideal bleed points l3 to l6 showed that a bleed buys gain and switch headroom together, but the IF spread (1.59 to 1.62 to 1) then sits at the edge of the window's 1.67. l6 was the first point that met every row with the margins asked below, on ideal sources.
+l1 showed that a locm that follows the supply closes the rows but leaves the sinks 25 to 27 mV above vdss at slow_hot, slow_cold_low_res and fast_hot_high_res, which mismatch would eat. The ideal bleed points l3 to l6 showed that a bleed buys gain and switch headroom together, but the IF spread (1.59 to 1.62 to 1) then sits at the edge of the window's 1.67. l6 was the first point that met every row and every margin asked below but the IF corner's at the window's top (56.19 MHz), on ideal sources.
 
 The first sized block, with the bleed built from whole gate-line units (a main device under a cascode, as every branch of the bias cell has), lost 5 to 7 dB of IIP3 at every corner. Four probes at tt, slow_cold_low_res and fast_hot_high_res separated the cause (``study/closure/attempt_cascoded_bleed.txt``):
 
@@ -219,7 +219,7 @@ x2_bleed_ideal       bleed devices replaced by an ideal 107 uA                  
 x3_bleed_single      main devices alone, no cascode, at the same drop             -7.70, -8.79, -6.88
 ==================== ============================================================ ==================
 
-The bleed devices themselves were the cause. At a 0.27 V drop neither the cascoded unit nor a main device alone stays in saturation over the IF swing of the two-tone bench, about 85 mV a node at -30 dBm a tone, and a source near triode is a strong cubic conductance on the IF node. What the bleed picks up and returns to the bias cell through its gate line costs another 0.6 to 1.6 dB (x1 against the first). The sizer now holds each bleed source's VSD less its vdss less that IF swing to the stack margin of 25 mV, with the swing taken from its own gain prediction at each corner, and the bleed unit is the main device alone, which needs less VSD than the stacked pair. The search then moved to a quarter of the sink current, and s2_sized, the block of ``design/sizes.yaml``, keeps its bleed 100 to 172 mV above vdss without the swing.
+The bleed devices themselves were the cause. At a 0.27 V drop neither the cascoded unit nor a main device alone stays in saturation over the IF swing of the two-tone bench, about 85 mV a node at -30 dBm a tone, and a source near triode is a strong cubic conductance on the IF node. What the bleed picks up and returns to the bias cell through its gate line costs another 1.5 to 1.6 dB with the cascoded units (x1 against the first) and 0.6 dB with main devices alone (x4_bleed_single_buffered against x3). The sizer now holds each bleed source's VSD less its vdss less that IF swing to the stack margin of 25 mV, with the swing taken from its own gain prediction at each corner, and the bleed unit is the main device alone, which needs less VSD than the stacked pair. The search then moved to a quarter of the sink current, and s2_sized, the block of ``design/sizes.yaml``, keeps its bleed 100 to 172 mV above vdss without the swing.
 
 The chosen block against the margins
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -240,6 +240,8 @@ fast_hot_high_res  11.85  11.48  0.37   -1.30  34.39  2.636  139    172
 ================== ====== ====== ====== ====== ====== ====== ====== ======
 
 Gain holds its margin at every corner, by 0.48 dB at fast_hot_high_res (11.85 against 10 + 1.0 + 0.37 dB), IIP3 by 1.55 dB at slow_cold_low_res, and current by 0.21 mA at fast_hot_high_res. The IF corner meets its row but not the whole margin. It sits 1.65 % inside the window's top at fast_cold (55.32 against 56.25 MHz, 55.125 MHz with the margin) and 1.90 % inside its bottom at fast_hot_high_res (34.39 against 33.75 MHz, 34.425 MHz with the margin). Its spread, 1.609 to 1, is larger than the 1.601 that the two margins leave, and rppd and cap_cmim alone take 1.49 of it (``doc/sizing.rst``), so no IF capacitor meets both ends. That shortfall is the listed miss ``dubsy:miss:if_corner_margin``.
+
+The closure runs are schematic runs at the six corners of the specification with the sizer's trim codes. They were not run on an extracted netlist, at the crossings of the specification's ranges, with mismatch, at a second two-tone level on the chosen block, or for noise and supply rejection, and the start-up of the bias cell with the bleed sources on its gate line was not run either (``doc/design_review.rst``, review of the bleed sources).
 
 Earlier points
 --------------
