@@ -189,22 +189,22 @@ Attempts
 
 Every attempt ran at all six corners of the specification on the schematic. The first four used an ideal current source from vdd into each IF node in place of the bleed devices, and scaled the loads and the IF capacitor of the rendered block by hand.
 
-=================== ====================================================== ====== ============== ============= ======
-point               change                                                 worst  IIP3           IF corner     idd
-                                                                           gain   (dBm)          (MHz)         max
-                                                                           (dB)                                (mA)
-=================== ====================================================== ====== ============== ============= ======
-c0_block            the block of a227782 (issue figures at fc, sclr)       10.07  -5.96 to -1.54 31.24 to 55.71 2.77
-l1_locm_law         locm falls 0.708 V/V with the supply below 1.32 V,     11.56  -3.89 to -1.63 34.69 to 54.76 2.77
+=================== ===================================================== ===== ============== ============== ====
+point               change                                                worst IIP3           IF corner      idd
+                                                                          gain  (dBm)          (MHz)          max
+                                                                          (dB)                                (mA)
+=================== ===================================================== ===== ============== ============== ====
+c0_block            the block of a227782 (issue figures at fc, sclr)      10.07 -5.96 to -1.54 31.24 to 55.71 2.77
+l1_locm_law         locm falls 0.708 V/V with the supply below 1.32 V,    11.56 -3.89 to -1.63 34.69 to 54.76 2.77
                     loads 8 % longer, IF capacitor area 6 % smaller
-l3_bleed_110        ideal 110 uA bleed, loads x1.2, IF area x0.8           12.47  -3.37 to -1.03 35.17 to 57.05 2.78
-l4_bleed_130        ideal 130 uA bleed, loads x1.3, IF area x0.75          13.03  -3.29 to -1.04 34.38 to 55.82 2.78
-l6_bleed_locm_lower l4 with locm 120 mV lower                              13.17  -3.43 to -1.09 35.41 to 56.19 2.73
-first sized         make size with cascoded bleed units (0.110 mA a node,  12.24  -9.12 to -6.97 35.22 to 54.48 2.67
+l3_bleed_110        ideal 110 uA bleed, loads x1.2, IF area x0.8          12.47 -3.37 to -1.03 35.17 to 57.05 2.78
+l4_bleed_130        ideal 130 uA bleed, loads x1.3, IF area x0.75         13.03 -3.29 to -1.04 34.38 to 55.82 2.78
+l6_bleed_locm_lower l4 with locm 120 mV lower                             13.17 -3.43 to -1.09 35.41 to 56.19 2.73
+first sized         make size with cascoded bleed units (0.110 mA a node, 12.24 -9.12 to -6.97 35.22 to 54.48 2.67
                     16 units), locm level 0.04 V, loads 15.42 um
-s2_sized            make size with single-device bleed (0.055 mA a node,   11.85  -2.95 to -0.55 34.39 to 55.32 2.64
+s2_sized            make size with single-device bleed (0.055 mA a node,  11.85 -2.95 to -0.55 34.39 to 55.32 2.64
                     8 units), locm level 0.04 V, loads 15.98 um
-=================== ====================================================== ====== ============== ============= ======
+=================== ===================================================== ===== ============== ============== ====
 
 l1 showed that a locm that follows the supply closes the rows but leaves the sinks 25 to 27 mV above vdss at slow_hot, slow_cold_low_res and fast_hot_high_res, which mismatch would eat. The ideal bleed points l3 to l6 showed that a bleed buys gain and switch headroom together, but the IF spread (1.59 to 1.62 to 1) then sits at the edge of the window's 1.67. l6 was the first point that met every row and every margin asked below but the IF corner's at the window's top (56.19 MHz), on ideal sources.
 

@@ -166,17 +166,17 @@ Room for extraction
 
 The schematic has no wiring and no bottom plates. The table below is the cost of each, read with the project's conversion, two-tone and ifband decks on the rendered block with capacitance to ground added on both nodes of a pair (``study/closure``, points w0 to w5). w0 adds the coupling capacitors' bottom plates (27.9 fF on each switch source), a known part of the layout that the sizer counts, and the other rows add each node's budget on top of w0.
 
-================================= ================ ================ =============== ==================
-added on each node of the pair    gain (dB)        IIP3 (dB)        IF corner (%)   worst gain, IF
-                                  sh / fhhr / sclr sh / fhhr / sclr sh / fhhr / fc  (dB, MHz)
-================================= ================ ================ =============== ==================
-plates, 27.9 fF on sp, sn (w0)    -0.38/-0.37/-0.33 +0.17/+0.19/+0.19 -0.1/-0.1/-0.1 11.48, 34.35
-25 fF on the fold nodes (w1)      -0.35/-0.35/-0.32 +0.19/+0.21/+0.20  0.0/ 0.0/ 0.0 11.13, 34.36
-30 fF on the switch sources (w2)  -0.40/-0.40/-0.36 +0.22/+0.23/+0.23 -0.1/-0.1/-0.1 11.08, 34.32
-30 fF on the IF nodes (w3)         0.00/ 0.00/ 0.00 +0.04/+0.07/+0.04 -1.6/-1.5/-1.9 11.48, 33.83
-30 fF on the tail drains (w4)     +0.10/+0.10/+0.11 -0.15/-0.19/-0.16  0.0/ 0.0/ 0.0 11.58, 34.36
-all four budgets (w5)             -0.64/-0.64/-0.57 +0.31/+0.33/+0.32 -1.6/-1.6/-2.0 10.84, 33.80
-================================= ================ ================ =============== ==================
+===================================== ===================== ===================== ================== ==============
+added on each node of the pair        gain (dB)             IIP3 (dB)             IF corner (%)      worst gain, IF
+                                      sh / fhhr / sclr      sh / fhhr / sclr      sh / fhhr / fc     (dB, MHz)
+===================================== ===================== ===================== ================== ==============
+plates, 27.9 fF on sp, sn (w0)        -0.38 / -0.37 / -0.33 +0.17 / +0.19 / +0.19 -0.1 / -0.1 / -0.1 11.48, 34.35
+25 fF on the fold nodes (w1)          -0.35 / -0.35 / -0.32 +0.19 / +0.21 / +0.20 0.0 / 0.0 / 0.0    11.13, 34.36
+30 fF on sp, sn, the sink drains (w2) -0.40 / -0.40 / -0.36 +0.22 / +0.23 / +0.23 -0.1 / -0.1 / -0.1 11.08, 34.32
+30 fF on the IF nodes (w3)            0.00 / 0.00 / 0.00    +0.04 / +0.07 / +0.04 -1.6 / -1.5 / -1.9 11.48, 33.83
+30 fF on the tail drains (w4)         +0.10 / +0.10 / +0.11 -0.15 / -0.19 / -0.16 0.0 / 0.0 / 0.0    11.58, 34.36
+all four budgets (w5)                 -0.64 / -0.64 / -0.57 +0.31 / +0.33 / +0.32 -1.6 / -1.6 / -2.0 10.84, 33.80
+===================================== ===================== ===================== ================== ==============
 
 Each wiring row is the change against w0, at slow_hot (sh), fast_hot_high_res (fhhr) and slow_cold_low_res (sclr) for gain and IIP3, and at slow_hot, fast_hot_high_res and fast_cold (fc) for the IF corner, the two ends of the window. The plates row is against the schematic. These are the wiring budget that the layouts of the doublet, the loads and the whole block will be held to: 25 fF on each fold node, 30 fF on each switch source, IF node and tail drain. With the plates and all four budgets the block keeps 0.84 dB of gain above its row at fast_hot_high_res and its IF corner 0.15 % inside the window's bottom (33.80 against 33.75 MHz), so the IF capacitor will be set again from the extracted block. Capacitance on the tail drains raises the gain slightly and lowers IIP3, because it shunts the doublet's common-mode tail node, which returns part of its cubic term.
 
