@@ -239,7 +239,7 @@ slow_cold_low_res  11.90  11.57  0.33   -2.95  55.05  2.162  311    100
 fast_hot_high_res  11.85  11.48  0.37   -1.30  34.39  2.636  139    172
 ================== ====== ====== ====== ====== ====== ====== ====== ======
 
-Gain holds its margin at every corner, by 0.48 dB at fast_hot_high_res (11.85 against 10 + 1.0 + 0.37 dB), IIP3 by 1.55 dB at slow_cold_low_res, and current by 0.21 mA at fast_hot_high_res. The IF corner meets its row but not the whole margin. It sits 1.65 % inside the window's top at fast_cold (55.32 against 56.25 MHz, 55.125 MHz with the margin) and 1.90 % inside its bottom at fast_hot_high_res (34.39 against 33.75 MHz, 34.425 MHz with the margin). Its spread, 1.609 to 1, is larger than the 1.601 that the two margins leave, and rppd and cap_cmim alone take 1.49 of it (``doc/sizing.rst``), so no IF capacitor meets both ends. That shortfall is the listed miss ``dubsy:miss:if_corner_margin``.
+On the benches gain holds its margin at every corner, by 0.48 dB at fast_hot_high_res (11.85 against 10 + 1.0 + 0.37 dB, and still 0.03 dB with gm 5 % low), while the search's own reading with its stand-in bias lies 0.005 dB short (``dubsy:miss:sizing_gain_margin``), IIP3 by 1.55 dB at slow_cold_low_res, and current by 0.21 mA at fast_hot_high_res. The IF corner meets its row but not the whole margin. It sits 1.65 % inside the window's top at fast_cold (55.32 against 56.25 MHz, 55.125 MHz with the margin) and 1.90 % inside its bottom at fast_hot_high_res (34.39 against 33.75 MHz, 34.425 MHz with the margin). Its spread, 1.609 to 1, is larger than the 1.601 that the two margins leave, and rppd and cap_cmim alone take 1.49 of it (``doc/sizing.rst``), so no IF capacitor meets both ends. That shortfall is the listed miss ``dubsy:miss:if_corner_margin``.
 
 The closure runs are schematic runs at the six corners of the specification with the sizer's trim codes. They were not run on an extracted netlist, at the crossings of the specification's ranges, with mismatch, at a second two-tone level on the chosen block, or for noise and supply rejection, and the start-up of the bias cell with the bleed sources on its gate line was not run either (``doc/design_review.rst``, review of the bleed sources).
 

@@ -135,7 +135,7 @@ The closure work made each candidate about four times dearer (the LO-running tra
 The sized core
 --------------
 
-The figures below come from the run of ``make size`` whose outputs are committed (``reports/sizing.csv``, ``design/sizes.yaml``). The search kept K = 7, 0.85 mA tails and 0.22 mA sinks at its tt design point, a bleed of 0.055 mA a node (8 units a side), the 0.04 V locm level, a 20 um quad in eight fingers, loads of rppd 2 um x 15.98 um, a 22.35 um IF capacitor and 55.3 um coupling capacitors. The gm target is 3.823 mS. The doublet sweep gave its worst-corner intercept at the same gm as -3.1, -1.9, -1.0, -0.4, -0.1 and +0.2 dBm for K = 3 to 8, and the search tried K = 7 and 8. No candidate met every margin, and the one taken falls short of the IF margin at both ends (``doc/gain_budget.rst``).
+The figures below come from the run of ``make size`` whose outputs are committed (``reports/sizing.csv``, ``design/sizes.yaml``). The search kept K = 7, 0.85 mA tails and 0.22 mA sinks at its tt design point, a bleed of 0.055 mA a node (8 units a side), the 0.04 V locm level, a 20 um quad in eight fingers, loads of rppd 2 um x 15.98 um, a 22.35 um IF capacitor and 55.3 um coupling capacitors. The gm target is 3.823 mS. The doublet sweep gave its worst-corner intercept at the same gm as -3.1, -1.9, -1.0, -0.4, -0.1 and +0.2 dBm for K = 3 to 8, and the search tried K = 7 and 8. No candidate met every margin. The one taken falls short of the IF margin at both ends (``doc/gain_budget.rst``), and in the search's own reading, with the stand-in bias, its gain with the plates and gm 5 % low lies 0.005 dB under the 11 dB bound, because the sheet's gain aim equals that bound. The benches hold it: 11.48 dB with the plates at fast_hot_high_res, 11.03 dB with gm 5 % low (``dubsy:miss:sizing_gain_margin``).
 
 ================= ==== ====== ====== ====== ====== ======= ========== ========= ========
 corner            code gain   gain   IIP3   idd    IF      stack      bleed     bench gm

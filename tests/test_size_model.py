@@ -151,7 +151,7 @@ def solver():
 @pytest.mark.parametrize("gains, corner", [((11.0, 10.2), "second"), ((10.2, 11.0), "first")])
 def test_worst_gain_is_the_lower_in_either_order(solver, gains, corner):
     margins = solver.margins(candidate(gains, (0.0, 0.0)))
-    assert margins["gain"] == pytest.approx(10.2 - 11.0)
+    assert margins["gain"] == pytest.approx(10.2 + solve.GM_LOW_DB - 11.0)
     message = solver.binding([(candidate(gains, (0.0, 0.0)), margins)])
     assert f"at {corner} " in message and "gain binds" in message
 
@@ -165,9 +165,10 @@ def test_worst_iip3_names_its_corner_in_either_order(solver, iip3s, corner):
 
 
 def test_gain_just_below_the_row_binds(solver):
-    # the 10 dB row and the sheet's 1 dB margin, read with the plates
-    margins = solver.margins(candidate((10.99, 12.0), (0.0, 0.0)))
-    assert margins["gain"] < 0 < solver.margins(candidate((11.01, 12.0), (0.0, 0.0)))["gain"]
+    # the 10 dB row and the sheet's 1 dB margin, read with the plates: 11.44 dB less 0.45 dB for gm 5 % low
+    # lands just under 11 dB
+    margins = solver.margins(candidate((11.44, 12.0), (0.0, 0.0)))
+    assert margins["gain"] < 0 < solver.margins(candidate((11.46, 12.0), (0.0, 0.0)))["gain"]
 
 
 # each bound from targets/mixer.yaml with its margin: 10 + 1 dB, -5 + 0.5 dBm, 3 - 0.15 mA,
@@ -182,7 +183,8 @@ def test_gain_just_below_the_row_binds(solver):
 ])
 @pytest.mark.parametrize("step", [1e-3, -1e-3], ids=["above", "below"])
 def test_every_bound_just_either_side(solver, name, key, bound, lowest, step):
-    figures = {key: bound + step}
+    # the gain is read with gm 5 % low, so its figure sits that much above the bound
+    figures = {key: bound + step - (solve.GM_LOW_DB if name == "gain" else 0.0)}
     gains = (figures.pop("gain_plates_db", 12.0),) * 2
     iip3s = (figures.pop("iip3_dbm", 0.0),) * 2
     margin = solver.margins(candidate(gains, iip3s, **figures))[name]

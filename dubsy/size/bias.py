@@ -508,9 +508,6 @@ class Cell:
         def output(name, node):
             return units[name] * mirror.current(node)
 
-        def bleed(node):
-            return units.get("bleed", 0) * mirror.main_current(node)
-
         vsg = mirror.vsg
 
         narrow_width = design.narrow_um * 1e-6
@@ -552,7 +549,8 @@ class Cell:
             "rfcm": rfcm, "rfcm_a": rfcm_a, "rfcm_level": rfcm_level,
             "locm": locm, "locm_a": locm_a, "locm_level": locm_level,
             "resistance": resistance, "switched": switched, "source": source, "drain": drain, "output": output,
-            "bleed_a": bleed(vdd - core.bleed_drop_v), "bleed": bleed,
+            "bleed_a": units.get("bleed", 0) * mirror.main_current(vdd - core.bleed_drop_v),
+            "bleed_unit": mirror.main_current,
         }
 
     def loop_current(self, corner, code):
@@ -1014,8 +1012,7 @@ def _size(core, corners, models, choices, trim_bits, trim_reach, rfcm_level_v):
         raise BiasError("no nbias device size gives the tail current")
     _, units["nbias"], design.nbias_fingers, design.nbias_cascode_fingers = min(candidates)
     # bleed sources: main devices of the gate line's units, as many as carry the core's bleed current
-    units["bleed"] = 1
-    per_unit = nodes["bleed"](float(NOMINAL["vdd"]) - core.bleed_drop_v)
+    per_unit = nodes["bleed_unit"](float(NOMINAL["vdd"]) - core.bleed_drop_v)
     units["bleed"] = max(1, round(core.bleed_current_a / per_unit))
     cell._points.clear()
 

@@ -516,6 +516,25 @@ class Core:
         switch_caps = float(np.mean(on["cgs"] + on["csb"] + off["cgs"] + off["csb"]))
         return on, off, pair, difference, switch_caps
 
+    def _sideband_matrix(self, op, frequency, orders, pair, switch_caps):
+        """Admittance of the switch-source node between its LO sidebands frequency + k lo, k in orders: the
+        linear part at each sideband on the diagonal, the switch pair's conductance harmonics across."""
+        steps = TRAJECTORY_STEPS
+        matrix = np.zeros((len(orders), len(orders)), complex)
+        for row, order in enumerate(orders):
+            sideband = frequency + order * self.lo_hz
+            matrix[row, row] += (self.source_admittance(op, sideband, "differential")
+                                 + 1j * 2 * math.pi * sideband * switch_caps)
+            for column, other in enumerate(orders):
+                matrix[row, column] += pair[(order - other) % steps]
+        return matrix
+
+    def voltage_gain(self, op, rf_hz, if_offset=0.0, trajectory=None):
+        """Conversion voltage gain: the IF current per volt of source EMF into the running IF impedance."""
+        if_hz = abs(self.lo_hz - rf_hz)
+        return (self.conversion(op, rf_hz, if_offset=if_offset, trajectory=trajectory)[0]
+                * abs(self.running_if_impedance(op, if_hz, if_offset=if_offset, trajectory=trajectory)))
+
     def conversion(self, op, rf_hz, if_offset=0.0, trajectory=None):
         """IF current per volt of source EMF, from the conversion matrix of the switch-source node.
 
@@ -526,17 +545,10 @@ class Core:
         The RF and LO frequencies are close, so the node's capacitance does not settle within an LO
         phase, which a phase-by-phase solution of the network at the RF would assume.
         """
-        on, off, pair, difference, switch_caps = self._switch_spectra(op, if_offset, trajectory, "the conversion")
+        _, _, pair, difference, switch_caps = self._switch_spectra(op, if_offset, trajectory, "the conversion")
         steps = TRAJECTORY_STEPS
-
         orders = list(range(-SIDEBANDS, SIDEBANDS + 1, 2))
-        matrix = np.zeros((len(orders), len(orders)), complex)
-        for row, order in enumerate(orders):
-            frequency = rf_hz + order * self.lo_hz
-            matrix[row, row] += (self.source_admittance(op, frequency, "differential")
-                                 + 1j * 2 * math.pi * frequency * switch_caps)
-            for column, other in enumerate(orders):
-                matrix[row, column] += pair[(order - other) % steps]
+        matrix = self._sideband_matrix(op, rf_hz, orders, pair, switch_caps)
         injected = np.zeros(len(orders), complex)
         injected[orders.index(0)] = norton_current(self, op, rf_hz)
         voltages = np.linalg.solve(matrix, injected)
@@ -558,15 +570,8 @@ class Core:
         outputs = np.fft.fft(on["gds"] + off["gds"]) / steps
 
         orders = list(range(-SIDEBANDS - 1, SIDEBANDS + 2, 2))
-        matrix = np.zeros((len(orders), len(orders)), complex)
-        injected = np.zeros(len(orders), complex)
-        for row, order in enumerate(orders):
-            sideband = frequency + order * self.lo_hz
-            matrix[row, row] += (self.source_admittance(op, sideband, "differential")
-                                 + 1j * 2 * math.pi * sideband * switch_caps)
-            for column, other in enumerate(orders):
-                matrix[row, column] += pair[(order - other) % steps]
-            injected[row] = drive[order % steps]
+        matrix = self._sideband_matrix(op, frequency, orders, pair, switch_caps)
+        injected = np.array([drive[order % steps] for order in orders], complex)
         voltages = np.linalg.solve(matrix, injected)
         quad = outputs[0] - 2 * sum(difference[(-order) % steps] * voltage for order, voltage in zip(orders, voltages))
 
@@ -691,14 +696,11 @@ class Core:
         senses for many LO periods; the pair's trajectory and conversion are solved again there. A switch
         near triode at the LO peak makes this the largest term at a low supply.
         """
-        if_hz = abs(self.lo_hz - rf_hz)
-        centre = self.conversion(op, rf_hz)[0] * abs(self.running_if_impedance(op, if_hz))
+        centre = self.voltage_gain(op, rf_hz)
         shifted = []
         for offset in (SWING_STEP_V, -SWING_STEP_V):
             trajectory = self.source_trajectory(op, op["trajectory"], if_offset=offset)
-            value = (self.conversion(op, rf_hz, if_offset=offset, trajectory=trajectory)[0]
-                     * abs(self.running_if_impedance(op, if_hz, if_offset=offset, trajectory=trajectory)))
-            shifted.append(value)
+            shifted.append(self.voltage_gain(op, rf_hz, if_offset=offset, trajectory=trajectory))
         return (0.5 * sum(shifted) / centre - 1) / SWING_STEP_V**2
 
     def stack(self, op, if_swing=0.0):
@@ -764,16 +766,12 @@ def evaluate(design, corner, state, passives, rf_hz=2.09e9, lo_hz=2.1e9, wiring_
               "quad_ma": op["sink_current"] * 1e3, "rfcm_v": op["rfcm"], "locm_v": op["locm"]}
 
     # gain
-    per_emf, _, _ = core.conversion(op, rf_hz)
-    impedance = abs(core.running_if_impedance(op, abs(lo_hz - rf_hz)))
-    voltage_gain = per_emf * impedance
+    voltage_gain = core.voltage_gain(op, rf_hz)
     result["gain_db"] = 20 * math.log10(voltage_gain)
     if plate_check:
         plated = Core(design, corner, passives, wiring_source, wiring_if, tables, lo_hz=lo_hz, plate=plate + plate_check)
         plated_op = plated.operating_point(state["nbias_vgs"], state["rfcm"], state["locm"])
-        plated_gain = (plated.conversion(plated_op, rf_hz)[0]
-                       * abs(plated.running_if_impedance(plated_op, abs(lo_hz - rf_hz))))
-        result["gain_plates_db"] = 20 * math.log10(plated_gain)
+        result["gain_plates_db"] = 20 * math.log10(plated.voltage_gain(plated_op, rf_hz))
 
     # the IF band and the transconductance bench hold the LO at its peak
     frozen = core.operating_point(state["nbias_vgs"], state["rfcm"], state["locm"], lo="frozen")

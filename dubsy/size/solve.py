@@ -35,9 +35,9 @@ CM_CAP_SIDE_UM = 8.0
 RFCM_LEVEL_V = 0.16
 LOCM_LEVEL_V = 0.16
 
-# The bleed sources are main devices of the bias cell's PMOS units; one carries about 7.2 uA at tt (a 43 uA
-# branch over six wide units), which sets how many, and so how much drain capacitance, a bleed current
-# puts on its IF node during the search.
+# The bleed sources are main devices of the bias cell's PMOS units; one carries about 7.1 uA into an IF node
+# at tt (56.6 uA from eight in the committed bias cell), which sets how many, and so how much drain
+# capacitance, a bleed current puts on its IF node during the search.
 PMOS_UNIT_A = 7.2e-6
 BLEED_UNIT_UM = Choices().pmos_unit_fingers * TABLE_FINGER_UM
 BLEED_UNIT_LENGTH_UM = Choices().pmos_length_um
@@ -262,16 +262,18 @@ class Solver:
                                                             self.tables))
         return self.evaluate(design)
 
-    def limits(self):
+    def limits(self, with_margins=True):
         """Each constraint: its figure, whether its worst corner is the lowest, its bound, unit and row.
 
-        Every bound but the stack's is the specification's row moved inward by the target sheet's margin;
-        the gain is read with the coupling capacitors' bottom plates on the switch sources.
+        Every bound but the stack's is the specification's row moved inward by the target sheet's margin
+        (the row itself without_margins); the gain is read with the coupling capacitors' bottom plates on
+        the switch sources and gm 5 % low.
         """
         t = self.targets
-        m = t.margins
+        m = t.margins if with_margins else t.margins.model_copy(
+            update={"gain": 0.0, "iip3": 0.0, "if_corner": 0.0, "current": 0.0})
         return {
-            "gain": ("gain_plates_db", True, t.gain.minimum + m.gain, "dB with the plates", "gain"),
+            "gain": ("gain_plates_db", True, t.gain.minimum + m.gain, "dB with the plates and gm 5 % low", "gain"),
             "iip3": ("iip3_dbm", True, t.iip3.minimum + m.iip3, "dBm", "iip3"),
             "current": ("idd_ma", False, (t.current.budget - m.current) * 1e3, "mA", "current"),
             "stack": ("stack_margin_v", True, STACK_MARGIN_V, "V", "stack"),
@@ -284,7 +286,7 @@ class Solver:
         key, lowest, _, _, _ = self.limits()[name]
         pick = min if lowest else max
         result = pick(candidate.results, key=lambda item: item[key])
-        return result, result[key]
+        return result, result[key] + (GM_LOW_DB if name == "gain" else 0.0)
 
     def margins(self, candidate):
         """Margin of every constraint at its worst corner, in the constraint's unit."""
@@ -327,10 +329,8 @@ class Solver:
 
     def slack(self):
         """How far each constraint's bound lies inside its row: the target sheet's margin in its unit."""
-        t = self.targets
-        m = t.margins
-        return {"gain": m.gain, "iip3": m.iip3, "current": m.current * 1e3, "stack": 0.0,
-                "if_low": t.if_corner.minimum * m.if_corner / 1e6, "if_high": t.if_corner.maximum * m.if_corner / 1e6}
+        rows = self.limits(with_margins=False)
+        return {name: abs(bound - rows[name][2]) for name, (_, _, bound, _, _) in self.limits().items()}
 
     @staticmethod
     def score(margins):
