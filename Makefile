@@ -24,7 +24,7 @@ CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 ifeq ($(filter -j%,$(MAKEFLAGS)),)
 MAKEFLAGS += -j$(CORES)
 endif
-.NOTPARALLEL: all test signoff predict layout netlist reports/layout_checks.txt
+.NOTPARALLEL: all test signoff predict layout netlist trim reports/layout_checks.txt
 
 # run a step and print how long it took
 timed = SECONDS=0; $(2); status=$$?; echo "stage $(1): $${SECONDS} s"; exit $$status
@@ -104,9 +104,16 @@ size: design/sizes.yaml reports/sizing.csv reports/doublet_ratio.csv
 predict: signoff
 	@$(call timed,predict,$(PY) -m dubsy.predict --values build/signoff/mixer/spec/values.csv --out reports/prediction.csv)
 
+# trim codes from the transconductance bench on the whole block, one ngspice process a row
+TRIM_SOURCES := $(wildcard dubsy/trim/*.py) $(wildcard dubsy/benches/*.py) benches/transconductance.sp \
+	$(wildcard cells/*.spice) design/sizes.yaml $(TARGETS) $(LIMITS)
+
+design/trim_table.csv reports/trim_search.csv &: $(TRIM_SOURCES) | $(VENV)/.installed
+	@$(call timed,trim,$(PY) -m dubsy.trim --targets $(TARGETS) --limits $(LIMITS) --workers $(CORES))
+
+trim: design/trim_table.csv reports/trim_search.csv
+
 # steps not built yet name their row in signoff/pending
-trim:
-	@echo "trim: not built yet (signoff/pending dubsy:trim_table)"
 views:
 	@echo "views: not built yet (signoff/pending dubsy:views:symbol, dubsy:views:lef, dubsy:views:veriloga)"
 datasheet:
@@ -132,7 +139,7 @@ reports/layout_checks.txt: layout netlist
 checks: reports/layout_checks.txt
 
 # the faults check of signoff runs pytest on a copy of the project
-signoff: $(VENV)/.installed-test layout netlist
+signoff: $(VENV)/.installed-test layout netlist trim
 	@$(call timed,signoff,signoff run signoff/mixer.toml)
 
 unit: $(VENV)/.installed-test

@@ -86,3 +86,10 @@ def load(path="design/sizes.yaml", blocks=None):
     if blocks is None:
         _levels(path, sizes.get("levels"))
     return sizes
+
+
+def gm_target_ms(path="design/sizes.yaml"):
+    """The sizer's prediction of the transconductance bench at tt, the gm row's target."""
+    sizes = load(path, blocks=())
+    _positive(path, "sizes", "gm_target_ms", sizes.get("gm_target_ms"))
+    return float(sizes["gm_target_ms"])

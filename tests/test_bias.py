@@ -12,6 +12,7 @@ from dubsy.benches.ramp import trim_sources
 from dubsy.netlist import bias_context, render
 from dubsy.size import bias
 from dubsy.size.bias import BiasError
+from dubsy.trim.pick import PickError
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "gmid"
@@ -112,7 +113,7 @@ def test_minimax_pick_in_both_orders():
 
 def test_pick_tie_and_empty():
     assert bias.pick_code({5: [1.0, -2.0], 2: [2.0, 0.0]}) == 2
-    with pytest.raises(BiasError, match="no code"):
+    with pytest.raises(PickError, match="no code"):
         bias.pick_code({})
 
 

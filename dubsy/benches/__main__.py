@@ -4,12 +4,14 @@ import argparse
 import math
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
-from .. import spice, targets
+from .. import sizes, spice, targets
 from . import codes, post
 
 DECKS = Path(__file__).resolve().parents[2] / "benches"
+SIZES = Path("design/sizes.yaml")
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_RES")
 
 
@@ -37,12 +39,17 @@ def compose(path, includes, code, plan):
     ])
 
 
-def run(name, environment, sheet="targets/mixer.yaml", sizing=codes.SIZING):
+def plan_of(sheet, sizes_path=SIZES):
+    """Levels and frequencies of the target sheet, with the gm target of the sizes."""
+    return replace(post.Plan.from_targets(targets.load(sheet)), gm_target_ms=sizes.gm_target_ms(sizes_path))
+
+
+def run(name, environment, sheet="targets/mixer.yaml", table=codes.TABLE, sizes_path=SIZES):
     missing = [key for key in ENVIRONMENT if not environment.get(key)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; signoff sets them for each corner")
-    code = codes.trim_code(environment["SIGNOFF_PROCESS"], environment["SIGNOFF_RES"], sizing)
-    plan = post.Plan.from_targets(targets.load(sheet))
+    code = codes.trim_code(environment["SIGNOFF_PROCESS"], environment["SIGNOFF_RES"], table)
+    plan = plan_of(sheet, sizes_path)
     folder = Path(environment["SIGNOFF_DIR"])
     includes = [environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]]
     deck = compose(DECKS / f"{name}.sp", includes, code, plan)
@@ -72,11 +79,12 @@ def main(argv=None):
 
     try:
         if args.post:
-            figures = post.READERS[args.bench](args.post, post.Plan.from_targets(targets.load(args.targets)))
+            figures = post.READERS[args.bench](args.post, plan_of(args.targets))
         else:
             figures = run(args.bench, os.environ, args.targets)
         printed = lines(figures)
-    except (BenchError, codes.CodeError, post.PostError, spice.SpiceError, targets.TargetError) as error:
+    except (BenchError, codes.CodeError, post.PostError, sizes.SizesError, spice.SpiceError,
+            targets.TargetError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     print("\n".join(printed))

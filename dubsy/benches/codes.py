@@ -1,10 +1,10 @@
-"""Trim code of a corner, read by its process and resistor corner."""
+"""Trim code of a corner, read from the trim table by its process and resistor corner."""
 
 from pathlib import Path
 
 from .. import csvfile
 
-SIZING = Path("reports/sizing.csv")
+TABLE = Path("design/trim_table.csv")
 CODES = range(16)
 
 
@@ -12,7 +12,7 @@ class CodeError(ValueError):
     pass
 
 
-def trim_code(process, res, path=SIZING):
+def trim_code(process, res, path=TABLE):
     """The code of the trim row (cornerMOSlv against cornerRES); no row or two codes for one row fail."""
     try:
         table = csvfile.rows(path, ["process", "res", "code"])

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import linearity, response, waveform
+from .. import linearity, response, spice, waveform
 
 # tone power of the conversion and two-tone benches, in the region where IM3 has slope 3
 PIN_DBM = -30.0
@@ -28,6 +28,7 @@ class Plan:
     lo: float
     source_ohm: float = linearity.SOURCE_OHM
     pin_dbm: float = PIN_DBM
+    gm_target_ms: float | None = None
 
     @classmethod
     def from_targets(cls, targets):
@@ -135,4 +136,39 @@ def supply(folder, plan):
         raise PostError(str(error)) from None
 
 
-READERS = {"conversion": conversion, "twotone": twotone, "ifband": ifband, "supply": supply}
+def gm_figures(real, imaginary, target_ms):
+    """gm from the differential current into the IF ports per volt at the RF ports, in S.
+
+    With lop high the current into ifp rises with rfp, so a reading in phase with the input counts as
+    positive and one in antiphase (a swapped LO or IF) as negative.
+    """
+    if not target_ms or not target_ms > 0:
+        raise PostError(f"no positive gm target to read the error against: {target_ms!r}")
+    magnitude = 1e3 * math.hypot(real, imaginary)
+    if not magnitude > 0:
+        raise PostError("no current into the IF ports")
+    gm = magnitude if real > 0 else -magnitude
+    return {"gm_ms": gm, "gm_error_pct": 100 * (gm / target_ms - 1),
+            "gm_phase_deg": math.degrees(math.atan2(imaginary, real))}
+
+
+def read_gm(path, frequency):
+    """The one (real, imaginary) pair of an .ac point file, which must be at the given frequency."""
+    try:
+        rows = spice.read_wrdata(path, 3)
+    except spice.SpiceError as error:
+        raise PostError(str(error)) from None
+    if len(rows) != 1:
+        raise PostError(f"{path}: {len(rows)} frequency points, expected one")
+    at, real, imaginary = rows[0]
+    if not math.isclose(at, frequency, rel_tol=1e-6):
+        raise PostError(f"{path}: read at {at:g} Hz, not at {frequency:g} Hz")
+    return real, imaginary
+
+
+def transconductance(folder, plan):
+    return gm_figures(*read_gm(Path(folder) / "transconductance.dat", plan.f_rf), plan.gm_target_ms)
+
+
+READERS = {"conversion": conversion, "twotone": twotone, "ifband": ifband, "supply": supply,
+           "transconductance": transconductance}

@@ -20,6 +20,7 @@ from .. import sizes as sizes_file
 from .. import targets as target_sheet
 from ..gmid import table as gmid_table
 from .devices import Passives, SizingError
+from ..trim.pick import pick_code
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -344,17 +345,6 @@ def read_corner(corner):
     if not 0.5 < vdd <= 1.32:
         raise BiasError(f"corner {corner['name']}: vdd {vdd:g} V is outside the tables' 1.32 V")
     return corner
-
-
-def pick_code(errors):
-    """The code whose largest gm error over supply and temperature is smallest (errors: code -> values).
-
-    A tie goes to the lower code.
-    """
-    if not errors:
-        raise BiasError("no code to pick from")
-    worst = {code: max(abs(value) for value in values) for code, values in errors.items()}
-    return min(sorted(worst), key=lambda code: worst[code])
 
 
 def check_reach(reach_up, reach_down, spread_up, spread_down):
