@@ -6,6 +6,7 @@ import math
 import sys
 
 from . import csvfile, targets
+from .benches import codes
 
 # tolerances of doc/sizing.rst, fixed before the first comparison; "relative" ones are fractions
 TOLERANCES = {
@@ -14,7 +15,7 @@ TOLERANCES = {
     "iip3": {"predicted": "iip3_dbm", "unit": "dBm", "tolerance": 2.0, "relative": False, "difference_unit": "dB"},
     "if_corner": {"predicted": "if_corner_mhz", "unit": "MHz", "tolerance": 0.03, "relative": True},
 }
-FIELDS = ["corner", "figure", "unit", "predicted", "measured", "difference", "tolerance", "status"]
+FIELDS = ["corner", "sizer_code", "bench_code", "figure", "unit", "predicted", "measured", "difference", "tolerance", "status"]
 
 
 class PredictError(ValueError):
@@ -56,6 +57,22 @@ def predictions(path, corners):
     return found
 
 
+def trim_codes(sizing_path, table_path, corners):
+    """corner -> (the sizer's code, the code of the trim table that the benches read)."""
+    sizer = {row["corner"]: row["code"] for row in _rows(sizing_path, ["corner", "code"])}
+    found = {}
+    for corner in corners:
+        name = corner["name"]
+        if name not in sizer:
+            raise PredictError(f"{sizing_path}: no prediction for corner {name}")
+        try:
+            bench = codes.trim_code(corner["process"], corner["res"], table_path)
+        except codes.CodeError as error:
+            raise PredictError(str(error)) from None
+        found[name] = (int(_number(sizer[name], sizing_path, f"code at {name}")), bench)
+    return found
+
+
 def readings(path, corners):
     """The schematic bench reading of each corner and row, from signoff's spec/values.csv."""
     found = {}
@@ -75,10 +92,11 @@ def readings(path, corners):
     return found
 
 
-def compare(predicted, measured, corners):
+def compare(predicted, measured, corners, trim=None):
     """One row a corner and figure; a relative tolerance is held against the measured figure."""
     table = []
     for corner in corners:
+        sizer_code, bench_code = (trim or {}).get(corner, ("", ""))
         for figure, entry in TOLERANCES.items():
             model, bench = predicted[corner, figure], measured[corner, figure]
             difference = model - bench
@@ -89,6 +107,8 @@ def compare(predicted, measured, corners):
                 difference /= abs(bench)
             table.append({
                 "corner": corner,
+                "sizer_code": sizer_code,
+                "bench_code": bench_code,
                 "figure": figure,
                 "unit": entry["unit"],
                 "predicted": model,
@@ -127,12 +147,15 @@ def main(argv=None):
     parser.add_argument("--sizing", default="reports/sizing.csv")
     parser.add_argument("--values", default="build/signoff/mixer/spec/values.csv")
     parser.add_argument("--limits", default="signoff/mixer.limits.toml")
+    parser.add_argument("--codes", default=str(codes.TABLE))
     parser.add_argument("--out", default="reports/prediction.csv")
     args = parser.parse_args(argv)
 
     try:
-        corners = [corner["name"] for corner in targets.spec_corners(args.limits)]
-        table = compare(predictions(args.sizing, corners), readings(args.values, corners), corners)
+        rows = targets.spec_corners(args.limits)
+        corners = [corner["name"] for corner in rows]
+        trim = trim_codes(args.sizing, args.codes, rows)
+        table = compare(predictions(args.sizing, corners), readings(args.values, corners), corners, trim)
         write(table, args.out, "python -m dubsy.predict " + " ".join(argv if argv is not None else sys.argv[1:]))
     except (PredictError, targets.TargetError) as error:
         print(f"predict: {error}", file=sys.stderr)

@@ -6,6 +6,9 @@ from pathlib import Path
 
 from .. import linearity, response, spice, waveform
 
+# the block reads about -31 degrees at 2.09 GHz through the switch-source and coupling capacitances
+GM_PHASE_LIMIT_DEG = 60.0
+
 # tone power of the conversion and two-tone benches, in the region where IM3 has slope 3
 PIN_DBM = -30.0
 
@@ -144,12 +147,18 @@ def gm_figures(real, imaginary, target_ms):
     """
     if not target_ms or not target_ms > 0:
         raise PostError(f"no positive gm target to read the error against: {target_ms!r}")
+    if not (math.isfinite(real) and math.isfinite(imaginary)):
+        raise PostError(f"gm is not a number ({real}, {imaginary}), so the RF ports carried no voltage")
     magnitude = 1e3 * math.hypot(real, imaginary)
     if not magnitude > 0:
         raise PostError("no current into the IF ports")
+    phase = math.degrees(math.atan2(imaginary, real))
+    lag = abs(phase) if real > 0 else 180 - abs(phase)
+    if lag > GM_PHASE_LIMIT_DEG:
+        raise PostError(f"gm reads at {phase:.1f} degrees, more than {GM_PHASE_LIMIT_DEG:g} degrees from the "
+                        "input's phase or its opposite, so it is neither a gain nor an inversion")
     gm = magnitude if real > 0 else -magnitude
-    return {"gm_ms": gm, "gm_error_pct": 100 * (gm / target_ms - 1),
-            "gm_phase_deg": math.degrees(math.atan2(imaginary, real))}
+    return {"gm_ms": gm, "gm_error_pct": 100 * (gm / target_ms - 1), "gm_phase_deg": phase}
 
 
 def read_gm(path, frequency):

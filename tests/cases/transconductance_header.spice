@@ -1,0 +1,2 @@
+* supply of the known pair
+.param vdd = 1.2
