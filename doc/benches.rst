@@ -1,7 +1,7 @@
 Benches
 =======
 
-Four benches of the specification run on ``dubsy_mixer`` inside ``signoff run``: conversion, twotone, ifband and supply. Each is a plain ngspice deck in ``benches/`` that instantiates the block by name and is fed from ``{vdd}``. signoff calls ``python -m dubsy.benches NAME`` once for each corner (the ``command`` form of ``[[bench]]`` in ``signoff/mixer.toml``). The command puts the corner's model header and the cells that signoff hands it (``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``) after the deck's title line, adds the trim bits and the levels of the target sheet as ``.param`` lines, runs ngspice with one thread in ``$SIGNOFF_DIR`` beside the kit's ``.spiceinit``, reads the files that the deck wrote and prints each figure as ``name = value``. Until the block is laid out, signoff holds the schematic to each row as the item ``ROW/schematic``. The same deck will run on the extracted netlist once it exists, because every figure is read at the block's ports.
+Five benches of the specification run on ``dubsy_mixer`` inside ``signoff run``: conversion, twotone, ifband, supply and transconductance. Each is a plain ngspice deck in ``benches/`` that instantiates the block by name and is fed from ``{vdd}``. signoff calls ``python -m dubsy.benches NAME`` once for each corner (the ``command`` form of ``[[bench]]`` in ``signoff/mixer.toml``). The command puts the corner's model header and the cells that signoff hands it (``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``) after the deck's title line, adds the trim bits and the levels of the target sheet as ``.param`` lines, runs ngspice with one thread in ``$SIGNOFF_DIR`` beside the kit's ``.spiceinit``, reads the files that the deck wrote and prints each figure as ``name = value``. Until the block is laid out, signoff holds the schematic to each row as the item ``ROW/schematic``. The same deck will run on the extracted netlist once it exists, because every figure is read at the block's ports.
 
 ============ ======================================= =============================== =====================
 bench        analysis                                figures                         row
@@ -13,6 +13,8 @@ twotone      .ac with the LO frozen, then .tran with iip3_dbm, iip3_raw_dbm,    
 ifband       .ac with the LO frozen, each polarity   f3db_mhz (twice), f3db_lop_mhz, if_corner
                                                      f3db_lon_mhz
 supply       .tran, LO running, no RF                idd_ma                          current
+transconduc- .ac at 2.09 GHz with the LO frozen and  gm_ms, gm_error_pct,            gm
+tance        the IF nodes held                       gm_phase_deg
 ============ ======================================= =============================== =====================
 
 Every bench also prints ``trim_code``, the code it ran with.
@@ -22,7 +24,7 @@ Set-up
 
 The RF source is 25 ohm in each leg around rfcm, and the LO is a 2.1 GHz sine of 0.3 V in each leg around locm. rfcm and locm are followed by ideal voltage-controlled sources, as an LO buffer or a balun centre tap would follow them in the receiver, so the block's reference outputs carry no load. The frequencies, the LO amplitude and the source resistance come from ``targets/mixer.yaml``. A tone of -30 dBm is 20 mV of differential EMF (P = Vs^2 / (8 x 50 ohm)), which the deck splits into 10 mV in each leg.
 
-The trim code of a corner is looked up by its process and resistor corner (``SIGNOFF_PROCESS``, ``SIGNOFF_RES``) in the ``code`` column of ``reports/sizing.csv``, which is the sizer's pick for that trim row. A corner with no row, a garbled code, a code outside 0 to 15 or two codes for one row stop the bench. The trim step will replace this table with ``design/trim_table.csv``.
+The trim code of a corner is looked up by its process and resistor corner (``SIGNOFF_PROCESS``, ``SIGNOFF_RES``) in ``design/trim_table.csv``, which ``make trim`` writes from the transconductance bench on the whole block (``doc/sizing.rst``, trim). A corner with no row is an error and never code 8, and so are a garbled code, a code outside 0 to 15 and two codes for one row. The sizer's own code stays in ``reports/sizing.csv`` as its prediction.
 
 The conversion and twotone transients run at a 5 ps step to 160 ns and are read on the 100 ns window that starts at 60 ns. The window holds 210 LO periods and one, two and three periods of the 10, 20 and 30 MHz IF tones, so every tone falls exactly on a bin. The supply transient is read over 20 LO periods after 25 ns, sampled 1,000 times (9.52 ps a step). ifband drives a differential current into the IF port and reads the -3 dB frequency of the differential IF voltage relative to its value at 1 MHz, once with lop high and once with lon high. Both corners are printed under ``f3db_mhz``, and signoff judges each.
 
@@ -52,6 +54,17 @@ fast_hot_high_res -5.462       -5.511       -5.511
 
 From 60 ns on the reading moves by 0.002 dB at most, so both transient benches start their window at 60 ns.
 
+The transconductance bench
+--------------------------
+
+``benches/transconductance.sp`` freezes the LO with lop 0.3 V above locm and lon 0.3 V below it, so one switch of each pair is fully on, and holds each IF node with a 10 nF capacitor through a zero-volt source, which reads the current into that port. The RF drive is 1 V of differential EMF, 0.5 V a leg in antiphase, from 25 ohm a leg around rfcm, and the single .ac point at 2.09 GHz reads
+
+    gm = (i(Vhold_n) - i(Vhold_p)) / (v(rfp) - v(rfn)),
+
+the differential current into ifp and ifn per volt at the block's RF ports, so the same deck serves the extracted netlist. At 1 MHz the coupling capacitors would block the doublet current (review case F2). The reading counts the division at the switch sources (review R3), and it is what the sizer's ``gm_target_ms`` predicts. The current through the coupling capacitors is not the figure: on point ``f8_chosen`` it read 4.82 to 5.10 mS over the corners, against 3.69 to 3.95 mS at the IF ports of the sized block (``doc/design_review.rst``, F2). ``gm_error_pct`` is the error against ``gm_target_ms`` of ``design/sizes.yaml``, one target for every corner (second review, case S4). A reading is taken as positive when it lies within 60° of the input's phase and as negative (a swapped LO or IF) within 60° of its opposite; between the two the bench stops, because such a reading is neither a gain nor an inversion. The block reads about -31° at 2.09 GHz.
+
+The bench's one point is held against a hand calculation in ``tests/test_transconductance.py``. ``tests/cases/known_pair.spice`` puts an ideal transconductor of 3.823 mS on the block's ports with 1 pF across rfp and rfn. The 2 x 25 ohm source and the 1 pF make a pole at 3.183 GHz, so at 2.09 GHz the port voltage is 0.8359 of the EMF. The bench reads 3.823000 mS at a phase of 4e-5°, where a reading against the EMF would be 16.4 % low, and with the LO legs swapped it reads the negative figure. Twice the current reads twice gm, and a missing, garbled or off-frequency point file, a reading that is not a number, no current and a phase past the limit each stop the reading.
+
 The independent check
 ---------------------
 
@@ -68,26 +81,31 @@ fault                    patch                                             caugh
 load_halved              each load resistor rendered at twice its width,   spec:gain on the schematic, at
                          1723 ohm becoming 864 ohm at typ                  every corner (5.9 to 7.1 dB)
 iip3_log                 10 log of the tone levels becomes 20 log          the independent check
+picker_best              the trim picker ranks codes by their least error  tests/test_trim.py (15 cases)
+                         instead of their largest
+mirror_ratio             the bias mirror into nbias set to 1.5 of its      spec:gm on the schematic
+                         ratio in design/sizes.yaml (24 units for 16),
+                         past the reach of the ladder
 ======================== ================================================= ===================================
 
 The block on its schematic
 --------------------------
 
-The figures below come from the signoff run of ``make predict`` on the sizes of db53f8b (the block with bleed sources, ``doc/gain_budget.rst``) on eight cores, with the sizer's trim codes. ``study/closure/closure.py s2_sized`` ran the same decks on the same cells and read the same figures.
+The figures below come from the whole signoff run (``make signoff``) of the trim issue on eight cores, on the sizes of ``design/sizes.yaml`` (s2_sized, ``doc/gain_budget.rst``) with the codes of ``design/trim_table.csv``. ``study/closure/closure.py s2_sized --codes design/trim_table.csv`` ran the same decks on the same cells and read the same figures.
 
-================= ==== ========= ========== ======== =========
-corner            code gain (dB) IIP3 (dBm) idd (mA) IF corner
-                                                     (MHz)
-================= ==== ========= ========== ======== =========
-tt                8    12.13     -0.89      2.497    43.61
-slow_hot          11   11.94     -1.94      2.503    34.89
-slow_hot_high     11   12.59     -0.55      2.621    35.75
-fast_cold         3    12.10     -1.14      2.361    55.32
-slow_cold_low_res 3    11.90     -2.95      2.162    55.05
-fast_hot_high_res 11   11.85     -1.30      2.636    34.39
-================= ==== ========= ========== ======== =========
+================= ==== ========= ========== ======== ========= ========
+corner            code gain (dB) IIP3 (dBm) idd (mA) IF corner gm error
+                                                     (MHz)     (%)
+================= ==== ========= ========== ======== ========= ========
+tt                8    12.13     -0.89      2.497    43.61     -0.83
+slow_hot          12   12.13     -2.17      2.610    34.72     -3.46
+slow_hot_high     12   12.81     -0.58      2.732    35.66     -0.35
+fast_cold         3    12.10     -1.14      2.361    55.32     +3.24
+slow_cold_low_res 2    11.75     -2.98      2.104    55.10     +0.03
+fast_hot_high_res 12   12.04     -1.61      2.743    34.19     -2.10
+================= ==== ========= ========== ======== ========= ========
 
-Every row is met at every corner on the schematic. The least gain is 11.85 dB (fast_hot_high_res), the least IIP3 -2.95 dBm (slow_cold_low_res), the largest current 2.636 mA (fast_hot_high_res), and the IF corner spans 34.39 to 55.32 MHz. The block before the bleed sources (4a36395) read 10.07 to 11.94 dB, -5.96 to -1.54 dBm, up to 2.772 mA and 31.24 to 55.70 MHz, missing IIP3 and the IF corner at slow_hot and fast_hot_high_res. The runs of the next sections were made on that earlier block.
+Every row is met at every corner on the schematic. The least gain is 11.75 dB (slow_cold_low_res), the least IIP3 -2.98 dBm (slow_cold_low_res), the largest current 2.743 mA (fast_hot_high_res), the IF corner spans 34.19 to 55.32 MHz and the gm error -3.46 to +3.24 %. With the sizer's codes (11 at slow_hot, slow_hot_high and fast_hot_high_res, 3 at slow_cold_low_res) the same block read 11.85 to 12.59 dB, -2.95 to -0.55 dBm, up to 2.636 mA and 34.39 to 55.32 MHz; ``doc/gain_budget.rst`` gives the margins that the trim codes cost. The block before the bleed sources (4a36395) read 10.07 to 11.94 dB, -5.96 to -1.54 dBm, up to 2.772 mA and 31.24 to 55.70 MHz, missing IIP3 and the IF corner at slow_hot and fast_hot_high_res. The runs of the next sections were made on that earlier block.
 
 The short supply reading
 ------------------------
@@ -136,11 +154,11 @@ ifband       1.9
 supply       8.5
 ============ ========
 
-These are wall times of ``signoff sim signoff/mixer.toml BENCH --corner tt --schematic``, four at once on eight cores.
+These are wall times of ``signoff sim signoff/mixer.toml BENCH --corner tt --schematic``, four at once on eight cores. The transconductance bench, one .ac point, took 2.1 to 2.3 s in three runs of the same command alone on the machine, most of it the loading of the models.
 
-A whole ``signoff run`` of 5e12faa took 274 s on eight cores, of which the spec check took 139 s and the faults check 134 s. The faults check runs the gain row twice more at every corner, once on a clean copy and once with ``load_halved``. The same run of e36b774 under ``taskset -c 0,1`` (two cores) took 830 s, of which the spec check took 447 s and the faults check 383 s. That leaves about 45 of CI's 60 minutes for the other stages and for the slower extracted block. The extracted block will run slower than its schematic, and the architecture's budget will be revised from the first timed extracted run.
+A whole ``signoff run`` of 5e12faa took 274 s on eight cores, of which the spec check took 139 s and the faults check 134 s. The faults check runs the gain row twice more at every corner, once on a clean copy and once with ``load_halved``. The same run of e36b774 under ``taskset -c 0,1`` (two cores) took 830 s, of which the spec check took 447 s and the faults check 383 s. That leaves about 45 of CI's 60 minutes for the other stages and for the slower extracted block. With the transconductance bench and the faults ``picker_best`` and ``mirror_ratio``, the ``make signoff`` of the trim issue took 399 s on eight cores, of which the spec check took 146 s and the faults check 252 s (the ``mirror_ratio`` copy runs the trim step again before its gm rows). It was not timed on two cores. The extracted block will run slower than its schematic, and the architecture's budget will be revised from the first timed extracted run.
 
 What is not run
 ---------------
 
-The benches have not run on an extracted netlist, at the crossings of the specification's ranges, with mismatch, or at more than one power inside CI. The transconductance, offset and noise benches are not built.
+The benches have not run on an extracted netlist, at the crossings of the specification's ranges, or at more than one power inside CI. Mismatch ran outside CI for the transconductance and supply benches at tt with 40 samples (``doc/sizing.rst``, mismatch of the transconductance), and not for the other three. The offset and noise benches are not built.

@@ -26,7 +26,7 @@ The plan was reviewed before design work. Each finding below has the case that b
      - At tt the doublet current divides between the on switch and the capacitance at the switch source, so the bench reads 0.83 to 0.90 of the doublet gm and a perfect part reads -10 to -17 %.
      - high
      - The gm target is the sizer's prediction of what the bench reads on the whole block, and the trim step runs the same bench deck.
-     - ``make size``: ``gm_target_ms`` in ``design/sizes.yaml`` is the predicted reading of the bench at 2.09 GHz (case F2) with the division at the switch sources, and ``bench_gm_ms`` in ``reports/sizing.csv`` is the same prediction at every corner. The bench and the trim step wait for ``mixer:spec:gm*`` and ``dubsy:trim_table``.
+     - ``make size``: ``gm_target_ms`` in ``design/sizes.yaml`` is the predicted reading of the bench at 2.09 GHz (case F2) with the division at the switch sources, and ``bench_gm_ms`` in ``reports/sizing.csv`` is the same prediction at every corner. The transconductance bench (``doc/benches.rst``) reads the block at every corner in signoff, and ``make trim`` runs the same deck on the whole block for every row (``doc/sizing.rst``, trim). At tt with code 8 the bench reads 0.83 % below the target. The extracted block waits for ``mixer:spec:gm*``.
    * - R4 IIP3 read through the IF pole
      - The 10 MHz fundamental and the 30 MHz product see different IF gain, so the plain formula reads 0.76 dB high at tt and 1.04 dB high at slow_hot.
      - medium
@@ -36,12 +36,12 @@ The plan was reviewed before design work. Each finding below has the case that b
      - In a row whose gm spread is under 4 %, the best-corner and the worst-corner codes both stay inside ±5 %.
      - high
      - The trim test compares each code with the minimax code of the exhaustive sweep, computed separately, on a synthetic table in both orders.
-     - Not built yet: ``dubsy:trim_table`` and ``dubsy:fault:picker_best``.
+     - ``tests/test_trim.py``: each row's code against the minimax code of the committed sweep, computed by the test's own code, for the table and for the product's picker, and two synthetic codes whose best corner and worst corner disagree, in both numberings. The window check is the second assertion and fails at ss_typ and ss_wcs (``dubsy:miss:trim_residual``). The fault ``picker_best`` fails the test in signoff's faults check.
    * - R6 mirror_ratio cancelled by trim
      - A 10 % mirror error moves gm about 5.9 %, which four trim codes remove, so the gm row still passes.
      - high
      - The planted ratio of 1.5 (about +27 % gm) lies beyond the ladder's reach, and a row that no code fits is pinned and marked while the trim step exits zero.
-     - Not built yet: ``dubsy:fault:mirror_ratio``.
+     - The fault ``mirror_ratio`` (24 nbias units in place of 16) in signoff's faults check: its trim step pins every row at code 0 and exits zero, gm stays 9.6 to 42.7 % high, and spec:gm fails. ``tests/test_trim.py`` runs a synthetic sweep with every row past the ladder's reach through the step's judge.
    * - R7 sign-off time
      - Seventy extracted transients of about 65 s each take 38 minutes on two cores before DRC, extraction, .ac and .noise.
      - high
@@ -83,7 +83,7 @@ A second reading of the plan and the specification, with nothing simulated, rais
      - With 25 uA in 2 kohm there is only about 50 mV between the two gate voltages, so a 1 mV threshold offset moves the current about 4 % and gm about 2 %. Trim codes are set per process corner and do not remove it.
      - high
      - The gm and current benches also run on fixed-seed mismatch samples, and the bias is sized for them with a larger gate-voltage difference and more device area.
-     - Not built yet: ``dubsy:cell:bias`` and ``mixer:spec:gm*``. Run so far in ``study/bias_mismatch``.
+     - Run on the schematic: ``signoff sim signoff/mixer.toml transconductance --corner tt --schematic --samples 40`` with code 8 reads a gm error of -0.96 % mean and 6.36 % sigma (-13.24 to +9.69 %), so 3 sigma is 19.1 % against the ±5 % row. ``study/gm_mismatch`` finds the same 40 readings sample by sample and puts most of it on the reference pair (``doc/sizing.rst``, mismatch of the transconductance). The case holds, and the bias as sized does not answer it: ``dubsy:miss:gm_mismatch``. The supply bench on the same 40 samples reads 2.150 to 2.811 mA, 0.177 mA sigma, every sample under the 3 mA row. The cell is not drawn (``dubsy:cell:bias``).
    * - S3 gain budget
      - Ideal gain less 2 to 3 dB of losses gives 9.5 to 11 dB at tt, and the earlier probe reached 11.5 dB only with ideal 1.1 kohm loads and locm at 1.1 V, which a bias cell cannot make from 1.08 V.
      - high
@@ -98,7 +98,7 @@ A second reading of the plan and the specification, with nothing simulated, rais
      - The trim codes come from schematic netlists, and sign-off reads extracted gm at six corners only, so a row that drifts 2 % with wiring resistance can leave a corner outside ±5 % unseen.
      - medium
      - After extraction the trim sweep runs again on the extracted netlist over all nine rows, supplies and temperatures, and the ±5 % test applies there.
-     - Not built yet: ``dubsy:trim_table``.
+     - The sweep and its ±5 % test run on the schematic (``make trim``, ``tests/test_trim.py``). The sweep on the extracted netlist is not built: ``dubsy:trim_table``.
 
 Runs on the bias cases
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -132,7 +132,7 @@ The folded core of the gain budget study (``doc/gain_budget.rst``, point ``f8_ch
      - Gain times IF corner, which follows gm times the division at the fold, spreads -28 % to +23 % over the six corners, while the trim holds only the replica doublet, so the gm row cannot hold ±5 %.
      - medium
      - The estimate took cap_cmim as fixed, but every corner of the specification moves cornerCAP with cornerRES. The current through the coupling capacitors at 2.09 GHz (LO frozen) reads 4.82 to 5.10 mS over the six corners and the three crossings, ±2.8 % about its mean, against 5.73 to 6.06 mS from the doublet drains. That spread is still half the gm window, so the transconductance bench must read the current through the coupling capacitors, and the trim step must run that bench on the whole block rather than trim the replica.
-     - ``gm_fold_ms`` and ``gm_rf_ms`` of ``f8_chosen``. Not built yet: ``mixer:spec:gm*`` and ``dubsy:trim_table``.
+     - ``gm_fold_ms`` and ``gm_rf_ms`` of ``f8_chosen``. The bench that was built reads the differential current into the IF ports (``benches/transconductance.sp``), the quantity that ``gm_target_ms`` predicts, and not the current through the coupling capacitors, which read 4.82 to 5.10 mS on ``f8_chosen`` against 3.69 to 3.95 mS at the IF ports of the sized block. It runs at 2.09 GHz on the whole block, and ``make trim`` runs it for every row. On the schematic with the trim codes it reads -3.46 to +3.24 % at the six corners. The extracted block waits for ``mixer:spec:gm*``.
    * - F3 resistor crossings
      - The gain at fast_hot_high_res has 0.13 dB of margin, so fast and hot at 1.08 V with the low rppd corner loses about 1 dB more than any corner run.
      - high
@@ -186,13 +186,13 @@ The topology change of the closure work (``doc/gain_budget.rst``, closure of the
    * - T2 IF corner at the window's edge
      - l6 reached 56.19 MHz against 56.25 MHz, and the bleed drain capacitance does not track rppd or cap_cmim.
      - must cover
-     - The sizer counts the bleed's drain capacitance and output conductance in its IF network. s2_sized reads 34.39 to 55.32 MHz, inside the row but 1.65 and 1.90 % inside its ends against the 2 % asked. The bleed moves the IF corner by 1.1 to 1.2 % and spreads it by 0.1 % (``study/closure/if_spread.py``).
+     - The sizer counts the bleed's drain capacitance and output conductance in its IF network. s2_sized reads 34.39 to 55.32 MHz with the sizer's codes, inside the row but 1.65 and 1.90 % inside its ends against the 2 % asked, and 34.19 to 55.32 MHz with the trim step's codes, 1.30 % inside the bottom (``doc/gain_budget.rst``). The bleed moves the IF corner by 1.1 to 1.2 % and spreads it by 0.1 % (``study/closure/if_spread.py``).
      - ifband on s2_sized, the wiring points w1 to w5 (``doc/sizing.rst``), ``dubsy:miss:if_corner_margin``. The crossings that the reader named (rppd low, ff, 1.32 V and rppd high, ss, 1.08 V at both temperatures) are not run: ``dubsy:crossings``. Extracted: ``mixer:spec:if_corner``.
    * - T3 bleed compliance
      - The bleed's VSD is only the load drop, so the upward IF swing can push it out of saturation, which is a third-order source that ideal sources cannot show.
      - must cover
      - Confirmed, and it was the largest effect found: at a 0.27 V drop the cascoded unit sat -7 to +1 mV above vdss and IIP3 fell to -7 to -9 dBm, and a main device alone did no better at that drop (x3). The sizer now keeps VSD less vdss less the two-tone swing of one IF node at least 25 mV at every corner, and the search moved to a smaller bleed with a larger drop.
-     - Margins deck on s2_sized: the bleed's least VSD less vdss over 20 LO periods is 100 mV (slow_cold_low_res) to 172 mV, and IIP3 -0.55 to -2.95 dBm at six corners. The check at a second tone level (slope 3) is not run on s2_sized.
+     - Margins deck on s2_sized: the bleed's least VSD less vdss over 20 LO periods is 100 mV (slow_cold_low_res) to 172 mV, and IIP3 -0.55 to -2.95 dBm at six corners, with the sizer's codes; with the trim step's codes 96 to 181 mV and -0.58 to -2.98 dBm (``study/closure/results_trim_codes.csv``). The check at a second tone level (slope 3) is not run on s2_sized.
    * - T4 bleed mismatch and offset
      - Bleed mismatch goes into the output offset as a current times the load.
      - must cover
@@ -241,15 +241,15 @@ The topology change of the closure work (``doc/gain_budget.rst``, closure of the
    * - T13 locm level
      - At a 0.04 V level locm rests almost wholly on the replica's VGS and moves with temperature and trim.
      - note
-     - locm reads 0.517 to 0.661 V over the six corners in the margins deck.
+     - locm reads 0.517 to 0.661 V over the six corners in the margins deck with the sizer's codes, and 0.523 to 0.658 V with the trim step's codes.
      - Margins deck on s2_sized (``locm_v`` in ``study/closure/results.csv``).
    * - T14 IF common mode
      - The IF common mode now depends on a current difference and moves more over the corners.
      - note
-     - The IF node reads 0.647 to 0.988 V over the six corners (mean over the LO period).
+     - The IF node reads 0.647 to 0.988 V over the six corners (mean over the LO period) with the sizer's codes, and 0.634 to 0.988 V with the trim step's codes.
      - Margins deck on s2_sized (``if_mean_v``).
    * - T15 planted faults
      - The faults must still fail with the bleed present.
      - note
-     - ``load_halved`` still halves the loads and must fail the gain row. The mirror and picker faults are not written yet.
-     - signoff's faults check (``load_halved``, ``iip3_log``); ``dubsy:fault:mirror_ratio``, ``dubsy:fault:picker_best``.
+     - ``load_halved`` still halves the loads and must fail the gain row. The mirror and picker faults were written with the trim step.
+     - signoff's faults check (``load_halved``, ``iip3_log``, ``picker_best``, ``mirror_ratio``).

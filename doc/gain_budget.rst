@@ -241,7 +241,33 @@ fast_hot_high_res  11.85  11.48  0.37   -1.30  34.39  2.636  139    172
 
 On the benches gain holds its margin at every corner, by 0.48 dB at fast_hot_high_res (11.85 against 10 + 1.0 + 0.37 dB, and still 0.03 dB with gm 5 % low), while the search's own reading with its stand-in bias lies 0.005 dB short (``dubsy:miss:sizing_gain_margin``), IIP3 by 1.55 dB at slow_cold_low_res, and current by 0.21 mA at fast_hot_high_res. The IF corner meets its row but not the whole margin. It sits 1.65 % inside the window's top at fast_cold (55.32 against 56.25 MHz, 55.125 MHz with the margin) and 1.90 % inside its bottom at fast_hot_high_res (34.39 against 33.75 MHz, 34.425 MHz with the margin). Its spread, 1.609 to 1, is larger than the 1.601 that the two margins leave, and rppd and cap_cmim alone take 1.49 of it (``doc/sizing.rst``), so no IF capacitor meets both ends. That shortfall is the listed miss ``dubsy:miss:if_corner_margin``.
 
-The closure runs are schematic runs at the six corners of the specification with the sizer's trim codes. They were not run on an extracted netlist, at the crossings of the specification's ranges, with mismatch, at a second two-tone level on the chosen block, or for noise and supply rejection, and the start-up of the bias cell with the bleed sources on its gate line was not run either (``doc/design_review.rst``, review of the bleed sources).
+With the trim step's codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table above was taken with the sizer's codes. ``make trim`` (``doc/sizing.rst``, trim) picks code 12 where the sizer picked 11 for the ss_wcs and ff_wcs rows, and code 2 where it picked 3 for ss_bcs, so slow_hot, slow_hot_high, fast_hot_high_res and slow_cold_low_res run at other currents. ``python study/closure/closure.py s2_sized --codes design/trim_table.csv --results study/closure/results_trim_codes.csv`` ran the four benches and the margins deck again on the schematic at the six corners with the codes of ``design/trim_table.csv``. Each cell gives the figure with the trim code and, after the slash, with the sizer's code (``study/closure/results.csv``). The plates' cost was not run again, and the gain limit below takes it from the table above.
+
+================== ===== ============= ============= ============= ============= ========= =========
+corner             code  gain (dB)     IIP3 (dBm)    IF (MHz)      idd (mA)      switch    tail
+                                                                                 margin    margin
+                                                                                 (mV)      (mV)
+================== ===== ============= ============= ============= ============= ========= =========
+tt                 8/8   12.13 / 12.13 -0.89 / -0.89 43.61 / 43.61 2.497 / 2.497 327 / 327 32 / 32
+slow_hot           12/11 12.13 / 11.94 -2.17 / -1.94 34.72 / 34.89 2.610 / 2.503 153 / 170 30 / 23
+slow_hot_high      12/11 12.81 / 12.59 -0.58 / -0.55 35.66 / 35.75 2.732 / 2.621 365 / 383 51 / 44
+fast_cold          3/3   12.10 / 12.10 -1.14 / -1.14 55.32 / 55.32 2.361 / 2.361 509 / 509 38 / 38
+slow_cold_low_res  2/3   11.75 / 11.90 -2.98 / -2.95 55.10 / 55.05 2.104 / 2.162 319 / 311 12 / 15
+fast_hot_high_res  12/11 12.04 / 11.85 -1.61 / -1.30 34.19 / 34.39 2.743 / 2.636 122 / 139 44 / 37
+================== ===== ============= ============= ============= ============= ========= =========
+
+Against the margins of the target sheet, with the trim codes:
+
+- Gain keeps its margin at every corner. The least is at slow_cold_low_res, 11.75 dB against 10 + 1.0 + 0.33 dB, 0.42 dB to spare (0.57 dB with the sizer's code). fast_hot_high_res gains 0.19 dB.
+- IIP3 keeps it: -2.98 dBm at slow_cold_low_res is 2.02 dB above the row, 1.52 dB more than the 0.5 dB asked (1.55 dB with the sizer's code).
+- Current keeps it, with less room: 2.743 mA at fast_hot_high_res, 0.257 mA under the row against the 0.15 mA asked, where the sizer's code left 0.364 mA. The three corners that moved to code 12 draw 0.107 to 0.111 mA more.
+- The IF corner loses margin. fast_hot_high_res reads 34.19 MHz, 1.30 % inside the window's bottom against the 2 % asked (1.90 % with the sizer's code), and slow_hot 34.72 MHz keeps 2.87 %. At the top fast_cold is unchanged at 1.65 %, and slow_cold_low_res moves to 55.10 MHz, 2.04 % inside. This widens ``dubsy:miss:if_corner_margin`` at the bottom of the window by 0.60 % of margin, 0.20 MHz.
+- The switch's margin at the LO peak falls by 17 mV at slow_hot and fast_hot_high_res (122 mV the least), and the tail's by 3 mV at slow_cold_low_res, to 12 mV, below the 25 mV stack margin that the sizer asks of the bleed, as it was with the sizer's code (15 mV, ``dubsy:miss:sizing_stack_estimate``).
+
+The closure runs are schematic runs at the six corners of the specification with the sizer's trim codes and again with the trim step's codes. They were not run on an extracted netlist, at the crossings of the specification's ranges, with mismatch, at a second two-tone level on the chosen block, or for noise and supply rejection, and the start-up of the bias cell with the bleed sources on its gate line was not run either (``doc/design_review.rst``, review of the bleed sources).
 
 Earlier points
 --------------

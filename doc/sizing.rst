@@ -98,9 +98,9 @@ The supply current is two tails, two sinks and the bias cell, each tail and sink
 The bias cell
 -------------
 
-The bias cell is a beta-multiplier whose wide device is two doublet unit fingers at the doublet's density and length (R8), on a 4-bit rppd ladder (a high trim bit shorts its segment, so a higher code lowers the resistance and raises gm). A cascode with its gate on rfcm holds the wide device's drain, and every PMOS unit has its own cascode, because the drain-induced barrier lowering of the 0.13 um device moved the replica gm by ±8 % over 1.08 to 1.32 V without them. The branch runs at 35.6 uA at tt (the wide device is two unit fingers at the doublet's density) with 132 mV between the two gate voltages (case S2 asked for more than the bare cell's 42 mV) and a 3.70 kohm reference at code 8. That is more current than the plan's 25 uA, and the ladder switches still change by at most 0.28 LSB within a row. A 1 mV offset on the wide device moves the replica gm by 0.82 %, so a threshold sigma near 9 mV for devices of this area would give the replica about 7 % of gm at one sigma, more than the ±5 % row holds at three sigma. That is an estimate, not a run, and the mismatch runs of the bias cell wait for ``dubsy:cell:bias``. The nbias device sits under a cascode of doublet fingers so that it runs at about the tails' VDS. The bleed sources of the core are main devices of the same gate-line units, so their count (8 a side for 55 uA) is set here from the current that one main device carries into an IF node at the core's drop. rfcm and locm are one-finger replicas of a doublet unit and of a quad finger standing on rppd resistors that carry mirrored currents. A start-up device kicks the gate line while the loop sits at zero current and carries under 10 nA once started. Supply ramps from 0 V in 10 us on the cell as sized for the core of point ``f8_chosen``, run while the cell was built and not kept, showed the kick device conduct (1.3 uA peak at tt, 2.0 uA at ss, -45 °C, 1.08 V) and release, but at the three 85 °C corners leakage starts the loop before the kick device reaches 1 % of the branch current, so a start-up bench that asks to see the kick at every corner (review case S1) needs its criterion restated for the hot corners.
+The bias cell is a beta-multiplier whose wide device is two doublet unit fingers at the doublet's density and length (R8), on a 4-bit rppd ladder (a high trim bit shorts its segment, so a higher code lowers the resistance and raises gm). A cascode with its gate on rfcm holds the wide device's drain, and every PMOS unit has its own cascode, because the drain-induced barrier lowering of the 0.13 um device moved the replica gm by ±8 % over 1.08 to 1.32 V without them. The branch runs at 35.6 uA at tt (the wide device is two unit fingers at the doublet's density) with 132 mV between the two gate voltages (case S2 asked for more than the bare cell's 42 mV) and a 3.70 kohm reference at code 8. That is more current than the plan's 25 uA, and the ladder switches still change by at most 0.28 LSB within a row. A 1 mV offset on the wide device moves the replica gm by 0.82 %, so a threshold sigma near 9 mV for devices of this area would give the replica about 7 % of gm at one sigma, more than the ±5 % row holds at three sigma. That was an estimate when the cell was sized. The mismatch runs of the whole block are in the section on the mismatch of the transconductance below, and they read 6.36 % at one sigma. The nbias device sits under a cascode of doublet fingers so that it runs at about the tails' VDS. The bleed sources of the core are main devices of the same gate-line units, so their count (8 a side for 55 uA) is set here from the current that one main device carries into an IF node at the core's drop. rfcm and locm are one-finger replicas of a doublet unit and of a quad finger standing on rppd resistors that carry mirrored currents. A start-up device kicks the gate line while the loop sits at zero current and carries under 10 nA once started. Supply ramps from 0 V in 10 us on the cell as sized for the core of point ``f8_chosen``, run while the cell was built and not kept, showed the kick device conduct (1.3 uA peak at tt, 2.0 uA at ss, -45 °C, 1.08 V) and release, but at the three 85 °C corners leakage starts the loop before the kick device reaches 1 % of the branch current, so a start-up bench that asks to see the kick at every corner (review case S1) needs its criterion restated for the hot corners.
 
-For each trim row (cornerMOSlv against cornerRES) the bias picks the code whose worst replica gm error over -45, 27 and 85 °C and 1.08, 1.2 and 1.32 V is smallest, and ``make size`` prints the residual over those nine points and the change of the trim switches' on-resistance within the row in LSB against the half-LSB budget (R9). The predicted figures of each corner use its row's code. The trim step of a later issue will pick the codes with the transconductance bench on the whole block instead.
+For each trim row (cornerMOSlv against cornerRES) the bias picks the code whose worst replica gm error over -45, 27 and 85 °C and 1.08, 1.2 and 1.32 V is smallest, and ``make size`` prints the residual over those nine points and the change of the trim switches' on-resistance within the row in LSB against the half-LSB budget (R9). The predicted figures of each corner use its row's code, which stays in ``reports/sizing.csv`` as the sizer's prediction. The benches run with the codes of the trim step below.
 
 The search
 ----------
@@ -231,18 +231,83 @@ The prediction table
 
 ``make predict`` runs ``signoff run`` and then ``python -m dubsy.predict``, which reads the predicted figures of ``reports/sizing.csv`` and the schematic readings that the run left in ``build/signoff/mixer/spec/values.csv``, and writes ``reports/prediction.csv`` with the difference and the tolerance of every figure at every corner. A relative difference is taken against the measured figure. A difference past its tolerance is printed as a miss, and the step still exits zero. A missing corner, figure or file, or a garbled number, stops it. The cases are in ``tests/test_predict.py``.
 
-The committed table comes from the signoff run of ``make predict`` on the sizes of this section, with the sizer's trim codes:
+The committed table comes from the signoff run of ``make signoff`` on the sizes of this section and the codes of ``design/trim_table.csv``, made for the trim issue, and ``python -m dubsy.predict`` on its values. The model predicts each corner at the sizer's code and the bench runs at the trim step's code; the two differ at four corners:
 
-================= ============== ============== ============== ==============
-corner            gain (dB)      current (mA)   IIP3 (dBm)     IF corner (MHz)
-                  model / bench  model / bench  model / bench  model / bench
-================= ============== ============== ============== ==============
-tt                12.36 / 12.13  2.492 / 2.497  3.32 / -0.89   43.73 / 43.61
-slow_hot          12.18 / 11.94  2.494 / 2.503  1.44 / -1.94   35.01 / 34.89
-slow_hot_high     12.83 / 12.59  2.619 / 2.621  1.26 / -0.55   35.85 / 35.75
-fast_cold         12.32 / 12.10  2.366 / 2.361  3.58 / -1.14   55.40 / 55.32
-slow_cold_low_res 12.12 / 11.90  2.145 / 2.162  -2.47 / -2.95  55.23 / 55.05
-fast_hot_high_res 12.07 / 11.85  2.626 / 2.636  -0.02 / -1.30  34.48 / 34.39
-================= ============== ============== ============== ==============
+================= ===== ============== ============== ============== ==============
+corner            code  gain (dB)      current (mA)   IIP3 (dBm)     IF corner (MHz)
+                  model model / bench  model / bench  model / bench  model / bench
+                  bench
+================= ===== ============== ============== ============== ==============
+tt                8/8   12.36 / 12.13  2.492 / 2.497  3.32 / -0.89   43.73 / 43.61
+slow_hot          11/12 12.18 / 12.13  2.494 / 2.610  1.44 / -2.17   35.01 / 34.72
+slow_hot_high     11/12 12.83 / 12.81  2.619 / 2.732  1.26 / -0.58   35.85 / 35.66
+fast_cold         3/3   12.32 / 12.10  2.366 / 2.361  3.58 / -1.14   55.40 / 55.32
+slow_cold_low_res 3/2   12.12 / 11.75  2.145 / 2.104  -2.47 / -2.98  55.23 / 55.10
+fast_hot_high_res 11/12 12.07 / 12.04  2.626 / 2.743  -0.02 / -1.61  34.48 / 34.19
+================= ===== ============== ============== ============== ==============
 
-Twenty-one of the 24 figures hold their tolerance. Gain reads 0.22 to 0.24 dB high, current within 0.8 % and IF corner within 0.34 % at every corner, so the hot corners no longer stand apart. IIP3 misses at tt (+4.21 dB), slow_hot (+3.37 dB) and fast_cold (+4.72 dB), against ±2.0 dB (``dubsy:miss:prediction_iip3``), and slow_hot keeps ``dubsy:miss:sizing_hot_corners`` open for that figure alone. The gm bench prediction (``bench_gm_ms``) is not held against ngspice yet.
+Twenty-one of the 24 figures hold their tolerance. Where the codes agree (tt, fast_cold), gain reads 0.22 to 0.23 dB high, current within 0.2 % and IF corner within 0.27 %. Where the bench runs one code higher, it draws 4.1 to 4.5 % more current than the model at the code below, still inside the 5 % tolerance, and the gain difference falls to 0.02 to 0.05 dB. At slow_cold_low_res, one code lower, current reads 1.9 % below and gain 0.37 dB. With the sizer's codes (the run of the closure issue, ``study/closure/results.csv``) gain read 0.22 to 0.24 dB high and current within 0.8 % at every corner. IIP3 misses at tt (+4.21 dB), slow_hot (+3.61 dB) and fast_cold (+4.72 dB), against ±2.0 dB (``dubsy:miss:prediction_iip3``), and slow_hot keeps ``dubsy:miss:sizing_hot_corners`` open for that figure alone. The gm bench prediction (``bench_gm_ms``) is not held against ngspice yet.
+
+Trim
+----
+
+``make trim`` picks the bias cell's code for each trim row with the transconductance bench on the whole block, because the sizer's code comes from the replica doublet, while the bench reads the current that reaches the IF ports through the coupling capacitors and the switches (review case F2). ``python -m dubsy.trim`` runs one ngspice process a row (cornerMOSlv tt, ss, ff against cornerRES typ, bcs, wcs, with cornerCAP following cornerRES as in every corner of the specification), one thread each and the nine rows side by side. Each process loads the models and the cells once and runs the measurement of ``benches/transconductance.sp`` at every code and at each of the nine supplies and temperatures of the target sheet, 144 .ac points a row. Between points the control block sets the temperature with ``option temp`` and the supply and trim-bit sources with ``alter``, so no ``reset`` is needed. We tried ``alterparam`` with ``reset`` first, but it took about 0.65 s a point against 0.35 s, and ``reset`` drops the ``option temp`` setting. The step refuses a deck in which anything other than a plain source follows vdd or a trim bit, because ``alter`` would leave it behind. A point of the sweep reads the same gm as the deck run alone at that point within 1e-6 (``tests/test_trim.py``), and the signoff run of this issue read the same figures at the six corners of the specification (-3.463 % at slow_hot, +3.243 % at fast_cold and -2.103 % at fast_hot_high_res, for example, are the ends of their rows).
+
+The picker takes for each row the code whose largest gm error over the nine points is smallest, the lower code on a tie. A row that no code brings inside ±5 % keeps that code and is marked, ``pinned`` when the code is 0 or 15 (past the ladder's reach) and ``spread`` when the spread over supply and temperature is wider than the window allows. The step exits zero either way, so that the trim test and the gm row give the verdict (review R6). The search sets the four bits one at a time from the top on the middle of each code's error range, then takes the better of the code it ends on and the one above. It needs 4 of the 16 codes at every row and found the exhaustive sweep's code at all nine (5 codes when the answer is code 0, as on the ``mirror_ratio`` copy). A difference would be printed as ``MISS``.
+
+``design/trim_table.csv``, from the run of ``make trim`` that is committed with ``reports/trim_search.csv``:
+
+====== ===== ========== ====== ============== ============== ========
+row    code  sizer's    status lowest error   highest error  search
+             code                (%)            (%)            codes
+====== ===== ========== ====== ============== ============== ========
+tt_typ 8     8          inside -3.733         3.429          4
+tt_bcs 3                inside -4.523         1.968          4
+tt_wcs 12               inside -4.633         3.083          4
+ss_typ 7                spread -5.666         2.744          4
+ss_bcs 2     3          inside -4.635         2.637          4
+ss_wcs 12    11         spread -3.463         5.841          4
+ff_typ 8                inside -1.433         4.743          4
+ff_bcs 3     3          inside -2.432         3.243          4
+ff_wcs 12    11         inside -2.103         4.432          4
+====== ===== ========== ====== ============== ============== ========
+
+``reports/sizing.csv`` holds the sizer's code only for the rows that a corner of the specification uses. Every row's lowest reading lies at 1.08 V and 85 °C and its highest at 1.32 V and -45 °C. At a fixed code gm falls about 5 % from -45 to 85 °C and rises about 2.3 % from 1.08 to 1.32 V, so a row spreads 5.7 to 9.3 %. One code moves gm by 2.0 to 3.7 % (the step from code 7 to 8, where the top bit takes over from the three below, is the largest), and the ladder spans 48 % from code 0 to 15. ss_typ and ss_wcs spread 8.4 and 9.3 %, which leaves 1.6 and 0.7 % of the 10 % window for the step, so no code holds them inside and ``tests/test_trim.py`` lists both as expected failures (``dubsy:miss:trim_residual``). The six corners of the specification are not among those points: slow_hot and slow_hot_high take the ss_wcs code at 85 °C and read -3.46 and -0.35 %. A fifth bit would halve the step, and a smaller temperature slope of the bias loop would narrow the spread. Neither was tried.
+
+The trim test (``tests/test_trim.py``) computes the minimax code of every row from the committed sweep with its own code and asserts that the table and the product's picker both agree with it. It also runs two synthetic codes, one with its best corner at 0.1 % and its worst at 4.9 %, the other at ±2 %, in both numberings (review R5), and synthetic sweeps of its own through the step's judge: one with every row pinned, and one with a notch at code 2 that the search misses and prints as ``MISS`` at every row. A sweep that lacks a supply or a temperature, a code past 15, a garbled or infinite reading, a code given twice, a missing row and a row that the target sheet does not hold each stop the step with a message. A missing row, a garbled table and a code past 15 in the trim table stop the benches (``tests/test_benches.py``).
+
+The step's time, from the runs of this issue's last commit on a new clone: ``make trim`` took 53 s on eight cores with nothing else running, and 119 s under ``taskset -c 0,1``. The two-core figure comes from one chain of ``make tables``, ``make size``, ``make netlist trim`` and ``make layout``, each under ``taskset -c 0,1`` on a clone of its own, while the closure rerun, the mismatch study and two ``signoff sim`` sample runs ran pinned to the other six cores: tables 173 s, size 209 s, netlist and trim 119 s, layout 1 s, 502 s in all, inside the ten minutes on two cores that the plan gives these steps. ``make size`` alone took 74 s on eight cores. The chain wrote the same ``design/sizes.yaml``, cells and trim table as the ones committed.
+
+Mismatch of the transconductance
+--------------------------------
+
+gm is trimmed by process corner, not by part, so what mismatch does to it stays after trim. ``signoff sim signoff/mixer.toml transconductance --corner tt --schematic --samples 40`` ran the bench on 40 fixed-seed mismatch samples at tt, 27 °C and 1.2 V with code 8. The gm error reads -0.96 % mean and 6.36 % sigma, -13.24 to +9.69 %, so 3 sigma is 19.1 % against the ±5 % of the gm row (-0.83 % without mismatch). This stays a listed miss, ``dubsy:miss:gm_mismatch``.
+
+``study/gm_mismatch/gm_mismatch.py`` writes the same decks with the kit's mismatch libraries and seeds 1 to 40, and its 40 all-device readings equal signoff's sample by sample (the largest difference prints as 0 at six significant digits). It then holds mismatch to one group of devices at a time (``mm_ok=0`` on every other kit instance), offsets the narrow diode's gate by ±2 mV for the loop's slope, runs a larger reference pair, and sweeps all 16 codes on every sample by ``alter``. Its report is ``study/gm_mismatch/report.txt``, from the run committed with ``study/gm_mismatch/results.csv`` (483 ngspice runs, 2.6 minutes on three cores):
+
+============ ======= ============ ==================================================================
+group        devices sigma (%)    what it holds
+============ ======= ============ ==================================================================
+reference    3       8.48         the beta-multiplier's wide pair and narrow diode
+replica      23      1.82         nbias's replica: 6 doublet units over 17 tail units
+doublet      4       1.57         the four input devices
+mirrors      53      0.63         the PMOS gate line's wide and narrow units, their cascodes and XK1
+tails        2       0.35         the two tail devices
+rest         64      0.36         the start-up devices and every other device of the core
+levels       21      0.23         rfcm and locm, their feeds and resistors
+resistor     21      0.21         the reference ladder, its fixed part and its switches
+feed         32      0.19         the PMOS units and cascodes that feed nbias
+============ ======= ============ ==================================================================
+
+
+The reference pair carries most of the spread in every view. Inside the all-device samples its offset (the narrow diode's VGS shift less the wide pair's, from each device's printed threshold, mobility and geometry) has a sigma of 7.60 mV and explains 63 % of the variance at 0.67 %/mV. An offset at the narrow diode's gate moves gm by -0.80 %/mV at the nominal point, and the kit's Pelgrom coefficients give the pair a sigma of 8.75 mV, so about 7.0 % of gm from the pair alone. The one-group runs do not add up: their variances sum to 1.94 times the all-device variance, just past the 0.53 to 1.89 within which two 40-sample variances of one population fall at 95 %, and the reference group alone reads 8.48 % where the pair's part of the all-device samples is 5.06 %. Forty samples do not settle the shares better than that, and no larger run was made.
+
+The remedies, each with its cost:
+
+- Area of the pair. Every group but the reference pair gives 2.56 % at one sigma by itself, already past the 1.67 % that puts 3 sigma inside ±5 %, so no change of the pair alone reaches the row. With the replica and the doublet at four times their area (which also costs their capacitance at 2.09 GHz) the rest falls to 1.49 %, and the pair then needs 88 to 128 times its area (by Pelgrom or by the measured group). The wide device is two doublet unit fingers at the doublet's length and density (review R8); at that length and density its area scales its current, and 88 times the 35.7 uA of the wide branch is 3.1 mA, more than the whole block's 2.53 mA. Scaling W and L together keeps the current but not the tracking: a run with the pair at 10 times its width and length (``reference_area_x100``) reads 2.32 % sigma, but its nominal gm moves by -10.8 % and the block's supply current by -0.31 mA, because the long replica no longer follows the doublet, and the wide device keeps only 60 mV above its saturation voltage.
+- Voltage across the reference resistor. The slope of gm on the pair's offset falls with the 132 mV across the resistor. 9 to 11 times that, 1.24 to 1.50 V, does not fit under the 1.08 V supply, and a larger share of it costs the wide device its 32 mV above saturation.
+- Trim by part. With each sample's best code, the 40 samples end between -1.71 and +1.62 % (sigma 0.88 %) with codes 4 to 13, all inside ±5 %, so the ladder reaches the spread. This needs a code per part from a production test or a calibration at wake-up, and the specification's trim table is per corner, so it is not built.
+
+The study runs at tt, 27 °C and 1.2 V only, and the corners' spread over supply and temperature (the trim table above) adds to the mismatch.
+
+The supply current under the same 40 samples (``signoff sim signoff/mixer.toml supply --corner tt --schematic --samples 40``, code 8) reads 2.505 mA mean and 0.177 mA sigma, 2.150 to 2.811 mA, against 2.497 mA without mismatch. Every sample holds the 3 mA row, but the mean plus 3 sigma is 3.04 mA. The current row is set at the corners and not on samples, so this is no miss of the specification. Sample by sample the current and the gm error correlate at 0.97, so the same bias spread moves both.

@@ -2,7 +2,7 @@
 
 dubsy (double-balanced sizing) sizes, trims, lays out and signs off the downconversion mixer at the front of a 2 GHz-band wake-up receiver on IHP SG13G2 at 1.2 V. The block is a folded Gilbert mixer with a multi-tanh doublet transconductor, cap_cmim coupling into an NMOS switching quad, rppd loads with PMOS bleed sources on the IF nodes, a cap_cmim IF capacitor and a constant-gm bias with a 4-bit rppd trim ladder. Every device is drawn from the kit's sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim.
 
-So far the switching quad (`dubsy_quad`) is drawn from source and passes DRC, LVS and extraction, `make tables` builds gm/ID tables of both MOS devices and a table of the passives from the kit's models (doc/gmid.rst), `make size` sizes the folded core and its bias cell from the target sheet `targets/mixer.yaml` (doc/sizing.rst), and `make netlist` renders every cell of the block. `signoff run` measures gain, IIP3, current and IF corner of the block's schematic at every corner of the specification with the benches in `benches/` (doc/benches.rst), and `make predict` holds the sizer's figures against those readings. What is not built or not met yet is listed in `signoff/pending`, which CI prints on every run.
+So far the switching quad (`dubsy_quad`) is drawn from source and passes DRC, LVS and extraction, `make tables` builds gm/ID tables of both MOS devices and a table of the passives from the kit's models (doc/gmid.rst), `make size` sizes the folded core and its bias cell from the target sheet `targets/mixer.yaml` (doc/sizing.rst), `make netlist` renders every cell of the block, and `make trim` picks the bias cell's trim code of each process and resistor corner with the transconductance bench. `signoff run` measures gain, IIP3, current, IF corner and transconductance of the block's schematic at every corner of the specification with the benches in `benches/` (doc/benches.rst), and `make predict` holds the sizer's figures against those readings. What is not built or not met yet is listed in `signoff/pending`, which CI prints on every run.
 
 ## Set-up
 
@@ -34,8 +34,9 @@ Every package that `make venv` installs, dependencies of dependencies too, is pi
 | layout | GDS of each drawn cell into `build/gds/` from `design/sizes.yaml` |
 | netlist | `cells/*.spice` for dubsy_bias, dubsy_doublet, dubsy_quad, dubsy_loads and the top cell dubsy_mixer from the jinja2 templates, and CDL views into `build/cdl/` |
 | checks | ring and LO shield check and the kit's KLayout LVS (deep mode), into `reports/layout_checks.txt` |
+| trim | `design/trim_table.csv` (the code of each row of cornerMOSlv tt, ss, ff against cornerRES typ, bcs, wcs) and `reports/trim_search.csv` (gm at every code, supply and temperature), by `python -m dubsy.trim`, which runs the transconductance bench on the whole schematic in one ngspice process a row and prints each row that no code brings inside the window and each difference between the search and the exhaustive sweep |
 | signoff | `signoff run signoff/mixer.toml`, whose spec check runs `python -m dubsy.benches NAME` for each bench and corner |
-| predict | runs signoff, then writes `reports/prediction.csv` from `reports/sizing.csv` and the schematic readings that the run left in `build/signoff/mixer/spec/values.csv`, with each miss printed |
-| trim, views, datasheet | not built yet, each prints its row in `signoff/pending` |
+| predict | runs signoff, then writes `reports/prediction.csv` from `reports/sizing.csv` and the schematic readings that the run left in `build/signoff/mixer/spec/values.csv`, with the sizer's trim code and the bench's code of each corner beside each figure and each miss printed |
+| views, datasheet | not built yet, each prints its row in `signoff/pending` |
 
-The studies behind the design are outside make and CI, and each writes its figures into its own folder: `study/gain_budget` (the choice of the folded core, doc/gain_budget.rst) and `study/closure` (the hot, low-supply corners, the wiring budget and the IF spread). `cd study/closure; ../../.venv/bin/python closure.py POINT` runs the project's bench decks on a variant of the rendered cells (points in `points.toml`), one ngspice thread a run and eight runs at a time, and merges its readings into `results.csv`; `if_spread.py` and `bleed_ratio.py` read the sizer's model at every corner.
+The studies behind the design are outside make and CI, and each writes its figures into its own folder: `study/gain_budget` (the choice of the folded core, doc/gain_budget.rst), `study/closure` (the hot, low-supply corners, the wiring budget and the IF spread) and `study/gm_mismatch` (gm under mismatch, doc/sizing.rst). `cd study/closure; ../../.venv/bin/python closure.py POINT` runs the project's bench decks on a variant of the rendered cells (points in `points.toml`), one ngspice thread a run and eight runs at a time, and merges its readings into `results.csv`; `if_spread.py` and `bleed_ratio.py` read the sizer's model at every corner. `study/gm_mismatch` runs the transconductance bench on 40 mismatch samples at tt, with mismatch in one group of devices at a time, a larger reference pair and every code a sample (`.venv/bin/python study/gm_mismatch/gm_mismatch.py`, four ngspice runs at a time unless `--jobs` says otherwise), and writes `results.csv` and `report.txt` beside it.
