@@ -16,12 +16,12 @@ The plan was reviewed before design work. Each finding below has the case that b
      - At fast_cold and slow_cold_low_res the load is about 0.89 of typical and trim can leave gm 5 % low, so 8.0 to 8.7 mS with 2 to 3 dB of losses gives 8.9 to 9.9 dB against the 10 dB row.
      - high
      - The sizer solves gain at the bcs, -45 °C corners with gm 5 % low and every loss counted, and bleed, load and overdrive are solved together. The tt gain after losses must come out near 11.5 dB or more.
-     - ``make size``: the search sets the loads for 11 dB at the worst corner with the coupling capacitors' bottom plates, gm 5 % low and every loss in ``doc/sizing.rst`` counted, and ``reports/sizing.csv`` holds the predicted gain at every corner. ``tests/test_size_model.py`` (gain just past the row with gm 5 % low, the worst corner in both orders, the model against the study). The conversion bench reads the schematic at every corner in signoff (11.85 dB at fast_hot_high_res, the least), and ``make predict`` holds the prediction against it. The extracted block waits for ``mixer:spec:gain``.
+     - ``make size``: the search sets the loads for 11 dB at the worst corner with the coupling capacitors' bottom plates, gm 5 % low and every loss in ``doc/sizing.rst`` counted, and ``reports/sizing.csv`` holds the predicted gain at every corner. ``tests/test_size_model.py`` (gain just past the row with gm 5 % low, the worst corner in both orders, the model against the study). The conversion bench reads the schematic at every corner in signoff (11.75 dB at slow_cold_low_res with its trim code 2, the least; 11.85 dB at fast_hot_high_res with the sizer's codes), and ``make predict`` holds the prediction against it. The extracted block waits for ``mixer:spec:gain``.
    * - R2 current and stack at 85 °C
      - At slow_hot and fast_hot_high_res the constant-gm bias raises the current about 14 %, so 2.7 mA becomes 2.9 to 3.08 mA, and the stack needs 1.09 to 1.13 V against 1.08 V.
      - high
      - Current and stack are checked at every 85 °C corner with the load at wcs and the trim code of that corner. The tt current comes down to about 2.6 mA and the bleed fraction rises to about 0.58.
-     - ``make size``: current and stack margin at every corner of the specification with the load and the bias cell's trim code of that corner, in ``reports/sizing.csv``. The supply bench reads the schematic at every corner in signoff (2.636 mA at fast_hot_high_res, the most), and ``make predict`` holds the prediction against it. The stack margin is read on the block by the margins deck of ``study/closure`` (``doc/sizing.rst``) but is not in the prediction table (``dubsy:sizing``).
+     - ``make size``: current and stack margin at every corner of the specification with the load and the bias cell's trim code of that corner, in ``reports/sizing.csv``. The supply bench reads the schematic at every corner in signoff (2.743 mA at fast_hot_high_res with its trim code 12, the most; 2.636 mA with the sizer's code 11), and ``make predict`` holds the prediction against it. The stack margin is read on the block by the margins deck of ``study/closure`` (``doc/sizing.rst``) but is not in the prediction table (``dubsy:sizing``).
    * - R3 what the gm bench reads
      - At tt the doublet current divides between the on switch and the capacitance at the switch source, so the bench reads 0.83 to 0.90 of the doublet gm and a perfect part reads -10 to -17 %.
      - high
@@ -58,7 +58,7 @@ The plan was reviewed before design work. Each finding below has the case that b
      - The bias branch runs at about 25 uA with a reference near 2 kohm, the switch on-resistance is modelled at every corner, and only its change within one row is budgeted at half an LSB.
      - ``make size`` sizes the branch at 43 uA (tt) and prints the switch on-resistance change of every trim row in LSB against the half-LSB budget. The drawn cell waits for ``dubsy:cell:bias``.
 
-The review also found the IF corner budget closing only if the pole is centred near 43 MHz at tt with the switch and wiring capacitance counted. ``make size`` computes the IF corner at every corner of the specification from a network that holds the switch drains, the 30 fF of wiring on each IF node and the capacitors to ground, sets the differential capacitor first for 43 MHz at tt and then for equal margin at both ends of the window, and writes the predicted corner to ``reports/sizing.csv``. ``tests/test_size_model.py`` holds that model against the study's ngspice reading of point ``f8_chosen`` within 2 %. The ifband bench reads the schematic at every corner in signoff: 34.39 to 55.32 MHz, inside the window but short of the 2 % margin that the target sheet asks at both ends (``dubsy:miss:if_corner_margin``).
+The review also found the IF corner budget closing only if the pole is centred near 43 MHz at tt with the switch and wiring capacitance counted. ``make size`` computes the IF corner at every corner of the specification from a network that holds the switch drains, the 30 fF of wiring on each IF node and the capacitors to ground, sets the differential capacitor first for 43 MHz at tt and then for equal margin at both ends of the window, and writes the predicted corner to ``reports/sizing.csv``. ``tests/test_size_model.py`` holds that model against the study's ngspice reading of point ``f8_chosen`` within 2 %. The ifband bench reads the schematic at every corner in signoff: 34.19 to 55.32 MHz with the trim codes (34.39 to 55.32 MHz with the sizer's), inside the window but short of the 2 % margin that the target sheet asks at both ends (``dubsy:miss:if_corner_margin``).
 
 Second reading of the plan
 --------------------------

@@ -183,7 +183,7 @@ Each wiring row is the change against w0, at slow_hot (sh), fast_hot_high_res (f
 The IF corner's spread by cause
 -------------------------------
 
-``study/closure/if_spread.py`` splits the sizer's IF corner at each corner into factors against an RC pole of the loads and IF capacitors at tt: the rppd corner, the loads' temperature coefficient, the cap_cmim corner, the bleed sources on the IF nodes, and the rest, which is the path through the on switch and the coupling capacitors. The model's figure is within 0.4 % of the ifband reading at every corner (``study/closure/if_spread.txt``).
+``study/closure/if_spread.py`` splits the sizer's IF corner at each corner into factors against an RC pole of the loads and IF capacitors at tt: the rppd corner, the loads' temperature coefficient, the cap_cmim corner, the bleed sources on the IF nodes, and the rest, which is the path through the on switch and the coupling capacitors. The model's figure is within 0.4 % of the ifband reading at every corner (``study/closure/if_spread.txt``), both at the sizer's codes (the bench column is the closure run of ``study/closure/results.csv``).
 
 ================= ====== =========== ======== ====== ============ ======= =======
 corner            rppd   temperature cap_cmim bleed  switch path  model   bench
