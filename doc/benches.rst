@@ -72,6 +72,28 @@ The independent check
 
 The planted fault ``iip3_log`` turns the 10 log of the tone levels into 20 log, which doubles P1 - P3. The check then reads about +30 dBm and fails, and signoff's faults check holds that. ``tests/test_benches.py`` holds the reader against a synthetic two-tone record of a known cubic (-0.013 dBm by hand) and the IF correction with G10 above and below G30.
 
+The shipped decks on a known block
+----------------------------------
+
+The check above carries its own copy of the source network, so it does not test the sources, LO, port names or IF reading of the shipped decks. ``tests/test_known_mixer.py`` runs the conversion, twotone, ifband and supply benches exactly as signoff calls them, ``python -m dubsy.benches NAME`` with ``SIGNOFF_NETLIST`` pointing at ``tests/cases/known_mixer.spice``. That case is a subcircuit named ``dubsy_mixer`` with the block's ports, built from behavioural sources and linear parts: a cubic y = v + a3 v^3 on the differential RF voltage with its intercept at 0 dBm, a multiplication by the value of the differential LO voltage (10 mA/V²), a load of 1200 ohm and 3.789 pF a leg (one pole at 35.0037 MHz) and a stated 2.090 mA from vdd. It is a test input and never a signed-off cell. The hand calculation is written out in the test; the readings of its run at tt, typ with the kit's ``.spiceinit``:
+
+=========== ============ ============ ==========
+figure      by hand      shipped deck tolerance
+=========== ============ ============ ==========
+gain_db     10.777       10.739       0.2 dB
+iip3_dbm    -0.013       +0.005       0.3 dB
+f3db_mhz    34.949       34.938       1 %
+idd_ma      2.090        2.090        1 %
+=========== ============ ============ ==========
+
+The conversion reading lies 0.038 dB low. The same deck with a 1 ps step in place of 5 ps, run once by hand outside the test, read the 10 MHz tone 0.017 % below the hand value, so the shortfall is the 5 ps step of the transient, and it errs towards less gain. The test then changes a copy of the package and its decks and shows that each change moves the figure that it names out of its tolerance: the source EMF doubled in the conversion deck (gain reads 16.73 dB) and in the twotone deck (IIP3 -6.05 dBm), the LO amplitude halved (gain 4.72 dB), the IF read from ifp alone (gain 4.72 dB), the supply current read from the trim bit source (0.0012 mA) and read with the other sign (-2.090 mA).
+
+No figure of these four benches can see the two LO legs swapped or the IF read the other way round, because each only flips the IF's sign. Nor does the intercept see the LO amplitude or a one-leg IF, since the tone and the product move together, nor the IF corner a one-leg IF, since it is read against its 1 MHz value. The test's text names these. The transconductance bench reads the sign (its known pair with the LO legs swapped reads a negative gm), and the offset bench will, when it is built.
+
+Each IF response file must name the vector that its deck writes (``frequency gif``), so a file of another vector with two columns stops the reading (``tests/test_response.py``, ``tests/test_benches.py``).
+
+A draw of one-token mutants of the readers left six alive that changed what they read. Each now has a case that fails on it: a conversion record with no tone at the IF must stop with "no tone at the IF", a conversion record whose 30 MHz bin is exactly zero reads no level, a two-tone record whose second tone is exactly zero stops on the tone balance, a negative or infinite amplitude has no level, a one-point sweep stops on its coverage, and a record one sample short names the count it needs. For the bench repairs each mutant was applied to a copy of the package and ``tests/test_benches.py``, ``tests/test_linearity.py`` and ``tests/test_waveform.py`` were run on it; each of the six, and a second form of the sample-count mutant, failed one case. That run is not kept as a script.
+
 Planted faults
 --------------
 

@@ -253,3 +253,23 @@ The topology change of the closure work (``doc/gain_budget.rst``, closure of the
      - note
      - ``load_halved`` still halves the loads and must fail the gain row. The mirror and picker faults were written with the trim step.
      - signoff's faults check (``load_halved``, ``iip3_log``, ``picker_best``, ``mirror_ratio``).
+
+Review of the layout steps and the bench repairs
+------------------------------------------------
+
+Before the doublet, loads and bias were laid out, one more reviewer read the requirements, the plan and the next four work items (bench repairs, doublet and loads layout, bias layout, the two own rule scripts), with nothing simulated but one short NumPy calculation, and reported five findings, L1 to L5. The rows below are those of the items built so far: L4, with the bench repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L4 a square-wave LO in the known block
+     - A known block that multiplies by the sign of the LO mixes the tone's third harmonic (6.27 GHz) with the third LO harmonic (6.3 GHz) into the 30 MHz bin at 1/9 of the IM3 product and opposite in sign, so P3 reads 1.0 dB low and IIP3 0.5 dB high on a correct deck, past the 0.3 dB asked. Swapping the LO legs or the IF sense only flips the IF's sign, which no magnitude figure sees.
+     - medium
+     - ``tests/cases/known_mixer.spice`` puts the cubic on the differential RF voltage and multiplies it by the value of the differential LO voltage, a pure sine in every shipped deck, so nothing but the IM3 product lands at 30 MHz. The sign swaps, and the changes that leave a figure as it is (the LO amplitude and a one-leg IF in the two-tone deck, a one-leg IF in the IF band deck), are named in the test's text. The sign is read by the transconductance bench, whose known-pair case runs with the LO legs swapped, and waits for the offset bench (``mixer:spec:offset*``).
+     - ``tests/test_known_mixer.py``: the shipped decks on the known block read an intercept of +0.005 dBm against -0.013 dBm by hand (``test_shipped_deck_against_hand_calculation[iip3_dbm]``), and ``tests/test_transconductance.py::test_known_pair_with_lo_swapped_reads_negative``.

@@ -17,12 +17,21 @@ class NoCornerError(ResponseError):
     """The gain never falls by the asked drop inside the sweep."""
 
 
-def read_response(path):
-    """Frequency and gain in dB of an ngspice wrdata sweep of a real vector."""
+def read_response(path, vector):
+    """Frequency and gain in dB of an ngspice wrdata sweep of the named real vector.
+
+    The header line that wrdata writes with wr_vecnames set must name the frequency and that
+    vector, so a file of another vector with two columns is never read as a gain.
+    """
     try:
+        header = open(path).readline().split()
         rows = spice.read_wrdata(path, 2)
+    except OSError as error:
+        raise ResponseError(f"response: cannot read {path}: {error.strerror}") from None
     except spice.SpiceError as error:
         raise ResponseError(f"response: {error}") from None
+    if header and header != ["frequency", vector]:
+        raise ResponseError(f"response {path} holds {' '.join(header)}, not frequency {vector}")
     if len(rows) < 2:
         raise ResponseError(f"response {path} holds fewer than two points")
     data = np.array(rows)

@@ -185,6 +185,49 @@ def test_conversion_against_hand_calculation(tmp_path):
     assert figures["bin30_dbc"] == pytest.approx(-40.0, abs=1e-4)
 
 
+
+@pytest.mark.parametrize("bench, name", [("twotone", "twotone_ac.dat"), ("ifband", "ifband_lop.dat"), ("ifband", "ifband_lon.dat")])
+def test_response_file_of_another_vector_fails(tmp_path, bench, name):
+    WRITERS[bench](tmp_path)
+    path = tmp_path / name
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text(" frequency vif\n" + "".join(lines[1:]))
+    with pytest.raises(PostError, match="not frequency gif"):
+        post.READERS[bench](tmp_path, PLAN)
+
+class Amplitudes:
+    """A record stand-in whose tones have the given amplitudes, for readings exactly at zero."""
+
+    def __init__(self, amplitudes):
+        self.amplitudes = amplitudes
+
+    def amplitude(self, name, frequency):
+        return self.amplitudes[frequency]
+
+
+def test_conversion_without_a_tone_at_the_if_fails(tmp_path):
+    time = linearized(30e-9, 130e-9, 5e-12)
+    write_wrdata(tmp_path / "conversion.dat", ["time", "vif"], [time, np.zeros_like(time)])
+    with pytest.raises(PostError, match="no tone at the IF"):
+        post.conversion(tmp_path, PLAN)
+
+
+def test_conversion_with_an_empty_product_bin_reads_no_level(tmp_path, monkeypatch):
+    record = Amplitudes({PLAN.f_if: 0.0632456, PLAN.f_product: 0.0})
+    monkeypatch.setattr(post, "_record", lambda *args: record)
+    figures = post.conversion(tmp_path, PLAN)
+    assert figures["bin30_dbc"] == -math.inf
+    assert figures["gain_db"] == pytest.approx(10.0, abs=1e-4)
+
+
+def test_twotone_with_the_second_tone_at_zero_fails(tmp_path, monkeypatch):
+    record = Amplitudes({PLAN.f_if: 0.02, PLAN.f_if2: 0.0, PLAN.f_product: 2e-5})
+    monkeypatch.setattr(post, "_record", lambda *args: record)
+    monkeypatch.setattr(post, "if_response", lambda *args: [60.0, 60.0, 60.0])
+    with pytest.raises(PostError, match="stands"):
+        post.twotone(tmp_path, PLAN)
+
+
 def test_supply_mean(tmp_path):
     write_supply(tmp_path)
     assert post.supply(tmp_path, PLAN)["idd_ma"] == pytest.approx(2.5, rel=1e-6)

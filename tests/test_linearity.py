@@ -142,3 +142,18 @@ def test_available_power_hand_calculation():
 ])
 def test_two_power_agreement(first, second, agree):
     assert linearity.consistent(first, second) is agree
+
+
+@pytest.mark.parametrize("amplitude", [-1e-3, 0.0, math.inf, math.nan])
+def test_level_of_an_amplitude_not_positive_and_finite_fails(amplitude):
+    with pytest.raises(LinearityError, match="positive and finite"):
+        linearity.level_db(amplitude)
+
+
+def test_level_hand_calculation():
+    assert linearity.level_db(0.1) == pytest.approx(-20.0, abs=1e-12)
+
+
+def test_one_point_sweep_fails_on_its_coverage():
+    with pytest.raises(LinearityError, match="the fit needs -0.1 to 0.1 V"):
+        linearity.static_fit([0.0], [0.0])

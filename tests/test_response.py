@@ -83,7 +83,7 @@ def test_read_response_round_trip(tmp_path):
     path = tmp_path / "ifband_rf.dat"
     path.write_text(" frequency gif\n" + "".join(f" {f:.9e} {g:.9e}\n" for f, g in
                                                  zip(frequency, one_pole(frequency, 45e6))))
-    assert response.corner_hz(*response.read_response(path)) == pytest.approx(44.92e6, rel=0.002)
+    assert response.corner_hz(*response.read_response(path, "gif")) == pytest.approx(44.92e6, rel=0.002)
 
 
 @pytest.mark.parametrize("body, message", [
@@ -96,12 +96,22 @@ def test_garbled_response_fails(tmp_path, body, message):
     path = tmp_path / "ifband_rf.dat"
     path.write_text(body)
     with pytest.raises(ResponseError, match=message):
-        response.read_response(path)
+        response.read_response(path, "gif")
+
+
+@pytest.mark.parametrize("header", [" frequency gain", " frequency vif", " time gif", " frequency gif gif", " 1e6 20"])
+def test_response_of_another_vector_fails(tmp_path, header):
+    frequency = sweep()
+    path = tmp_path / "ifband_rf.dat"
+    path.write_text(header + "\n" + "".join(f" {f:.9e} {g:.9e}\n" for f, g in
+                                             zip(frequency, one_pole(frequency, 45e6))))
+    with pytest.raises(ResponseError, match="not frequency gif"):
+        response.read_response(path, "gif")
 
 
 def test_missing_response_fails(tmp_path):
     with pytest.raises(ResponseError, match="cannot read"):
-        response.read_response(tmp_path / "absent.dat")
+        response.read_response(tmp_path / "absent.dat", "gif")
 
 
 def test_crossing_just_above_the_reference_is_interpolated():

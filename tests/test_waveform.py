@@ -108,7 +108,7 @@ def test_falling_time_fails():
 def test_too_few_samples_fail():
     points = waveform.POINTS_MIN + 1
     assert record(linearized(points=points)).span == pytest.approx(100e-9)
-    with pytest.raises(WaveformError, match=f"holds {points - 1} samples"):
+    with pytest.raises(WaveformError, match=f"holds {points - 1} samples, at least {points} are needed"):
         record(linearized(points=points - 1))
 
 

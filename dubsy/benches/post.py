@@ -16,6 +16,9 @@ PIN_DBM = -30.0
 TONE_BALANCE_DB = 3.0
 PRODUCT_FLOOR_DBC = -120.0
 
+# the IF response in dB that the twotone and ifband decks write
+IF_VECTOR = "gif"
+
 
 class PostError(ValueError):
     pass
@@ -84,9 +87,9 @@ def conversion(folder, plan):
 
 
 def if_response(path, frequencies):
-    """IF response in dB at each frequency, from an .ac wrdata file."""
+    """IF response in dB at each frequency, from an .ac wrdata file of the vector gif."""
     try:
-        frequency, gain_db = response.read_response(path)
+        frequency, gain_db = response.read_response(path, IF_VECTOR)
         return [response.gain_at(frequency, gain_db, hz) for hz in frequencies]
     except response.ResponseError as error:
         raise PostError(str(error)) from None
@@ -125,7 +128,7 @@ def ifband(folder, plan):
     corners = []
     for polarity in ("lop", "lon"):
         try:
-            corners.append(1e-6 * response.corner_hz(*response.read_response(Path(folder) / f"ifband_{polarity}.dat")))
+            corners.append(1e-6 * response.corner_hz(*response.read_response(Path(folder) / f"ifband_{polarity}.dat", IF_VECTOR)))
         except response.ResponseError as error:
             raise PostError(f"ifband, {polarity} high: {error}") from None
     return {"f3db_mhz": corners, "f3db_lop_mhz": corners[0], "f3db_lon_mhz": corners[1]}

@@ -172,7 +172,7 @@ def measure(folder, benches, op):
 def if_corner(path):
     # a folded core seen from its RF port rises through the IF band and has no corner
     try:
-        return 1e-6 * response.corner_hz(*response.read_response(path))
+        return 1e-6 * response.corner_hz(*response.read_response(path, "gif"))
     except response.NoCornerError:
         return "none"
 

@@ -1,0 +1,3 @@
+* supply and temperature of the known mixer runs
+.param vdd = 1.2
+.temp 27
