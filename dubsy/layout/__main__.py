@@ -4,11 +4,17 @@ import argparse
 import sys
 from pathlib import Path
 
+import importlib
+
 from .. import sizes as sizes_file
 from ..kit import KitError
-from . import quad
 
-GENERATORS = {"dubsy_quad": quad.build}
+# each cell's generator module and the blocks of design/sizes.yaml that it reads
+GENERATORS = {
+    "dubsy_quad": ("quad", ["quad"]),
+    "dubsy_doublet": ("doublet", ["doublet", "tails", "fold", "coupling", "sinks"]),
+    "dubsy_loads": ("loads", ["loads"]),
+}
 
 
 def main(argv=None):
@@ -19,7 +25,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        sizes = sizes_file.load(args.sizes, blocks=["quad"])
+        sizes = sizes_file.load(args.sizes, blocks=sorted({block for name in args.cells for block in GENERATORS[name][1]}))
     except sizes_file.SizesError as error:
         print(f"layout: {error}", file=sys.stderr)
         return 2
@@ -27,7 +33,8 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     for name in args.cells:
         try:
-            generator = GENERATORS[name](sizes, name=name)
+            module = importlib.import_module(f".{GENERATORS[name][0]}", __package__)
+            generator = module.build(sizes, name=name)
             layout, cell = generator.write()
         except (ValueError, KitError) as error:
             print(f"layout: {name}: {error}", file=sys.stderr)
