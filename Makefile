@@ -24,12 +24,12 @@ CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 ifeq ($(filter -j%,$(MAKEFLAGS)),)
 MAKEFLAGS += -j$(CORES)
 endif
-.NOTPARALLEL: all test signoff predict layout netlist trim reports/layout_checks.txt
+.NOTPARALLEL: all test signoff predict layout netlist trim substitute reports/layout_checks.txt
 
 # run a step and print how long it took
 timed = SECONDS=0; $(2); status=$$?; echo "stage $(1): $${SECONDS} s"; exit $$status
 
-.PHONY: all venv pins tables size netlist predict trim layout views checks signoff datasheet unit test clean
+.PHONY: all venv pins tables size netlist predict trim layout views checks substitute signoff datasheet unit test clean
 
 all: signoff predict
 
@@ -137,6 +137,15 @@ reports/layout_checks.txt: layout netlist
 	cat $@.new; mv $@.new $@; echo "stage checks: $${SECONDS} s"; exit $$status
 
 checks: reports/layout_checks.txt
+
+# the block's benches at tt, slow_hot and fast_hot_high_res with extracted cells in place of their
+# schematics, outside signoff, which extracts only a laid-out block: the doublet and loads, then the quad too
+substitute: $(VENV)/.installed layout netlist
+	@SECONDS=0; signoff extract signoff/mixer.toml $(CELLS) && \
+	$(PY) -m dubsy.substitute --cells dubsy_doublet,dubsy_loads --jobs $(CORES) --out reports/extracted_benches.csv && \
+	$(PY) -m dubsy.substitute --cells dubsy_quad,dubsy_doublet,dubsy_loads --jobs $(CORES) \
+	  --runs build/substitute_all --out reports/extracted_benches_all.csv; \
+	status=$$?; echo "stage substitute: $${SECONDS} s"; exit $$status
 
 # the faults check of signoff runs pytest on a copy of the project
 signoff: $(VENV)/.installed-test layout netlist trim

@@ -31,10 +31,10 @@ class Netlist:
     capacitors: list = field(default_factory=list)  # (a, b, farad)
 
 
-def net_of(node, ports):
-    """Magic names the pieces of a port net NET__..., everything else keeps its own name."""
+def net_of(node, names):
+    """Magic names the pieces of a labelled net NET__..., everything else keeps its own name."""
     base = node.split("__", 1)[0]
-    return base if base in ports else node
+    return base if base in names else node
 
 
 def parse(path):
@@ -111,23 +111,39 @@ def effective_resistance(netlist, port):
     return found
 
 
-def capacitance(netlist, ground="vss"):
-    """Per port net: capacitance to ground and to each other net, in farad."""
+def named(netlist, nets=()):
+    """The port nets and the internal nets asked for; an internal net with no piece in the netlist fails."""
+    names = list(netlist.ports)
+    nodes = {node for nodes in netlist.devices for node in nodes}
+    nodes |= {node for a, b, _ in netlist.resistors + netlist.capacitors for node in (a, b)}
+    for net in nets:
+        if net in names:
+            continue
+        if not any(net_of(node, [net]) == net for node in nodes):
+            raise WiringError(f"net {net} is not in the extracted netlist")
+        names.append(net)
+    return names
+
+
+def capacitance(netlist, ground="vss", nets=()):
+    """Per port net and per internal net asked for: capacitance to ground and to each other net, in farad."""
+    names = named(netlist, nets)
     table = {}
     for a, b, farad in netlist.capacitors:
-        first, second = net_of(a, netlist.ports), net_of(b, netlist.ports)
+        first, second = net_of(a, names), net_of(b, names)
         if first == second:
             continue
         for one, other in ((first, second), (second, first)):
-            if one in netlist.ports and one != ground:
+            if one in names and one != ground:
                 entry = table.setdefault(one, {})
                 entry[other] = entry.get(other, 0.0) + farad
     return table
 
 
-def report(path, ground="vss"):
+def report(path, ground="vss", nets=()):
     netlist = parse(path)
-    caps = capacitance(netlist, ground)
+    names = named(netlist, nets)
+    caps = capacitance(netlist, ground, nets)
     lines = [f"wiring {Path(path).name}: {len(netlist.resistors)} resistors, {len(netlist.capacitors)} capacitors"]
     for port in netlist.ports:
         if port == ground:
@@ -140,14 +156,20 @@ def report(path, ground="vss"):
         coupling = sum(farad for net, farad in caps.get(port, {}).items() if net != ground)
         lines.append(f"{port}: {len(values)} terminals, port to terminal {min(values):.1f} to {max(values):.1f} ohm, "
                      f"{to_ground * 1e15:.2f} fF to {ground}, {coupling * 1e15:.2f} fF to other nets")
+
+    # internal nets have no port to reduce the resistance to, so only their capacitance is given
+    for net in names[len(netlist.ports):]:
+        to_ground = caps.get(net, {}).get(ground, 0.0)
+        coupling = sum(farad for other, farad in caps.get(net, {}).items() if other != ground)
+        lines.append(f"{net} (internal): {to_ground * 1e15:.2f} fF to {ground}, {coupling * 1e15:.2f} fF to other nets")
     return lines
 
 
-def matrix(path, ground="vss"):
-    """Capacitance between every pair of port nets, in fF, one row a net."""
+def matrix(path, ground="vss", nets=()):
+    """Capacitance between every pair of port nets and internal nets asked for, in fF, one row a net."""
     netlist = parse(path)
-    caps = capacitance(netlist, ground)
-    nets = [port for port in netlist.ports if port != ground] + [ground]
+    caps = capacitance(netlist, ground, nets)
+    nets = [name for name in named(netlist, nets) if name != ground] + [ground]
     lines = ["fF " + " ".join(f"{net:>7}" for net in nets)]
     for net in nets[:-1]:
         row = caps.get(net, {})
@@ -160,11 +182,13 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("--ground", default="vss")
     parser.add_argument("--matrix", action="store_true", help="also print the net-to-net capacitance")
+    parser.add_argument("--nets", default="", help="comma-separated internal nets to report beside the ports")
     args = parser.parse_args(argv)
+    nets = [net for net in args.nets.split(",") if net]
     try:
-        lines = report(args.netlist, args.ground)
+        lines = report(args.netlist, args.ground, nets)
         if args.matrix:
-            lines += matrix(args.netlist, args.ground)
+            lines += matrix(args.netlist, args.ground, nets)
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1

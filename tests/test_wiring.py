@@ -89,3 +89,55 @@ def test_garbled_suffix_fails(tmp_path, value):
 def test_value_that_is_not_a_finite_number_fails(tmp_path, value):
     with pytest.raises(wiring.WiringError, match="cannot read"):
         wiring.parse(write(tmp_path, NETWORK.format(resistors=FORWARD + f"\nC9 a b {value}")))
+
+
+# an internal net in three pieces: 1 + 2 fF to vss, 0.5 fF to port a and 0.25 fF to internal tail
+INTERNAL = """* internal nets
+.subckt cell a vss
+X1 fold__1 a tail vss sg13_lv_nmos w=1u l=0.13u
+X2 fold__3 a tail vss sg13_lv_nmos w=1u l=0.13u
+R1 fold__1 fold__2 5
+R2 fold__2 fold__3 5
+R3 a a__1 10
+C1 fold__1 vss 1f
+C2 fold__3 vss 2f
+C3 fold__2 a__1 0.5f
+C4 fold__2 tail 0.25f
+C5 a vss 0.75f
+.ends cell
+"""
+
+
+def test_internal_net_in_pieces_is_merged(tmp_path):
+    path = write(tmp_path, INTERNAL)
+    netlist = wiring.parse(path)
+    caps = wiring.capacitance(netlist, nets=["fold", "tail"])
+    assert caps["fold"] == {"vss": pytest.approx(3e-15), "a": pytest.approx(0.5e-15), "tail": pytest.approx(0.25e-15)}
+    assert caps["a"]["fold"] == pytest.approx(0.5e-15)
+    lines = wiring.report(path, nets=["fold"])
+    assert lines[-1] == "fold (internal): 3.00 fF to vss, 0.75 fF to other nets"
+
+
+def test_internal_nets_in_the_matrix(tmp_path):
+    lines = wiring.matrix(write(tmp_path, INTERNAL), nets=["fold", "tail"])
+    assert lines[0].split() == ["fF", "a", "fold", "tail", "vss"]
+    assert lines[2].split() == ["fold", "0.50", "0.00", "0.25", "3.00"]
+
+
+def test_without_the_option_pieces_stay_apart(tmp_path):
+    caps = wiring.capacitance(wiring.parse(write(tmp_path, INTERNAL)))
+    assert "fold" not in caps
+    assert caps["a"] == {"vss": pytest.approx(0.75e-15), "fold__2": pytest.approx(0.5e-15)}
+
+
+@pytest.mark.parametrize("nets", [["drain"], ["fold", "fol"]])
+def test_internal_net_not_in_the_netlist_fails(tmp_path, nets):
+    with pytest.raises(wiring.WiringError, match=f"net {nets[-1]} is not in the extracted netlist"):
+        wiring.report(write(tmp_path, INTERNAL), nets=nets)
+
+
+def test_main_with_internal_nets(tmp_path, capsys):
+    assert wiring.main([str(write(tmp_path, INTERNAL)), "--nets", "fold"]) == 0
+    assert "fold (internal): 3.00 fF to vss" in capsys.readouterr().out
+    assert wiring.main([str(write(tmp_path, INTERNAL)), "--nets", "drain"]) == 1
+    assert "net drain is not in the extracted netlist" in capsys.readouterr().err

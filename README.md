@@ -34,6 +34,7 @@ Every package that `make venv` installs, dependencies of dependencies too, is pi
 | layout | GDS of each drawn cell into `build/gds/` from `design/sizes.yaml` |
 | netlist | `cells/*.spice` for dubsy_bias, dubsy_doublet, dubsy_quad, dubsy_loads and the top cell dubsy_mixer from the jinja2 templates, and CDL views into `build/cdl/` |
 | checks | ring and LO shield check and the kit's KLayout LVS (deep mode), into `reports/layout_checks.txt` |
+| substitute | extracts the drawn cells with `signoff extract` and runs the conversion, twotone and ifband benches at tt, slow_hot and fast_hot_high_res on the block's schematic and again with the extracted doublet and loads in place of their schematics (`reports/extracted_benches.csv`), then with the extracted quad as well (`reports/extracted_benches_all.csv`), by `python -m dubsy.substitute`; outside CI |
 | trim | `design/trim_table.csv` (the code of each row of cornerMOSlv tt, ss, ff against cornerRES typ, bcs, wcs) and `reports/trim_search.csv` (gm at every code, supply and temperature), by `python -m dubsy.trim`, which runs the transconductance bench on the whole schematic in one ngspice process a row and prints each row that no code brings inside the window and each difference between the search and the exhaustive sweep |
 | signoff | `signoff run signoff/mixer.toml`, whose spec check runs `python -m dubsy.benches NAME` for each bench and corner |
 | predict | runs signoff, then writes `reports/prediction.csv` from `reports/sizing.csv` and the schematic readings that the run left in `build/signoff/mixer/spec/values.csv`, with the sizer's trim code and the bench's code of each corner beside each figure and each miss printed |
