@@ -238,14 +238,20 @@ def main(argv=None):
             print(f"netlist: {cell}: {error}", file=sys.stderr)
             return 2
         path = out / f"{cell}.spice"
-        path.write_text(spice_view)
-        print(f"netlist: {path}")
+        print(f"netlist: {path}{write_changed(path, spice_view)}")
         if cdl_view is not None:
             cdl = Path(args.cdl) / f"{cell}.cdl"
             cdl.parent.mkdir(parents=True, exist_ok=True)
-            cdl.write_text(cdl_view)
-            print(f"netlist: {cdl}")
+            print(f"netlist: {cdl}{write_changed(cdl, cdl_view)}")
     return 0
+
+
+def write_changed(path, text):
+    """Write only a changed view, so that make does not rerun the trim sweep on an unchanged netlist."""
+    if path.is_file() and path.read_text() == text:
+        return " (unchanged)"
+    path.write_text(text)
+    return ""
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import ast
 import math
+import os
 import re
 import time
 from pathlib import Path
@@ -492,3 +493,14 @@ def test_cycle_check_passes_a_one_way_import(tmp_path):
     })
     assert import_graph(package) == {"pkg": set(), "pkg.first": {"pkg.second"}, "pkg.second": set()}
     assert import_cycles(package) == []
+
+
+def test_unchanged_view_keeps_its_time(tmp_path):
+    path = tmp_path / "cell.spice"
+    assert netlist.write_changed(path, "* one\n") == ""
+    stamp = path.stat().st_mtime_ns
+    os.utime(path, ns=(stamp - 10**9, stamp - 10**9))
+    assert netlist.write_changed(path, "* one\n") == " (unchanged)"
+    assert path.stat().st_mtime_ns == stamp - 10**9
+    assert netlist.write_changed(path, "* two\n") == ""
+    assert path.read_text() == "* two\n"
