@@ -75,7 +75,8 @@ def header(corner):
 def run_one(job):
     """One bench at one corner on one netlist; its figures, or the error."""
     variant, bench, corner, netlist, folder, sheet, table, sizes_path = job
-    folder = Path(folder) / variant / bench / corner["name"]
+    # ngspice runs inside the folder, so the included files are named from the root
+    folder = (Path(folder) / variant / bench / corner["name"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner))
     (folder / "cells.spice").write_text(netlist)
