@@ -12,7 +12,9 @@ from dubsy.checks import ring_shield
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
+NSD = (7, 0)
 PSD = (14, 0)
+NWELL = (31, 0)
 METAL1 = (8, 0)
 METAL1_TEXT = (8, 25)
 VIA1 = (19, 0)
@@ -35,11 +37,13 @@ SHIELD_RUN = (0.0, 16.0)
 
 
 def build_layout(path, ring_gap=None, shield_missing=None, shield_net=None,
-                 shield_short=None, short_by=1.0, shield_gap=None, unlabelled=None, gate_outside=False):
+                 shield_short=None, short_by=1.0, shield_gap=None, unlabelled=None, gate_outside=False,
+                 p_ring=True, lo=True, well=None):
     """Write a small mixer-like array to path, with optional faults.
 
     The shield faults name the LO net whose outer shield is changed, so a
-    fault on one net leaves the other one clean.
+    fault on one net leaves the other one clean. well adds PMOS devices in an
+    n-well to the right of the array (see draw_well).
     """
     layout = kdb.Layout()
     layout.dbu = 0.001
@@ -69,11 +73,17 @@ def build_layout(path, ring_gap=None, shield_missing=None, shield_net=None,
         bars.append((15.5, 0.5, 16.0, 4.0 - ring_gap / 2))
         bars.append((15.5, 4.0 + ring_gap / 2, 16.0, 7.5))
     for bar in bars:
-        for layer in (ACTIV, PSD, METAL1):
+        for layer in (ACTIV, PSD, METAL1) if p_ring else (METAL1,):
             box(layer, *bar)
     for y in (1.0, 3.0, 5.0, 7.0):
         box(CONT, 0.17, y, 0.33, y + 0.16)
     label(METAL1_TEXT, "vss", 0.25, 4.0)
+
+    if well is not None:
+        draw_well(box, label, **well)
+    if not lo:
+        layout.write(str(path))
+        return path
 
     # Ground strap from the ring up to the shields
     box(VIA1, 0.15, 7.6, 0.35, 7.8)
@@ -113,13 +123,61 @@ def build_layout(path, ring_gap=None, shield_missing=None, shield_net=None,
     return path
 
 
+def draw_well(box, label, ring="inside", gaps=(), net="vdd", gate_outside=False):
+    """Two PMOS in one n-well with an n+ tie ring, 20 to 32 um right of the origin.
+
+    ring is "inside" the well, "around" it, or None. gaps opens the left and
+    then the right bar of the ring above y = 5 um, while Metal1 stays whole.
+    gate_outside adds a third PMOS in a well of its own beyond the ring.
+    """
+    if ring == "around":
+        box(NWELL, 21.2, 1.2, 30.8, 8.8)
+    else:
+        box(NWELL, 20.0, 0.0, 32.0, 10.0)
+
+    # PMOS gates at (24, 5) and (28, 5)
+    origins = [23.0, 27.0]
+    if gate_outside:
+        box(NWELL, 33.0, 3.0, 37.0, 7.0)
+        origins.append(34.0)
+    for x in origins:
+        box(ACTIV, x, 4.0, x + 2.0, 6.0)
+        box(PSD, x - 0.2, 3.8, x + 2.2, 6.2)
+        box(GATPOLY, x + 0.9, 3.5, x + 1.1, 6.5)
+
+    if ring is None:
+        return
+    bars = [(20.5, 0.5, 31.5, 1.0), (20.5, 9.0, 31.5, 9.5)]
+    sides = [(20.5, 21.0), (31.0, 31.5)]
+    for index, (left, right) in enumerate(sides):
+        if index < len(gaps):
+            bars += [(left, 1.0, right, 5.0), (left, 5.0 + gaps[index], right, 9.0)]
+        else:
+            bars.append((left, 1.0, right, 9.0))
+    for bar in bars:
+        box(ACTIV, *bar)
+        box(NSD, *bar)
+    for left, right in sides:
+        box(METAL1, left, 1.0, right, 9.0)
+    for bottom in (0.5, 9.0):
+        box(METAL1, 20.5, bottom, 31.5, bottom + 0.5)
+        for x in (22.0, 26.0, 30.0):
+            box(CONT, x, bottom + 0.17, x + 0.16, bottom + 0.33)
+    label(METAL1_TEXT, net, 26.0, 0.75)
+
+
 def run_check(tmp_path, **faults):
     return ring_shield.check(build_layout(tmp_path / "array.gds", **faults), "TOP")
 
 
-def ring_gaps(result):
+def run_well(tmp_path, supply="vdd", **well):
+    path = build_layout(tmp_path / "doublet.gds", lo=False, well=well)
+    return ring_shield.check(path, "TOP", lo_nets="", supply=supply)
+
+
+def ring_gaps(result, kind="p+"):
     return [float(match.group(1)) for line in result.lines
-            if (match := re.match(r"ring \d+ .*: gap ([\d.]+) um", line))]
+            if (match := re.match(rf"{re.escape(kind)} ring \d+ .*: gap ([\d.]+) um", line))]
 
 
 def sides(result, name):
@@ -138,6 +196,7 @@ def test_clean_array_passes(tmp_path):
     assert result.lines[-1] == "ring_shield PASS"
     assert ring_gaps(result) == [0.0]
     assert any("encloses 4 of 4 gates, net vss" in line for line in result.lines)
+    assert "gates: no PMOS gate, no n+ ring needed" in result.lines
     for name in ("lop", "lon"):
         measured = sides(result, name)
         assert [side for side, _, _ in measured] == ["bottom", "top"]
@@ -166,6 +225,12 @@ def test_narrowest_ring_gap_fails(tmp_path):
     result = run_check(tmp_path, ring_gap=0.01)
     assert not result.passed
     assert ring_gaps(result)[0] == pytest.approx(0.01, abs=0.005)
+
+
+def test_missing_p_ring_fails(tmp_path):
+    result = run_check(tmp_path, p_ring=False)
+    assert not result.passed
+    assert result.failures == ["no p+ ring (Activ and pSD outside NWell) found"]
 
 
 def test_gate_outside_ring_fails(tmp_path):
@@ -346,3 +411,104 @@ def test_empty_run_beside_a_facing_net(tmp_path, shield_end, empty):
     if empty is not None:
         expected += f", {empty} um has no shape within 1.000 um"
     assert text.endswith(expected)
+
+
+# n+ ring around the PMOS well
+
+@pytest.mark.parametrize("ring", ["inside", "around"])
+def test_closed_n_ring_passes(tmp_path, ring):
+    result = run_well(tmp_path, ring=ring)
+    assert result.passed, result.failures
+    assert "gates: 2 PMOS" in result.lines
+    assert ring_gaps(result, "n+") == [0.0]
+    assert any(line.startswith("n+ ring 1") and "encloses 2 of 2 gates, net vdd" in line
+               for line in result.lines)
+    assert "lo: no LO net asked for, shields not checked" in result.lines
+
+
+@pytest.mark.parametrize("gap, passes", [(0.0, True), (0.001, False)])
+def test_n_ring_gap_limit(tmp_path, gap, passes):
+    result = run_well(tmp_path, gaps=(gap,))
+    assert result.passed is passes, result.failures
+    assert ring_gaps(result, "n+") == [pytest.approx(gap, abs=1e-6)]
+    if not passes:
+        assert result.failures == ["n+ ring 1 is open, gap 0.001 um"]
+
+
+@pytest.mark.parametrize("gaps", [(0.2, 0.4), (0.4, 0.2)])
+def test_n_ring_reports_its_widest_gap(tmp_path, gaps):
+    result = run_well(tmp_path, gaps=gaps)
+    assert not result.passed
+    assert ring_gaps(result, "n+") == [pytest.approx(0.4, abs=1e-6)]
+    assert any("gap 0.400 um in 2 pieces, encloses 0 of 2 gates, net vdd" in line
+               for line in result.lines)
+    assert result.failures == ["n+ ring 1 is open, gap 0.400 um"]
+
+
+def test_pmos_without_n_ring_fails(tmp_path):
+    result = run_well(tmp_path, ring=None)
+    assert not result.passed
+    assert result.failures == ["no n+ ring (Activ without pSD in or around NWell) found"]
+
+
+def test_n_ring_on_wrong_net_fails(tmp_path):
+    result = run_well(tmp_path, net="other")
+    assert not result.passed
+    assert result.failures == ["n+ ring 1 is on net other, not vdd"]
+
+
+def test_supply_option_names_the_ring_net(tmp_path):
+    result = run_well(tmp_path, net="vcc", supply="vcc")
+    assert result.passed, result.failures
+
+
+def test_pmos_outside_n_ring_fails(tmp_path):
+    result = run_well(tmp_path, gate_outside=True)
+    assert not result.passed
+    assert any("encloses 2 of 3 gates" in line for line in result.lines)
+    assert result.failures == ["PMOS gate at (35.000, 5.000) um is outside every closed n+ ring"]
+
+
+def test_lo_asked_for_on_a_cell_without_lo_fails(tmp_path):
+    path = build_layout(tmp_path / "doublet.gds", lo=False, well={})
+    result = ring_shield.check(path, "TOP")
+    assert not result.passed
+    assert result.failures == ["LO net lop has no label on any metal",
+                               "LO net lon has no label on any metal"]
+
+
+def test_lo_list_with_an_empty_name_fails(tmp_path):
+    result = ring_shield.check(build_layout(tmp_path / "array.gds"), "TOP", lo_nets="lop,,lon")
+    assert not result.passed
+    assert result.failures == ["LO list 'lop,,lon' has an empty name"]
+
+
+def test_cli_without_lo(tmp_path):
+    path = build_layout(tmp_path / "doublet.gds", lo=False, well={})
+    command = [sys.executable, "-m", "dubsy.checks.ring_shield", str(path), "--cell", "TOP"]
+    passed = subprocess.run(command + ["--lo", "", "--supply", "vdd"], capture_output=True, text=True)
+    assert passed.returncode == 0, passed.stdout + passed.stderr
+    assert "lo: no LO net asked for, shields not checked" in passed.stdout.splitlines()
+
+    asked = subprocess.run(command, capture_output=True, text=True)
+    assert asked.returncode == 1
+    assert "FAIL LO net lop has no label on any metal" in asked.stdout.splitlines()
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "cell"])
+def test_cli_bad_input_fails_without_lo(tmp_path, fault):
+    path = build_layout(tmp_path / "doublet.gds", lo=False, well={})
+    cell = "TOP"
+    if fault == "missing":
+        path = tmp_path / "absent.gds"
+    elif fault == "garbled":
+        path.write_bytes(bytes(range(256)) * 8)
+    else:
+        cell = "dubsy_doublet"
+    run = subprocess.run([sys.executable, "-m", "dubsy.checks.ring_shield", str(path),
+                          "--cell", cell, "--lo", ""], capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "Traceback" not in run.stderr
+    lines = run.stdout.splitlines()
+    assert lines[-1] == "ring_shield FAIL"
+    assert len([line for line in lines if line.startswith("FAIL ")]) == 1

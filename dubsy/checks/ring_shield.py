@@ -209,7 +209,17 @@ def check_ground(extraction, ground, report):
         report.fail(f"{ground} is split into {len(grounded)} unconnected nets")
 
 
-# Guard ring
+# Guard rings
+
+@dataclass
+class RingKind:
+    name: str
+    devices: str
+    gate_layers: str
+    ring_layers: str
+    net: str
+    required: bool
+
 
 def holes_of(region):
     holes = kdb.Region()
@@ -219,104 +229,225 @@ def holes_of(region):
     return holes
 
 
-def ring_gap(piece, targets, dbu):
-    """Smallest opening closed by sizing the ring, in dbu, or None."""
-    region = kdb.Region(piece)
+def probes_at(points):
     probes = kdb.Region()
-    for point in targets:
+    for point in points:
         probes.insert(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    return probes
+
+
+def closing_size(region, targets, dbu):
+    """Smallest sizing that closes the most targets into holes, and that count.
+
+    The sizing is done on the layout scaled by two, so it equals the widest
+    opening closed, in dbu. An opening of one dbu is then still measured as one.
+    """
+    doubled = kdb.ICplxTrans(2.0)
+    region = region.transformed(doubled)
+    probes = probes_at([doubled * point for point in targets])
 
     # The holes are grown back by the same amount, so the test stays true for a
-    # wide range of sizes and does not depend on the gate clearance.
-    def closes(size):
-        grown = region.sized(size)
-        return probes.not_inside(holes_of(grown).sized(size)).is_empty()
+    # wide range of sizes and does not depend on the gate clearance. sized()
+    # leaves separate pieces unmerged where they come to overlap, so we merge.
+    def closed(size):
+        grown = region.sized(size).merged()
+        return probes.inside(holes_of(grown).sized(size)).count()
 
-    box = piece.bbox()
+    box = region.bbox()
     limit = min(box.width(), box.height()) // 2
-    step = max(int(round(GAP_STEP_UM / dbu)), limit // GAP_STEPS_MAX, 1)
+    step = max(2 * int(round(GAP_STEP_UM / dbu)), limit // GAP_STEPS_MAX, 1)
 
-    low, high = 0, None
+    best, best_size, low = 0, None, 0
+    previous = 0
     size = step
     while size <= limit:
-        if closes(size):
-            high = size
-            break
-        low = size
+        count = closed(size)
+        if count > best:
+            best, best_size, low = count, size, previous
+            if best == len(targets):
+                break
+        previous = size
         size += step
-    if high is None:
-        return None
+    if not best:
+        return None, 0
 
+    high = best_size
     while high - low > 1:
         middle = (low + high) // 2
-        if closes(middle):
+        if closed(middle) >= best:
             high = middle
         else:
             low = middle
-    return 2 * high
+    return high, best
 
 
-def check_ring(extraction, ground, report):
-    dbu = extraction.dbu
+def ring_gap(region, targets, dbu):
+    """Widest opening that keeps the ring from closing around targets, in dbu, or None."""
+    size, count = closing_size(region, targets, dbu)
+    return size if count == len(targets) else None
+
+
+def open_rings(pieces, centers, dbu):
+    """Open pieces grouped by the centers that they close around when grown, as index lists."""
+    if not pieces or not centers:
+        return []
+    region = pieces_region(pieces)
+    size, _ = closing_size(region, centers, dbu)
+    if size is None:
+        return []
+
+    # size applies to the doubled layout
+    doubled = kdb.ICplxTrans(2.0)
+    groups = []
+    for polygon in region.transformed(doubled).sized(size).merged().each():
+        grown = kdb.Region(polygon)
+        holes = holes_of(grown).sized(size)
+        inside = [index for index, center in enumerate(centers)
+                  if not probes_at([doubled * center]).inside(holes).is_empty()]
+        if not inside:
+            continue
+        members = [index for index, piece in enumerate(pieces)
+                   if not kdb.Region(piece).transformed(doubled).interacting(grown).is_empty()]
+        groups.append((members, inside))
+    return groups
+
+
+def nmos_kind(extraction, ground):
     nwell = extraction.flat(NWELL)
-    gates = ((extraction.flat(GATPOLY) & extraction.flat(ACTIV)) - nwell).merged()
+    gates = (extraction.flat(GATPOLY) & extraction.flat(ACTIV)) - nwell
+    ring = (extraction.flat(ACTIV) & extraction.flat(PSD)) - nwell
+    kind = RingKind("p+", "NMOS", "GatPoly over Activ outside NWell",
+                    "Activ and pSD outside NWell", ground, required=True)
+    return kind, gates.merged(), list(ring.merged().each())
+
+
+def pmos_kind(extraction, supply):
+    nwell = extraction.flat(NWELL)
+    activ = extraction.flat(ACTIV)
+    psd = extraction.flat(PSD)
+    gates = (extraction.flat(GATPOLY) & activ & psd & nwell).merged()
+
+    # The kit's ntap1 draws no nSD, because Activ without pSD is n+ anyway.
+    # A tie counts if it touches the well or spans a PMOS gate from outside it.
+    centers = [gate.bbox().center() for gate in gates.each()]
+    pieces = []
+    for piece in (activ - psd).merged().each():
+        region = kdb.Region(piece)
+        if (not region.interacting(nwell).is_empty()
+                or any(piece.bbox().contains(center) for center in centers)):
+            pieces.append(piece)
+    kind = RingKind("n+", "PMOS", "GatPoly over Activ and pSD in NWell",
+                    "Activ without pSD in or around NWell", supply, required=False)
+    return kind, gates, pieces
+
+
+def check_ring(extraction, kind, gates, pieces, report):
+    dbu = extraction.dbu
     gate_list = sorted(gates.each(), key=lambda gate: (gate.bbox().left, gate.bbox().bottom))
     centers = [gate.bbox().center() for gate in gate_list]
     total = len(gate_list)
-    report.line(f"gates: {total} NMOS")
+    if not total and not kind.required:
+        report.line(f"gates: no {kind.devices} gate, no {kind.name} ring needed")
+        return
+    report.line(f"gates: {total} {kind.devices}")
     if not total:
-        report.fail("no NMOS gates (GatPoly over Activ outside NWell) found")
-
-    ring = ((extraction.flat(ACTIV) & extraction.flat(PSD)) - nwell).merged()
-    pieces = sorted(ring.each(), key=lambda piece: (piece.bbox().left, piece.bbox().bottom))
+        report.fail(f"no {kind.devices} gates ({kind.gate_layers}) found")
     if not pieces:
-        report.fail("no guard ring (Activ and pSD outside NWell) found")
+        report.fail(f"no {kind.name} ring ({kind.ring_layers}) found")
         return
 
+    # closed pieces
     enclosed = [False] * total
-    accounted = [False] * total
-    for number, piece in enumerate(pieces, start=1):
-        holes = holes_of(kdb.Region(piece))
-        inside = [index for index, gate in enumerate(gate_list)
-                  if kdb.Region(gate).not_inside(holes).is_empty()]
+    rings = []
+    loose = []
+    for piece in pieces:
+        inside = []
+        if piece.holes():
+            holes = holes_of(kdb.Region(piece))
+            inside = [index for index, gate in enumerate(gate_list)
+                      if kdb.Region(gate).not_inside(holes).is_empty()]
         for index in inside:
             enclosed[index] = True
-
-        box = piece.bbox()
-        nearby = [index for index, center in enumerate(centers) if box.contains(center)]
-        if piece.holes():
-            gap = 0
-            gap_text = "gap 0.000 um"
-        elif nearby:
-            gap = ring_gap(piece, [centers[index] for index in nearby], dbu)
-            gap_text = (f"gap {um(gap, dbu)} um" if gap is not None
-                        else "open, does not close around its gates")
+        if inside:
+            rings.append(([piece], inside, 0, True))
         else:
-            gap = None
-            gap_text = "open strip, no gates inside its extent"
+            loose.append(piece)
 
-        names = sorted({net.expanded_name() for net, shapes in extraction.nets_on("diff")
-                        if not shapes.interacting(kdb.Region(piece)).is_empty()})
-        net_text = ", ".join(names) if names else "none"
-        report.line(f"ring {number} {box_text(box, dbu)}: {gap_text}, "
-                    f"encloses {len(inside)} of {total} gates, net {net_text}")
-
-        is_guard = bool(inside) or (not piece.holes() and bool(nearby))
-        if not is_guard:
+    # open rings, measured for the gates that no closed piece holds
+    free = [index for index in range(total) if not enclosed[index]]
+    grouped = set()
+    claimed = set()
+    for members, found in open_rings(loose, [centers[index] for index in free], dbu):
+        group = [loose[member] for member in members]
+        group_gates = [free[index] for index in found]
+        gap = ring_gap(pieces_region(group), [centers[index] for index in group_gates], dbu)
+        rings.append((group, group_gates, gap, False))
+        grouped.update(members)
+        claimed.update(group_gates)
+    for number, piece in enumerate(loose):
+        if number in grouped:
             continue
-        if not piece.holes():
-            for index in nearby:
+        if piece.holes():
+            rings.append(([piece], [], 0, True))
+            continue
+        nearby = [index for index in free
+                  if index not in claimed and piece.bbox().contains(centers[index])]
+        rings.append(([piece], nearby, None, False))
+
+    accounted = list(enclosed)
+    rings.sort(key=lambda ring: (ring_box(ring[0]).left, ring_box(ring[0]).bottom))
+    for number, (group, group_gates, gap, closed) in enumerate(rings, start=1):
+        box = ring_box(group)
+        label = f"{kind.name} ring {number}"
+        if closed:
+            gap_text = "gap 0.000 um"
+        elif gap is not None:
+            gap_text = f"gap {um(gap, dbu)} um"
+        elif group_gates:
+            gap_text = "open, does not close around its gates"
+        else:
+            gap_text = "open strip, no gates inside its extent"
+        if len(group) > 1:
+            gap_text += f" in {len(group)} pieces"
+
+        region = pieces_region(group)
+        names = sorted({net.expanded_name() for net, shapes in extraction.nets_on("diff")
+                        if not shapes.interacting(region).is_empty()})
+        net_text = ", ".join(names) if names else "none"
+        inside = len(group_gates) if closed else 0
+        report.line(f"{label} {box_text(box, dbu)}: {gap_text}, "
+                    f"encloses {inside} of {total} gates, net {net_text}")
+
+        if not group_gates:
+            continue
+        if not closed:
+            for index in group_gates:
                 accounted[index] = True
             if gap is None:
-                report.fail(f"ring {number} is open and does not close around its gates")
+                report.fail(f"{label} is open and does not close around its gates")
             else:
-                report.fail(f"ring {number} is open, gap {um(gap, dbu)} um")
-        if names != [ground]:
-            report.fail(f"ring {number} is on net {net_text}, not {ground}")
+                report.fail(f"{label} is open, gap {um(gap, dbu)} um")
+        if names != [kind.net]:
+            report.fail(f"{label} is on net {net_text}, not {kind.net}")
 
     for index, center in enumerate(centers):
-        if not enclosed[index] and not accounted[index]:
-            report.fail(f"gate at {point_text(center, dbu)} um is outside every closed guard ring")
+        if not accounted[index]:
+            report.fail(f"{kind.devices} gate at {point_text(center, dbu)} um "
+                        f"is outside every closed {kind.name} ring")
+
+
+def pieces_region(pieces):
+    region = kdb.Region()
+    for piece in pieces:
+        region.insert(piece)
+    return region
+
+
+def ring_box(pieces):
+    box = kdb.Box()
+    for piece in pieces:
+        box += piece.bbox()
+    return box
 
 
 # LO shields
@@ -449,19 +580,31 @@ def side_failure(name, number, side, covered, length, facing, ground, dbu):
 
 # Entry points
 
-def check(gds_path, cell, lo_nets=("lop", "lon"), ground="vss"):
-    if isinstance(lo_nets, str):
-        lo_nets = [name.strip() for name in lo_nets.split(",") if name.strip()]
+def lo_names(text):
+    """LO net names from a comma-separated list. A blank list asks for none."""
+    if not text.strip():
+        return []
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise CheckError(f"LO list '{text}' has an empty name")
+    return names
+
+
+def check(gds_path, cell, lo_nets=("lop", "lon"), ground="vss", supply="vdd"):
     report = Report()
     report.line(f"ring_shield {os.path.basename(os.fspath(gds_path))} cell {cell}, "
                 f"shield range {SHIELD_RANGE_UM:.3f} um")
     try:
+        if isinstance(lo_nets, str):
+            lo_nets = lo_names(lo_nets)
         layout, top = load(gds_path, cell)
         extraction = Extraction(layout, top)
         check_ground(extraction, ground, report)
-        check_ring(extraction, ground, report)
+        for kind, gates, pieces in (nmos_kind(extraction, ground),
+                                    pmos_kind(extraction, supply)):
+            check_ring(extraction, kind, gates, pieces, report)
         if not lo_nets:
-            report.line("lo: no nets requested")
+            report.line("lo: no LO net asked for, shields not checked")
         for name in lo_nets:
             check_lo(extraction, name, ground, report)
     except CheckError as error:
@@ -478,13 +621,14 @@ def main(argv=None):
         description="Check guard-ring closure and LO shield coverage in a GDS layout.")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--cell", required=True, help="top cell")
-    parser.add_argument("--lo", default="lop,lon", help="comma-separated LO net names")
+    parser.add_argument("--lo", default="lop,lon",
+                        help='comma-separated LO net names, "" for a cell without LO')
     parser.add_argument("--ground", default="vss", help="ground net name")
+    parser.add_argument("--supply", default="vdd", help="supply net of the n+ ring")
     parser.add_argument("--report", help="also write the printed lines to this file")
     args = parser.parse_args(argv)
 
-    lo_nets = [name.strip() for name in args.lo.split(",") if name.strip()]
-    result = check(args.gds, args.cell, lo_nets, args.ground)
+    result = check(args.gds, args.cell, args.lo, args.ground, args.supply)
 
     if args.report:
         try:
