@@ -47,12 +47,54 @@ Some shapes do not fit a routing grid and are drawn with klayout.db directly: th
 
 laygo2 did not stall, so the fallback to plain klayout.db was not needed. Two points came up on the way. laygo2 imports matplotlib at start-up, so matplotlib is a dependency of the project. The nmos PCell draws extra small Activ boxes inside the device when the ``model`` parameter is given, so the generator reads the merged Activ region.
 
-Checks on the quad
-------------------
+Layout checks
+-------------
 
 ``make checks`` runs two checks of our own on the GDS and writes ``reports/layout_checks.txt``.
 
 The ring and shield check (``python -m dubsy.checks.ring_shield``) reads labels and shapes with klayout.db. It fails unless a closed p+ ring on vss encloses every NMOS gate, and unless every segment of lop and lon on its routing metal has vss shapes on the same metal within 1.0 um on both long sides over its whole run. It prints the ring gap and the shield coverage of each side in um. A failing side also prints the length that faces another net, and the length that has no shape within range, which is the run less the covered and facing lengths. A side fails only when more than one database unit of it is uncovered, so an uncovered stretch of one unit is not printed either (tests/test_ring_shield.py, test_empty_run_beside_a_facing_net).
+
+A cell with PMOS devices also needs a closed n+ ring on the supply (``--supply``, vdd by default) around every PMOS gate. The doublet, with fold_p and fold_n in one n-well, will be the first such cell. A PMOS gate is GatPoly over Activ inside NWell with pSD. The n+ ring is Activ without pSD that touches the n-well or spans a PMOS gate, so a tie ring drawn inside the well counts as well as one drawn around it. nSD may be drawn but is not required, because the kit's ntap1 draws none. A cell without PMOS passes this part with the line ``gates: no PMOS gate, no n+ ring needed``, which is what the quad prints.
+
+An open ring is grown until it closes around its gates, and the gap printed is the widest opening that had to be closed. The sizing runs on the layout scaled by two, so a gap of one database unit reads 0.001 um. A ring broken in more than one place is one ring in the report, with its widest gap and the number of pieces. This holds for the p+ ring and the n+ ring alike.
+
+A cell without LO lines, such as the doublet, is checked with ``--lo ""``, which prints that no LO net was asked for and skips the shields. Without that option lop and lon are asked for, and a cell without their labels fails. The quad still runs with the command line of ``make checks`` (``python -m dubsy.checks.ring_shield build/gds/dubsy_quad.gds --cell dubsy_quad``) and passes in about 0.2 s.
+
+The tests in ``tests/test_ring_shield.py`` draw their layouts with klayout.db at test time. The cases for the n+ ring and for a cell without LO are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout
+     - expected
+   * - closed n+ ring inside the well, and one around it
+     - pass, gap 0.000 um
+   * - n+ ring closed by two abutting bars
+     - pass, gap 0.000 um
+   * - n+ ring with a gap of one database unit
+     - fail, gap 0.001 um
+   * - gaps of 0.2 um and 0.4 um on the two sides, in both orders
+     - fail, gap 0.400 um in 2 pieces
+   * - PMOS without an n+ ring
+     - fail
+   * - n+ ring labelled other
+     - fail, ring on net other
+   * - n+ ring labelled vcc, checked with ``--supply vcc``
+     - pass
+   * - a third PMOS in a well of its own
+     - fail, gate outside every closed n+ ring
+   * - NMOS array without PMOS
+     - pass, no n+ ring needed
+   * - NMOS without a p+ ring
+     - fail
+   * - cell without LO, ``--lo ""``
+     - pass
+   * - the same cell with lop and lon asked for
+     - fail, both labels missing
+   * - LO list with an empty name (``lop,,lon``)
+     - fail
+   * - missing GDS, missing cell, garbled file, with ``--lo ""``
+     - fail, one line each
 
 The kit's KLayout LVS deck (``run_lvs.py``, deep mode) compares the GDS with a CDL view of the same jinja2 template, in which the switches are M devices, because the deck reads kit MOS devices only in that form. ``run_lvs.py`` exits 0 on a mismatch too, so ``python -m dubsy.checks.klayout_lvs`` reads the comparison back from the lvsdb and fails on any unmatched circuit, device, net or pin. The deck names the lvsdb after the layout file up to its first dot, not after the cell, and the check reads it under that name. A database left by an earlier run in the same folder is removed before the deck starts, and a run folder that can't be made fails the check with a line.
 
