@@ -4,7 +4,7 @@ Layout
 Switching quad
 --------------
 
-``dubsy_quad`` holds the four switches of the Gilbert quad. Each switch is split into unit fingers (8 um in four 2 um fingers at L = 0.13 um in the first-cut sizes), so the array has 16 active units in two rows of eight with a dummy at each end of each row. The rows follow the patterns ABCDDCBA (upper) and CDABBADC (lower), and the lower row is shifted by half a unit pitch. Both patterns are mirror-symmetric, so the four switches share one centroid in x and in y.
+``dubsy_quad`` holds the four switches of the Gilbert quad. Each switch is split into unit fingers (20 um in eight 2.5 um fingers at L = 0.13 um in the sizes of ``design/sizes.yaml``), so the array has 32 active units in two rows of 16 with a dummy at each end of each row. The rows repeat the patterns ABCDDCBA (upper) and CDABBADC (lower), once for every four fingers of a switch, and the lower row is shifted by half a unit pitch. Both patterns are mirror-symmetric, so the four switches share one centroid in x and in y.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +34,7 @@ The gates of both rows face a shared LO channel between them. The channel holds 
 
 A closed p+ substrate ring (Activ, pSD, a contact row and Metal1) encloses the array and both source and drain channels. The dummies have gate, source and drain tied to the ring on Metal1, and the ground plane and the shields reach the ring through vias. Every port is labelled on metal in the top cell: lop and lon on the Metal3 LO lines at the left edge, sp, sn, ifp and ifn on the Metal3 straps, and vss on the ring's Metal1.
 
-The layout is rebuilt by ``make layout`` from ``design/sizes.yaml``. With the first-cut sizes it is 19.46 um x 16.80 um, as printed by that step.
+The layout is rebuilt by ``make layout`` from ``design/sizes.yaml``. With the present sizes it is 28.25 um x 17.80 um, as printed by that step (it was 19.46 um x 16.80 um with the first-cut sizes of four 2 um fingers, on which the extracted wiring below was measured).
 
 How the layout is built
 -----------------------
