@@ -12,12 +12,14 @@ from . import pcells, tech
 from .quad import _grid, _mn, _round_up, _routing_grid, _snap
 from .writer import Writer
 
-# drain net of each side of the bleed array
+# drain net of each side of the bleed array; D is an end dummy, tied off to vdd
 SIDES = {"A": "ifp", "B": "ifn"}
+DUMMY = "D"
 
-# Metal2 tracks of each outer channel, nearest the row first. The lower channel
-# swaps the pair, so each drain-to-drain coupling has its twin.
-CHANNEL_NETS = (("ifp", "ifn"), ("ifn", "ifp"))
+# Metal2 tracks of each outer channel, nearest the row first. We keep one order in
+# both channels: with the lower pair swapped, Magic gave ifp 3.17 fF to pbias and
+# ifn 1.75 fF, and with one order 2.36 fF and 2.55 fF.
+CHANNEL_NETS = (("ifp", "ifn"), ("ifp", "ifn"))
 
 UNIT_GAP = 600           # Activ to Activ between bleed units
 GATE_CHANNEL = 1400      # between the two rows, for both rows' gate bars
@@ -40,10 +42,15 @@ P_RING_RISER_SPACE = 2000
 LOAD_GAP = 2000          # between the two resistor bodies
 WELL_TO_LOAD = 2000
 LOAD_STRAP = 1000        # Metal1 from a resistor's top contact to the n+ ring
+LOAD_VIA_STEP = 500
+LOAD_M2 = 400
+DUMMY_TIE = 500          # Metal1 from a dummy resistor's contacts to the p+ ring
+DUMMY_TIE_SPACE = 600    # dummy poly to its tie
 BUS_WIDTH = 600
 BUS_ABOVE_RING = 1500
 PLATE_ABOVE_BUS = 1300   # bus centre to the Metal5 plates
-PLATE_GAP = 1200         # Metal5 plate to plate
+PLATE_GAP = 1200         # Metal5 plate to plate, at least
+GROUND_FROM_RISER = 1500 # riser to the vss stack under Cif_p and Cif_n
 TAB_WIDTH = 2000         # TopMetal1 tab off a top plate
 TAB_INTO_PLATE = 1000
 PAD_M5 = 1000
@@ -97,7 +104,7 @@ class LoadsLayout:
         # so both sides share one centroid and the mirror about x = 0 swaps them.
         upper = "".join("AB"[index % 2] for index in range(count))
         lower = "".join("BA"[index % 2] for index in range(count))
-        self.patterns = (upper, lower)
+        self.patterns = (DUMMY + upper + DUMMY, DUMMY + lower + DUMMY)
         self.load_params = {"w": f"{context['load']['w']}u", "l": f"{context['load']['l']}u", "b": "0"}
         self.if_cap = _nm(context["if_cap"])
         self.cm_cap = _nm(context["cm_cap"])
@@ -139,14 +146,16 @@ class LoadsLayout:
         n_inner_top = upper_tracks[1] + TRACK_WIDTH // 2 + N_RING_TRACK_SPACE
         self.gate_y = self.row_y[1] + unit.height + GATE_CHANNEL // 2
 
-        half_row = (self.count - 1) * unit.pitch // 2 + unit.width // 2
+        half_row = (self.count + 1) * unit.pitch // 2 + unit.width // 2
         n_inner_x = half_row + N_RING_CLEARANCE
         self.n_ring = db.Box(-n_inner_x, n_inner_bottom, n_inner_x, n_inner_top)
         self.nwell = self.n_ring.enlarged(RING_WIDTH + NWELL_OVERHANG, RING_WIDTH + NWELL_OVERHANG)
 
         # risers and the p+ ring; the ring reaches under the capacitor row
-        self.plate_half = self.if_cap // 2 + PLATE_GAP + self.cm_cap + 1800
         self.riser_x = self.nwell.right + RISER_CLEARANCE
+        reach = self.if_cap // 2 + PLATE_GAP + self.cm_cap + 1800
+        self.plate_gap = PLATE_GAP + max(0, self.riser_x + GROUND_FROM_RISER + 600 - reach)
+        self.plate_half = reach - PLATE_GAP + self.plate_gap
         p_inner_x = max(self.riser_x + P_RING_RISER_SPACE, self.plate_half - RING_WIDTH)
         p_inner_top = self.nwell.top + P_RING_MARGIN
         self.p_ring = db.Box(-p_inner_x, self.p_bottom + RING_WIDTH, p_inner_x, p_inner_top)
@@ -160,7 +169,7 @@ class LoadsLayout:
     def _place(self):
         unit = self.unit
         pitch = unit.pitch
-        first = -((self.count - 1) * pitch) // 2 - unit.width // 2
+        first = -((self.count + 1) * pitch) // 2 - unit.width // 2
         self.columns = _grid("bleed_columns", [first], period=pitch)
         placement = PlacementGrid(name="bleed_rows", vgrid=self.columns, hgrid=_grid("bleed_rows", self.row_y))
         base = first // pitch
@@ -171,8 +180,9 @@ class LoadsLayout:
                 placement.place(inst, [base + column, row])
                 self.design.append(inst)
                 self.units.append((row, column, side, inst))
+        self.active = [item for item in self.units if item[2] != DUMMY]
         numbers = {"A": 0, "B": 0}
-        for row, column, side, inst in sorted(self.units, key=lambda item: (item[2], item[0], item[1])):
+        for row, column, side, inst in sorted(self.active, key=lambda item: (item[2], item[0], item[1])):
             numbers[side] += 1
             net = SIDES[side]
             self.devices.append((f"Pbleed_{net[-1]}{numbers[side]}", {"d": net, "g": "pbias", "s": "vdd", "b": "vdd"}))
@@ -197,20 +207,21 @@ class LoadsLayout:
         spans = {}
         for row, column, side, inst in self.units:
             edge = self.row_y[0] + unit.height if row == 0 else self.row_y[1]
-            net = SIDES[side]
+            net = SIDES.get(side)
             for index, strip in enumerate(unit.strips):
                 x = self._x(inst, strip.center().x)
-                if index % 2:
+                if index % 2 and net:
                     track = self.tracks[row][CHANNEL_NETS[row].index(net)]
                     self.design.append(grid.route(mn=[_mn(grid, x, edge), _mn(grid, x, track)], via_tag=[False, True]))
                     spans.setdefault((row, net), []).append(x)
                 else:
                     self.design.append(grid.route(mn=[_mn(grid, x, edge), _mn(grid, x, ring_middle[1 - row])]))
 
-        # tracks out to the risers, ifp to the left and ifn to the right
+        # tracks out to the risers, ifp to the left and ifn to the right, each over both rows' drains
         for (row, net), xs in spans.items():
             track = self.tracks[row][CHANNEL_NETS[row].index(net)]
-            inner = max(xs) if net == "ifp" else min(xs)
+            both = spans[(0, net)] + spans[(1, net)]
+            inner = max(both) if net == "ifp" else min(both)
             outer = -self.riser_x if net == "ifp" else self.riser_x
             self.design.append(grid.route(mn=[_mn(grid, inner, track), _mn(grid, outer, track)]))
 
@@ -251,15 +262,23 @@ class LoadsLayout:
             for k in range(steps + 1):
                 out.square("Cont", start + k * CONT_STEP, middle, tech.CONT)
 
-        # one Metal1 strap over every gate bar, with Via1 up to the pbias line
-        left = min(self._x(inst, unit.gates[0].left) for *_, inst in self.units)
-        right = max(self._x(inst, unit.gates[-1].right) for *_, inst in self.units)
+        # one Metal1 strap over the active gate bars, with Via1 up to the pbias line
+        left = min(self._x(inst, unit.gates[0].left) for *_, inst in self.active)
+        right = max(self._x(inst, unit.gates[-1].right) for *_, inst in self.active)
         bottom = self.row_y[1] + unit.height + GATE_BAR[0]
         top = self.row_y[0] - GATE_BAR[0]
         out.box("Metal1", left, bottom, right, top)
-        for row, column, side, inst in self.units:
+        for row, column, side, inst in self.active:
             if row == 0:
                 out.square("Via1", self._x(inst, unit.width // 2), self.gate_y, tech.VIA)
+
+        # dummy gates across to the n+ ring
+        for row, column, side, inst in self.units:
+            if side != DUMMY or row:
+                continue
+            ring = self.n_ring.left - RING_WIDTH // 2 if column == 0 else self.n_ring.right + RING_WIDTH // 2
+            x0, x1 = self._x(inst, unit.gates[0].left), self._x(inst, unit.gates[-1].right)
+            out.box("Metal1", min(ring, x0), bottom, max(ring, x1), top)
 
     def _bleed_wells(self, out):
         unit = self.unit
@@ -288,6 +307,9 @@ class LoadsLayout:
     def _loads(self, out, layout):
         variant = pcells.pcell(layout, "rppd", self.load_params)
         bottom, top = self.load_terminals
+        y0, y1 = self.load_y + bottom.bottom, self.load_y + bottom.top
+        middle = (y0 + y1) // 2
+        ring = self.p_ring.bottom - RING_WIDTH // 2
         self.load_bodies = {}
         for sense, net in ((-1, "ifp"), (1, "ifn")):
             x = sense * self.load_x - self.load_width // 2
@@ -295,14 +317,30 @@ class LoadsLayout:
             self.devices.append((f"Rload_{net[-1]}", {"plus": "vdd", "minus": net, "body": "vss"}))
             self.load_bodies[net] = db.Box(x, self.load_y, x + self.load_width, self.load_y + _nm(self.context["load"]["l"]))
 
-            # top contact up to the n+ ring, bottom contact across to its riser
+            # top contact up to the n+ ring, bottom contact across to its riser on Metal2
             centre = sense * self.load_x
             out.box("Metal1", centre - LOAD_STRAP // 2, self.load_y + top.top - 100,
                     centre + LOAD_STRAP // 2, self.n_ring.bottom - RING_WIDTH // 2)
-            y0, y1 = self.load_y + bottom.bottom, self.load_y + bottom.top
+            for offset in (-LOAD_VIA_STEP, 0, LOAD_VIA_STEP):
+                out.square("Via1", centre + offset, middle, tech.VIA)
             riser = sense * self.riser_x
-            out.box("Metal1", min(centre, riser - STACK_PAD // 2), y0, max(centre, riser + STACK_PAD // 2), y1)
-            self._stack(out, riser, (y0 + y1) // 2, 1, 3)
+            left, right = sorted((centre - sense * (LOAD_VIA_STEP + tech.VIA_PAD // 2), riser + sense * STACK_PAD // 2))
+            out.box("Metal2", left, middle - LOAD_M2 // 2, right, middle + LOAD_M2 // 2)
+            out.square("Via2", riser, middle, tech.VIA)
+
+            # outer dummy, both contacts down to the p+ ring
+            dummy = sense * (self.load_x + self.load_width + LOAD_GAP)
+            out.cell.insert(db.CellInstArray(variant.cell_index(),
+                                             db.Trans(db.Vector(dummy - self.load_width // 2, self.load_y))))
+            self.load_bodies[f"dummy_{net}"] = db.Box(dummy - self.load_width // 2, self.load_y,
+                                                       dummy + self.load_width // 2,
+                                                       self.load_y + _nm(self.context["load"]["l"]))
+            tie = dummy + sense * (self.load_width // 2 + DUMMY_TIE_SPACE + DUMMY_TIE // 2)
+            out.box("Metal1", tie - DUMMY_TIE // 2, ring, tie + DUMMY_TIE // 2, self.load_y + top.top)
+            for terminal in (bottom, top):
+                edge = dummy - sense * (self.load_width // 2 - terminal.left)
+                left, right = sorted((edge, tie))
+                out.box("Metal1", left, self.load_y + terminal.bottom, right, self.load_y + terminal.top)
 
     def _capacitors(self, out, layout):
         if_variant = pcells.pcell(layout, "cmim", {"w": f"{self.context['if_cap']}u", "l": f"{self.context['if_cap']}u"})
@@ -322,7 +360,7 @@ class LoadsLayout:
         self.bus_ends = {"ifp": -tab, "ifn": tab}
 
         # Cif_p and Cif_n mirrored, bottom plates on vss
-        inner = self.if_cap // 2 + 600 + PLATE_GAP + 600
+        inner = self.if_cap // 2 + 600 + self.plate_gap + 600
         for sense, net in ((-1, "ifp"), (1, "ifn")):
             left = inner if sense > 0 else -inner - self.cm_cap
             out.cell.insert(db.CellInstArray(cm_variant.cell_index(), db.Trans(db.Vector(left, mim_y))))
