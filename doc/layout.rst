@@ -103,3 +103,75 @@ Extracted wiring
      - 12.63
 
 Most of the resistance sits in single vias, which Magic's extraction rules give 9 ohm each, and in the diffusion and poly contacts. The straps therefore carry two Via2 where each net's whole current turns onto them. That took the source and drain terminals from 25 to 29 ohm down to about 20 ohm. The four fingers of a switch share the load, so one switch sees roughly a quarter of this in series, small against the 1/gm of the switch. The LO lines see about 32 ohm per gate, which with a few fF of gate capacitance a finger is far below a picosecond. In the run of ``signoff run signoff/mixer.toml --only drc,lvs,pex`` on this layout the area figure was 326.84 um², and LVS matched 16 devices and 7 ports.
+
+IF loads
+--------
+
+``dubsy_loads`` holds what hangs on the IF nodes: the two rppd loads from vdd, the IF capacitors and the PMOS bleed units (8 a side in the first-cut sizes). The cell is drawn mirror-symmetric about x = 0 with ifp on the left, and every size comes from ``design/sizes.yaml`` through the same context that renders ``cells/dubsy_loads.spice`` (the bleed unit and its count a side are read from the ``bias.mirror`` block). With the first-cut sizes it is 47.20 um x 61.25 um, as printed by ``python -m dubsy.layout dubsy_loads``.
+
+From the bottom up the cell contains three parts:
+
+- The loads. Rload_p and Rload_n (w = 2 um, l = 15.98 um, b = 0) stand upright side by side, 2 um apart, with one dummy of the same size outside each. The dummies have both contacts on the p+ ring. The top contacts go straight up to the n+ ring on Metal1, and the bottom contacts come up to Metal2 and across to the risers.
+- The bleed array, two rows in one n-well inside a closed n+ ring on vdd. Each row alternates the sides (ABABABAB above, BABABABA below, A on ifp) and ends in a dummy whose gate, source and drain are tied to the ring, so the mirror about the axis maps every ifp unit onto an ifn unit. The gates of both rows face a shared channel, where one Metal1 strap on pbias covers every gate bar. Sources run out to the ring, and drains run out to two Metal2 tracks a side, in the same order (ifp nearest the row) in both channels.
+- The capacitors above the p+ ring, all bottom-aligned: Cif on the axis, with Cif_p to its left and Cif_n to its right. The top plates leave on TopMetal1 tabs and come down through TopVia1 and Via4 onto two Metal4 buses, ifp on the left and ifn on the right. Cif's bottom plate (ifn) comes down the same way on a Metal5 tab. The bottom plates of Cif_p and Cif_n reach the p+ ring through a stack from Metal5 to Metal1 at their outer edges.
+
+Two Metal3 risers just outside the n-well carry ifp and ifn from the bottom edge up to the buses, and pick up the bleed tracks and the load contacts on the way. A closed p+ ring on vss surrounds the loads and the n-well. It is the substrate tie of the cell and the body contact of the rppd loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - where
+   * - ifp
+     - Metal3
+     - bottom edge at x = -2.0 um, under Rload_p
+   * - ifn
+     - Metal3
+     - bottom edge at x = +2.0 um, under Rload_n
+   * - pbias
+     - Metal2
+     - left and right edges at y = 26.75 um, across the gate channel
+   * - vdd
+     - Metal2
+     - left and right edges at y = 28.7 um, from the n+ ring
+   * - vss
+     - Metal1
+     - bottom side of the p+ ring, at x = 0
+
+The quad's drains are meant to come up to the ifp and ifn stubs from below. The vdd and pbias lines can be reached from either side, and the whole p+ ring can serve as vss.
+
+Cif is not symmetric by itself, because its bottom plate (on ifn) is a 23.55 um square of Metal5 over the substrate. The extraction below puts 3.8 fF more on ifn to vss than on ifp. Most of that comes from this plate: in a trial extraction of an earlier version, with Cif taken out of both the layout and the schematic, the difference fell from 5.4 fF to 1.2 fF. Splitting Cif into two halves with opposite plates would cancel it, but that is a netlist change.
+
+The kit's KLayout LVS deck passes Cif in either orientation, so only signoff's netgen LVS checks that the top plate sits on ifp. The CDL rendering of rppd and cap_cmim needed no change for that deck.
+
+Extraction of the loads
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The loads are extracted with ``parasitics = "c"`` in ``signoff/mixer.toml``, because Magic's resistance extraction can fail on such cells. ``signoff extract signoff/mixer.toml dubsy_loads`` followed by ``python -m dubsy.wiring build/extracted/dubsy_loads.spice --matrix`` gave the following wiring capacitance (fF). The drawn cap_cmim devices are not included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - ifp
+     - ifn
+     - pbias
+     - vdd
+     - vss
+   * - ifp
+     -
+     - 10.06
+     - 2.41
+     - 5.35
+     - 11.27
+   * - ifn
+     - 10.06
+     -
+     - 2.61
+     - 5.21
+     - 15.08
+
+The sum over every extracted capacitor that touches the net is 29.34 fF on ifp and 33.17 fF on ifn. This includes about 0.25 fF and 0.21 fF to the floating resistor bodies, which Magic reports as nets of their own. An earlier version without the dummies ran the two channels in opposite orders (the pair swapped in the lower channel, as in the quad). Magic then gave ifp 3.17 fF to pbias and ifn 1.75 fF, and ifp 4.18 fF to vdd and ifn 5.26 fF. With one order in both channels the same layout gave 2.36 fF and 2.55 fF to pbias, so we kept one order. We did not find which shapes made the difference. On the final layout the two sides agree within 0.2 fF to pbias and to vdd.
+
+``signoff run signoff/mixer.toml --only drc,lvs,pex`` passes DRC, LVS (21 devices and 5 ports) and extraction on this layout, with an area figure of 2891 um². The kit's KLayout LVS (``python -m dubsy.checks.klayout_lvs dubsy_loads``) matches 7 devices, 5 nets and 5 pins, since it merges the parallel bleed units into one device a side and drops the dummies.

@@ -9,7 +9,7 @@ from laygo2.object.template import NativeInstanceTemplate
 
 from .. import netlist
 from . import pcells, tech
-from .quad import _grid, _mn, _round_up, _routing_grid, _snap
+from .quad import _grid, _mn, _round_up, _routing_grid
 from .writer import Writer
 
 # drain net of each side of the bleed array; D is an end dummy, tied off to vdd
@@ -36,6 +36,7 @@ N_RING_CLEARANCE = 1000  # bleed Activ to the n+ ring Activ, across
 N_RING_TRACK_SPACE = 600 # outer track edge to the n+ ring Activ
 NWELL_OVERHANG = 500
 RISER_WIDTH = 600
+PORT_WIDTH = 600
 RISER_CLEARANCE = 1200   # NWell edge to the ifp and ifn risers
 P_RING_MARGIN = 1500     # p+ ring to the resistors and to the NWell
 P_RING_RISER_SPACE = 2000
@@ -328,6 +329,10 @@ class LoadsLayout:
             out.box("Metal2", left, middle - LOAD_M2 // 2, right, middle + LOAD_M2 // 2)
             out.square("Via2", riser, middle, tech.VIA)
 
+            # the port, straight down from the bottom contact to the cell's edge
+            out.square("Via2", centre, middle, tech.VIA)
+            out.box("Metal3", centre - PORT_WIDTH // 2, 0, centre + PORT_WIDTH // 2, middle + tech.VIA_PAD // 2)
+
             # outer dummy, both contacts down to the p+ ring
             dummy = sense * (self.load_x + self.load_width + LOAD_GAP)
             out.cell.insert(db.CellInstArray(variant.cell_index(),
@@ -431,9 +436,9 @@ class LoadsLayout:
                 out.square("Via1", ring_x, y, tech.VIA)
 
     def _labels(self, out):
-        half = RISER_WIDTH // 2
+        half = PORT_WIDTH // 2
         for net, sense in (("ifp", -1), ("ifn", 1)):
-            x = sense * self.riser_x
+            x = sense * self.load_x
             out.label("Metal3", net, x - half, 0, x + half, 600)
         edge = self.p_ring.right + RING_WIDTH
         half = PBIAS_WIDTH // 2
