@@ -143,7 +143,7 @@ The quad's drains are meant to come up to the ifp and ifn stubs from below. The 
 
 Cif is not symmetric by itself, because its bottom plate (on ifn) is a 23.55 um square of Metal5 over the substrate. The extraction below puts 3.8 fF more on ifn to vss than on ifp. Most of that comes from this plate: in a trial extraction of an earlier version, with Cif taken out of both the layout and the schematic, the difference fell from 5.4 fF to 1.2 fF. Splitting Cif into two halves with opposite plates would cancel it, but that is a netlist change.
 
-The kit's KLayout LVS deck passes Cif in either orientation, so only signoff's netgen LVS checks that the top plate sits on ifp. The CDL rendering of rppd and cap_cmim needed no change for that deck.
+The kit's KLayout LVS deck passes Cif in either orientation, so only signoff's netgen LVS checks that the top plate sits on ifp. We tried this with Cif's nodes swapped in a copy of the schematic: netgen failed on both plates and the KLayout deck still passed. The CDL rendering of rppd and cap_cmim needed no change for that deck.
 
 Extraction of the loads
 ~~~~~~~~~~~~~~~~~~~~~~~

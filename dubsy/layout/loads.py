@@ -101,8 +101,9 @@ class LoadsLayout:
         self.unit = BleedUnit(context["bleed"]["unit"])
         count = context["bleed"]["count"]
         self.count = count
-        # Each row alternates the sides and the lower row starts on the other side,
-        # so both sides share one centroid and the mirror about x = 0 swaps them.
+        # Each row alternates the sides and the lower row starts on the other side, so
+        # both sides share one centroid. With an even count the mirror about x = 0 also
+        # maps every ifp unit onto an ifn unit.
         upper = "".join("AB"[index % 2] for index in range(count))
         lower = "".join("BA"[index % 2] for index in range(count))
         self.patterns = (DUMMY + upper + DUMMY, DUMMY + lower + DUMMY)
