@@ -257,7 +257,7 @@ The topology change of the closure work (``doc/gain_budget.rst``, closure of the
 Review of the layout steps and the bench repairs
 ------------------------------------------------
 
-Before the doublet, loads and bias were laid out, one more reviewer read the requirements, the plan and the next four work items (bench repairs, doublet and loads layout, bias layout, the two own rule scripts), with nothing simulated but one short NumPy calculation, and reported five findings, L1 to L5. The rows below are those of the items built so far: L4, with the bench repairs.
+Before the doublet, loads and bias were laid out, one more reviewer read the requirements, the plan and the next four work items (bench repairs, doublet and loads layout, bias layout, the two own rule scripts), with nothing simulated but one short NumPy calculation, and reported five findings, L1 to L5. The rows below are those of the items built so far: L4 with the bench repairs, L2 and L3 with the doublet and loads layouts.
 
 .. list-table::
    :header-rows: 1
@@ -268,6 +268,16 @@ Before the doublet, loads and bias were laid out, one more reviewer read the req
      - Severity
      - Fix
      - Covered by
+   * - L2 the fold nodes in the extracted doublet
+     - ``dubsy.wiring`` reported port nets only and merged the pieces of port nets only, so drain_p and drain_n, internal to dubsy_doublet, got no figure, and under "rc" they come out split.
+     - medium
+     - ``python -m dubsy.wiring NETLIST --nets drain_p,drain_n`` names internal nets, merges their extracted pieces and gives their capacitance to ground and to other nets. A name with no piece in the netlist fails.
+     - ``tests/test_wiring.py``: a net in three pieces merged (to ground, to a port and to another internal net, in the report and the matrix), the pieces left apart without the option, and two names that are not in the netlist. The doublet's figures: ``doc/layout.rst``, what extraction costs.
+   * - L3 resistance extraction of a cell with no MOS
+     - dubsy_loads holds two rppd and three cap_cmim, and Magic's resistance extraction can fail on a cell with no MOS, so parasitics = "rc" could fail pex for a reason that is not the layout's.
+     - medium
+     - ``signoff/mixer.toml`` gives dubsy_loads parasitics = "c" and dubsy_doublet "rc". The loads cell also holds the 16 bleed PMOS, so it is not a cell without MOS, but it keeps "c": wire resistance beside the kilohm loads at 45 MHz is negligible.
+     - signoff's pex on dubsy_loads (90.56 fF and no resistors of wiring, in the run of ``signoff run signoff/mixer.toml --only drc,lvs,pex`` on the loads layout) and on dubsy_doublet with "rc".
    * - L4 a square-wave LO in the known block
      - A known block that multiplies by the sign of the LO mixes the tone's third harmonic (6.27 GHz) with the third LO harmonic (6.3 GHz) into the 30 MHz bin at 1/9 of the IM3 product and opposite in sign, so P3 reads 1.0 dB low and IIP3 0.5 dB high on a correct deck, past the 0.3 dB asked. Swapping the LO legs or the IF sense only flips the IF's sign, which no magnitude figure sees.
      - medium
