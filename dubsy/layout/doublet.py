@@ -120,8 +120,6 @@ def centroid_rows(counts, per_row):
     # odd counts pair up across the centre, in the slots nearest to it
     names = list(counts)
     odd = [name for name in names if counts[name] % 2]
-    if len(odd) % 2:
-        raise ValueError(f"devices with odd unit counts must come in pairs, got {odd}")
     centre = ((rows - 1) / 2, (columns - 1) / 2)
     nearest = sorted(range(half), key=lambda i: (abs(i // columns - centre[0]), abs(i % columns - centre[1]), i))
     for k, (first, second) in enumerate(zip(odd[0::2], odd[1::2])):
