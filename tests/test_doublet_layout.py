@@ -144,8 +144,8 @@ def test_odd_total_is_refused():
 
 
 def test_rows_split_at_the_limit():
-    assert len(doublet.centroid_rows({"A": 7, "B": 7}, per_row=14)) == 1
-    assert len(doublet.centroid_rows({"A": 7, "B": 7}, per_row=13)) == 2
+    assert len(doublet.centroid_rows({"A": 7, "B": 7}, per_row=7)) == 2
+    assert len(doublet.centroid_rows({"A": 7, "B": 7}, per_row=6)) == 14
     with pytest.raises(ValueError, match="equal rows"):
         doublet.centroid_rows({"A": 7, "B": 7}, per_row=0)
 

@@ -39,7 +39,7 @@ TAP_WIDTH = 400          # ring and tap strips
 TAP_TO_TRACK = 700
 GATE_FIRST_TRACK = 1000  # below the Activ edge
 SD_FIRST_TRACK = 900     # above the Activ edge
-TRACK_PITCH = 600
+TRACK_PITCH = 1000
 TRACK_WIDTH = 300
 RING_CLEARANCE = 900     # ring Activ to the nearest device Activ
 IMPLANT_OVERHANG = 100
@@ -87,7 +87,7 @@ class Unit:
         )
 
 
-def fingers_of(width_um, fingers):
+def finger_width(width_um, fingers):
     """Unit finger width, held to the 10 nm grid the PCell contacts need."""
     finger = width_um / fingers
     if abs(finger * 100 - round(finger * 100)) > 1e-6:
@@ -96,10 +96,13 @@ def fingers_of(width_um, fingers):
 
 
 def _row_count(total, per_row, even_rows=False):
-    """Fewest equal rows within per_row; odd rows of odd length are avoided where asked."""
+    """Fewest equal rows within per_row, doubled where that makes the count even, so the
+    tracks of a pair swap order as often one way as the other."""
     for rows in range(1, total + 1):
         if total % rows or total // rows > per_row:
             continue
+        if rows % 2 and total % (2 * rows) == 0:
+            return 2 * rows
         if even_rows and rows % 2 and (total // rows) % 2:
             continue
         return rows
@@ -355,18 +358,17 @@ class DoubletLayout:
     def __init__(self, sizes, name="dubsy_doublet"):
         self.name = name
         doublet, tails, fold, sinks = sizes["doublet"], sizes["tails"], sizes["fold"], sizes["sinks"]
-        self.ratio = doublet["ratio"]
         self.sense = (fold["sense_width_um"], fold["sense_length_um"])
         self.cap_side = sizes["coupling"]["side_um"]
 
         units = {
-            "doublet": Unit("nmos", fingers_of(doublet["unit_width_um"], doublet["unit_fingers"]), doublet["length_um"]),
-            "tails": Unit("nmos", fingers_of(tails["width_um"], tails["fingers"]), tails["length_um"]),
-            "sinks": Unit("nmos", fingers_of(sinks["width_um"], sinks["fingers"]), sinks["length_um"]),
-            "fold": Unit("pmos", fingers_of(fold["width_um"], fold["fingers"]), fold["length_um"]),
+            "doublet": Unit("nmos", finger_width(doublet["unit_width_um"], doublet["unit_fingers"]), doublet["length_um"]),
+            "tails": Unit("nmos", finger_width(tails["width_um"], tails["fingers"]), tails["length_um"]),
+            "sinks": Unit("nmos", finger_width(sinks["width_um"], sinks["fingers"]), sinks["length_um"]),
+            "fold": Unit("pmos", finger_width(fold["width_um"], fold["fingers"]), fold["length_um"]),
         }
-        large = fingers_of(doublet["large_width_um"], doublet["large_fingers"])
-        if not math.isclose(large, fingers_of(doublet["unit_width_um"], doublet["unit_fingers"])):
+        large = finger_width(doublet["large_width_um"], doublet["large_fingers"])
+        if not math.isclose(large, finger_width(doublet["unit_width_um"], doublet["unit_fingers"])):
             raise ValueError("the large and unit doublet devices must share one finger width")
         if self.cap_side < 10:
             raise ValueError(f"coupling capacitors under 10 um leave no room for both plate taps, got {self.cap_side:g} um")
