@@ -102,18 +102,33 @@ def test_ports_are_labelled_where_the_brief_puts_them(drawn):
     assert rfp_x == -rfn_x and rfp_y == rfn_y and rfp_y - box.bottom <= 1000
 
 
-def test_p_ring_is_closed_around_the_nmos_arrays(drawn):
+@pytest.mark.parametrize("implant, block, arrays", [("pSD", "nmos", ("doublet", "tails", "sinks")),
+                                                    ("nSD", "pmos", ("fold",))])
+def test_tie_ring_is_closed_around_its_arrays(drawn, implant, block, arrays):
     _, _, generator, layout, cell = drawn
     region = lambda name: db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer_of(name))))
-    ring = (region("Activ") & region("pSD")).merged()
-    outer = generator.nmos.outer
+    ring = (region("Activ") & region(implant)).merged()
+    outer = getattr(generator, block).outer
     hulls = [db.Polygon(list(polygon.each_point_hull())) for polygon in ring.each()
              if polygon.holes() and polygon.bbox().contains(outer.center())]
-    assert len(hulls) == 1, "no closed p+ ring around the NMOS block"
-    for array in (generator.doublet, generator.tails, generator.sinks):
-        for _, _, _, inst in array.units:
+    assert len(hulls) == 1, f"no closed {implant} ring around the {block} block"
+    for name in arrays:
+        for _, _, _, inst in getattr(generator, name).units:
             x, y = (int(value) for value in inst.xy)
             assert hulls[0].inside(db.Point(x, y))
+
+
+def test_rf_pair_is_routed_as_mirror_images(drawn):
+    generator = drawn[2]
+    tracks = generator.doublet.tracks()
+    for net, twin in (("rfp", "rfn"), ("drain_p", "drain_n")):
+        spans = sorted((left, right) for name, _, left, right in tracks if name == net)
+        twins = sorted((-right, -left) for name, _, left, right in tracks if name == twin)
+        assert spans == twins
+        assert generator.columns[(-1, net)] == -generator.columns[(1, twin)]
+    nearest = [min(generator.doublet.gate_tracks[row].items(), key=lambda item: -item[1])[0]
+               for row in range(len(generator.doublet.rows))]
+    assert nearest.count("rfp") == nearest.count("rfn")
 
 
 def test_k5_layout_matches_its_own_schematic(tmp_path):
