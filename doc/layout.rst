@@ -39,39 +39,41 @@ The layout is rebuilt by ``make layout`` from ``design/sizes.yaml``. With the fi
 Doublet
 -------
 
-``dubsy_doublet`` holds the multi-tanh doublet with its two tails, the PMOS fold loads with their sense resistors, the two coupling capacitors and the quad's two sinks. From the bottom up the cell has one NMOS block (tails, doublet, sinks) in a p+ ring on vss, the two sense resistors, the fold PMOS in an n-well with an n+ ring on vdd, and the two coupling capacitors side by side. Every net that leaves a block runs on a Metal3 column at the side of the cell, the p net on the left and its n twin on the right at the mirrored place, so the two halves of each differential path see the same wiring. With the sizes of ``design/sizes.yaml`` the cell is 135.50 um x 149.00 um, as printed by ``python -m dubsy.layout dubsy_doublet``.
+``dubsy_doublet`` holds the multi-tanh doublet with its two tails, the PMOS fold loads with their sense resistors, the two coupling capacitors and the quad's two sinks. From the bottom up the cell has one NMOS block (tails, doublet, sinks) in a p+ ring on vss, the two sense resistors, the fold PMOS in an n-well with an n+ ring on vdd, and the two coupling capacitors side by side. Every net that leaves a block runs on a Metal3 column at the side, the p net on the left and its n twin on the right at the mirrored place, so the two halves of each differential path see the same wiring. With the sizes of ``design/sizes.yaml`` the cell is 125.10 um x 162.60 um, as printed by ``python -m dubsy.layout dubsy_doublet``.
 
-Every MOS device is split into units of one finger (2.5 um in the first-cut sizes), drawn from the kit's ``nmos`` and ``pmos`` PCells at the finger width and length of the sizes file. Each row of every array ends in a dummy on both sides, with gate, source and drain tied to the tap strip above and below it. A tap strip (Activ, implant, a contact row and Metal1) runs between every two rows and joins the ring's sides, so every transistor sits within a few um of a well or substrate tie. The kit's DRC asks for a p+ tie within 20 um of every n+ Activ (LU.b), which a single ring around a 100 um wide array would not give.
+The MOS devices are drawn from the kit's ``nmos`` and ``pmos`` PCells at the finger width and length of the sizes file. The four input devices are split into units of one finger. The tails, the sinks and the fold loads use units of two fingers that share their drain between two source strips, which halves the drain strips of those nodes, and fall back to one finger when a device has an odd finger count. Each row of every array ends in a dummy on both sides, with gate, source and drain tied to the tap strips above and below it. A tap strip (Activ, implant, a contact row and Metal1) runs between every two rows and joins the ring's sides, so every transistor sits within a few um of a tie. The kit's DRC asks for a p+ tie within 20 um of every n+ Activ (LU.b), which a ring alone would not give.
 
 The four input devices share one array. Ma1 and Mb2 have ``doublet.unit_fingers`` units each and Ma2 and Mb1 have K times as many (K = ``doublet.ratio``). The units are placed so that slot i and its point mirror (the last slot less i) always hold the same device, so every device with an even unit count has its centroid exactly on the array centre. Devices with an odd count give up one unit each to a pair of slots next to the centre, one on either side. The generator prints the centroid of each device. With the committed sizes (K = 7, 96 units in two rows of 48) all four sit at 0.000 um. With ``tests/cases/doublet_sizes_k5.yaml`` (K = 5, 9 and 45 units) the worst is Ma1 and Mb2 at 0.55 um from the centre, against a unit pitch of 1.10 um.
 
-The tails, the sinks and the fold loads each form one array in which the two devices of a pair alternate along every row, with the first device swapped from row to row. Rows are split to stay within 100 um and the row count is made even where the finger count allows it. The gate channel under each row and the source and drain channel over it carry one Metal2 track per net. The tracks of a pair (rfp and rfn, drain_p and drain_n, tail_a and tail_b, sp and sn) swap order from row to row, and every track spans its whole row, so the two nets of a pair have the same track length and see the same neighbours. Sources on vss or vdd go straight up to the tap strip on Metal1 and take no track.
+In the tails, the sinks and the fold loads the two devices of a pair alternate along every row, with the first device swapped from row to row. Rows are split to stay within 100 um, and an odd row count is raised to an even one where the unit count allows it. The gate channel under each row and the source and drain channel over it carry one Metal2 track per net at a 1.0 um pitch. The tracks of a pair (rfp and rfn, drain_p and drain_n, tail_a and tail_b, sp and sn) swap order from row to row, and every track spans its whole row, so the two nets of a pair have the same track length and see the same neighbours. Sources on vss or vdd go straight up to the tap strip on Metal1 and take no track.
 
 .. list-table::
    :header-rows: 1
 
    * - array
      - devices
-     - rows
+     - rows of units
      - unit
    * - doublet
      - Ma1, Ma2, Mb1, Mb2
      - 2 x 48
-     - nmos 2.5 um / 0.13 um
+     - nmos, 1 finger of 2.5 um / 0.13 um
    * - tails
      - Mtail_a, Mtail_b
-     - 4 x 75
-     - nmos 2.5 um / 0.3 um
+     - 6 x 25
+     - nmos, 2 fingers of 2.5 um / 0.3 um
    * - sinks
      - Msink_p, Msink_n
-     - 2 x 38
-     - nmos 2.5 um / 0.3 um
+     - 2 x 19
+     - nmos, 2 fingers of 2.5 um / 0.3 um
    * - fold
      - Mfold_p, Mfold_n
-     - 2 x 50
-     - pmos 2.5 um / 0.2 um
+     - 2 x 25
+     - pmos, 2 fingers of 2.5 um / 0.2 um
 
 The sense resistors are drawn from the ``rppd`` PCell with ``b = 0``, laid along x one over the other and centred on the cell's axis. Rsense_p has its drain_p end on the left and Rsense_n its drain_n end on the right, so each drain end faces its own column. They sit on the substrate between the two blocks, so their third terminal is vss. Each coupling capacitor is a ``cmim`` PCell of ``coupling.side_um``. Its top plate (TopMetal1) reaches the fold node's column through a TopMetal1 tongue, TopVia1, Via4 and Via3 near the bottom corner, and its bottom plate (Metal5) reaches the sink's column through a Metal5 tongue near the top corner. The top plate is therefore the first terminal in both LVS decks, as in the schematic.
+
+Beside the blocks the columns run, outermost first, as sp, nbias, rfp, drain_p, tail_a, fold_gate on the left and sn, nbias, rfn, drain_n, tail_b, fold_gate on the right. nbias and fold_gate have a column on both sides, which closes a loop on each net but keeps the two halves alike. The capacitors are wider than the blocks, so the drain and sp (sn) columns step out on Metal4 just above the fold block and go on up beside the capacitors. The tracks below then end close to the blocks.
 
 .. list-table::
    :header-rows: 1
@@ -81,28 +83,26 @@ The sense resistors are drawn from the ``rppd`` PCell with ``b = 0``, laid along
      - place (um, cell centre at x = 0)
    * - sp, sn
      - Metal3
-     - top edge, x = -67.25 and +67.25
+     - top edge, x = -62.05 and +62.05
    * - rfp, rfn
      - Metal3
-     - bottom edge, x = -64.65 and +64.65
+     - bottom edge, x = -36.01 and +36.01
    * - nbias
      - Metal3
-     - bottom edge, x = -65.95
+     - bottom edge, x = -37.31
    * - vss
      - Metal1
      - left edge, on a bar from the p+ ring at y = 0.2
    * - vdd
      - Metal1
-     - left edge, on a bar from the n+ ring at y = 71.6
+     - left edge, on a bar from the n+ ring at y = 85.2
 
-The Metal3 columns run outermost first as sp, nbias, rfp, drain_p, tail_a, fold_gate on the left and sn, nbias, rfn, drain_n, tail_b, fold_gate on the right. nbias and fold_gate have a column on both sides, which closes a loop on each net but keeps the two halves alike.
-
-The doublet was checked with ``signoff run signoff/mixer.toml --only drc,lvs,pex`` (drc, lvs and pex pass, area figure 20190 um²), with ``python -m dubsy.checks.klayout_lvs`` (14 devices, 12 nets and 7 pins match), and the same three signoff checks and the KLayout LVS passed on the layout of ``tests/cases/doublet_sizes_k5.yaml`` with its own schematic. ``tests/test_doublet_layout.py`` runs the KLayout LVS of that second layout at test time. No CDL template had to change, because the deck reads ``R... rppd`` and ``C... cap_cmim`` lines as they are rendered.
+``signoff run signoff/mixer.toml --only drc,lvs,pex`` passes drc, lvs and pex on the doublet with an area figure of 20341 um², and ``python -m dubsy.checks.klayout_lvs`` matches 14 devices, 12 nets and 7 pins. The same checks passed on the layout of ``tests/cases/doublet_sizes_k5.yaml`` against its own schematic, and ``tests/test_doublet_layout.py`` runs the KLayout LVS of that layout at test time. No CDL template had to change, because the deck reads the ``R... rppd`` and ``C... cap_cmim`` lines as they are rendered.
 
 The wiring of the doublet
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff extract signoff/mixer.toml dubsy_doublet`` on the layout of the committed sizes gives the capacitance below, summed over every extracted capacitor that touches a piece of the net. The coupling capacitors themselves are devices and are not counted. The bottom plate's capacitance to the substrate is part of the sp and sn figures.
+``signoff extract signoff/mixer.toml dubsy_doublet`` on the layout of the committed sizes gives the capacitance below, summed over every extracted capacitor that touches a piece of the net. The coupling capacitors themselves are devices and are not counted, but the bottom plate's capacitance to the substrate is part of the sp and sn figures.
 
 .. list-table::
    :header-rows: 1
@@ -112,31 +112,31 @@ The wiring of the doublet
      - largest parts (fF)
      - budget (fF)
    * - drain_p
-     - 141.3
-     - vdd 42.3, vss 24.3, tail_b 23.6, tail_a 19.4, drain_n 18.5
+     - 113.9
+     - tail_b 23.6, vdd 23.4, vss 18.9, tail_a 18.0, drain_n 16.2, sp 7.3
      - 25
    * - drain_n
-     - 142.0
-     - vdd 42.1, tail_a 23.6, vss 22.6, tail_b 19.3, drain_p 18.5
+     - 114.2
+     - tail_a 23.6, vdd 23.3, tail_b 17.9, vss 17.6, drain_p 16.2, sn 7.1
      - 25
    * - sp
-     - 86.8
-     - vss 68.8, sn 8.8, drain_p 4.5, nbias 4.2
+     - 70.6
+     - vss 52.5, drain_p 7.3, sn 7.1, nbias 3.1
      - 30
    * - sn
-     - 87.8
-     - vss 67.4, sp 8.8, nbias 6.8, drain_n 4.0
+     - 71.1
+     - vss 51.5, drain_n 7.1, sp 7.1, nbias 4.9
      - 30
    * - tail_a
-     - 237.9
-     - vss 131.3, tail_b 39.3, drain_n 23.6, drain_p 19.4
+     - 169.6
+     - vss 74.2, tail_b 32.8, drain_n 23.6, drain_p 18.0, nbias 16.4
      - 30
    * - tail_b
-     - 238.0
-     - vss 131.0, tail_a 39.3, drain_p 23.6, drain_n 19.3
+     - 169.4
+     - vss 74.1, tail_a 32.8, drain_p 23.6, drain_n 17.9, nbias 16.4
      - 30
 
-Every figure is several times its budget. Most of it comes with the unit fingers: each fold node has 98 drain strips, each running beside a source strip on vdd or vss over the device and through its channel, and each tail node has 150 drain strips between vss sources. The Metal2 tracks add the coupling between the nets of a pair, and a track pitch of 1.0 um instead of 0.6 um took drain_p to drain_n from 39.4 fF to 18.5 fF and tail_a to tail_b from 83.1 fF to 39.3 fF. Wider fingers or two-finger units with a shared drain would roughly halve the strips and are the next step if the budget holds.
+Every figure is several times its budget. Most of it comes with the fingers, each drain strip running beside source strips on vdd, vss or the tail over the device and through its channel. Each fold node has 48 doublet drains and 25 fold drain strips, and each tail node has 75 tail drain strips and 48 doublet sources. The same extraction traced the steps that brought the figures down from a first cut of single fingers, 0.6 um tracks and columns beside the capacitors, which read 163 fF on drain_p, 85 fF on sp and 278 fF on tail_a. A 1.0 um track pitch halved the coupling within each pair (drain_p to drain_n from 39.4 fF to 18.5 fF), the two-finger units took drain_p to 121 fF and tail_a to 187 fF, and the stepped columns gave the table above. The coupling from a fold node to its own switch source lies in parallel with the coupling capacitor and does not count against the node. Wider fingers would cut the strips further but change the sizing, which the generator does not do.
 
 How the layout is built
 -----------------------

@@ -68,7 +68,7 @@ def test_every_finger_is_drawn(drawn):
     for array in (generator.doublet, generator.tails, generator.sinks, generator.fold):
         for _, _, device, _ in array.units:
             if device is not None:
-                counted[device] = counted.get(device, 0) + 1
+                counted[device] = counted.get(device, 0) + array.unit.fingers
     assert counted == expected
 
 

@@ -28,8 +28,8 @@ FOLD = {"Mfold_p": ("drain_p", "fold_gate", "vdd"), "Mfold_n": ("drain_n", "fold
 # nbias and fold_gate have a column on both sides.
 LEFT_COLUMNS = ("sp", "nbias", "rfp", "drain_p", "tail_a", "fold_gate")
 RIGHT_COLUMNS = ("sn", "nbias", "rfn", "drain_n", "tail_b", "fold_gate")
-MIRROR = {"sp": "sn", "rfp": "rfn", "drain_p": "drain_n", "tail_a": "tail_b"}
-MIRROR.update({value: key for key, value in MIRROR.items()})
+# columns that go on up to a coupling capacitor, innermost first
+CAP_COLUMNS = {-1: ("drain_p", "sp"), 1: ("drain_n", "sn")}
 
 ARRAY_WIDTH = 100000     # rows are split to stay within this
 ACTIV_GAP = 290
@@ -56,27 +56,31 @@ TM1_WIDTH = 2000
 TOP_VIA = 420
 M5_PAD = 1000
 EDGE_BAR = 1000          # vdd and vss bars out to the cell edge
+JOG_WIDTH = 500
 
 
 class Unit:
-    """One SG13_dev MOS finger, measured from the PCell."""
+    """One SG13_dev MOS unit of one or two fingers, measured from the PCell. Two fingers
+    share their drain between two source strips."""
 
-    def __init__(self, kind, width_um, length_um):
+    def __init__(self, kind, width_um, length_um, fingers=1):
         model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}[kind]
         self.kind = kind
-        self.params = {"model": model, "w": f"{width_um:g}u", "l": f"{length_um:g}u", "ng": "1"}
+        self.fingers = fingers
+        self.params = {"model": model, "w": f"{width_um * fingers:g}u", "l": f"{length_um:g}u", "ng": str(fingers)}
         layout = pcells.new_layout()
         cell = pcells.pcell(layout, kind, self.params)
         activ = db.Region(pcells.boxes(layout, cell, "Activ")).merged()
         poly = sorted(set(pcells.boxes(layout, cell, "GatPoly")), key=lambda box: box.left)
         metal = sorted(set(pcells.boxes(layout, cell, "Metal1")), key=lambda box: box.left)
-        if activ.count() != 1 or len(poly) != 1 or len(metal) != 2:
+        if activ.count() != 1 or len(poly) != fingers or len(metal) != fingers + 1:
             raise pcells.KitError(f"unexpected {kind} PCell shapes for {self.params}")
         self.activ = activ.bbox()
-        self.gate = poly[0]
-        self.source, self.drain = metal
+        self.gates = poly
+        self.gate_xs = [gate.center().x for gate in poly]
+        self.strips = [("S" if index % 2 == 0 else "D", box) for index, box in enumerate(metal)]
+        self.source, self.drain = metal[:2]
         self.height = self.activ.height()
-        self.gate_x = self.gate.center().x
         self.pitch = _round_up(self.activ.width() + ACTIV_GAP, 20)
         self.template = NativeInstanceTemplate(
             libname="SG13_dev", cellname=kind,
@@ -101,8 +105,10 @@ def _row_count(total, per_row, even_rows=False):
     for rows in range(1, total + 1):
         if total % rows or total // rows > per_row:
             continue
-        if rows % 2 and total % (2 * rows) == 0:
-            return 2 * rows
+        if rows % 2:
+            for even in range(rows + 1, 2 * rows + 1, 2):
+                if total % even == 0:
+                    return even
         if even_rows and rows % 2 and (total // rows) % 2:
             continue
         return rows
@@ -237,8 +243,8 @@ class Array:
         via1 = NativeInstanceTemplate(libname="dubsy_via", cellname="via1")
         xs, ys = set(), set(self.taps)
         for row, column, device, inst in self.units:
-            xs |= {self.x_of(inst, unit.source.center().x), self.x_of(inst, unit.drain.center().x),
-                   self.x_of(inst, unit.gate_x)}
+            xs |= {self.x_of(inst, box.center().x) for _, box in unit.strips}
+            xs |= {self.x_of(inst, x) for x in unit.gate_xs}
         for row, base in enumerate(self.row_y):
             ys |= {base, base + unit.height, base - (GATE_PAD_NEAR + GATE_PAD_FAR) // 2}
             ys |= set(self.gate_tracks[row].values()) | set(self.sd_tracks[row].values())
@@ -250,23 +256,25 @@ class Array:
             if device is None:
                 continue
             drain, gate, source = self.devices[device]
-            for net, pin in ((source, unit.source), (drain, unit.drain)):
+            for role, pin in unit.strips:
+                net = source if role == "S" else drain
                 x = self.x_of(inst, pin.center().x)
                 if net == self.tie:
                     design.append(grid.route(mn=[_mn(grid, x, base + unit.height), _mn(grid, x, self.taps[row + 1])]))
                     continue
                 track = self.sd_tracks[row][net]
                 design.append(grid.route(mn=[_mn(grid, x, base + unit.height), _mn(grid, x, track)], via_tag=[False, True]))
-            x = self.x_of(inst, unit.gate_x)
             pad = base - (GATE_PAD_NEAR + GATE_PAD_FAR) // 2
             track = self.gate_tracks[row][gate]
-            design.append(grid.route(mn=[_mn(grid, x, pad), _mn(grid, x, track)], via_tag=[False, True]))
+            for gate_x in unit.gate_xs:
+                x = self.x_of(inst, gate_x)
+                design.append(grid.route(mn=[_mn(grid, x, pad), _mn(grid, x, track)], via_tag=[False, True]))
 
         # every track spans the whole row, so the tracks of a pair are mirror images
         for row, pattern in enumerate(self.rows):
             insts = [inst for r, _, _, inst in self.units if r == row]
-            left = min(self.x_of(inst, unit.source.center().x) for inst in insts)
-            right = max(self.x_of(inst, unit.drain.center().x) for inst in insts)
+            left = min(self.x_of(inst, unit.strips[0][1].center().x) for inst in insts)
+            right = max(self.x_of(inst, unit.strips[-1][1].center().x) for inst in insts)
             for track in list(self.gate_tracks[row].values()) + list(self.sd_tracks[row].values()):
                 design.append(grid.route(mn=[_mn(grid, left, track), _mn(grid, right, track)]))
                 self.track_span[track] = (left, right)
@@ -282,17 +290,19 @@ class Array:
     def draw(self, out):
         """Gate contacts and the dummy ties, which fit no grid."""
         unit = self.unit
-        half_poly = max(150, unit.gate.width() // 2)
+        half_poly = max(150, unit.gates[0].width() // 2)
         for row, column, device, inst in self.units:
             base = self.row_y[row]
-            x = self.x_of(inst, unit.gate_x)
-            out.box("GatPoly", x - half_poly, base - GATE_PAD_FAR - 20, x + half_poly, base - GATE_PAD_NEAR + 20)
-            out.square("Cont", x, base - (GATE_PAD_NEAR + GATE_PAD_FAR) // 2, tech.CONT)
-            out.box("Metal1", x - 130, base - GATE_PAD_FAR, x + 130, base - GATE_PAD_NEAR)
+            for gate_x in unit.gate_xs:
+                x = self.x_of(inst, gate_x)
+                out.box("GatPoly", x - half_poly, base - GATE_PAD_FAR - 20, x + half_poly, base - GATE_PAD_NEAR + 20)
+                out.square("Cont", x, base - (GATE_PAD_NEAR + GATE_PAD_FAR) // 2, tech.CONT)
+                out.box("Metal1", x - 130, base - GATE_PAD_FAR, x + 130, base - GATE_PAD_NEAR)
+                if device is None:
+                    out.box("Metal1", x - 80, self.taps[row] - TAP_WIDTH // 2, x + 80, base - GATE_PAD_NEAR)
             if device is not None:
                 continue
-            out.box("Metal1", x - 80, self.taps[row] - TAP_WIDTH // 2, x + 80, base - GATE_PAD_NEAR)
-            for pin in (unit.source, unit.drain):
+            for _, pin in unit.strips:
                 out.box("Metal1", self.x_of(inst, pin.left), base + unit.height - 100,
                         self.x_of(inst, pin.right), self.taps[row + 1])
 
@@ -363,9 +373,12 @@ class DoubletLayout:
 
         units = {
             "doublet": Unit("nmos", finger_width(doublet["unit_width_um"], doublet["unit_fingers"]), doublet["length_um"]),
-            "tails": Unit("nmos", finger_width(tails["width_um"], tails["fingers"]), tails["length_um"]),
-            "sinks": Unit("nmos", finger_width(sinks["width_um"], sinks["fingers"]), sinks["length_um"]),
-            "fold": Unit("pmos", finger_width(fold["width_um"], fold["fingers"]), fold["length_um"]),
+            "tails": Unit("nmos", finger_width(tails["width_um"], tails["fingers"]), tails["length_um"],
+                            fingers=2 if tails["fingers"] % 2 == 0 else 1),
+            "sinks": Unit("nmos", finger_width(sinks["width_um"], sinks["fingers"]), sinks["length_um"],
+                            fingers=2 if sinks["fingers"] % 2 == 0 else 1),
+            "fold": Unit("pmos", finger_width(fold["width_um"], fold["fingers"]), fold["length_um"],
+                         fingers=2 if fold["fingers"] % 2 == 0 else 1),
         }
         large = finger_width(doublet["large_width_um"], doublet["large_fingers"])
         if not math.isclose(large, finger_width(doublet["unit_width_um"], doublet["unit_fingers"])):
@@ -382,13 +395,16 @@ class DoubletLayout:
                              "vss", ("rfp", "rfn"), ("drain_p", "drain_n", "tail_a", "tail_b"),
                              alternate=(("rfp", "rfn"), ("drain_p", "drain_n"), ("tail_a", "tail_b")))
         self.tails = Array("tails", units["tails"],
-                           interdigitated_rows("Mtail_a", "Mtail_b", tails["fingers"], per_row(units["tails"])),
+                           interdigitated_rows("Mtail_a", "Mtail_b", tails["fingers"] // units["tails"].fingers,
+                                              per_row(units["tails"])),
                            TAILS, "vss", ("nbias",), ("tail_a", "tail_b"), alternate=(("tail_a", "tail_b"),))
         self.sinks = Array("sinks", units["sinks"],
-                           interdigitated_rows("Msink_p", "Msink_n", sinks["fingers"], per_row(units["sinks"])),
+                           interdigitated_rows("Msink_p", "Msink_n", sinks["fingers"] // units["sinks"].fingers,
+                                              per_row(units["sinks"])),
                            SINKS, "vss", ("nbias",), ("sp", "sn"), alternate=(("sp", "sn"),))
         self.fold = Array("fold", units["fold"],
-                          interdigitated_rows("Mfold_p", "Mfold_n", fold["fingers"], per_row(units["fold"])),
+                          interdigitated_rows("Mfold_p", "Mfold_n", fold["fingers"] // units["fold"].fingers,
+                                              per_row(units["fold"])),
                           FOLD, "vdd", ("fold_gate",), ("drain_p", "drain_n"), alternate=(("drain_p", "drain_n"),))
 
         self.design = Design(name=name, libname="dubsy")
@@ -454,14 +470,33 @@ class DoubletLayout:
     def _columns(self, out, resistors, caps):
         half = COLUMN_WIDTH // 2
         plate = 600
-        widest = max(self.nmos.outer.right, self.pmos.outer.right, caps[1].right + plate,
-                     max(abs(x) for _, x, _ in resistors) + 1000)
+        widest = max(self.nmos.outer.right, self.pmos.outer.right, max(abs(x) for _, x, _ in resistors) + 1000)
         inner = widest + COLUMN_MARGIN + half
-        columns = {}      # (side, net) -> x
+        columns = {}      # (side, net) -> x beside the blocks
         for side, names in ((-1, LEFT_COLUMNS), (1, RIGHT_COLUMNS)):
             for k, net in enumerate(reversed(names)):
                 columns[(side, net)] = side * (inner + k * COLUMN_PITCH)
         reach = {key: [] for key in columns}
+
+        # The fold node and switch source columns step out past the capacitors on Metal4 above
+        # the fold block, so the tracks below stay short.
+        stepped = {}
+        upper = {}
+        for side in (-1, 1):
+            x = caps[1].right + plate + COLUMN_MARGIN + half
+            for k, net in enumerate(CAP_COLUMNS[side]):
+                x = max(x, abs(columns[(side, net)]))
+                stepped[(side, net)] = side * x
+                upper[(side, net)] = []
+                jog = self.pmos.outer.top + (k + 1) * BLOCK_GAP // 3
+                if x != abs(columns[(side, net)]):
+                    low, high = sorted((columns[(side, net)], side * x))
+                    out.box("Metal4", low - half, jog - JOG_WIDTH // 2, high + half, jog + JOG_WIDTH // 2)
+                    for end in (low, high):
+                        self._via3_pair(out, end, jog)
+                reach[(side, net)].append(jog)
+                upper[(side, net)].append(jog)
+                x += COLUMN_PITCH
 
         # array tracks out to their columns
         for array in (self.tails, self.doublet, self.sinks, self.fold):
@@ -486,21 +521,21 @@ class DoubletLayout:
 
         # coupling capacitors: top plate to the fold node, bottom plate to the switch source
         for side, box in zip((-1, 1), caps):
-            drain = columns[(side, "drain_p" if side < 0 else "drain_n")]
-            source = columns[(side, "sp" if side < 0 else "sn")]
+            drain_net, source_net = CAP_COLUMNS[side]
+            drain, source = stepped[(side, drain_net)], stepped[(side, source_net)]
             edge = box.left if side < 0 else box.right
             y = box.bottom + 4000
             outer, inner = drain + side * 1000, edge - side * 1560
             out.box("TopMetal1", min(outer, inner), y - TM1_WIDTH // 2, max(outer, inner), y + TM1_WIDTH // 2)
             out.square("TopVia1", drain, y, TOP_VIA)
             self._stack(out, drain, y, top=True)
-            reach[(side, "drain_p" if side < 0 else "drain_n")].append(y)
+            upper[(side, drain_net)].append(y)
 
             y = box.top - 4000
             outer = source + side * 500
             out.box("Metal5", min(outer, edge), y - M5_PAD // 2, max(outer, edge), y + M5_PAD // 2)
             self._stack(out, source, y, top=False)
-            reach[(side, "sp" if side < 0 else "sn")].append(y)
+            upper[(side, source_net)].append(y)
         self.top = caps[0].top + plate + TOP_MARGIN
         self.bottom = self.nmos.outer.bottom - BOTTOM_MARGIN
 
@@ -510,24 +545,33 @@ class DoubletLayout:
             if not ys:
                 raise ValueError(f"column {net} reaches nothing")
             low, high = min(ys) - 500, max(ys) + 500
-            if net in ("sp", "sn"):
-                high = self.top
             if net in ("rfp", "rfn") or (net == "nbias" and side < 0):
                 low = self.bottom
-            out.box("Metal3", x - half, low, x + half, high)
-            if net in ("sp", "sn"):
-                out.label("Metal3", net, x - half, high - 1000, x + half, high)
-            elif low == self.bottom:
                 out.label("Metal3", net, x - half, low, x + half, low + 1000)
+            out.box("Metal3", x - half, low, x + half, high)
+        for (side, net), x in stepped.items():
+            low, high = min(upper[(side, net)]) - 500, max(upper[(side, net)]) + 500
+            if net in ("sp", "sn"):
+                high = self.top
+                out.label("Metal3", net, x - half, high - 1000, x + half, high)
+            out.box("Metal3", x - half, low, x + half, high)
 
         # vss and vdd out to the left edge
-        edge = columns[(-1, "sp")] - half
+        edge = min(x for x in list(columns.values()) + list(stepped.values())) - half
         for block, net in ((self.nmos, "vss"), (self.pmos, "vdd")):
             y = block.taps[0]
             right = block.sides[0]
             out.box("Metal1", edge, y - EDGE_BAR // 2, right, y + EDGE_BAR // 2)
             out.label("Metal1", net, edge, y - EDGE_BAR // 2, edge + 1000, y + EDGE_BAR // 2)
         self.columns = columns
+        self.stepped = stepped
+
+    def _via3_pair(self, out, x, y):
+        offset = (tech.VIA + tech.VIA_SPACE) // 2
+        for dx in (-offset, offset):
+            out.square("Via3", x + dx, y, tech.VIA)
+        half = offset + tech.VIA_PAD // 2
+        out.box("Metal3", x - half, y - tech.VIA_PAD // 2, x + half, y + tech.VIA_PAD // 2)
 
     def _stack(self, out, x, y, top):
         """Via3 and Via4 from a column end up to Metal5."""
