@@ -100,8 +100,8 @@ def finger_width(width_um, fingers):
 
 
 def _row_count(total, per_row, even_rows=False):
-    """Fewest equal rows within per_row, doubled where that makes the count even, so the
-    tracks of a pair swap order as often one way as the other."""
+    """Fewest equal rows within per_row, raised to an even count (at most double) where one
+    divides, so the tracks of a pair swap order as often one way as the other."""
     for rows in range(1, total + 1):
         if total % rows or total // rows > per_row:
             continue
