@@ -5,8 +5,8 @@ SHELL := bash
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := dubsy_quad dubsy_loads
-ARRAYS := dubsy_quad
+CELLS := dubsy_quad dubsy_doublet dubsy_loads
+ARRAYS := dubsy_quad dubsy_doublet
 # LO nets whose shields the ring check reads, by cell; none on a cell without LO lines
 RING_LO_dubsy_quad := lop,lon
 RING_LO_dubsy_doublet :=
