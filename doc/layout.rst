@@ -138,6 +138,22 @@ The wiring of the doublet
 
 Every figure is several times its budget. Most of it comes with the fingers, each drain strip running beside source strips on vdd, vss or the tail over the device and through its channel. Each fold node has 48 doublet drains and 25 fold drain strips, and each tail node has 75 tail drain strips and 48 doublet sources. The same extraction traced the steps that brought the figures down from a first cut of single fingers, 0.6 um tracks and columns beside the capacitors, which read 163 fF on drain_p, 85 fF on sp and 278 fF on tail_a. A 1.0 um track pitch halved the coupling within each pair (drain_p to drain_n from 39.4 fF to 18.5 fF), the two-finger units took drain_p to 121 fF and tail_a to 187 fF, and the stepped columns gave the table above. The coupling from a fold node to its own switch source lies in parallel with the coupling capacitor and does not count against the node. Wider fingers would cut the strips further but change the sizing, which the generator does not do.
 
+Floorplan
+---------
+
+The sizes below are those printed by ``make layout`` on the sizes of ``design/sizes.yaml``. The bias cell is not drawn, so ``study/floorplan/estimate.py`` (report in ``study/floorplan/estimate.txt``) sums the bounding boxes of its devices' PCells, 2266 um², and scales them by the ratio of drawn area to device area of the drawn cells. That ratio is 2.70 for the doublet, 2.92 for the loads and 6.78 for the quad, whose LO channel and shields take most of its area, so the bias cell is put at 6126 to 15373 um², a square of 78.3 to 124.0 um.
+
+================= ================= ===================================================================
+cell              size (um)         place (lower left corner, um)
+================= ================= ===================================================================
+dubsy_doublet     125.10 x 162.60   (0, 0); sp and sn on its top edge, rfp, rfn and nbias on its bottom
+dubsy_quad        28.25 x 17.80     (48.4, 167.6), centred above the doublet
+dubsy_loads       47.20 x 61.25     (39.0, 190.4), centred above the quad, ifp and ifn facing it
+dubsy_bias        78.3 to 124.0     (130.1, 0), right of the doublet, nbias and pbias facing it
+================= ================= ===================================================================
+
+With 5 um between cells the block's bounding box is 208.4 um x 251.7 um with the smaller bias estimate (254.1 um x 251.7 um with the larger), against the stretch row of 150 um x 150 um. No arrangement meets the row: the four cells' areas add up to 29,861 um² at the least, against 22,500 um², and the doublet alone is 162.60 um tall. The two coupling capacitors (55.3 um square each) are 6116 um² of the doublet's 20341 um². The doublet's sp and sn leave at its top corners (x = 0.5 and 124.6 um), about 48 um either side of the quad's straps, so the top level will add that run to each switch source. This is listed as ``dubsy:miss:floorplan_area``.
+
 How the layout is built
 -----------------------
 
@@ -156,7 +172,7 @@ Layout checks
 
 The ring and shield check (``python -m dubsy.checks.ring_shield``) reads labels and shapes with klayout.db. It fails unless a closed p+ ring on vss encloses every NMOS gate, and unless every segment of lop and lon on its routing metal has vss shapes on the same metal within 1.0 um on both long sides over its whole run. It prints the ring gap and the shield coverage of each side in um. A failing side also prints the length that faces another net, and the length that has no shape within range, which is the run less the covered and facing lengths. A side fails only when more than one database unit of it is uncovered, so an uncovered stretch of one unit is not printed either (tests/test_ring_shield.py, test_empty_run_beside_a_facing_net).
 
-A cell with PMOS devices also needs a closed n+ ring on the supply (``--supply``, vdd by default) around every PMOS gate. The doublet, with fold_p and fold_n in one n-well, will be the first such cell. A PMOS gate is GatPoly over Activ inside NWell with pSD. The n+ ring is Activ without pSD that touches the n-well or spans a PMOS gate, so a tie ring drawn inside the well counts as well as one drawn around it. nSD may be drawn but is not required, because the kit's ntap1 draws none. A cell without PMOS passes this part with the line ``gates: no PMOS gate, no n+ ring needed``, which is what the quad prints.
+A cell with PMOS devices also needs a closed n+ ring on the supply (``--supply``, vdd by default) around every PMOS gate. The doublet, with fold_p and fold_n in one n-well, is the first such cell, and ``make checks`` runs the check on it with ``--lo ""``: its p+ ring encloses all 508 NMOS gates and its n+ ring all 108 PMOS gates, both closed. The loads cell is not in the check, because it holds no NMOS gate and the check asks for at least one. A PMOS gate is GatPoly over Activ inside NWell with pSD. The n+ ring is Activ without pSD that touches the n-well or spans a PMOS gate, so a tie ring drawn inside the well counts as well as one drawn around it. nSD may be drawn but is not required, because the kit's ntap1 draws none. A cell without PMOS passes this part with the line ``gates: no PMOS gate, no n+ ring needed``, which is what the quad prints.
 
 An open ring is grown until it closes around its gates, and the gap printed is the widest opening that had to be closed. The sizing runs on the layout scaled by two, so a gap of one database unit reads 0.001 um. A ring broken in more than one place is one ring in the report, with its widest gap and the number of pieces. This holds for the p+ ring and the n+ ring alike.
 
