@@ -138,6 +138,26 @@ The wiring of the doublet
 
 Every figure is several times its budget. Most of it comes with the fingers, each drain strip running beside source strips on vdd, vss or the tail over the device and through its channel. Each fold node has 48 doublet drains and 25 fold drain strips, and each tail node has 75 tail drain strips and 48 doublet sources. The same extraction traced the steps that brought the figures down from a first cut of single fingers, 0.6 um tracks and columns beside the capacitors, which read 163 fF on drain_p, 85 fF on sp and 278 fF on tail_a. A 1.0 um track pitch halved the coupling within each pair (drain_p to drain_n from 39.4 fF to 18.5 fF), the two-finger units took drain_p to 121 fF and tail_a to 187 fF, and the stepped columns gave the table above. The coupling from a fold node to its own switch source lies in parallel with the coupling capacitor and does not count against the node. Wider fingers would cut the strips further but change the sizing, which the generator does not do.
 
+What extraction costs
+---------------------
+
+The budget of ``doc/sizing.rst`` (room for extraction) allows 25 fF of wiring on each fold node and 30 fF on each switch source, IF node and tail drain, besides the coupling capacitors' bottom plates (27.9 fF on each switch source), which the sizer counts. The extracted cells hold far more. The figures are ``python -m dubsy.wiring build/extracted/CELL.spice --nets drain_p,drain_n,tail_a,tail_b`` on the extractions of ``signoff extract``, to ground plus to other nets, with the drawn capacitors left out:
+
+=============== ================================ ============ =============================================
+node            extracted (fF)                   budget (fF)  where it comes from
+=============== ================================ ============ =============================================
+drain_p, _n     113.9, 114.2                     25           doublet: 48 input drains and 25 fold drain strips a node
+sp, sn          70.6, 71.1 in the doublet,       30 + 27.9    the bottom plate and the sink drains; the quad's
+                25.1, 26.4 in the quad                        strips and straps
+ifp, ifn        29.3, 33.2 in the loads,         30           the loads' risers, buses and Cif's bottom plate
+                29.3, 28.4 in the quad                        (ifn); the quad's drain strips and straps
+tail_a, _b      169.6, 169.4                     30           doublet: 75 tail drain strips and 48 input sources a node
+=============== ================================ ============ =============================================
+
+Every node is over its budget: the fold nodes by 89 fF, the switch sources by about 13 fF in the doublet and 38 to 40 fF with the quad's share, the IF nodes by about 30 fF with both cells' shares and the tails by 140 fF. The table in ``doc/sizing.rst`` gives what each budget costs the rows on the schematic, and the benches below show what the drawn cells cost.
+
+SUBSTITUTION_TABLE
+
 Floorplan
 ---------
 
