@@ -145,8 +145,8 @@ checks: reports/layout_checks.txt
 # schematics, outside signoff, which extracts only a laid-out block: the doublet and loads, then the quad too
 substitute: $(VENV)/.installed layout netlist
 	@SECONDS=0; signoff extract signoff/mixer.toml $(CELLS) && \
-	$(PY) -m dubsy.substitute --cells dubsy_doublet,dubsy_loads --jobs $(CORES) --out reports/extracted_benches.csv && \
-	$(PY) -m dubsy.substitute --cells dubsy_quad,dubsy_doublet,dubsy_loads --jobs $(CORES) \
+	$(PY) -m dubsy.substitute --cells dubsy_doublet,dubsy_loads --klu --jobs $(CORES) --out reports/extracted_benches.csv && \
+	$(PY) -m dubsy.substitute --cells dubsy_quad,dubsy_doublet,dubsy_loads --klu --jobs $(CORES) \
 	  --runs build/substitute_all --out reports/extracted_benches_all.csv; \
 	status=$$?; echo "stage substitute: $${SECONDS} s"; exit $$status
 

@@ -57,7 +57,13 @@ def test_header_of_a_corner():
 
 
 def job(variant, bench, corner):
-    return (variant, bench, {"name": corner}, "", "", "", "", "")
+    return (variant, bench, {"name": corner}, "", "", "", "", "", False)
+
+
+def test_header_asks_for_klu_only_when_told():
+    corner = {"name": "tt", "process": "tt", "res": "typ", "cap": "typ", "vdd": 1.2, "temp": 27}
+    assert ".options klu" in substitute.header(corner, klu=True)
+    assert "klu" not in substitute.header(corner)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
