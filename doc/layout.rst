@@ -156,7 +156,20 @@ tail_a, _b      169.6, 169.4                     30           doublet: 75 tail d
 
 Every node is over its budget: the fold nodes by 89 fF, the switch sources by about 13 fF in the doublet and 38 to 40 fF with the quad's share, the IF nodes by about 30 fF with both cells' shares and the tails by 140 fF. The table in ``doc/sizing.rst`` gives what each budget costs the rows on the schematic, and the benches below show what the drawn cells cost.
 
-SUBSTITUTION_TABLE
+``make substitute`` extracts the three drawn cells with ``signoff extract`` and runs the conversion, twotone and ifband benches at tt, slow_hot and fast_hot_high_res through ``python -m dubsy.substitute``, once on the block's schematic and once with the extracted cells in place of their schematics, with the trim codes of ``design/trim_table.csv`` and KLU as the solver. The schematic column agrees with signoff's readings of the same corners within 0.001 dB and 0.001 MHz. The figures are in ``reports/extracted_benches.csv`` (doublet and loads extracted) and ``reports/extracted_benches_all.csv`` (the quad as well), from the run of that target on the committed layouts:
+
+================= ============================ ============================= ==============================
+corner            gain (dB)                    IIP3 (dBm)                    IF corner, lop / lon (MHz)
+                  schematic / d+l / q+d+l      schematic / d+l / q+d+l       schematic / d+l / q+d+l
+================= ============================ ============================= ==============================
+tt                12.13 / 8.20 / 7.78          -0.89 / -0.93 / -0.64         43.61 / 43.19 / 42.29, 42.46
+slow_hot          12.13 / 8.29 / 7.87          -2.17 / -1.24 / -1.00         34.72 / 34.71 / 34.05, 34.18
+fast_hot_high_res 12.04 / 8.25 / 7.84          -1.61 / -0.43 / -0.18         34.19 / 34.35 / 33.71, 33.83
+================= ============================ ============================= ==============================
+
+d+l is the block with the extracted doublet and loads, q+d+l with the extracted quad as well (the IF corner of d+l is the same for both polarities). With the extracted doublet and loads the block misses the 10 dB gain row at all three corners, by 1.7 to 1.8 dB, and with the quad as well by 2.1 to 2.2 dB. IIP3 holds: with the doublet and loads it reads 0.04 dB lower at tt and 0.9 to 1.2 dB higher at the hot corners, and with the quad as well 0.2 to 1.4 dB higher. The IF corner holds with the doublet and loads, and with the quad as well the lop polarity at fast_hot_high_res reads 33.71 MHz, 0.04 MHz under the row's 33.75 MHz. Both misses are listed, as ``dubsy:miss:extracted_gain`` and ``dubsy:miss:extracted_if_corner``, and ``dubsy:miss:wiring_budget`` holds the node capacitances above.
+
+Two probes at tt, made by hand on the conversion deck and not kept as scripts, split the gain loss of the doublet. With its extracted devices alone (the drawn junction areas and perimeters, every wiring resistor shorted and every wiring capacitor taken out) the block reads 11.90 dB, 0.23 dB under the schematic. With the wiring capacitors kept and the resistors shorted it reads 10.32 dB, 1.81 dB under. The whole rc extraction (with the loads) reads 8.20 dB, so the wiring resistance of the doublet costs about 2 dB on top of its capacitance. We have not yet found which resistances those are; the series path from each fold node through its column to the coupling capacitor's plate and the source wiring of the input array are the first to look at.
 
 Floorplan
 ---------
@@ -173,6 +186,24 @@ dubsy_bias        78.3 to 124.0     (130.1, 0), right of the doublet, nbias and 
 ================= ================= ===================================================================
 
 With 5 um between cells the block's bounding box is 208.4 um x 251.7 um with the smaller bias estimate (254.1 um x 251.7 um with the larger), against the stretch row of 150 um x 150 um. No arrangement meets the row: the four cells' areas add up to 29,861 um² at the least, against 22,500 um², and the doublet alone is 162.60 um tall. The two coupling capacitors (55.3 um square each) are 6116 um² of the doublet's 20341 um². The doublet's sp and sn leave at its top corners (x = 0.5 and 124.6 um), about 48 um either side of the quad's straps, so the top level will add that run to each switch source. This is listed as ``dubsy:miss:floorplan_area``.
+
+Times
+-----
+
+Wall times of the runs made for the doublet and loads layouts, on the committed sizes. The eight-core runs had the machine to themselves, and the two-core runs ran under ``taskset -c 0,1`` with nothing else on those two cores (the substituted benches below were pinned to the other six during the two-core ``signoff run``).
+
+================================================ ===================== =====================
+step                                             eight cores           two cores
+================================================ ===================== =====================
+``make layout`` (quad, doublet, loads)           2.4 to 2.9 s          2.3 to 2.8 s
+``make checks`` (its stage: two ring checks and  10 to 11 s            11 s
+three KLayout LVS runs)
+``signoff run signoff/mixer.toml``, whole        388 s                 889 s
+================================================ ===================== =====================
+
+In the eight-core run signoff printed drc 83 s, pex 16 s, lvs 2 s, spec 163 s and faults 224 s; in the two-core run drc 22 s, pex 17 s, lvs 9 s, spec 443 s and faults 445 s (its checks run side by side, so the parts add up to more than the whole). Against the plan's budget on two cores (``Sign-off and CI`` of the architecture), ``signoff run`` takes 14.8 of its 35 minutes, and tables, sizing, trim and layout took 502 s of their 10 minutes in the trim issue's chain, to which the two new cells add well under a second.
+
+Extraction changes that picture. ``signoff run`` still simulates the schematic, because the block is not laid out whole, but the benches on the extracted doublet (``make substitute``) are far slower. Each conversion and two-tone transient with the rc-extracted doublet (5741 wiring resistors) ran past ngspice's 1800 s limit in ``dubsy.spice`` with the default solver, on six cores at once, where the schematic takes about 65 s. A probe of the first 4 ns of the tt conversion deck took 62 s alone with the default solver and 16 s with ``.options klu``, so the substituted runs use KLU, which read the same IF corner at all three corners. With KLU each conversion or two-tone transient took 605 to 634 s with the extracted doublet and loads, and 655 to 676 s with the quad extracted as well, six at a time on eight cores, against 63 to 67 s for the same decks on the schematic in the same runs. The plan's figure of about a minute for an extracted transient of the whole block does not hold for an rc-extracted doublet, and the budget has to be set again when the whole block is extracted.
 
 How the layout is built
 -----------------------

@@ -178,7 +178,7 @@ plates, 27.9 fF on sp, sn (w0)        -0.38 / -0.37 / -0.33 +0.17 / +0.19 / +0.1
 all four budgets (w5)                 -0.64 / -0.64 / -0.57 +0.31 / +0.33 / +0.32 -1.6 / -1.6 / -2.0 10.84, 33.80
 ===================================== ===================== ===================== ================== ==============
 
-Each wiring row is the change against w0, at slow_hot (sh), fast_hot_high_res (fhhr) and slow_cold_low_res (sclr) for gain and IIP3, and at slow_hot, fast_hot_high_res and fast_cold (fc) for the IF corner, the two ends of the window. The plates row is against the schematic. These are the wiring budget that the layouts of the doublet, the loads and the whole block will be held to: 25 fF on each fold node, 30 fF on each switch source, IF node and tail drain. With the plates and all four budgets the block keeps 0.84 dB of gain above its row at fast_hot_high_res and its IF corner 0.15 % inside the window's bottom (33.80 against 33.75 MHz), so the IF capacitor will be set again from the extracted block. Capacitance on the tail drains raises the gain slightly and lowers IIP3, because it shunts the doublet's common-mode tail node, which returns part of its cubic term.
+Each wiring row is the change against w0, at slow_hot (sh), fast_hot_high_res (fhhr) and slow_cold_low_res (sclr) for gain and IIP3, and at slow_hot, fast_hot_high_res and fast_cold (fc) for the IF corner, the two ends of the window. The plates row is against the schematic. These are the wiring budget that the layouts of the doublet, the loads and the whole block will be held to: 25 fF on each fold node, 30 fF on each switch source, IF node and tail drain. With the plates and all four budgets the block keeps 0.84 dB of gain above its row at fast_hot_high_res and its IF corner 0.15 % inside the window's bottom (33.80 against 33.75 MHz), so the IF capacitor will be set again from the extracted block. The drawn doublet, loads and quad hold several times this budget, and with them extracted the block misses the gain row by about 2 dB (``doc/layout.rst``, what extraction costs). Capacitance on the tail drains raises the gain slightly and lowers IIP3, because it shunts the doublet's common-mode tail node, which returns part of its cubic term.
 
 The IF corner's spread by cause
 -------------------------------
