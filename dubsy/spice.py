@@ -26,6 +26,21 @@ def corner_libraries(process="tt", res="typ", cap="typ"):
     return [f".lib cornerMOSlv.lib mos_{process}", f".lib cornerRES.lib res_{res}", f".lib cornerCAP.lib cap_{cap}"]
 
 
+def corner_header(title, process, res, cap, temp, vdd, options=()):
+    """Model libraries of one corner by their full paths, with its temperature and supply."""
+    models = kit_models() / "models"
+    return "\n".join([
+        f"* {title}",
+        *options,
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models / 'cornerRES.lib'} res_{res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+        "",
+    ])
+
+
 def run(deck_text, folder, name="deck"):
     """Write the deck beside the kit's .spiceinit and run ngspice in batch mode."""
     models = kit_models()

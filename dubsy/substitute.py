@@ -32,23 +32,24 @@ def subcircuit(text, path):
     return words[1], words[2:], lines[heads[0]:]
 
 
+def read_cell(path, kind):
+    try:
+        return subcircuit(path.read_text(), path)
+    except OSError:
+        raise SubstituteError(f"{kind} {path} is missing") from None
+
+
 def compose(cells_folder, extracted_folder, substituted):
     """The block's cells, with each named cell taken from its extracted netlist."""
     blocks = []
     for cell in CELLS:
         schematic = Path(cells_folder) / f"{cell}.spice"
-        try:
-            name, ports, lines = subcircuit(schematic.read_text(), schematic)
-        except OSError:
-            raise SubstituteError(f"schematic {schematic} is missing") from None
+        name, ports, lines = read_cell(schematic, "schematic")
         if name != cell:
             raise SubstituteError(f"{schematic} holds {name}, not {cell}")
         if cell in substituted:
             extracted = Path(extracted_folder) / f"{cell}.spice"
-            try:
-                name, extracted_ports, lines = subcircuit(extracted.read_text(), extracted)
-            except OSError:
-                raise SubstituteError(f"extracted netlist {extracted} is missing") from None
+            name, extracted_ports, lines = read_cell(extracted, "extracted netlist")
             if name != cell or extracted_ports != ports:
                 raise SubstituteError(f"{extracted} holds {name} {' '.join(extracted_ports)}, "
                                       f"not {cell} {' '.join(ports)}")
@@ -60,18 +61,9 @@ def compose(cells_folder, extracted_folder, substituted):
 
 
 def header(corner, klu=False):
-    models = spice.kit_models() / "models"
-    return "\n".join([
-        f"* {corner['name']}",
-        # KLU solves the matrix of an extracted cell's thousands of wiring nodes about four times faster
-        *([".options klu"] if klu else []),
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner['process']}",
-        f".lib {models / 'cornerRES.lib'} res_{corner['res']}",
-        f".lib {models / 'cornerCAP.lib'} cap_{corner['cap']}",
-        f".temp {corner['temp']:g}",
-        f".param vdd={corner['vdd']:g}",
-        "",
-    ])
+    # KLU solves the matrix of an extracted cell's thousands of wiring nodes about four times faster
+    return spice.corner_header(corner["name"], corner["process"], corner["res"], corner["cap"], corner["temp"],
+                               corner["vdd"], [".options klu"] if klu else [])
 
 
 def run_one(job):

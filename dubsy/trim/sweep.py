@@ -73,16 +73,7 @@ def source_value(expression, point):
 
 
 def header(row, first):
-    models = spice.kit_models() / "models"
-    return "\n".join([
-        f"* trim row {row.name}",
-        f".lib {models / 'cornerMOSlv.lib'} mos_{row.process}",
-        f".lib {models / 'cornerRES.lib'} res_{row.res}",
-        f".lib {models / 'cornerCAP.lib'} cap_{row.cap}",
-        f".temp {first.temp:g}",
-        f".param vdd={first.vdd:g}",
-        "",
-    ])
+    return spice.corner_header(f"trim row {row.name}", row.process, row.res, row.cap, first.temp, first.vdd)
 
 
 def compose(row, points, plan, includes):
