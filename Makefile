@@ -147,7 +147,9 @@ substitute: $(VENV)/.installed layout netlist
 	@SECONDS=0; signoff extract signoff/mixer.toml $(CELLS) && \
 	$(PY) -m dubsy.substitute --cells dubsy_doublet,dubsy_loads --klu --jobs $(CORES) --out reports/extracted_benches.csv && \
 	$(PY) -m dubsy.substitute --cells dubsy_quad,dubsy_doublet,dubsy_loads --klu --jobs $(CORES) \
-	  --runs build/substitute_all --out reports/extracted_benches_all.csv; \
+	  --runs build/substitute_all --out reports/extracted_benches_all.csv && \
+	$(PY) -m dubsy.substitute --cells dubsy_quad,dubsy_doublet,dubsy_loads --benches transconductance,supply --klu \
+	  --jobs $(CORES) --runs build/substitute_gm --out reports/extracted_gm_supply_all.csv; \
 	status=$$?; echo "stage substitute: $${SECONDS} s"; exit $$status
 
 # the faults check of signoff runs pytest on a copy of the project

@@ -169,6 +169,8 @@ fast_hot_high_res 12.04 / 8.25 / 7.84          -1.61 / -0.43 / -0.18         34.
 
 d+l is the block with the extracted doublet and loads, q+d+l with the extracted quad as well (the IF corner of d+l is the same for both polarities). With the extracted doublet and loads the block misses the 10 dB gain row at all three corners, by 1.7 to 1.8 dB, and with the quad as well by 2.1 to 2.2 dB. IIP3 holds: with the doublet and loads it reads 0.04 dB lower at tt and 0.9 to 1.2 dB higher at the hot corners, and with the quad as well 0.2 to 1.4 dB higher. The IF corner holds with the doublet and loads, and with the quad as well the lop polarity at fast_hot_high_res reads 33.71 MHz, 0.04 MHz under the row's 33.75 MHz. Both misses are listed, as ``dubsy:miss:extracted_gain`` and ``dubsy:miss:extracted_if_corner``, and ``dubsy:miss:wiring_budget`` holds the node capacitances above.
 
+The transconductance and supply benches ran the same way with the quad, doublet and loads extracted (``reports/extracted_gm_supply_all.csv``). The gm error reads -42.32, -43.07 and -42.17 % at tt, slow_hot and fast_hot_high_res against -0.83, -3.46 and -2.10 % on the schematic, far outside the ±5 % of the gm row, and the supply current falls from 2.497, 2.610 and 2.743 mA to 2.088, 2.214 and 2.313 mA. The current row still holds. A fall of 0.40 to 0.43 mA, about a sixth of the tails' and sinks' current, points at resistance in the sources of the tail and sink arrays, which the bias cell's nbias reference (still a schematic here) does not see. That is a reading of the figures, not yet a run that isolates it. The gm miss is listed as ``dubsy:miss:extracted_gm``.
+
 Two probes at tt, made by hand on the conversion deck and not kept as scripts, split the gain loss of the doublet. With its extracted devices alone (the drawn junction areas and perimeters, every wiring resistor shorted and every wiring capacitor taken out) the block reads 11.90 dB, 0.23 dB under the schematic. With the wiring capacitors kept and the resistors shorted it reads 10.32 dB, 1.81 dB under. The whole rc extraction (with the loads) reads 8.20 dB, so the wiring resistance of the doublet costs about 2 dB on top of its capacitance. We have not yet found which resistances those are; the series path from each fold node through its column to the coupling capacitor's plate and the source wiring of the input array are the first to look at.
 
 Floorplan

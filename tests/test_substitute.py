@@ -86,8 +86,8 @@ def test_rows_of_one_netlist_only_fail():
 
 
 def test_unknown_bench_or_corner_fails(tmp_path, capsys):
-    assert substitute.main(["--benches", "supply", "--out", str(tmp_path / "out.csv")]) == 2
-    assert "no bench supply" in capsys.readouterr().err
+    assert substitute.main(["--benches", "offset", "--out", str(tmp_path / "out.csv")]) == 2
+    assert "no bench offset" in capsys.readouterr().err
     assert substitute.main(["--corners", "tt,nokit_corner", "--out", str(tmp_path / "out.csv")]) == 2
     assert "no corner nokit_corner" in capsys.readouterr().err
 
