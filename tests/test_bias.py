@@ -343,3 +343,47 @@ def test_commands_refuse_a_missing_limits_file(tmp_path, capsys, command):
     limits = tmp_path / "mixer.limits.toml"
     assert command(str(limits)) == 2
     assert f"limits file {limits} is missing" in capsys.readouterr().err
+
+
+# device names for the ramp's probes in an extracted cell
+
+NAMED = """.subckt dubsy_bias vdd vss g wd src pbias x
+XW1 wd g src vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+XW2 wd g src vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+XY1 x g pbias vdd sg13_lv_pmos w=0.5u l=2u ng=1
+XY3 pbias x vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+XN1 g g vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+.ends dubsy_bias
+"""
+EXTRACTED = """.subckt dubsy_bias vdd vss g wd src pbias x
+X0 g__3 g__1 vss__2 vss__5 sg13_lv_nmos ad=0.85p w=2.5u l=0.13u pre_layout=0
+X1 pbias__4 x__1 vss__1 vss__9 sg13_lv_nmos ad=0.3p w=1u l=0.5u pre_layout=0
+X2 wd__1 g__2 src__1 vss__3 sg13_lv_nmos ad=0.85p w=2.5u l=0.13u pre_layout=0
+X3 x__2 g__4 pbias__1 vdd__2 sg13_lv_pmos ad=0.2p w=0.5u l=2u pre_layout=0
+X4 wd__2 g__5 src__2 vss__4 sg13_lv_nmos ad=0.85p w=2.5u l=0.13u pre_layout=0
+R1 g__1 g__2 3.2
+.ends dubsy_bias
+"""
+
+
+def test_extracted_devices_take_their_schematic_names():
+    text = ramp.name_devices(EXTRACTED, NAMED)
+    names = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert names == ["X0", "XY3", "XW1", "XY1", "XW2", "R1"]
+
+
+def test_named_devices_stay_as_they_are():
+    assert ramp.name_devices(NAMED, NAMED).splitlines() == NAMED.splitlines()
+
+
+@pytest.mark.parametrize("old, new", [("w=1u l=0.5u", "w=1u l=0.6u"), ("pbias__4 x__1", "pbias__4 g__6"),
+                                      ("X4 wd__2 g__5 src__2 vss__4 sg13_lv_nmos", "X4 wd__2 g__5 src__2 vss__4 sg13_lv_pmos")])
+def test_extracted_device_that_does_not_match_fails(old, new):
+    assert old in EXTRACTED
+    with pytest.raises(bias.BiasError, match="no extracted device matches"):
+        ramp.name_devices(EXTRACTED.replace(old, new), NAMED)
+
+
+def test_schematic_without_a_probed_device_fails():
+    with pytest.raises(bias.BiasError, match="the schematic has no device XY3"):
+        ramp.name_devices(EXTRACTED, NAMED.replace("XY3 ", "XY9 "))

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import netlist, spice
+from .. import netlist, spice, targets, wiring
+from . import codes
 from ..size import bias
 
 
@@ -74,6 +75,62 @@ def ramp(cell_text, corner, code, folder, rise=10e-6):
     return result
 
 
+# the devices that the ramp reads by name, which an extracted cell renumbers
+PROBED = ("XY1", "XY3", "XW1", "XW2")
+
+
+def _device(words):
+    """(nodes, model, w, l) of a kit device line."""
+    plain = [word for word in words if "=" not in word]
+    params = dict(word.split("=", 1) for word in words if "=" in word)
+    return plain[1:-1], plain[-1], params.get("w"), params.get("l")
+
+
+def name_devices(extracted, schematic, names=PROBED):
+    """The extracted cell with the probed devices given their schematic names again.
+
+    A device is found by its model, width, length and nets, each extracted node read as its schematic net
+    (Magic names the pieces of a net NET__...). Two schematic devices alike on every count, such as the
+    two halves of the wide device, take two such extracted devices in turn. A device that is not found fails.
+    """
+    nets = set()
+    wanted = {}
+    for line in schematic.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            nets.update(words[2:])
+        elif words[0].startswith("X"):
+            nodes, model, width, length = _device(words)
+            nets.update(nodes)
+            if words[0] in names:
+                wanted[words[0]] = (nodes, model, width, length)
+    missing = [name for name in names if name not in wanted]
+    if missing:
+        raise bias.BiasError(f"the schematic has no device {', '.join(missing)}")
+
+    lines = extracted.splitlines()
+    taken = set()
+    for name in names:
+        if any(line.split()[:1] == [name] for line in lines):
+            continue
+        for number, line in enumerate(lines):
+            words = line.split()
+            if number in taken or not words or not words[0][0] in "Xx" or words[0] in names:
+                continue
+            nodes, model, width, length = _device(words)
+            nodes = [wiring.net_of(node, nets) for node in nodes]
+            if (nodes, model, width, length) == wanted[name]:
+                lines[number] = " ".join([name] + words[1:])
+                taken.add(number)
+                break
+        else:
+            raise bias.BiasError(f"no extracted device matches {name} ({' '.join(wanted[name][0])} "
+                                 f"{wanted[name][1]} w={wanted[name][2]} l={wanted[name][3]})")
+    return "\n".join(lines) + "\n"
+
+
 def _corner(args):
     return {"name": args.name or f"{args.process}_{args.res}_{args.temp:g}C_{args.vdd:g}V", "process": args.process,
             "res": args.res, "cap": args.res, "temp": args.temp, "vdd": args.vdd}
@@ -92,7 +149,29 @@ def main(argv=None):
     parser.add_argument("--name")
     parser.add_argument("--rise", type=float, default=10e-6, help="supply ramp time (s)")
     parser.add_argument("--out", default="build/bias_ramp", help="run folder of the ramp")
+    parser.add_argument("--netlist", help="a rendered or extracted dubsy_bias to ramp, with the code of "
+                        "design/trim_table.csv, in place of a bias sized afresh")
+    parser.add_argument("--schematic", default="cells/dubsy_bias.spice", help="names the probed devices of --netlist")
+    parser.add_argument("--corner", help="a corner of the limits file, in place of --process, --res, --temp, --vdd")
     args = parser.parse_args(argv)
+
+    if args.netlist:
+        try:
+            corners = {row["name"]: row for row in targets.spec_corners(args.limits)}
+            if args.corner and args.corner not in corners:
+                raise bias.BiasError(f"no corner {args.corner} in {args.limits}")
+            corner = bias.read_corner(corners[args.corner] if args.corner else _corner(args))
+            code = codes.trim_code(corner["process"], corner["res"])
+            text = name_devices(Path(args.netlist).read_text(), Path(args.schematic).read_text())
+            figures = ramp(text, corner, code, Path(args.out) / corner["name"], rise=args.rise)
+        except OSError as error:
+            print(f"ramp: cannot read {error.filename}", file=sys.stderr)
+            return 2
+        except (bias.BiasError, codes.CodeError, targets.TargetError, spice.SpiceError) as error:
+            print(f"ramp: {error}", file=sys.stderr)
+            return 1
+        report(corner, code, args.rise, figures)
+        return 0
 
     try:
         core, corners = bias.read_inputs(args.sizes, args.limits)
@@ -108,7 +187,12 @@ def main(argv=None):
     except (bias.BiasError, spice.SpiceError) as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1
-    print(f"ramp {corner['name']}, code {code}, 0 to {corner['vdd']:g} V in {args.rise * 1e6:g} us:")
+    report(corner, code, args.rise, figures)
+    return 0
+
+
+def report(corner, code, rise, figures):
+    print(f"ramp {corner['name']}, code {code}, 0 to {corner['vdd']:g} V in {rise * 1e6:g} us:")
     if figures["kick_on"] is None:
         print(f"  kick device never above 1 % of the branch, peak {figures['kick_peak'] * 1e9:.3f} nA")
     else:
@@ -119,7 +203,6 @@ def main(argv=None):
           f"{figures['branch_final'] * 1e6:.3f} uA, cell {figures['supply_final'] * 1e6:.1f} uA")
     print(f"  afterwards the kick device carries {figures['kick_final'] * 1e9:.4f} nA (largest "
           f"{figures['kick_late'] * 1e9:.4f} nA) and the sense PMOS {figures['sense_final'] * 1e9:.4f} nA")
-    return 0
 
 
 if __name__ == "__main__":
