@@ -5,7 +5,7 @@ SHELL := bash
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := dubsy_quad dubsy_doublet dubsy_loads
+CELLS := dubsy_quad dubsy_doublet dubsy_loads dubsy_bias
 ARRAYS := dubsy_quad dubsy_doublet
 # LO nets whose shields the ring check reads, by cell; none on a cell without LO lines
 RING_LO_dubsy_quad := lop,lon

@@ -14,6 +14,8 @@ GENERATORS = {
     "dubsy_quad": ("quad", ["quad"]),
     "dubsy_doublet": ("doublet", ["doublet", "tails", "fold", "coupling", "sinks"]),
     "dubsy_loads": ("loads", ["loads"]),
+    # the bias block is checked by the netlist context itself, not by dubsy.sizes
+    "dubsy_bias": ("bias", []),
 }
 
 
