@@ -389,19 +389,25 @@ class BiasLayout:
     # figures
 
     def centroids(self):
+        """Each branch's centroid in um from the array centre, with its unit count."""
         pitch = self.mirror_pitch()
+        names = [row.name for row in self.rows]
         sums = {}
+        heights = []
         for pair, slots in enumerate(self.slots):
-            main = self.rows[[row.name for row in self.rows].index(f"main{pair}")]
-            cascode = self.rows[[row.name for row in self.rows].index(f"cascode{pair}")]
+            main = self.rows[names.index(f"main{pair}")]
+            cascode = self.rows[names.index(f"cascode{pair}")]
             y = (main.y + cascode.top) / 2
+            heights.append(y)
             for column, (branch, _) in enumerate(slots):
-                x = (column + 1) * pitch + (pitch - DEVICE_GAP) / 2
                 entry = sums.setdefault(branch, [0.0, 0.0, 0])
-                entry[0] += x
+                entry[0] += (column + 1) * pitch
                 entry[1] += y
                 entry[2] += 1
-        return {branch: (sx / n / 1000, sy / n / 1000) for branch, (sx, sy, n) in sums.items()}
+        centre_x = (self.columns - 1) / 2 * pitch
+        centre_y = sum(heights) / len(heights)
+        return {branch: ((sx / n - centre_x) / 1000, (sy / n - centre_y) / 1000, n)
+                for branch, (sx, sy, n) in sums.items()}
 
     def unit_pitch(self):
         """Pitch of the mirror array in um, across and up."""
@@ -440,6 +446,8 @@ class BiasLayout:
         self._spines(out)
         self._wells(out)
         self._labels(out)
+        for branch, (x, y, count) in self.centroids().items():
+            print(f"layout: {self.name} {branch} centroid {x:+.3f} {y:+.3f} um from the array centre, {count} units")
         cell.flatten(-1, True)
         return layout, cell
 
@@ -515,6 +523,15 @@ class BiasLayout:
 
     def _wells(self, out):
         out.shapes("NWell").insert(self.nwell)
+
+        # one pSD box a PMOS row, because the PCells' own pSD leaves notches under 0.31 um between units
+        for row in self.rows:
+            if not row.well:
+                continue
+            left = min(device.x for device in row.devices)
+            right = max(device.x + self._shape(device).width for device in row.devices)
+            activ = max(self._shape(device).activ for device in row.devices)
+            out.box("pSD", left - 180, row.y - 300, right + 180, row.y + activ + 300)
         self._ring(out, self.n_ring, "nSD")
         self._ring(out, self.p_ring, "pSD")
         for bottom, implant in self.strips:
