@@ -36,9 +36,6 @@ SPINE_WIDTH = 400
 PORT_HEIGHT = 600
 TAP_STEP = 500
 
-# strap from a bit's last unit segment to its switch node; one call of _strap per bit draws it
-STRAP = "strap"
-
 
 def _nm(value):
     return int(round(float(value) * 1000))
@@ -440,6 +437,8 @@ class BiasLayout:
                 if device.kind != "rppd":
                     self._gate(out, device, shape)
         self._stubs(out)
+
+        # ladder straps, one a bit
         for bit in range(self.bits):
             self._strap(out, bit)
         self._draw_tracks(out)
