@@ -202,12 +202,11 @@ class BiasLayout:
         if left:
             raise ValueError(f"no place in the bias layout for {', '.join(left)}")
 
+        # the matched group opens the switch row, the long resistors close the replica row
         self.rows = [
             Row("ladder", False, ladder, RESISTOR_GAP),
-            Row("switches", False, switches + cascode),
-            Row("fixed", False, fixed, RESISTOR_GAP),
-            Row("replicas", False, replicas),
-            Row("matched", False, matched),
+            Row("switches", False, matched + switches + cascode),
+            Row("replicas", False, replicas + fixed),
             *mirror_rows,
             Row("startup", True, startup),
         ]
@@ -309,15 +308,22 @@ class BiasLayout:
             return int(match.group(1))
         return None
 
+    def _supply(self, index):
+        return "vdd" if self.rows[index].well else "vss"
+
     def _tracks(self):
         channels = {}
+        self.ties = []
         for index, side, x, edge, width, net, strap in self.pins:
+            if net == self._supply(index) and strap is None:
+                self.ties.append((index, side, x, edge, width))
+                continue
             channels.setdefault((index, side), {}).setdefault(net, []).append(x)
         seen = {}
         for (index, side), nets in channels.items():
             for net in nets:
                 seen.setdefault(net, set()).add((index, side))
-        self.spine_nets = [net for net in PORTS if net in seen]
+        self.spine_nets = list(PORTS)
         self.spine_nets += sorted(net for net in seen if len(seen[net]) > 1 and net not in PORTS)
         self.spans = {}
         self.track_of = {}
@@ -351,12 +357,16 @@ class BiasLayout:
         self.track_y = {}
         for index, row in enumerate(self.rows):
             if row.well and self.n_inner_bottom is None:
+                if index:
+                    self.strips.append((y, "pSD"))
+                    y += RING_WIDTH
                 self.nwell_bottom = y + P_RING_MARGIN
                 self.n_inner_bottom = self.nwell_bottom + NWELL_OVERHANG + RING_WIDTH
                 y = self.n_inner_bottom
             elif index and row.well == self.rows[index - 1].well:
                 self.strips.append((y, "nSD" if row.well else "pSD"))
                 y += RING_WIDTH
+            row.floor = y
             height = max(self._shape(device).height for device in row.devices)
             down = max(row.down, 1)
             row.y = y + TRACK_TO_STRIP + (down - 1) * TRACK_PITCH + TRACK_TO_ROW
@@ -370,6 +380,7 @@ class BiasLayout:
                     self.track_y[key] = row.top + TRACK_TO_ROW + lane * TRACK_PITCH
             up = max(row.up, 1)
             y = row.top + TRACK_TO_ROW + (up - 1) * TRACK_PITCH + TRACK_TO_STRIP
+            row.ceiling = y
             if row.well and (index == len(self.rows) - 1 or not self.rows[index + 1].well):
                 self.n_inner_top = y
                 y += RING_WIDTH + NWELL_OVERHANG + P_RING_MARGIN
@@ -382,6 +393,12 @@ class BiasLayout:
                              self.nwell.right + P_RING_MARGIN, self.p_inner_top)
         first = self.p_ring.right + RING_WIDTH + SPINE_FIRST
         self.spine_x = {net: first + k * SPINE_PITCH for k, net in enumerate(self.spine_nets)}
+
+        # supply taps out to their spines, one at every ring side and strip
+        middle = RING_WIDTH // 2
+        self.supply_taps = [("vss", self.p_ring.bottom - middle), ("vss", self.p_ring.top + middle),
+                            ("vdd", self.n_ring.bottom - middle), ("vdd", self.n_ring.top + middle)]
+        self.supply_taps += [("vdd" if implant == "nSD" else "vss", bottom + middle) for bottom, implant in self.strips]
 
     # figures
 
@@ -437,6 +454,7 @@ class BiasLayout:
                 if device.kind != "rppd":
                     self._gate(out, device, shape)
         self._stubs(out)
+        self._ties(out)
 
         # ladder straps, one a bit
         for bit in range(self.bits):
@@ -473,7 +491,7 @@ class BiasLayout:
 
     def _stubs(self, out):
         for index, side, x, edge, width, net, strap in self.pins:
-            if strap is not None:
+            if strap is not None or net == self._supply(index):
                 continue
             self._stub(out, index, side, x, edge, width, net)
 
@@ -508,16 +526,35 @@ class BiasLayout:
                 right = self.spine_x[net] + SPINE_WIDTH // 2
                 out.square("Via2", self.spine_x[net], y, tech.VIA)
             out.box("Metal2", left - pad, y - half, right + pad, y + half)
-            # supply tracks take a via onto the ring they cross
-            if net == "vss":
-                out.square("Via1", self.p_ring.right + RING_WIDTH // 2, y, tech.VIA)
-            if net == "vdd" and self.rows[index].well:
-                out.square("Via1", self.n_ring.right + RING_WIDTH // 2, y, tech.VIA)
+
+    def _ties(self, out):
+        """Supply pins straight onto the strip or ring beside their row, over the tracks."""
+        overlap = 100
+        for index, side, x, edge, width in self.ties:
+            row = self.rows[index]
+            start = row.y + edge
+            if side == "down":
+                out.box("Metal1", x - width // 2, row.floor, x + width // 2, start + overlap)
+            else:
+                out.box("Metal1", x - width // 2, start - overlap, x + width // 2, row.ceiling)
+
+    def _supply_taps(self, out):
+        half = RING_WIDTH // 2
+        pad = tech.VIA_PAD // 2
+        for net, y in self.supply_taps:
+            ring = self.n_ring if net == "vdd" else self.p_ring
+            x = ring.right + half
+            out.square("Via1", x, y, tech.VIA)
+            out.box("Metal2", x - pad, y - half, self.spine_x[net] + pad, y + half)
+            out.square("Via2", self.spine_x[net], y, tech.VIA)
 
     def _spines(self, out):
         half = SPINE_WIDTH // 2
+        self._supply_taps(out)
         for net, x in self.spine_x.items():
-            top = max(y for (index, side, name), y in self.track_y.items() if name == net) + half
+            heights = [y for (index, side, name), y in self.track_y.items() if name == net]
+            heights += [y for name, y in self.supply_taps if name == net]
+            top = max(heights) + half
             out.box("Metal3", x - half, 0, x + half, top)
 
     def _wells(self, out):
