@@ -369,6 +369,11 @@ class BiasLayout:
             row.floor = y
             height = max(self._shape(device).height for device in row.devices)
             down = max(row.down, 1)
+
+            # every row of the mirror array on one pitch, so the point mirror holds in y as well
+            kind = re.match(r"[a-z]+", row.name).group(0)
+            if kind in ("main", "cascode"):
+                down = max(other.down for other in self.rows if other.name.startswith(kind))
             row.y = y + TRACK_TO_STRIP + (down - 1) * TRACK_PITCH + TRACK_TO_ROW
             row.top = row.y + height
             for key, lane in self.track_of.items():
