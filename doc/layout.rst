@@ -386,3 +386,58 @@ The loads are extracted with ``parasitics = "c"`` in ``signoff/mixer.toml``, bec
 The sum over every extracted capacitor that touches the net is 29.34 fF on ifp and 33.17 fF on ifn. This includes about 0.25 fF and 0.21 fF to the floating resistor bodies, which Magic reports as nets of their own. An earlier version without the dummies ran the two channels in opposite orders (the pair swapped in the lower channel, as in the quad). Magic then gave ifp 3.17 fF to pbias and ifn 1.75 fF, and ifp 4.18 fF to vdd and ifn 5.26 fF. With one order in both channels the same layout gave 2.36 fF and 2.55 fF to pbias, so we kept one order. We did not find which shapes made the difference. On the final layout the two sides agree within 0.2 fF to pbias and to vdd.
 
 ``signoff run signoff/mixer.toml --only drc,lvs,pex`` passes DRC, LVS (21 devices and 5 ports) and extraction on this layout, with an area figure of 2891 um². The kit's KLayout LVS (``python -m dubsy.checks.klayout_lvs dubsy_loads``) matches 7 devices, 5 nets and 5 pins, since it merges the parallel bleed units into one device a side and drops the dummies.
+
+Bias cell
+---------
+
+``dubsy_bias`` holds the constant-gm bias with its trim ladder and the three outputs (nbias, rfcm and locm) besides pbias. Every device of ``cells/dubsy_bias.spice`` is drawn from the kit's ``nmos``, ``pmos`` and ``rppd`` PCells at the sizes of the ``bias`` block of ``design/sizes.yaml``, which the generator reads through the same context that renders the netlist. With those sizes the cell is 121.83 um x 164.39 um, as printed by ``python -m dubsy.layout dubsy_bias``. That is past the 78.3 to 124.0 um square of the floorplan estimate above, which has not been redone for the drawn cell.
+
+The devices stand in rows, and every row has a channel of Metal2 tracks below it for the source, drain and resistor terminals and one above it for the gates and the upper resistor terminals. Each pin reaches its track on a Metal1 stub with one Via1. Nets that stay in one channel share tracks where their spans do not overlap. Nets that reach more than one channel, and every port, run to a Metal3 spine on the right of the cell, one spine a net at a 0.8 um pitch. Supply pins take no track: vss pins run on Metal1 straight onto the p+ strip or ring beside their row, and vdd pins onto the n+ strip or ring. A tap strip (Activ, implant, a contact row and Metal1) sits between every two rows and joins the ring's sides, for LU.b as in the doublet.
+
+From the bottom up the cell contains:
+
+- The ladder row: the 15 unit segments (w = 2.69 um, l = 0.5 um) of bits 0 to 3, LSB first, between two dummies of the same size with both contacts on vss. Bit b has 2^b units, so its resistance is its weight in units. The terminals alternate between the two channels, so the nodes inside a bit stay in one channel.
+- The switch row, which opens with the matched group of the beta multiplier (dummy, W1, N1, W2, dummy, all at l = 0.13 um), placed first, so that W and N share one centroid. S0 to S3 and the cascode K1 follow.
+- The replica row: R1, L1, the nbias stack (B1 to B6, T1 to T17), Y2 and Y3, then the fixed ladder segments F1 and F2 and the level resistors LR1, LR2 and LL1. None of these needs matching.
+- The PMOS mirror array in one n-well with a closed n+ ring on vdd: five row pairs of ten units, each unit a main device (w = 5 um, l = 1 um) under its cascode (w = 20 um, l = 0.5 um) in one column, with a dummy at both ends of every row. The start-up PMOS Y1 has a row of its own at the top of the well.
+
+A closed p+ ring on vss encloses all of it. The mirror columns are 7.94 um apart and the row pairs 20.6 um. Slot i and its point mirror (the last slot less i) hold one branch, so wide (6 units), narrow (20) and nbias (16) have their centroids on the array centre and a linear gradient moves every ratio by the same amount. The two odd branches, rfcm (3) and locm (5), share the two slots next to the centre, one each. The generator prints the centroids, which with the committed sizes are:
+
+======== ===== ================ ================
+branch   units x from centre    y from centre
+======== ===== ================ ================
+wide     6     0.000 um         0.000 um
+narrow   20    0.000 um         0.000 um
+nbias    16    0.000 um         0.000 um
+locm     5     +0.794 um        0.000 um
+rfcm     3     -1.323 um        0.000 um
+======== ===== ================ ================
+
+The pattern of the five row pairs, with W for wide, N for narrow, B for nbias, R for rfcm and L for locm, is::
+
+    R N B L N B N W B N
+    B L N B N B N W N B
+    N W B N R L N B W N
+    B N W N B N B N L B
+    N B W N B N L B N R
+
+Each segment of the ladder joins its switch through a strap: the Metal1 stub and Via1 from the top terminal of the bit's last unit onto the track of the switch node above it (t1 to t4). The straps are drawn in ``BiasLayout.write`` by one call of ``_strap(out, bit)`` a bit, and nothing else draws them. Leaving out the call for bit 2 opens that segment, and both signoff's LVS and the kit's KLayout LVS then fail, which we ran once on such a GDS.
+
+All ports leave on Metal3 at the bottom edge, at the foot of their spines:
+
+======== ========= ====================================
+port     layer     where
+======== ========= ====================================
+vdd      Metal3    bottom edge, x = 99.98 um
+vss      Metal3    bottom edge, x = 100.78 um
+trim0    Metal3    bottom edge, x = 101.58 um
+trim1    Metal3    bottom edge, x = 102.38 um
+trim2    Metal3    bottom edge, x = 103.18 um
+trim3    Metal3    bottom edge, x = 103.98 um
+nbias    Metal3    bottom edge, x = 104.78 um
+pbias    Metal3    bottom edge, x = 105.58 um
+rfcm     Metal3    bottom edge, x = 106.38 um
+locm     Metal3    bottom edge, x = 107.18 um
+======== ========= ====================================
+
+``signoff run signoff/mixer.toml --only drc,lvs,pex`` passes DRC, LVS and extraction on this layout, with an area figure of 20027 um². Netgen matched 41 devices and 26 nets after merging and dropping the shorted dummies. The kit's KLayout LVS (``python -m dubsy.checks.klayout_lvs dubsy_bias``) matches 31 devices, 26 nets and 10 pins, and ``python -m dubsy.checks.ring_shield`` with ``--lo ""`` finds the p+ ring enclosing all 128 NMOS gates and the n+ ring all 601 PMOS gates. The extracted netlist (``signoff extract``) has not been put into the benches yet.
