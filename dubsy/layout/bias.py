@@ -37,10 +37,6 @@ PORT_HEIGHT = 600
 TAP_STEP = 500
 
 
-def _nm(value):
-    return int(round(float(value) * 1000))
-
-
 def _um(text):
     return float(text.rstrip("u"))
 
@@ -119,8 +115,8 @@ class Row:
         self.devices = devices
         self.gap = gap
         self.y = 0
-        self.down = {}
-        self.up = {}
+        self.down = 0
+        self.up = 0
 
 
 class BiasLayout:
@@ -350,7 +346,6 @@ class BiasLayout:
 
     def _floorplan(self):
         self.p_bottom = IMPLANT_OVERHANG
-        self.well_rows = [index for index, row in enumerate(self.rows) if row.well]
         y = self.p_bottom + RING_WIDTH
         self.strips = []          # (bottom, implant)
         self.n_inner_bottom = self.n_inner_top = None
@@ -491,9 +486,6 @@ class BiasLayout:
             out.square("Cont", start + k * CONT_STEP, (near + far) // 2, tech.CONT)
         out.box("Metal1", left, near, right, far)
 
-    def _pin_y(self, index, side, edge):
-        return self.rows[index].y + edge
-
     def _stubs(self, out):
         for index, side, x, edge, width, net, strap in self.pins:
             if strap is not None or net == self._supply(index):
@@ -606,10 +598,6 @@ class BiasLayout:
             if net in self.spine_x:
                 x = self.spine_x[net]
                 out.label("Metal3", net, x - half, 0, x + half, PORT_HEIGHT)
-
-    def port_places(self):
-        """Port label centres in um."""
-        return {net: (self.spine_x[net] / 1000, PORT_HEIGHT / 2000) for net in PORTS if net in self.spine_x}
 
 
 def build(sizes, name="dubsy_bias"):
