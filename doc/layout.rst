@@ -421,7 +421,7 @@ The pattern of the five row pairs, with W for wide, N for narrow, B for nbias, R
     B N W N B N B N L B
     N B W N B N L B N R
 
-Each segment of the ladder joins its switch through a strap: the Metal1 stub and Via1 from the top terminal of the bit's last unit onto the track of the switch node above it (t1 to t4). The straps are drawn in ``BiasLayout.write`` by one call of ``_strap(out, bit)`` a bit, and nothing else draws them. Leaving out the call for bit 2 opens that segment, and both signoff's LVS and the kit's KLayout LVS then fail, which we ran once on such a GDS.
+Each segment of the ladder joins its switch through a strap, which is the Metal1 stub and Via1 from the bit's last unit onto the track of the switch node above the segment (t1 to t4). With the committed sizes these terminals all face the channel below the ladder row. The straps are drawn in ``BiasLayout.write`` by one call of ``_strap(out, bit)`` a bit, and nothing else draws them. Leaving out the call for bit 2 opens that segment, and both signoff's LVS and the kit's KLayout LVS then fail, which we ran once on such a GDS.
 
 All ports leave on Metal3 at the bottom edge, at the foot of their spines:
 

@@ -508,7 +508,7 @@ class BiasLayout:
         out.square("Metal2", x, y, tech.VIA_PAD)
 
     def _strap(self, out, bit):
-        """Strap of one bit: the top of its last unit onto the switch node above the segment."""
+        """Strap of one bit: its last unit's terminal on the switch node above the segment (t1 to t4)."""
         for index, side, x, edge, width, net, strap in self.pins:
             if strap == bit:
                 self._stub(out, index, side, x, edge, width, net)
