@@ -6,10 +6,11 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := dubsy_quad dubsy_doublet dubsy_loads dubsy_bias
-ARRAYS := dubsy_quad dubsy_doublet
+ARRAYS := dubsy_quad dubsy_doublet dubsy_bias
 # LO nets whose shields the ring check reads, by cell; none on a cell without LO lines
 RING_LO_dubsy_quad := lop,lon
 RING_LO_dubsy_doublet :=
+RING_LO_dubsy_bias :=
 NETLIST_CELLS := dubsy_bias dubsy_doublet dubsy_quad dubsy_loads dubsy_mixer
 
 TARGETS := targets/mixer.yaml

@@ -257,7 +257,7 @@ The topology change of the closure work (``doc/gain_budget.rst``, closure of the
 Review of the layout steps and the bench repairs
 ------------------------------------------------
 
-Before the doublet, loads and bias were laid out, one more reviewer read the requirements, the plan and the next four work items (bench repairs, doublet and loads layout, bias layout, the two own rule scripts), with nothing simulated but one short NumPy calculation, and reported five findings, L1 to L5. The rows below are those of the items built so far: L4 with the bench repairs, L2 and L3 with the doublet and loads layouts.
+Before the doublet, loads and bias were laid out, one more reviewer read the requirements, the plan and the next four work items (bench repairs, doublet and loads layout, bias layout, the two own rule scripts), with nothing simulated but one short NumPy calculation, and reported five findings, L1 to L5. The rows below are those of the items built so far: L4 with the bench repairs, L2 and L3 with the doublet and loads layouts, and L5 with the bias layout.
 
 .. list-table::
    :header-rows: 1
@@ -278,6 +278,11 @@ Before the doublet, loads and bias were laid out, one more reviewer read the req
      - medium
      - ``signoff/mixer.toml`` gives dubsy_loads parasitics = "c" and dubsy_doublet "rc". The loads cell also holds the 16 bleed PMOS, so it is not a cell without MOS, but it keeps "c": wire resistance beside the kilohm loads at 45 MHz is negligible.
      - signoff's pex on dubsy_loads (90.56 fF and no resistors of wiring, in the run of ``signoff run signoff/mixer.toml --only drc,lvs,pex`` on the loads layout) and on dubsy_doublet with "rc".
+   * - L5 the bias layout after the doublet and loads
+     - The bias item reuses the substitution of an extracted cell into the schematic block, and narrows the KLayout LVS row as if the doublet and loads were drawn. Taken first, it has no target to call and would drop rows of cells still undrawn.
+     - low
+     - The bias layout followed the doublet and loads layouts. It runs its extracted benches through ``python -m dubsy.substitute`` (``make substitute``) and the ramp through ``python -m dubsy.benches.ramp --netlist``, and ``dubsy:klayout_lvs`` names only what is still not drawn.
+     - The order of the commits on main: the doublet and loads layouts and ``make substitute`` come before the bias layout. ``signoff/pending``: ``dubsy:klayout_lvs``.
    * - L4 a square-wave LO in the known block
      - A known block that multiplies by the sign of the LO mixes the tone's third harmonic (6.27 GHz) with the third LO harmonic (6.3 GHz) into the 30 MHz bin at 1/9 of the IM3 product and opposite in sign, so P3 reads 1.0 dB low and IIP3 0.5 dB high on a correct deck, past the 0.3 dB asked. Swapping the LO legs or the IF sense only flips the IF's sign, which no magnitude figure sees.
      - medium

@@ -176,7 +176,7 @@ Two probes at tt, made by hand on the conversion deck and not kept as scripts, s
 Floorplan
 ---------
 
-The sizes below are those printed by ``make layout`` on the sizes of ``design/sizes.yaml``. The bias cell is not drawn, so ``study/floorplan/estimate.py`` (report in ``study/floorplan/estimate.txt``) sums the bounding boxes of its devices' PCells, 2266 um², and scales them by the ratio of drawn area to device area of the drawn cells. That ratio is 2.70 for the doublet, 2.92 for the loads and 6.78 for the quad, whose LO channel and shields take most of its area, so the bias cell is put at 6126 to 15373 um², a square of 78.3 to 124.0 um.
+The sizes below are those printed by ``make layout`` on the sizes of ``design/sizes.yaml``. Before the bias cell was drawn, ``study/floorplan/estimate.py`` put it at 6126 to 15373 um² from its devices' PCell footprints (2266 um²) and the ratio of drawn area to device area of the other cells (2.70 to 6.78). Drawn, it is 20027 um², a ratio of 8.84 (``study/floorplan/estimate.txt``): its 50 PMOS mirror units under their cascodes, the ladder and the replicas each sit in rows with their own routing channels, tap strips and dummies.
 
 ================= ================= ===================================================================
 cell              size (um)         place (lower left corner, um)
@@ -184,10 +184,10 @@ cell              size (um)         place (lower left corner, um)
 dubsy_doublet     125.10 x 162.60   (0, 0); sp and sn on its top edge, rfp, rfn and nbias on its bottom
 dubsy_quad        28.25 x 17.80     (48.4, 167.6), centred above the doublet
 dubsy_loads       47.20 x 61.25     (39.0, 190.4), centred above the quad, ifp and ifn facing it
-dubsy_bias        78.3 to 124.0     (130.1, 0), right of the doublet, nbias and pbias facing it
+dubsy_bias        121.83 x 164.39   (130.1, 0), right of the doublet
 ================= ================= ===================================================================
 
-With 5 um between cells the block's bounding box is 208.4 um x 251.7 um with the smaller bias estimate (254.1 um x 251.7 um with the larger), against the stretch row of 150 um x 150 um. No arrangement meets the row: the four cells' areas add up to 29,861 um² at the least, against 22,500 um², and the doublet alone is 162.60 um tall. The two coupling capacitors (55.3 um square each) are 6116 um² of the doublet's 20341 um². The doublet's sp and sn leave at its top corners (x = 0.5 and 124.6 um), about 48 um either side of the quad's straps, so the top level will add that run to each switch source. This is listed as ``dubsy:miss:floorplan_area``.
+With 5 um between cells the block's bounding box is 251.9 um x 251.7 um, against the stretch row of 150 um x 150 um. No arrangement meets the row: the four cells' areas add up to 43,762 um² against 22,500 um², and the doublet and the bias cell are each taller than 150 um. The two coupling capacitors (55.3 um square each) are 6116 um² of the doublet's 20341 um². The doublet's sp and sn leave at its top corners (x = 0.5 and 124.6 um), about 48 um either side of the quad's straps, so the top level will add that run to each switch source. This is listed as ``dubsy:miss:floorplan_area``.
 
 Times
 -----
@@ -443,3 +443,19 @@ locm     Metal3    bottom edge, x = 107.18 um
 ======== ========= ====================================
 
 ``signoff run signoff/mixer.toml --only drc,lvs,pex`` passes DRC, LVS and extraction on this layout, with an area figure of 20027 um². Netgen matched 41 devices and 26 nets after merging and dropping the shorted dummies. The kit's KLayout LVS (``python -m dubsy.checks.klayout_lvs dubsy_bias``) matches 31 devices, 26 nets and 10 pins, and ``python -m dubsy.checks.ring_shield`` with ``--lo ""`` finds the p+ ring enclosing all 128 NMOS gates and the n+ ring all 601 PMOS gates. The extracted netlist (``signoff extract``) has not been put into the benches yet.
+
+The extracted bias cell
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff extract signoff/mixer.toml dubsy_bias`` (rc, 3972 wiring resistors) was run once at tt, slow_hot and fast_hot_high_res in the schematic block, with the codes of ``design/trim_table.csv``: the ramp of ``python -m dubsy.benches.ramp --netlist ... --corner ...`` on the cell alone, which finds the devices it probes by their nets and sizes, and the transconductance and supply benches through ``python -m dubsy.substitute --cells dubsy_bias --benches transconductance,supply --klu`` (``reports/extracted_bias.csv``).
+
+================= ================ ================ ================ ======================
+corner            branch (uA)      gm error (%)     supply (mA)      kick device peak
+                  schematic / ext. schematic / ext. schematic / ext. schematic / extracted
+================= ================ ================ ================ ======================
+tt                35.70 / 30.36    -0.83 / -10.52   2.497 / 2.189    1.265 uA / 9.4 nA
+slow_hot          38.15 / 33.36    -3.46 / -10.79   2.610 / 2.345    0.97 nA / 13.3 nA
+fast_hot_high_res 39.07 / 34.43    -2.10 / -9.29    2.743 / 2.483    9.0 nA / 17.7 nA
+================= ================ ================ ================ ======================
+
+The extracted cell starts at every corner and settles, and its kick device carries 0.18 to 9.0 nA afterwards, as the schematic's does. Its branch current is 12 to 15 % lower, so gm reads 9.3 to 10.8 % low, past the ±5 % of the gm row, and the block draws 0.26 to 0.31 mA less. At tt the kick device no longer rises above 1 % of the branch during the ramp (9.4 nA at most), so the loop starts from leakage there too, as it did on the schematic only at the 85 °C corners (``dubsy:cell:bias``). We have not yet traced the fall of the branch current to a part of the wiring. Both are listed, as ``dubsy:miss:extracted_bias``.

@@ -85,7 +85,9 @@ def main(argv=None):
                    f"{cell:<15} {mos:9.0f}  {sums.get('rppd', 0.0):10.0f}  {sums.get('cap_cmim', 0.0):10.0f}  "
                    f"{total:13.0f}  {'not drawn':>11}  {'':>13}")
     if "dubsy_bias" in overheads:
-        print("\n".join(out))
+        text = "\n".join(out) + "\n"
+        Path(args.out).write_text(text)
+        print(text, end="")
         return 0
     if not overheads:
         print("estimate: no drawn cell to take the overhead from", file=sys.stderr)

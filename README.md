@@ -2,7 +2,7 @@
 
 dubsy (double-balanced sizing) sizes, trims, lays out and signs off the downconversion mixer at the front of a 2 GHz-band wake-up receiver on IHP SG13G2 at 1.2 V. The block is a folded Gilbert mixer with a multi-tanh doublet transconductor, cap_cmim coupling into an NMOS switching quad, rppd loads with PMOS bleed sources on the IF nodes, a cap_cmim IF capacitor and a constant-gm bias with a 4-bit rppd trim ladder. Every device is drawn from the kit's sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim.
 
-So far the switching quad (`dubsy_quad`), the doublet with its fold loads, coupling capacitors and sinks (`dubsy_doublet`) and the IF loads with the bleed sources (`dubsy_loads`) are drawn from source and pass DRC, LVS and extraction, `make tables` builds gm/ID tables of both MOS devices and a table of the passives from the kit's models (doc/gmid.rst), `make size` sizes the folded core and its bias cell from the target sheet `targets/mixer.yaml` (doc/sizing.rst), `make netlist` renders every cell of the block, and `make trim` picks the bias cell's trim code of each process and resistor corner with the transconductance bench. `signoff run` measures gain, IIP3, current, IF corner and transconductance of the block's schematic at every corner of the specification with the benches in `benches/` (doc/benches.rst), and `make predict` holds the sizer's figures against those readings. What is not built or not met yet is listed in `signoff/pending`, which CI prints on every run.
+So far the switching quad (`dubsy_quad`), the doublet with its fold loads, coupling capacitors and sinks (`dubsy_doublet`) the IF loads with the bleed sources (`dubsy_loads`) and the constant-gm bias with its trim ladder (`dubsy_bias`) are drawn from source and pass DRC, LVS and extraction, `make tables` builds gm/ID tables of both MOS devices and a table of the passives from the kit's models (doc/gmid.rst), `make size` sizes the folded core and its bias cell from the target sheet `targets/mixer.yaml` (doc/sizing.rst), `make netlist` renders every cell of the block, and `make trim` picks the bias cell's trim code of each process and resistor corner with the transconductance bench. `signoff run` measures gain, IIP3, current, IF corner and transconductance of the block's schematic at every corner of the specification with the benches in `benches/` (doc/benches.rst), and `make predict` holds the sizer's figures against those readings. What is not built or not met yet is listed in `signoff/pending`, which CI prints on every run.
 
 ## Set-up
 
