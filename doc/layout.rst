@@ -447,7 +447,7 @@ locm     Metal3    bottom edge, x = 107.18 um
 The extracted bias cell
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff extract signoff/mixer.toml dubsy_bias`` (rc, 3972 wiring resistors) was run once at tt, slow_hot and fast_hot_high_res in the schematic block, with the codes of ``design/trim_table.csv``: the ramp of ``python -m dubsy.benches.ramp --netlist ... --corner ...`` on the cell alone, which finds the devices it probes by their nets and sizes, and the transconductance and supply benches through ``python -m dubsy.substitute --cells dubsy_bias --benches transconductance,supply --klu`` (``reports/extracted_bias.csv``).
+``signoff extract signoff/mixer.toml dubsy_bias`` (rc, 3923 wiring resistors and 2157 fF of wiring in the signoff run) was run once at tt, slow_hot and fast_hot_high_res in the schematic block, with the codes of ``design/trim_table.csv``: the ramp of ``python -m dubsy.benches.ramp --netlist ... --corner ...`` on the cell alone, which finds the devices it probes by their nets and sizes, and the transconductance and supply benches through ``python -m dubsy.substitute --cells dubsy_bias --benches transconductance,supply --klu`` (``reports/extracted_bias.csv``).
 
 ================= ================ ================ ================ ======================
 corner            branch (uA)      gm error (%)     supply (mA)      kick device peak
