@@ -578,19 +578,7 @@ class BiasLayout:
                 out.square("Cont", x, middle, tech.CONT)
 
     def _ring(self, out, inner, implant):
-        outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
-        ring = db.Region(outer) - db.Region(inner)
-        for name in ("Activ", "Metal1"):
-            out.shapes(name).insert(ring)
-        out.shapes(implant).insert(db.Region(outer.enlarged(IMPLANT_OVERHANG, IMPLANT_OVERHANG))
-                                   - db.Region(inner.enlarged(-IMPLANT_OVERHANG, -IMPLANT_OVERHANG)))
-        middle = RING_WIDTH // 2
-        for y in range(inner.bottom - middle, inner.top + middle + 1, TAP_STEP):
-            out.square("Cont", inner.left - middle, y, tech.CONT)
-            out.square("Cont", inner.right + middle, y, tech.CONT)
-        for x in range(inner.left - middle + TAP_STEP, inner.right + middle - TAP_STEP + 1, TAP_STEP):
-            out.square("Cont", x, inner.bottom - middle, tech.CONT)
-            out.square("Cont", x, inner.top + middle, tech.CONT)
+        out.tap_ring(inner, RING_WIDTH, implant, IMPLANT_OVERHANG, TAP_STEP)
 
     def _labels(self, out):
         half = SPINE_WIDTH // 2

@@ -32,6 +32,7 @@ PBIAS_WIDTH = 400
 VDD_STUB_WIDTH = 400
 RING_WIDTH = 400
 IMPLANT_OVERHANG = 100
+CONT_STEP_RING = 500
 N_RING_CLEARANCE = 1000  # bleed Activ to the n+ ring Activ, across
 N_RING_TRACK_SPACE = 600 # outer track edge to the n+ ring Activ
 NWELL_OVERHANG = 500
@@ -291,20 +292,7 @@ class LoadsLayout:
         self._ring(out, self.n_ring, "nSD")
 
     def _ring(self, out, inner, implant):
-        outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
-        ring = db.Region(outer) - db.Region(inner)
-        for name in ("Activ", "Metal1"):
-            out.shapes(name).insert(ring)
-        out.shapes(implant).insert(db.Region(outer.enlarged(IMPLANT_OVERHANG, IMPLANT_OVERHANG))
-                                   - db.Region(inner.enlarged(-IMPLANT_OVERHANG, -IMPLANT_OVERHANG)))
-        middle = RING_WIDTH // 2
-        step = 500
-        for y in range(inner.bottom - middle, inner.top + middle + 1, step):
-            out.square("Cont", inner.left - middle, y, tech.CONT)
-            out.square("Cont", inner.right + middle, y, tech.CONT)
-        for x in range(inner.left - middle + step, inner.right + middle - step + 1, step):
-            out.square("Cont", x, inner.bottom - middle, tech.CONT)
-            out.square("Cont", x, inner.top + middle, tech.CONT)
+        out.tap_ring(inner, RING_WIDTH, implant, IMPLANT_OVERHANG, CONT_STEP_RING)
 
     def _loads(self, out, layout):
         variant = pcells.pcell(layout, "rppd", self.load_params)

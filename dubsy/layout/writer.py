@@ -31,6 +31,22 @@ class Writer:
         half = size // 2
         self.box(name, x - half, y - half, x + half, y + half)
 
+    def tap_ring(self, inner, width, implant, overhang, step):
+        """A closed tie ring of the given width around a box: Activ and Metal1, its implant and a contact row."""
+        outer = inner.enlarged(width, width)
+        ring = db.Region(outer) - db.Region(inner)
+        for name in ("Activ", "Metal1"):
+            self.shapes(name).insert(ring)
+        self.shapes(implant).insert(db.Region(outer.enlarged(overhang, overhang))
+                                    - db.Region(inner.enlarged(-overhang, -overhang)))
+        middle = width // 2
+        for y in range(inner.bottom - middle, inner.top + middle + 1, step):
+            self.square("Cont", inner.left - middle, y, tech.CONT)
+            self.square("Cont", inner.right + middle, y, tech.CONT)
+        for x in range(inner.left - middle + step, inner.right + middle - step + 1, step):
+            self.square("Cont", x, inner.bottom - middle, tech.CONT)
+            self.square("Cont", x, inner.top + middle, tech.CONT)
+
     def label(self, name, text, left, bottom, right, top):
         self.box(name, left, bottom, right, top, "pin")
         x, y = (left + right) // 2, (bottom + top) // 2
