@@ -167,7 +167,7 @@ The folded core of the gain budget study (``doc/gain_budget.rst``, point ``f8_ch
 Review of the bleed sources and the lower LO common mode
 --------------------------------------------------------
 
-The topology change of the closure work (``doc/gain_budget.rst``, closure of the hot, low-supply corners) was reviewed by a reader whose brief held only the requirement text of record, a description of the change with the runs on ideal bleed sources (l3, l4 and l6), and the house style, and who reported reading nothing else. The description gave the bleed as whole gate-line units, a main device under a cascode, 16 a side at 0.11 mA. The reader simulated nothing. The findings below are in the reader's order, with what the block as now sized does about each and the run or row that covers it. Where a row names no other point or script, its runs are point s2_sized of ``study/closure`` (the block of ``design/sizes.yaml``, 8 single-device units a side, 0.055 mA) at all six corners. The wiring points w1 to w5 ran at four corners, and the probes x1 to x4 ran on the first sized block at tt, slow_cold_low_res and fast_hot_high_res.
+The topology change of the closure work (``doc/gain_budget.rst``, closure of the hot, low-supply corners) was reviewed by a reader whose brief held only the requirements of the specification, a description of the change with the runs on ideal bleed sources (l3, l4 and l6), and the house style, and who reported reading nothing else. The description gave the bleed as whole gate-line units, a main device under a cascode, 16 a side at 0.11 mA. The reader simulated nothing. The findings below are in the reader's order, with what the block as now sized does about each and the run or row that covers it. Where a row names no other point or script, its runs are point s2_sized of ``study/closure`` (the block of ``design/sizes.yaml``, 8 single-device units a side, 0.055 mA) at all six corners. The wiring points w1 to w5 ran at four corners, and the probes x1 to x4 ran on the first sized block at tt, slow_cold_low_res and fast_hot_high_res.
 
 .. list-table::
    :header-rows: 1
