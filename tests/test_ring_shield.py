@@ -8,20 +8,21 @@ import klayout.db as kdb
 import pytest
 
 from dubsy.checks import ring_shield
+from dubsy.layout.tech import layer_of
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-NSD = (7, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-METAL3_TEXT = (30, 25)
+ACTIV = layer_of("Activ")
+GATPOLY = layer_of("GatPoly")
+CONT = layer_of("Cont")
+NSD = layer_of("nSD")
+PSD = layer_of("pSD")
+NWELL = layer_of("NWell")
+METAL1 = layer_of("Metal1")
+METAL1_TEXT = layer_of("Metal1", "text")
+VIA1 = layer_of("Via1")
+METAL2 = layer_of("Metal2")
+VIA2 = layer_of("Via2")
+METAL3 = layer_of("Metal3")
+METAL3_TEXT = layer_of("Metal3", "text")
 
 # LO channel on Metal3, from the bottom up: shield, lop, shield, lon, shield
 CHANNEL = {

@@ -9,6 +9,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
+from dubsy.layout.tech import layer_of
+
 # Shapes farther than this from an LO edge are not counted as its shield.
 # 1.0 um is several times the 0.21 um Metal2..Metal5 minimum spacing.
 SHIELD_RANGE_UM = 1.0
@@ -16,28 +18,8 @@ SHIELD_RANGE_UM = 1.0
 GAP_STEP_UM = 0.05
 GAP_STEPS_MAX = 400
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-
-METALS = (
-    ("Metal1", 8),
-    ("Metal2", 10),
-    ("Metal3", 30),
-    ("Metal4", 50),
-    ("Metal5", 67),
-)
-VIAS = (
-    ("Via1", 19),
-    ("Via2", 29),
-    ("Via3", 49),
-    ("Via4", 66),
-)
-DRAWING = 0
-PIN = 2
-TEXT = 25
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+VIAS = ("Via1", "Via2", "Via3", "Via4")
 
 # Each transform maps one side of a segment onto the top side of a box.
 SIDES_HORIZONTAL = (("bottom", kdb.Trans.M0), ("top", kdb.Trans.R0))
@@ -125,21 +107,21 @@ class Extraction:
         self.nets_by_metal = {}
 
         # Conducting layers
-        activ = self.deep(ACTIV)
-        gatpoly = self.deep(GATPOLY)
-        cont = self.deep(CONT)
+        activ = self.deep("Activ")
+        gatpoly = self.deep("GatPoly")
+        cont = self.deep("Cont")
         # Activ under GatPoly is cut out, so the channel does not join source and drain.
         self.diff = activ - gatpoly
         self.l2n.register(self.diff, "diff")
         conductors = [self.diff, gatpoly, cont]
-        for name, number in METALS:
-            region = self.deep((number, DRAWING)) + self.deep((number, PIN))
+        for name in METALS:
+            region = self.deep(name) + self.deep(name, "pin")
             self.l2n.register(region, name)
             self.metal[name] = region
             self.label[name] = self.l2n.make_text_layer(
-                layout.layer(number, TEXT), f"{name}.text")
+                layout.layer(*layer_of(name, "text")), f"{name}.text")
             conductors.append(region)
-        vias = [self.deep((number, DRAWING)) for _, number in VIAS]
+        vias = [self.deep(name) for name in VIAS]
         conductors.extend(vias)
 
         # Connections
@@ -147,7 +129,7 @@ class Extraction:
             self.l2n.connect(region)
         self.l2n.connect(self.diff, cont)
         self.l2n.connect(gatpoly, cont)
-        names = [name for name, _ in METALS]
+        names = list(METALS)
         self.l2n.connect(cont, self.metal[names[0]])
         for index, via in enumerate(vias):
             self.l2n.connect(self.metal[names[index]], via)
@@ -158,11 +140,11 @@ class Extraction:
         self.l2n.extract_netlist()
         self.circuit = self.l2n.netlist().top_circuit()
 
-    def deep(self, layer):
-        return self.l2n.make_polygon_layer(self.layout.layer(*layer))
+    def deep(self, name, purpose="drawing"):
+        return self.l2n.make_polygon_layer(self.layout.layer(*layer_of(name, purpose)))
 
-    def flat(self, layer):
-        return kdb.Region(self.top.begin_shapes_rec(self.layout.layer(*layer)))
+    def flat(self, name):
+        return kdb.Region(self.top.begin_shapes_rec(self.layout.layer(*layer_of(name))))
 
     def nets(self):
         return list(self.circuit.each_net()) if self.circuit else []
@@ -180,8 +162,7 @@ class Extraction:
         return self.nets_by_metal[region_name]
 
     def labels(self, metal_name, text):
-        number = dict(METALS)[metal_name]
-        layer = self.layout.layer(number, TEXT)
+        layer = self.layout.layer(*layer_of(metal_name, "text"))
         points = []
         for shape in self.top.shapes(layer).each():
             if shape.is_text() and shape.text_string == text:
@@ -313,19 +294,19 @@ def open_rings(pieces, centers, dbu):
 
 
 def nmos_kind(extraction, ground):
-    nwell = extraction.flat(NWELL)
-    gates = (extraction.flat(GATPOLY) & extraction.flat(ACTIV)) - nwell
-    ring = (extraction.flat(ACTIV) & extraction.flat(PSD)) - nwell
+    nwell = extraction.flat("NWell")
+    gates = (extraction.flat("GatPoly") & extraction.flat("Activ")) - nwell
+    ring = (extraction.flat("Activ") & extraction.flat("pSD")) - nwell
     kind = RingKind("p+", "NMOS", "GatPoly over Activ outside NWell",
                     "Activ and pSD outside NWell", ground, required=True)
     return kind, gates.merged(), list(ring.merged().each())
 
 
 def pmos_kind(extraction, supply):
-    nwell = extraction.flat(NWELL)
-    activ = extraction.flat(ACTIV)
-    psd = extraction.flat(PSD)
-    gates = (extraction.flat(GATPOLY) & activ & psd & nwell).merged()
+    nwell = extraction.flat("NWell")
+    activ = extraction.flat("Activ")
+    psd = extraction.flat("pSD")
+    gates = (extraction.flat("GatPoly") & activ & psd & nwell).merged()
 
     # The kit's ntap1 draws no nSD, because Activ without pSD is n+ anyway.
     # A tie counts if it touches the well or spans a PMOS gate from outside it.
@@ -515,7 +496,7 @@ def side_coverage(box, transform, lo_net, extraction, metal_name, ground):
 
 def check_lo(extraction, name, ground, report):
     dbu = extraction.dbu
-    carriers = [metal for metal, _ in METALS if extraction.labels(metal, name)]
+    carriers = [metal for metal in METALS if extraction.labels(metal, name)]
     if not carriers:
         report.line(f"lo {name}: no label")
         report.fail(f"LO net {name} has no label on any metal")
