@@ -136,6 +136,9 @@ reports/layout_checks.txt: layout netlist
 	  $(foreach cell,$(ARRAYS),$(PY) -m dubsy.checks.ring_shield build/gds/$(cell).gds --cell $(cell) \
 	    --lo "$(RING_LO_$(cell))" || status=1;) \
 	  for cell in $(CELLS); do \
+	    $(PY) -m dubsy.checks.latchup build/gds/$$cell.gds --cell $$cell || status=1; \
+	    $(PY) -m dubsy.checks.wide_space build/gds/$$cell.gds --cell $$cell || status=1; done; \
+	  for cell in $(CELLS); do \
 	    $(PY) -m dubsy.checks.klayout_lvs $$cell --gds build/gds/$$cell.gds --netlist build/cdl/$$cell.cdl \
 	      --run-dir build/klayout_lvs/$$cell || status=1; done; } > $@.new; \
 	cat $@.new; mv $@.new $@; echo "stage checks: $${SECONDS} s"; exit $$status

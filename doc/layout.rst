@@ -223,7 +223,10 @@ laygo2 did not stall, so the fallback to plain klayout.db was not needed. Two po
 Layout checks
 -------------
 
-``make checks`` runs two checks of our own on the GDS and writes ``reports/layout_checks.txt``.
+``make checks`` runs three checks of our own and the kit's KLayout LVS deck on the drawn cells, and writes ``reports/layout_checks.txt``. Our own checks are the ring and shield check, on every cell with NMOS gates, and the two kit rules that the specification asks us to measure ourselves as well (LU.b and the space beside wide metal), on every cell.
+
+Guard rings and LO shields
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ring and shield check (``python -m dubsy.checks.ring_shield``) reads labels and shapes with klayout.db. It fails unless a closed p+ ring on vss encloses every NMOS gate, and unless every segment of lop and lon on its routing metal has vss shapes on the same metal within 1.0 um on both long sides over its whole run. It prints the ring gap and the shield coverage of each side in um. A failing side also prints the length that faces another net, and the length that has no shape within range, which is the run less the covered and facing lengths. A side fails only when more than one database unit of it is uncovered, so an uncovered stretch of one unit is not printed either (tests/test_ring_shield.py, test_empty_run_beside_a_facing_net).
 
@@ -268,6 +271,69 @@ The tests in ``tests/test_ring_shield.py`` draw their layouts with klayout.db at
      - fail
    * - missing GDS, missing cell, garbled file, with ``--lo ""``
      - fail, one line each
+
+Substrate ties near N+ (LU.b)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every part of an N+ area outside an n-well must lie within 20 um of a substrate tie. ``python -m dubsy.checks.latchup GDS --cell CELL`` measures this on the flattened drawing shapes. N+ is Activ without pSD outside NWell, channels included. A tie is p+ Activ (Activ with pSD) outside NWell that holds a contact with Metal1 over it, so an n+ tap, a p+ area in a well or an uncontacted p+ area is no tie. The distance is the Euclidean one from an N+ point to the nearest tie's Activ.
+
+The script prints the farthest N+ point of the cell and its distance, and fails with one line for every N+ area that has a point beyond 20 um. It finds each area's farthest point by branch and bound. The area is cut into boxes, and because the distance to one tie box is convex, the largest distance over a box to that tie lies on a corner of the box. The least of these corner values over the ties bounds the box from above, and a corner's own distance to the nearest tie bounds the area's farthest point from below. Boxes are halved until every upper bound is within 0.1 nm of the best point found. An area that ends within that of 20 um is searched again against 20 um itself, so a point exactly at the limit passes and one a hair beyond it fails. A box is halved across the axis that lowers its bounds most, because N+ midway between two parallel tie bars has a ridge of equal distance along it that halving along the ridge would never close. The search gives up and fails beyond 200,000 open boxes, and it fails on a shape that is not Manhattan.
+
+Note that the kit's own LU.b is weaker. It grows the ties in 0.5 um steps and flags only an N+ shape with no part inside the grown zone, so a 0.5 um x 25 um strip tied at one end passes there while its far end is more than 20 um from the tie. Our script asks it of every part and is the stricter of the two. The kit's deck runs in signoff's drc, not here.
+
+On the committed layouts (``make checks``) the farthest points are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - N+ areas
+     - farthest N+ point from a tie
+   * - dubsy_quad
+     - 36
+     - 5.900 um at (4.110, 7.500)
+   * - dubsy_doublet
+     - 304
+     - 4.700 um at (-23.245, 45.900)
+   * - dubsy_loads
+     - 0
+     - no N+ outside an n-well
+   * - dubsy_bias
+     - 37
+     - 8.750 um at (5.640, 29.670)
+
+``tests/test_latchup.py`` draws its layouts at test time and holds the script against distances worked out by hand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout
+     - expected
+   * - 0.5 um strip whose far end is 20.000 um from the tie along x
+     - pass, 20.000 um
+   * - the same strip 0.005 um longer
+     - fail, 20.005 um at the strip's end
+   * - N+ corner 12 um across and 16 um up from the tie's corner
+     - pass, 20.000 um
+   * - the same corner 0.005 um farther across
+     - fail, 20.003 um (hypot(12.005, 16))
+   * - strip on the ridge between two bars 40.000 um and 40.010 um apart
+     - pass at 20.000 um, fail at 20.005 um
+   * - strip reaching 24 um, tied at its near end
+     - fail, 24.000 um
+   * - 0.5 um x 25 um strip with a tie cut into it 4 um from one end
+     - fail, 20.005 um (the kit's LU.b passes it)
+   * - N+ 40 um away inside an n-well
+     - not counted
+   * - only an n+ tap, a p+ area with no contact, or a p+ tie inside an n-well
+     - fail, no substrate tie
+   * - two strips 21.000 um and 22.171 um out, in both file orders and mirrored
+     - fail twice, farthest 22.171 um
+   * - missing or garbled GDS, missing or garbled layer table, missing cell, slanted Activ, a search past its box count
+     - fail, one line each
+
+The kit's LVS deck
+~~~~~~~~~~~~~~~~~~
 
 The kit's KLayout LVS deck (``run_lvs.py``, deep mode) compares the GDS with a CDL view of the same jinja2 template, in which the switches are M devices, because the deck reads kit MOS devices only in that form. ``run_lvs.py`` exits 0 on a mismatch too, so ``python -m dubsy.checks.klayout_lvs`` reads the comparison back from the lvsdb and fails on any unmatched circuit, device, net or pin. The deck names the lvsdb after the layout file up to its first dot, not after the cell, and the check reads it under that name. A database left by an earlier run in the same folder is removed before the deck starts, and a run folder that can't be made fails the check with a line.
 

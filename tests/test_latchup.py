@@ -108,6 +108,22 @@ def test_every_part_counts_not_only_whether_some_part_is_near(tmp_path):
     assert farthest_um(text) == pytest.approx(24.0, abs=0.0005)
 
 
+def test_review_strip_cut_by_its_tie(tmp_path):
+    # 0.5 um x 25 um strip with a p+ tie cut into it 4 um from one end; the far piece reaches
+    # 25 - 4.995 = 20.005 um from the tie, while most of it lies within 20 um
+    drawing = Drawing()
+    drawing.nplus(0.0, 0.0, 25.0, 0.5)
+    drawing.box("Activ", 3.995, -0.2, 4.995, 0.7)
+    drawing.box("pSD", 3.995, -0.3, 4.995, 0.8)
+    drawing.box("Cont", 4.415, 0.17, 4.575, 0.33)
+    drawing.box("Metal1", 4.345, 0.1, 4.645, 0.4)
+    passed, text = run(drawing.write(tmp_path / "review.gds"))
+    assert not passed
+    assert farthest_um(text) == pytest.approx(20.005, abs=0.0005)
+    assert text.count("FAIL LU.b") == 1
+    assert "2 area(s)" in text
+
+
 # Ridge midway between two ties
 
 def ridge(tmp_path):
