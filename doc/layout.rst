@@ -322,7 +322,7 @@ On the committed layouts (``make checks``) the farthest points are these:
    * - strip reaching 24 um, tied at its near end
      - fail, 24.000 um
    * - 0.5 um x 25 um strip with a tie cut into it 4 um from one end
-     - fail, 20.005 um (the kit's LU.b passes it)
+     - fail, 20.005 um (the kit's LU.b, as its deck reads, would pass it)
    * - N+ 40 um away inside an n-well
      - not counted
    * - only an n+ tap, a p+ area with no contact, or a p+ tie inside an n-well
