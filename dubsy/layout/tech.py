@@ -22,7 +22,18 @@ VIA_PAD = 290           # 50 nm end cap on every side
 LANDING_PAD = 400       # isolated Metal2 pad, above the 0.144 um2 minimum area
 M1_SPACE = 180
 MN_SPACE = 210
-MN_WIDE_SPACE = 240     # next to a line wider than 0.39 um
+
+# Space beside a wide line, as (width above, parallel run above, space) in um.
+# Both thresholds are strict, and a space exactly at the limit passes.
+WIDE_SPACE_RULES = {
+    "Metal1": ((0.30, 1.00, 0.22), (10.00, 10.00, 0.60)),
+    "Metal2": ((0.39, 1.00, 0.24), (10.00, 10.00, 0.60)),
+    "Metal3": ((0.39, 1.00, 0.24), (10.00, 10.00, 0.60)),
+    "Metal4": ((0.39, 1.00, 0.24), (10.00, 10.00, 0.60)),
+    "Metal5": ((0.39, 1.00, 0.24), (10.00, 10.00, 0.60)),
+    "TopMetal2": ((5.00, 50.00, 5.00),),
+}
+MN_WIDE_SPACE = round(WIDE_SPACE_RULES["Metal2"][0][2] * 1000)  # nm, beside a line wider than 0.39 um
 
 
 class LayerTableError(KitError):
