@@ -155,6 +155,19 @@ def test_run_at_threshold_is_not_measured(tmp_path, capsys, layer, index):
                                           f"within {reach:.3f} um of a wide line")
 
 
+@pytest.mark.parametrize("gap,measured", [(2.220, True), (2.225, False)])
+def test_pairs_are_looked_for_up_to_the_reach(tmp_path, capsys, gap, measured):
+    # reach is the 0.22 um space plus the 2 um margin
+    path = draw(tmp_path / "far.gds", pair("Metal1", 0, 0, 0.5, gap, 0.16, 2.0))
+    status, lines = run(path, capsys)
+    assert status == 0, lines
+    text = figure(lines, "Metal1", WIDE_SPACE_RULES["Metal1"][0])
+    if measured:
+        assert LEAST.match(text).group(1) == "2.220"
+    else:
+        assert text == "no pair with a run above 1.000 um within 2.220 um of a wide line"
+
+
 # Shapes that share or hide a gap
 
 @pytest.mark.parametrize("notch,passed", [(0.220, True), (0.215, False)])
