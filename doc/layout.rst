@@ -332,6 +332,79 @@ On the committed layouts (``make checks``) the farthest points are these:
    * - missing or garbled GDS, missing or garbled layer table, missing cell, slanted Activ, a search past its box count
      - fail, one line each
 
+Space beside wide metal
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A line wider than a threshold needs more space to its neighbours where the two run side by side for more than a set length. The classes, kept once in ``WIDE_SPACE_RULES`` of ``dubsy/layout/tech.py``, are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - line wider than
+     - parallel run above
+     - space at least
+   * - Metal1
+     - 0.30 um
+     - 1 um
+     - 0.22 um
+   * - Metal2 to Metal5
+     - 0.39 um
+     - 1 um
+     - 0.24 um
+   * - Metal1 to Metal5
+     - 10 um
+     - 10 um
+     - 0.60 um
+   * - TopMetal2
+     - 5 um
+     - 50 um
+     - 5 um
+
+``python -m dubsy.checks.wide_space GDS --cell CELL`` measures them on the merged drawing shapes of each metal; pin and fill shapes are not read. The wide part of a layer is what is left after opening it with a square of the threshold's side, so a line exactly at the threshold drops out and one a database unit wider stays. From each stretch of the wide part's edge that lies on the metal's own edge, the script looks outward, nearest edge first, up to the space plus 2 um. An edge of the same layer facing back forms a pair, and any edge met hides what lies behind it, so a line behind a nearer one is not paired. Notches in one polygon count like spaces between two. A pair seen from both of its lines counts once. A pair whose run is above the class's run is measured, and one whose space is under the class's space fails.
+
+The script prints, for every layer and class, the least space measured with its place and run, and fails with one line for every pair under the limit. It fails on a shape that is not Manhattan, and on a database unit that makes a threshold or half of it no whole number of units.
+
+On the committed layouts (``make checks``) no pair is under its limit. The least spaces of the 0.22 um and 0.24 um classes are these, and where no line is wider than the threshold the class is left out of the table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - Metal1
+     - Metal2
+     - Metal3
+     - Metal4
+     - Metal5
+   * - dubsy_quad
+     - 0.770 um
+     - 0.300 um
+     - 0.400 um
+     - no wide line
+     - no wide line
+   * - dubsy_doublet
+     - 0.970 um
+     - no wide line
+     - 0.600 um
+     - 0.500 um
+     - 1.800 um
+   * - dubsy_loads
+     - 1.070 um
+     - 1.000 um
+     - no pair within 2.24 um
+     - no pair within 2.24 um
+     - 2.225 um
+   * - dubsy_bias
+     - 1.070 um
+     - 0.600 um
+     - 0.400 um
+     - no wide line
+     - no wide line
+
+The only lines wider than 10 um are the two Metal5 bottom plates of the doublet's coupling capacitors (56.5 um x 56.5 um each), 1.800 um apart over their whole 56.5 um run against the 0.6 um of that class. No cell has TopMetal2.
+
+``tests/test_wide_space.py`` draws its layouts at test time. Every class (the 10 um class on Metal1 and Metal3, the narrow ones on Metal1 to Metal5, and TopMetal2) has four cases: width and run one 5 nm step past their thresholds with the space at the limit (pass) and one step under it (fail, and no other class fails), the width exactly at its threshold (not measured) and the run exactly at its threshold (not measured). A pair drawn by hand (0.5 um x 4 um and 0.2 um x 3 um, 0.23 um apart) reads 0.230 um, a 2.500 um run and its place (0.615, 2.750) as worked out in the test. The other cases are a notch of 0.220 and 0.215 um in a U, a shield line that hides a farther neighbour, two violations of 0.205 and 0.215 um in every order in the file and on the page (0.205 um is the least), the reach of 2.220 um, and missing or garbled inputs, a missing cell, a slanted edge, a coarse database unit and an internal error, which all fail.
+
 The kit's LVS deck
 ~~~~~~~~~~~~~~~~~~
 

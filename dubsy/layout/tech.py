@@ -33,7 +33,6 @@ WIDE_SPACE_RULES = {
     "Metal5": ((0.39, 1.00, 0.24), (10.00, 10.00, 0.60)),
     "TopMetal2": ((5.00, 50.00, 5.00),),
 }
-MN_WIDE_SPACE = round(WIDE_SPACE_RULES["Metal2"][0][2] * 1000)  # nm, beside a line wider than 0.39 um
 
 
 class LayerTableError(KitError):
