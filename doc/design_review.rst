@@ -236,8 +236,8 @@ The topology change of the closure work (``doc/gain_budget.rst``, closure of the
    * - T12 layout
      - The bleed units bring PMOS wells next to the quad and need matching, ties and the ring and shield check.
      - should cover
-     - The loads cell is not drawn yet.
-     - ``dubsy:cell:loads``, ``dubsy:layout_check``, ``dubsy:own_rules``, ``dubsy:klayout_lvs``.
+     - The loads cell is drawn, with its bleed units in an n-well and an n+ ring. ``make checks`` measures LU.b and the space beside wide metal on it and runs the kit's KLayout LVS. The ring check does not run on it, because it holds no NMOS gate and the check asks for one.
+     - ``reports/layout_checks.txt`` (``make checks``), ``tests/test_loads_layout.py``. The whole block is not drawn yet: ``dubsy:layout_check``, ``dubsy:klayout_lvs``.
    * - T13 locm level
      - At a 0.04 V level locm rests almost wholly on the replica's VGS and moves with temperature and trim.
      - note

@@ -33,7 +33,7 @@ Every package that `make venv` installs, dependencies of dependencies too, is pi
 | size | `design/sizes.yaml`, `reports/sizing.csv` (predicted figures at every corner of the specification) and `reports/doublet_ratio.csv` from `targets/mixer.yaml` and the tables, by `python -m dubsy size --targets targets/mixer.yaml` |
 | layout | GDS of each drawn cell into `build/gds/` from `design/sizes.yaml` |
 | netlist | `cells/*.spice` for dubsy_bias, dubsy_doublet, dubsy_quad, dubsy_loads and the top cell dubsy_mixer from the jinja2 templates, and CDL views into `build/cdl/` |
-| checks | ring and LO shield check and the kit's KLayout LVS (deep mode), into `reports/layout_checks.txt` |
+| checks | ring and LO shield check, LU.b and the space beside wide metal measured by our own scripts on every drawn cell, and the kit's KLayout LVS (deep mode), into `reports/layout_checks.txt` |
 | substitute | extracts the drawn cells with `signoff extract` and runs the conversion, twotone and ifband benches at tt, slow_hot and fast_hot_high_res on the block's schematic and again with the extracted doublet and loads in place of their schematics (`reports/extracted_benches.csv`), then with the extracted quad as well (`reports/extracted_benches_all.csv`), by `python -m dubsy.substitute`; outside CI |
 | trim | `design/trim_table.csv` (the code of each row of cornerMOSlv tt, ss, ff against cornerRES typ, bcs, wcs) and `reports/trim_search.csv` (gm at every code, supply and temperature), by `python -m dubsy.trim`, which runs the transconductance bench on the whole schematic in one ngspice process a row and prints each row that no code brings inside the window and each difference between the search and the exhaustive sweep |
 | signoff | `signoff run signoff/mixer.toml`, whose spec check runs `python -m dubsy.benches NAME` for each bench and corner |
