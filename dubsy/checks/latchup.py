@@ -2,14 +2,14 @@
 
 from __future__ import annotations
 
-import argparse
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as kdb
 import numpy as np
 
+from dubsy.checks.common import CheckError, Report, command, load, point_text
 from dubsy.layout import tech
 
 LIMIT_UM = 20.0
@@ -17,17 +17,6 @@ TOLERANCE_DBU = 0.1       # figure resolution, well under the 1 nm printed
 FLOOR_DBU = 1e-3          # boxes smaller than this are left undecided
 LIVE_BOXES = 200_000      # the search gives up, and fails, beyond this many open boxes
 CHUNK = 4096
-
-
-class CheckError(Exception):
-    """Input that the check cannot evaluate."""
-
-
-@dataclass
-class Result:
-    passed: bool
-    lines: list[str] = field(default_factory=list)
-    failures: list[str] = field(default_factory=list)
 
 
 @dataclass
@@ -39,27 +28,7 @@ class Area:
     verdict: str = ""
 
 
-def point_text(x, y, dbu):
-    return f"({x * dbu:.3f}, {y * dbu:.3f})"
-
-
 # Layout
-
-def load(gds_path, cell_name):
-    path = os.fspath(gds_path)
-    if not os.path.isfile(path):
-        raise CheckError(f"GDS file not found: {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        reason = str(error).split(" in Layout.read")[0]
-        raise CheckError(f"cannot read GDS {path}: {reason}") from None
-    top = layout.cell(cell_name)
-    if top is None:
-        raise CheckError(f"cell {cell_name} not found in {path}")
-    return layout, top
-
 
 def region(layout, top, table, name):
     index = layout.find_layer(*tech.layer_of(name, table=table))
@@ -213,24 +182,6 @@ def farthest(areas, pieces, owners, ties, limit=None):
 
 # Check
 
-class Report:
-    def __init__(self):
-        self.measured = []
-        self.failures = []
-
-    def line(self, text):
-        self.measured.append(text)
-
-    def fail(self, text):
-        self.failures.append(text)
-
-    def result(self):
-        passed = not self.failures
-        lines = self.measured + [f"FAIL {failure}" for failure in self.failures]
-        lines.append("latchup PASS" if passed else "latchup FAIL")
-        return Result(passed=passed, lines=lines, failures=list(self.failures))
-
-
 def measure(layout, top, table, report):
     dbu = layout.dbu
     limit = LIMIT_UM / dbu
@@ -307,7 +258,7 @@ def measure(layout, top, table, report):
 
 
 def check(gds_path, cell, layers=None):
-    report = Report()
+    report = Report("latchup")
     report.line(f"latchup {os.path.basename(os.fspath(gds_path))} cell {cell}, "
                 f"LU.b limit {LIMIT_UM:.3f} um, drawing shapes")
     try:
@@ -323,18 +274,9 @@ def check(gds_path, cell, layers=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python -m dubsy.checks.latchup",
-        description="Measure LU.b: every part of N+ outside an n-well within 20 um of a substrate tie.")
-    parser.add_argument("gds", help="GDS file")
-    parser.add_argument("--cell", required=True, help="top cell")
-    parser.add_argument("--layers", help="KLayout layer table (.lyp), by default the kit's")
-    args = parser.parse_args(argv)
-
-    result = check(args.gds, args.cell, args.layers)
-    for line in result.lines:
-        print(line)
-    return 0 if result.passed else 1
+    return command(argv, "python -m dubsy.checks.latchup",
+                   "Measure LU.b: every part of N+ outside an n-well within 20 um of a substrate tie.",
+                   check)
 
 
 if __name__ == "__main__":

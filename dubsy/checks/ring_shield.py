@@ -5,10 +5,12 @@ from __future__ import annotations
 import argparse
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as kdb
 
+from dubsy.checks import common
+from dubsy.checks.common import CheckError, Report, build_result, um
 from dubsy.layout.tech import layer_of
 
 # Shapes farther than this from an LO edge are not counted as its shield.
@@ -26,45 +28,8 @@ SIDES_HORIZONTAL = (("bottom", kdb.Trans.M0), ("top", kdb.Trans.R0))
 SIDES_VERTICAL = (("left", kdb.Trans.R270), ("right", kdb.Trans.R90))
 
 
-@dataclass
-class Result:
-    passed: bool
-    lines: list[str] = field(default_factory=list)
-    failures: list[str] = field(default_factory=list)
-
-
-class CheckError(Exception):
-    """Input that the check cannot evaluate."""
-
-
-class Report:
-    def __init__(self):
-        self.measured = []
-        self.failures = []
-
-    def line(self, text):
-        self.measured.append(text)
-
-    def fail(self, text):
-        self.failures.append(text)
-
-    def result(self):
-        return build_result(self.measured, self.failures)
-
-
-def build_result(measured, failures):
-    passed = not failures
-    lines = list(measured) + [f"FAIL {failure}" for failure in failures]
-    lines.append("ring_shield PASS" if passed else "ring_shield FAIL")
-    return Result(passed=passed, lines=lines, failures=list(failures))
-
-
-def um(value, dbu):
-    return f"{value * dbu:.3f}"
-
-
 def point_text(point, dbu):
-    return f"({um(point.x, dbu)}, {um(point.y, dbu)})"
+    return common.point_text(point.x, point.y, dbu)
 
 
 def box_text(box, dbu):
@@ -78,20 +43,7 @@ def net_names(net):
 # Layout loading
 
 def load(gds_path, cell_name):
-    path = os.fspath(gds_path)
-    if not os.path.isfile(path):
-        raise CheckError(f"GDS file not found: {path}")
-
-    layout = kdb.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        reason = str(error).split(" in Layout.read")[0]
-        raise CheckError(f"cannot read GDS {path}: {reason}") from None
-
-    top = layout.cell(cell_name)
-    if top is None:
-        raise CheckError(f"cell {cell_name} not found in {path}")
+    layout, top = common.load(gds_path, cell_name)
     top.flatten(True)
     return layout, top
 
@@ -572,7 +524,7 @@ def lo_names(text):
 
 
 def check(gds_path, cell, lo_nets=("lop", "lon"), ground="vss", supply="vdd"):
-    report = Report()
+    report = Report("ring_shield")
     report.line(f"ring_shield {os.path.basename(os.fspath(gds_path))} cell {cell}, "
                 f"shield range {SHIELD_RANGE_UM:.3f} um")
     try:
@@ -618,7 +570,7 @@ def main(argv=None):
         except OSError as error:
             failures = result.failures + [f"cannot write report {args.report}: {error.strerror}"]
             measured = result.lines[:len(result.lines) - len(result.failures) - 1]
-            result = build_result(measured, failures)
+            result = build_result("ring_shield", measured, failures)
 
     for line in result.lines:
         print(line)

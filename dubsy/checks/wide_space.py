@@ -2,14 +2,14 @@
 
 from __future__ import annotations
 
-import argparse
 import bisect
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as kdb
 
+from dubsy.checks.common import CheckError, Report, command, load, point_text, um
 from dubsy.kit import KitError
 from dubsy.layout.tech import WIDE_SPACE_RULES, layer_of, layer_table
 
@@ -18,47 +18,6 @@ REACH_MARGIN_UM = 2.0
 
 HORIZONTAL = "horizontal"
 VERTICAL = "vertical"
-
-
-@dataclass
-class Result:
-    passed: bool
-    lines: list[str] = field(default_factory=list)
-    failures: list[str] = field(default_factory=list)
-
-
-class CheckError(Exception):
-    """Input that the check cannot evaluate."""
-
-
-class Report:
-    def __init__(self):
-        self.measured = []
-        self.failures = []
-
-    def line(self, text):
-        self.measured.append(text)
-
-    def fail(self, text):
-        self.failures.append(text)
-
-    def result(self):
-        return build_result(self.measured, self.failures)
-
-
-def build_result(measured, failures):
-    passed = not failures
-    lines = list(measured) + [f"FAIL {failure}" for failure in failures]
-    lines.append("wide_space PASS" if passed else "wide_space FAIL")
-    return Result(passed=passed, lines=lines, failures=list(failures))
-
-
-def um(value, dbu):
-    return f"{value * dbu:.3f}"
-
-
-def point_text(x, y, dbu):
-    return f"({um(x, dbu)}, {um(y, dbu)})"
 
 
 # Rule classes
@@ -293,24 +252,6 @@ class Pair:
 
 # Measurement
 
-def load(gds_path, cell_name):
-    path = os.fspath(gds_path)
-    if not os.path.isfile(path):
-        raise CheckError(f"GDS file not found: {path}")
-
-    layout = kdb.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        reason = str(error).split(" in Layout.read")[0]
-        raise CheckError(f"cannot read GDS {path}: {reason}") from None
-
-    top = layout.cell(cell_name)
-    if top is None:
-        raise CheckError(f"cell {cell_name} not found in {path}")
-    return layout, top
-
-
 def measure_class(rule, metal, boundary, dbu, report):
     wide = wide_part(metal, rule.width)
     label = rule.text(dbu)
@@ -354,7 +295,7 @@ def measure_layer(layout, top, layer, numbers, classes, report):
 
 
 def check(gds_path, cell, layers=None):
-    report = Report()
+    report = Report("wide_space")
     report.line(f"wide_space {os.path.basename(os.fspath(gds_path))} cell {cell}, "
                 f"drawing shapes of {', '.join(WIDE_SPACE_RULES)} measured, "
                 f"other purposes such as pin and fill are not")
@@ -374,18 +315,8 @@ def check(gds_path, cell, layers=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python -m dubsy.checks.wide_space",
-        description="Measure the space beside wide metal lines in a GDS layout.")
-    parser.add_argument("gds", help="GDS file")
-    parser.add_argument("--cell", required=True, help="top cell")
-    parser.add_argument("--layers", help="KLayout layer table (.lyp), the kit's by default")
-    args = parser.parse_args(argv)
-
-    result = check(args.gds, args.cell, args.layers)
-    for line in result.lines:
-        print(line)
-    return 0 if result.passed else 1
+    return command(argv, "python -m dubsy.checks.wide_space",
+                   "Measure the space beside wide metal lines in a GDS layout.", check)
 
 
 if __name__ == "__main__":
