@@ -272,7 +272,7 @@ Before the doublet, loads and bias were laid out, one more reviewer read the req
      - The kit's deck flags only an N+ shape with no part inside a tie's grown zone, grown in steps. A 0.5 um x 25 um N+ strip tied at one end, whose far end lies 20.005 um from the tie, fails the specification's rule (every part) but passes the kit's. A test that asked the kit's deck to agree with our script would fail on a correct script, and running the deck ourselves would repeat signoff's drc.
      - high
      - ``python -m dubsy.checks.latchup`` measures the farthest point of every N+ area and is held against distances worked out by hand, one along an axis and one on a diagonal. The kit's deck is not run by the project. ``make checks`` runs the script on every drawn cell and fails on a violation, which is to be mended in the layout. ``doc/layout.rst`` says that our script is the stricter one.
-     - ``tests/test_latchup.py``: ``test_strip_end_at_the_limit_passes`` and ``test_strip_end_one_grid_step_past_the_limit_fails`` (20.000 and 20.005 um along x), ``test_diagonal_corner_at_the_limit_passes`` and ``test_diagonal_corner_one_grid_step_past_fails`` (hypot(12, 16) and hypot(12.005, 16)), ``test_review_strip_cut_by_its_tie`` (the 0.5 um x 25 um strip of the failing case, 20.005 um), ``test_every_part_counts_not_only_whether_some_part_is_near``. The figures of the four drawn cells in ``reports/layout_checks.txt``.
+     - ``tests/test_latchup.py``: ``test_strip_end_at_the_limit_passes`` and ``test_strip_end_one_grid_step_past_the_limit_fails`` (20.000 and 20.005 um along x), ``test_diagonal_corner_at_the_limit_passes`` and ``test_diagonal_corner_one_grid_step_past_fails`` (hypot(12, 16) and hypot(12.005, 16)), ``test_review_strip_cut_by_its_tie`` (the 0.5 um x 25 um strip of the failing case, 20.005 um), ``test_every_part_counts_not_only_whether_some_part_is_near``. ``tests/test_own_rules_faults.py`` with ``tests/faults/doublet_tap_strips.patch`` (a drawn doublet without its tap strips fails at 28.255 um). The figures of the four drawn cells in ``reports/layout_checks.txt``.
    * - L2 the fold nodes in the extracted doublet
      - ``dubsy.wiring`` reported port nets only and merged the pieces of port nets only, so drain_p and drain_n, internal to dubsy_doublet, got no figure, and under "rc" they come out split.
      - medium

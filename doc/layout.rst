@@ -275,7 +275,7 @@ The tests in ``tests/test_ring_shield.py`` draw their layouts with klayout.db at
 Substrate ties near N+ (LU.b)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every part of an N+ area outside an n-well must lie within 20 um of a substrate tie. ``python -m dubsy.checks.latchup GDS --cell CELL`` measures this on the flattened drawing shapes. N+ is Activ without pSD outside NWell, channels included. A tie is p+ Activ (Activ with pSD) outside NWell that holds a contact with Metal1 over it, so an n+ tap, a p+ area in a well or an uncontacted p+ area is no tie. The distance is the Euclidean one from an N+ point to the nearest tie's Activ.
+Every part of an N+ area outside an n-well must lie within 20 um of a substrate tie. ``python -m dubsy.checks.latchup GDS --cell CELL`` measures this on the flattened drawing shapes. N+ is Activ without pSD outside NWell, channels included. A tie is a merged piece of p+ Activ (Activ with pSD) outside NWell that holds a contact with Metal1 over it, so an n+ tap, a p+ area in a well or an uncontacted p+ area is no tie. The whole piece counts, however far it runs past its contacts. That length is the kit's LU.d1 (6 um), which signoff's drc checks. The distance is the Euclidean one from an N+ point to the nearest tie's Activ.
 
 The script prints the farthest N+ point of the cell and its distance, and fails with one line for every N+ area that has a point beyond 20 um. It finds each area's farthest point by branch and bound. The area is cut into boxes, and because the distance to one tie box is convex, the largest distance over a box to that tie lies on a corner of the box. The least of these corner values over the ties bounds the box from above, and a corner's own distance to the nearest tie bounds the area's farthest point from below. Boxes are halved until every upper bound is within 0.1 nm of the best point found. An area that ends within that of 20 um is searched again against 20 um itself, so a point exactly at the limit passes and one a hair beyond it fails. A box is halved across the axis that lowers its bounds most, because N+ midway between two parallel tie bars has a ridge of equal distance along it that halving along the ridge would never close. The search gives up and fails beyond 200,000 open boxes, and it fails on a shape that is not Manhattan.
 
@@ -301,6 +301,8 @@ On the committed layouts (``make checks``) the farthest points are these:
    * - dubsy_bias
      - 37
      - 8.750 um at (5.640, 29.670)
+
+A planted fault shows the script at work on a drawn cell. ``tests/faults/doublet_tap_strips.patch`` leaves the tap strips between the doublet's rows out of the generator, and ``tests/test_own_rules_faults.py`` applies it to a copy of the package, builds the doublet and reads a farthest point of 28.255 um on the block's centre line, the distance to the ring's sides. The unpatched copy passes in the same test.
 
 ``tests/test_latchup.py`` draws its layouts at test time and holds the script against distances worked out by hand:
 
@@ -402,6 +404,8 @@ On the committed layouts (``make checks``) no pair is under its limit. The least
      - no wide line
 
 The only lines wider than 10 um are the two Metal5 bottom plates of the doublet's coupling capacitors (56.5 um x 56.5 um each), 1.800 um apart over their whole 56.5 um run against the 0.6 um of that class. No cell has TopMetal2.
+
+On a drawn cell, ``tests/faults/quad_strap_space.patch`` widens the quad's Metal3 straps from 0.70 um to 0.88 um on their 1.10 um pitch. The 0.22 um between them is above the 0.21 um minimum Metal3 space but under the 0.24 um beside a wide line, and ``tests/test_own_rules_faults.py`` finds the script failing on three pairs of the patched copy after it passed on the unpatched one.
 
 ``tests/test_wide_space.py`` draws its layouts at test time. Every class (the 10 um class on Metal1 and Metal3, the narrow ones on Metal1 to Metal5, and TopMetal2) has four cases: width and run one 5 nm step past their thresholds with the space at the limit (pass) and one step under it (fail, and no other class fails), the width exactly at its threshold (not measured) and the run exactly at its threshold (not measured). A pair drawn by hand (0.5 um x 4 um and 0.2 um x 3 um, 0.23 um apart) reads 0.230 um, a 2.500 um run and its place (0.615, 2.750) as worked out in the test. The other cases are a notch of 0.220 and 0.215 um in a U, a shield line that hides a farther neighbour, two violations of 0.205 and 0.215 um in every order in the file and on the page (0.205 um is the least), the reach of 2.220 um, and missing or garbled inputs, a missing cell, a slanted edge, a coarse database unit and an internal error, which all fail.
 

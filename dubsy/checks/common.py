@@ -44,7 +44,8 @@ def build_result(name, measured, failures):
 
 
 def um(value, dbu):
-    return f"{value * dbu:.3f}"
+    # adding 0.0 turns a rounded -0.0 into 0.0
+    return f"{round(value * dbu, 3) + 0.0:.3f}"
 
 
 def point_text(x, y, dbu):
