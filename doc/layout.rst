@@ -206,7 +206,7 @@ step                                             eight cores           two cores
 ``signoff run signoff/mixer.toml``, four cells   618 s                 975 s
 ================================================ ===================== =====================
 
-With three cells signoff printed drc 83 s, pex 16 s, lvs 2 s, spec 163 s and faults 224 s on eight cores, and drc 22 s, pex 17 s, lvs 9 s, spec 443 s and faults 445 s on two. With the bias cell and its strap fault it printed drc 85 s, pex 90 s, lvs 2 s, spec 161 s and faults 456 s on eight cores, and drc 97 s, pex 81 s, lvs 16 s, spec 496 s and faults 478 s on two (its checks run side by side, so the parts add up to more than the whole). The four-cell runs on eight cores shared the machine for part of their time: the first with the bias cell's ramps and substituted benches, the second with the two-core ``make layout`` and ``make checks`` runs of the table, whose two-core figures in turn had the eight-core ``signoff run`` beside them. The two-core ``signoff run`` of four cells had CI pinned to the other six cores beside it. The two rows of ``make checks`` with LU.b and the space beside wide metal are two runs each on a quiet machine; run alone, the two scripts took 0.5 to 0.8 s a cell together. Against the plan's budget on two cores (``Sign-off and CI`` of the architecture), ``signoff run`` takes 16.3 of its 35 minutes, and tables, sizing, trim and layout took 502 s of their 10 minutes in the trim issue's chain, to which the drawn cells add about 3 s.
+With three cells signoff printed drc 83 s, pex 16 s, lvs 2 s, spec 163 s and faults 224 s on eight cores, and drc 22 s, pex 17 s, lvs 9 s, spec 443 s and faults 445 s on two. With the bias cell and its strap fault it printed drc 85 s, pex 90 s, lvs 2 s, spec 161 s and faults 456 s on eight cores, and drc 97 s, pex 81 s, lvs 16 s, spec 496 s and faults 478 s on two (its checks run side by side, so the parts add up to more than the whole). The four-cell runs on eight cores shared the machine for part of their time: the first with the bias cell's ramps and substituted benches, the second with the two-core ``make layout`` and ``make checks`` runs of the table, whose two-core figures in turn had the eight-core ``signoff run`` beside them. The two-core ``signoff run`` of four cells had CI pinned to the other six cores beside it. The two rows of ``make checks`` with LU.b and the space beside wide metal are two runs each on a quiet machine. Run alone, the two scripts took 0.5 to 0.8 s a cell together. Against the plan's budget on two cores (``Sign-off and CI`` of the architecture), ``signoff run`` takes 16.3 of its 35 minutes, and tables, sizing, trim and layout took 502 s of their 10 minutes in the trim issue's chain, to which the drawn cells add about 3 s.
 
 Extraction changes that picture. ``signoff run`` still simulates the schematic, because the block is not laid out whole, but the benches on the extracted doublet (``make substitute``) are far slower. Each conversion and two-tone transient with the rc-extracted doublet (5741 wiring resistors) ran past ngspice's 1800 s limit in ``dubsy.spice`` with the default solver, on six cores at once, where the schematic takes about 65 s. A probe of the first 4 ns of the tt conversion deck took 62 s alone with the default solver and 16 s with ``.options klu``, so the substituted runs use KLU, which read the same IF corner at all three corners. With KLU each conversion or two-tone transient took 605 to 634 s with the extracted doublet and loads, and 655 to 676 s with the quad extracted as well, six at a time on eight cores, against 63 to 67 s for the same decks on the schematic in the same runs. The plan's figure of about a minute for an extracted transient of the whole block does not hold for an rc-extracted doublet, and the budget has to be set again when the whole block is extracted.
 
