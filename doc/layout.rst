@@ -328,7 +328,7 @@ A planted fault shows the script at work on a drawn cell. ``tests/faults/doublet
      - fail, 20.005 um (the kit's LU.b, as its deck reads, would pass it)
    * - N+ 40 um away inside an n-well
      - not counted
-   * - only an n+ tap, a p+ area with no contact, or a p+ tie inside an n-well
+   * - only an n+ tap, a p+ area with no contact or no Metal1 over its contact, or a p+ tie inside an n-well
      - fail, no substrate tie
    * - two strips 21.000 um and 22.171 um out, in both file orders and mirrored
      - fail twice, farthest 22.171 um

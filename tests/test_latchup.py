@@ -169,33 +169,24 @@ def test_nplus_inside_an_nwell_does_not_count(tmp_path):
     assert "1 area(s)" in text
 
 
-def test_an_nplus_tie_alone_fails(tmp_path):
+@pytest.mark.parametrize("kind", ["nplus_tap", "no_contact", "no_metal1", "in_nwell"])
+def test_no_substrate_tie(tmp_path, kind):
     drawing = Drawing()
-    drawing.tie(0.0, 0.0, 1.0, 1.0, implant=None)
+    if kind == "nplus_tap":
+        drawing.tie(0.0, 0.0, 1.0, 1.0, implant=None)
+    elif kind in ("no_contact", "no_metal1"):
+        drawing.box("Activ", 0.0, 0.0, 1.0, 1.0)
+        drawing.box("pSD", -0.1, -0.1, 1.1, 1.1)
+        if kind == "no_metal1":
+            drawing.box("Cont", 0.42, 0.42, 0.58, 0.58)
+    else:
+        drawing.tie(0.0, 0.0, 1.0, 1.0)
+        drawing.box("NWell", -1.0, -1.0, 1.5, 2.0)
     drawing.nplus(2.0, 0.0, 4.0, 1.0)
-    passed, text = run(drawing.write(tmp_path / "ntie.gds"))
-    assert not passed
-    assert "with no substrate tie in the cell" in text
-
-
-def test_pplus_without_contact_is_no_tie(tmp_path):
-    drawing = Drawing()
-    drawing.box("Activ", 0.0, 0.0, 1.0, 1.0)
-    drawing.box("pSD", -0.1, -0.1, 1.1, 1.1)
-    drawing.nplus(2.0, 0.0, 4.0, 1.0)
-    passed, text = run(drawing.write(tmp_path / "bare.gds"))
+    passed, text = run(drawing.write(tmp_path / f"{kind}.gds"))
     assert not passed
     assert "substrate ties (p+ Activ off the n-well, contacted to Metal1): 0" in text
-
-
-def test_pplus_tie_inside_an_nwell_is_no_tie(tmp_path):
-    drawing = Drawing()
-    drawing.tie(0.0, 0.0, 1.0, 1.0)
-    drawing.box("NWell", -1.0, -1.0, 1.5, 2.0)
-    drawing.nplus(2.0, 0.0, 4.0, 1.0)
-    passed, text = run(drawing.write(tmp_path / "welltie.gds"))
-    assert not passed
-    assert "no substrate tie in the cell" in text
+    assert "with no substrate tie in the cell" in text
 
 
 def test_no_nplus_at_all_passes_and_says_so(tmp_path):
