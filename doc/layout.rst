@@ -278,7 +278,7 @@ Substrate ties near N+ (LU.b)
 
 Every part of an N+ area outside an n-well must lie within 20 um of a substrate tie. ``python -m dubsy.checks.latchup GDS --cell CELL`` measures this on the flattened drawing shapes. N+ is Activ without pSD outside NWell, channels included. A tie is a merged piece of p+ Activ (Activ with pSD) outside NWell that holds a contact with Metal1 over it, so an n+ tap, a p+ area in a well or an uncontacted p+ area is no tie. The whole piece counts, however far it runs past its contacts. That length is the kit's LU.d1 (6 um), which signoff's drc checks. The distance is the Euclidean one from an N+ point to the nearest tie's Activ.
 
-The script prints the farthest N+ point of the cell and its distance, and fails with one line for every N+ area that has a point beyond 20 um. It finds each area's farthest point by branch and bound. The area is cut into boxes, and because the distance to one tie box is convex, the largest distance over a box to that tie lies on a corner of the box. The least of these corner values over the ties bounds the box from above, and a corner's own distance to the nearest tie bounds the area's farthest point from below. Boxes are halved until every upper bound is within 0.1 nm of the best point found. An area that ends within that of 20 um is searched again against 20 um itself, so a point exactly at the limit passes and one a hair beyond it fails. A box is halved across the axis that lowers its bounds most, because N+ midway between two parallel tie bars has a ridge of equal distance along it that halving along the ridge would never close. The search gives up and fails beyond 200,000 open boxes, and it fails on a shape that is not Manhattan.
+The script prints the farthest N+ point of the cell and its distance, and fails with one line for every N+ area that has a point beyond 20 um. It finds each area's farthest point by branch and bound. The area is cut into boxes, and because the distance to one tie box is convex, the largest distance over a box to that tie lies on a corner of the box. The least of these corner values over the ties bounds the box from above, and a corner's own distance to the nearest tie bounds the area's farthest point from below. Boxes are halved until every upper bound is within 0.1 nm of the best point found. An area that ends within that of 20 um is searched again against 20 um itself, so a point exactly at the limit passes and one a hair beyond it fails. A box is halved across the axis that lowers its bounds most, because N+ midway between two parallel tie bars has a ridge of equal distance along it that halving along the ridge would never close. Where a line midway between two tie edges crosses the box, the cut is made on that line rather than in the middle, so that N+ on such a ridge exactly 20 um from both ties is proven to pass. A box that would have to be cut thinner than 1 pm is left undecided, and the script fails. It also gives up and fails beyond 200,000 open boxes, and on a shape that is not Manhattan.
 
 Note that the kit's own LU.b is weaker. It grows the ties in 0.5 um steps and flags only an N+ shape with no part inside the grown zone, so a 0.5 um x 25 um strip tied at one end passes there while its far end is more than 20 um from the tie. Our script asks it of every part and is the stricter of the two. The kit's deck runs in signoff's drc, not here.
 
@@ -332,6 +332,8 @@ A planted fault shows the script at work on a drawn cell. ``tests/faults/doublet
      - fail, no substrate tie
    * - two strips 21.000 um and 22.171 um out, in both file orders and mirrored
      - fail twice, farthest 22.171 um
+   * - the ridge exactly at 20 um with no cut allowed under 1 um
+     - fail, undecided
    * - missing or garbled GDS, missing or garbled layer table, missing cell, slanted Activ, a search past its box count
      - fail, one line each
 

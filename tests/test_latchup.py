@@ -274,6 +274,18 @@ def test_search_beyond_its_box_count_fails(tmp_path, monkeypatch):
     assert "search stopped" in text
 
 
+def test_search_left_undecided_at_the_limit_fails(tmp_path, monkeypatch):
+    # boxes under 1 um are not split further, so the ridge exactly at 20 um stays open
+    monkeypatch.setattr(latchup, "FLOOR_DBU", 1000.0)
+    drawing = Drawing()
+    drawing.tie(0.0, 0.0, 60.0, 1.0)
+    drawing.tie(0.0, 41.0, 60.0, 42.0)
+    drawing.nplus(5.0, 20.7, 55.0, 21.25)
+    passed, text = run(drawing.write(tmp_path / "undecided.gds"))
+    assert not passed
+    assert "could not be decided against the 20.000 um limit with boxes down to 1000 nm" in text
+
+
 def test_command_line_exit_status(tmp_path):
     inside = strip(tmp_path, 21.0)
     command = [sys.executable, "-m", "dubsy.checks.latchup", str(inside), "--cell", "TOP"]

@@ -94,24 +94,49 @@ def bounds(boxes, ties):
     return upper, best, place
 
 
-def halves(boxes, axis):
+def ridges(ties):
+    """Lines midway between two tie edges, one array for x and one for y.
+
+    N+ between two parallel tie edges is farthest on the line midway between them. Cutting
+    a box on that line puts corners on it, so a ridge exactly at the limit can be proven.
+    """
+    lines = []
+    for axis in (0, 1):
+        edges = np.unique(np.concatenate([ties[:, axis], ties[:, axis + 2]]))
+        lines.append(np.unique((edges[:, None] + edges[None, :]).ravel() / 2))
+    return lines
+
+
+def halves(boxes, axis, lines):
     low = boxes.copy()
     high = boxes.copy()
-    middle = (boxes[:, axis] + boxes[:, axis + 2]) / 2
-    low[:, axis + 2] = middle
-    high[:, axis] = middle
+    start = boxes[:, axis]
+    stop = boxes[:, axis + 2]
+    middle = (start + stop) / 2
+
+    # the ridge line nearest the middle, where one lies inside the box
+    index = np.clip(np.searchsorted(lines, middle), 1, len(lines) - 1)
+    below = lines[index - 1]
+    above = lines[index]
+    nearest = np.where(middle - below <= above - middle, below, above)
+    inside = (nearest > start) & (nearest < stop)
+    cut = np.where(inside, nearest, middle)
+
+    low[:, axis + 2] = cut
+    high[:, axis] = cut
     return low, high
 
 
-def split(boxes, ties):
-    """Halve each box across the axis whose halves have the lower bounds in sum.
+def split(boxes, ties, lines):
+    """Halves of each box across the axis whose halves have the lower bounds in sum, and the
+    box's extent across that axis.
 
     Splitting always across the longer side would cut a ridge that lies along the box
     (N+ midway between two parallel ties) into ever shorter pieces and never end.
     """
     candidates = []
     for axis in (0, 1):
-        low, high = halves(boxes, axis)
+        low, high = halves(boxes, axis, lines[axis])
         bound = bounds(low, ties)[0] + bounds(high, ties)[0]
         candidates.append((low, high, bound))
     width = boxes[:, 2] - boxes[:, 0]
@@ -120,7 +145,7 @@ def split(boxes, ties):
     across_x |= (candidates[0][2] == candidates[1][2]) & (width >= height)
     low = np.where(across_x[:, None], candidates[0][0], candidates[1][0])
     high = np.where(across_x[:, None], candidates[0][1], candidates[1][1])
-    return np.concatenate([low, high])
+    return low, high, np.where(across_x, width, height)
 
 
 def farthest(areas, pieces, owners, ties, limit=None):
@@ -131,6 +156,7 @@ def farthest(areas, pieces, owners, ties, limit=None):
     for an area once a point beyond it is found.
     """
     count = len(areas)
+    lines = ridges(ties)
     reached = np.zeros(count)
     places = np.zeros((count, 2))
     upper_bound = np.zeros(count)
@@ -159,18 +185,19 @@ def farthest(areas, pieces, owners, ties, limit=None):
         pieces = pieces[~dropped]
         owners = owners[~dropped]
         upper = upper[~dropped]
-        size = np.maximum(pieces[:, 2] - pieces[:, 0], pieces[:, 3] - pieces[:, 1])
-        small = size < FLOOR_DBU
-        np.maximum.at(upper_bound, owners[small], upper[small])
-        undecided[owners[small]] = True
-        pieces = pieces[~small]
-        owners = owners[~small]
         if len(pieces) > LIVE_BOXES:
             raise CheckError(f"LU.b search stopped with {len(pieces)} open boxes, "
                              f"more than {LIVE_BOXES}, so the farthest point is not known")
-        if len(pieces):
-            pieces = split(pieces, ties)
-            owners = np.concatenate([owners, owners])
+        if not len(pieces):
+            break
+
+        # a box too thin to halve across its chosen axis stays open and is left undecided
+        low, high, extent = split(pieces, ties, lines)
+        small = extent < FLOOR_DBU
+        np.maximum.at(upper_bound, owners[small], upper[small])
+        undecided[owners[small]] = True
+        pieces = np.concatenate([low[~small], high[~small]])
+        owners = np.concatenate([owners[~small], owners[~small]])
 
     for index, area in enumerate(areas):
         area.farthest = float(reached[index])
@@ -253,8 +280,8 @@ def measure(layout, top, table, report):
             report.fail(f"LU.b N+ at {point_text(x, y, dbu)} is {np.sqrt(area.farthest) * dbu:.3f} um "
                         f"from the nearest substrate tie (limit {LIMIT_UM:.3f} um)")
         elif area.verdict:
-            report.fail(f"LU.b N+ near {point_text(x, y, dbu)} is within {FLOOR_DBU * dbu * 1000:.0e} nm "
-                        f"of the {LIMIT_UM:.3f} um limit and could not be decided")
+            report.fail(f"LU.b N+ near {point_text(x, y, dbu)} could not be decided against the "
+                        f"{LIMIT_UM:.3f} um limit with boxes down to {FLOOR_DBU * dbu * 1000:g} nm")
 
 
 def check(gds_path, cell, layers=None):
