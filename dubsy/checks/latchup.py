@@ -14,7 +14,7 @@ from dubsy.layout import tech
 
 LIMIT_UM = 20.0
 TOLERANCE_DBU = 0.1       # figure resolution, well under the 1 nm printed
-FLOOR_DBU = 1e-3          # boxes smaller than this are left undecided
+FLOOR_DBU = 1e-3          # a box thinner than this across its cut is left undecided
 LIVE_BOXES = 200_000      # the search gives up, and fails, beyond this many open boxes
 CHUNK = 4096
 
