@@ -9,6 +9,7 @@ import yaml
 
 from dubsy.layout import __main__ as layout_main
 from dubsy.layout import bias, tech
+from layout_labels import labels as read_labels
 
 TRIMS = ("trim0", "trim1", "trim2", "trim3")
 
@@ -25,17 +26,6 @@ def drawn(sizes):
     layout, cell = generator.write()
     return generator, layout, cell
 
-
-def _labels(layout, cell):
-    found = collections.defaultdict(list)
-    for name in ("Metal1", "Metal2", "Metal3"):
-        index = layout.find_layer(*tech.layer_of(name, "text"))
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                found[shape.text_string].append((name, shape.text.x, shape.text.y))
-    return found
 
 
 def _schematic_devices():
@@ -126,7 +116,7 @@ def test_gate_count_matches_the_fingers(drawn):
 
 def test_every_port_is_labelled_and_trims_share_one_edge(drawn):
     _, layout, cell = drawn
-    labels = _labels(layout, cell)
+    labels = read_labels(layout, cell)
     assert set(labels) == set(bias.PORTS)
     bottom = cell.bbox().bottom
     for trim in TRIMS:

@@ -8,6 +8,7 @@ import pytest
 from dubsy import netlist, sizes as sizes_file
 from dubsy.checks import klayout_lvs
 from dubsy.layout import doublet, tech
+from layout_labels import labels as read_labels
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ["doublet", "tails", "fold", "coupling", "sinks"]
@@ -29,17 +30,6 @@ def drawn(request):
     layout, cell = generator.write()
     return request.param, sizes, generator, layout, cell
 
-
-def texts(layout, cell):
-    found = {}
-    for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
-        index = layout.find_layer(*tech.layer_of(name, "text"))
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                found.setdefault(shape.text_string, []).append((name, shape.text_pos.x, shape.text_pos.y))
-    return found
 
 
 def test_the_two_sizings_differ_in_ratio():
@@ -90,7 +80,7 @@ def test_pairs_are_interdigitated(drawn):
 
 def test_ports_are_labelled_where_the_brief_puts_them(drawn):
     _, _, generator, layout, cell = drawn
-    found = texts(layout, cell)
+    found = read_labels(layout, cell)
     assert set(found) == PORTS
     box = cell.bbox()
     (_, sp_x, sp_y), = found["sp"]

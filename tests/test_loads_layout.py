@@ -7,6 +7,7 @@ import yaml
 from dubsy import netlist
 from dubsy.layout import __main__ as layout_main
 from dubsy.layout import loads, tech
+from layout_labels import labels as read_labels
 
 SIZES = {
     "loads": {"width_um": 2.0, "length_um": 10.0, "if_cap_side_um": 12.0, "cm_cap_side_um": 5.0},
@@ -30,17 +31,6 @@ def _close(first, second):
     return all(abs(a - b) <= 1 for a, b in zip((first.left, first.bottom, first.right, first.top),
                                                  (second.left, second.bottom, second.right, second.top)))
 
-
-def _labels(layout, cell):
-    found = collections.defaultdict(list)
-    for name in ("Metal1", "Metal2", "Metal3"):
-        index = layout.find_layer(*tech.layer_of(name, "text"))
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                found[shape.text_string].append((name, shape.text.x, shape.text.y))
-    return found
 
 
 def test_loads_and_capacitors_mirror_about_the_axis(drawn):
@@ -67,7 +57,7 @@ def test_bleed_units_mirror_onto_the_other_side(drawn):
 
 def test_if_ports_leave_on_the_bottom_edge(drawn):
     _, layout, cell = drawn
-    labels = _labels(layout, cell)
+    labels = read_labels(layout, cell)
     assert set(labels) == PORTS
     bottom = cell.bbox().bottom
     (_, x_p, y_p), = labels["ifp"]

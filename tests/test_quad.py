@@ -2,7 +2,8 @@ import pytest
 
 from dubsy import netlist, spice
 from dubsy.checks import ring_shield
-from dubsy.layout import quad, tech
+from dubsy.layout import quad
+from layout_labels import labels as read_labels
 
 SIZES = {"quad": {"switch_width_um": 8, "fingers": 4, "length_um": 0.13}}
 PORTS = ("ifp", "ifn", "lop", "lon", "sp", "sn", "vss")
@@ -42,13 +43,7 @@ def test_every_row_ends_in_a_dummy(drawn):
 
 def test_every_port_is_labelled_on_metal(drawn):
     _, layout, cell, _ = drawn
-    found = set()
-    for name in ("Metal1", "Metal2", "Metal3"):
-        index = layout.find_layer(*tech.layer_of(name, "text"))
-        if index is None:
-            continue
-        found |= {shape.text_string for shape in cell.shapes(index).each() if shape.is_text()}
-    assert found == set(PORTS)
+    assert set(read_labels(layout, cell)) == set(PORTS)
 
 
 def test_ring_and_shields_pass_the_own_check(drawn):
