@@ -44,6 +44,7 @@ PLANE_MARGIN = 400       # ground plane beyond the outer LO tracks
 PLANE_HOLE = 1000        # opening around each landing pad
 DUMMY_BAR = (200, 400)   # dummy tie bar, beyond the Activ edge
 RING_ACTIV = 400
+RING_CONT_STEP = 500
 RING_CLEARANCE = 700     # ring Activ to the nearest device Activ
 RING_SD_CLEARANCE = 550  # ring Activ to the outer channel track
 PSD_OVERHANG = 100
@@ -309,20 +310,7 @@ class QuadLayout:
             out.box("Metal1", min(ring_edge, x), pad[0], max(ring_edge, x), pad[1])
 
     def _guard_ring(self, out):
-        inner = self.ring
-        outer = inner.enlarged(RING_ACTIV, RING_ACTIV)
-        ring = db.Region(outer) - db.Region(inner)
-        for name in ("Activ", "Metal1"):
-            out.shapes(name).insert(ring)
-        out.shapes("pSD").insert(db.Region(outer.enlarged(PSD_OVERHANG, PSD_OVERHANG)) - db.Region(inner.enlarged(-PSD_OVERHANG, -PSD_OVERHANG)))
-        middle = RING_ACTIV // 2
-        step = 500
-        for y in range(inner.bottom - middle, inner.top + middle + 1, step):
-            out.square("Cont", inner.left - middle, y, tech.CONT)
-            out.square("Cont", inner.right + middle, y, tech.CONT)
-        for x in range(inner.left - middle + step, inner.right + middle - step + 1, step):
-            out.square("Cont", x, inner.bottom - middle, tech.CONT)
-            out.square("Cont", x, inner.top + middle, tech.CONT)
+        out.tap_ring(self.ring, RING_ACTIV, "pSD", PSD_OVERHANG, RING_CONT_STEP)
 
     def _ground_plane(self, out):
         """Metal2 ground under the LO channel, opened at each landing pad."""
