@@ -21,11 +21,10 @@ CHUNK = 4096
 
 @dataclass
 class Area:
-    bbox: kdb.Box
     farthest: float = 0.0             # squared, in dbu
     place: tuple = (0.0, 0.0)
     bound: float = 0.0                # squared upper bound of the farthest distance
-    verdict: str = ""
+    undecided: bool = False
 
 
 # Layout
@@ -204,7 +203,7 @@ def farthest(areas, pieces, owners, ties, limit=None):
         area.place = tuple(places[index])
         area.bound = float(max(upper_bound[index], reached[index]))
         if limit is not None and undecided[index] and reached[index] <= limit:
-            area.verdict = "undecided"
+            area.undecided = True
 
 
 # Check
@@ -246,7 +245,7 @@ def measure(layout, top, table, report):
     pieces = []
     owners = []
     for index, polygon in enumerate(polygons):
-        areas.append(Area(bbox=polygon.bbox()))
+        areas.append(Area())
         boxes = boxes_of(kdb.Region(polygon))
         pieces.append(boxes)
         owners.append(np.full(len(boxes), index))
@@ -257,15 +256,15 @@ def measure(layout, top, table, report):
     close = [index for index, area in enumerate(areas)
              if area.farthest <= limit_squared < area.bound]
     if close:
-        again = [Area(bbox=areas[index].bbox) for index in close]
+        again = [Area() for _ in close]
         farthest(again, np.concatenate([pieces[index] for index in close]),
                  np.concatenate([np.full(len(pieces[index]), number) for number, index in enumerate(close)]),
                  tie_boxes, limit=limit_squared)
         for index, area in zip(close, again):
             if area.farthest > limit_squared:
                 areas[index].farthest, areas[index].place = area.farthest, area.place
-            elif area.verdict:
-                areas[index].verdict = area.verdict
+            elif area.undecided:
+                areas[index].undecided = True
             else:
                 areas[index].bound = min(areas[index].bound, limit_squared)
 
@@ -279,7 +278,7 @@ def measure(layout, top, table, report):
         if area.farthest > limit_squared:
             report.fail(f"LU.b N+ at {point_text(x, y, dbu)} is {np.sqrt(area.farthest) * dbu:.3f} um "
                         f"from the nearest substrate tie (limit {LIMIT_UM:.3f} um)")
-        elif area.verdict:
+        elif area.undecided:
             report.fail(f"LU.b N+ near {point_text(x, y, dbu)} could not be decided against the "
                         f"{LIMIT_UM:.3f} um limit with boxes down to {FLOOR_DBU * dbu * 1000:g} nm")
 
