@@ -24,7 +24,7 @@ Set-up
 
 The RF source is 25 ohm in each leg around rfcm, and the LO is a 2.1 GHz sine of 0.3 V in each leg around locm. rfcm and locm are followed by ideal voltage-controlled sources, as an LO buffer or a balun centre tap would follow them in the receiver, so the block's reference outputs carry no load. The frequencies, the LO amplitude and the source resistance come from ``targets/mixer.yaml``. A tone of -30 dBm is 20 mV of differential EMF (P = Vs^2 / (8 x 50 ohm)), which the deck splits into 10 mV in each leg.
 
-ifp and ifn carry no load in the conversion, twotone, ifband and supply benches, where the IF drive of twotone and ifband is an ideal current source, and the IF corner row is met for that load. The transconductance bench holds the IF nodes through 10 nF, because it reads the current into the ports. An ordinary load on the IF ports counts against the IF capacitor. 30 fF on each IF node lowers the corner by 1.5 % at fast_hot_high_res (Sizing, room for extraction), more than the 1.30 % by which that corner clears the window's bottom (Gain budget study, with the trim step's codes), so the input of the stage that follows, a pad or a probe would pull it under the row.
+ifp and ifn carry no load in the conversion, twotone, ifband and supply benches, and the IF corner row is met for that load. The transconductance bench holds the IF nodes through 10 nF, because it reads the current into the ports. An ordinary load on the IF ports counts against the IF capacitor. 30 fF on each IF node lowers the corner by 1.5 % at fast_hot_high_res (Sizing, room for extraction), more than the 1.30 % by which that corner clears the window's bottom (Gain budget study, with the trim step's codes), so the input of the stage that follows, a pad or a probe would pull it under the row.
 
 The trim code of a corner is looked up by its process and resistor corner (``SIGNOFF_PROCESS``, ``SIGNOFF_RES``) in ``design/trim_table.csv``, which ``make trim`` writes from the transconductance bench on the whole block (``doc/sizing.rst``, trim). A corner with no row is an error and never code 8, and so are a garbled code, a code outside 0 to 15 and two codes for one row. The sizer's own code stays in ``reports/sizing.csv`` as its prediction.
 

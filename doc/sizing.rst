@@ -272,7 +272,7 @@ ff_bcs 3     3          inside -2.432         3.243          4
 ff_wcs 12    11         inside -2.103         4.432          4
 ====== ===== ========== ====== ============== ============== ========
 
-``reports/sizing.csv`` holds the sizer's code only for the rows that a corner of the specification uses. Every row's lowest reading lies at 1.08 V and 85 °C and its highest at 1.32 V and -45 °C. At a fixed code gm falls about 5 % from -45 to 85 °C and rises about 2.3 % from 1.08 to 1.32 V, so a row spreads 5.7 to 9.3 %. On the schematic one code moves gm by 2.0 to 3.7 % (the step from code 7 to 8, where the top bit takes over from the three below, is the largest), and the ladder spans 48 % from code 0 to 15. ss_typ and ss_wcs spread 8.4 and 9.3 %, which leaves 1.6 and 0.7 % of the 10 % window for the step, so no code holds them inside and ``tests/test_trim.py`` lists both as expected failures (``dubsy:miss:trim_residual``). The six corners of the specification are not among those points: slow_hot and slow_hot_high take the ss_wcs code at 85 °C and read -3.46 and -0.35 %. A fifth bit would halve the step, and a smaller temperature slope of the bias loop would narrow the spread. Neither was tried. The drawn ladder's steps are uneven and larger, because its wiring adds resistance unequally to the unit segments, to their return to vss and to the straps to the fixed segments. Its own sweep is the extracted trim sweep that ``signoff/pending`` lists (``dubsy:trim_table``).
+``reports/sizing.csv`` holds the sizer's code only for the rows that a corner of the specification uses. Every row's lowest reading lies at 1.08 V and 85 °C and its highest at 1.32 V and -45 °C. At a fixed code gm falls about 5 % from -45 to 85 °C and rises about 2.3 % from 1.08 to 1.32 V, so a row spreads 5.7 to 9.3 %. On the schematic one code moves gm by 2.0 to 3.7 % (the step from code 7 to 8, where the top bit takes over from the three below, is the largest), and the ladder spans 48 % from code 0 to 15. ss_typ and ss_wcs spread 8.4 and 9.3 %, which leaves 1.6 and 0.7 % of the 10 % window for the step, so no code holds them inside and ``tests/test_trim.py`` lists both as expected failures (``dubsy:miss:trim_residual``). The six corners of the specification are not among those points: slow_hot and slow_hot_high take the ss_wcs code at 85 °C and read -3.46 and -0.35 %. A fifth bit would halve the step, and a smaller temperature slope of the bias loop would narrow the spread. Neither was tried. The drawn ladder's steps are uneven and larger, because its wiring adds resistance unequally to the unit segments, to their return to vss and to the strap from the ladder to the fixed segments. Its own sweep is the extracted trim sweep that ``signoff/pending`` lists (``dubsy:trim_table``).
 
 The trim test (``tests/test_trim.py``) computes the minimax code of every row from the committed sweep with its own code and asserts that the table and the product's picker both agree with it. It also runs two synthetic codes, one with its best corner at 0.1 % and its worst at 4.9 %, the other at ±2 %, in both numberings (review R5), and synthetic sweeps of its own through the step's judge: one with every row pinned, and one with a notch at code 2 that the search misses and prints as ``MISS`` at every row. A sweep that lacks a supply or a temperature, a code past 15, a garbled or infinite reading, a code given twice, a missing row and a row that the target sheet does not hold each stop the step with a message. A missing row, a garbled table and a code past 15 in the trim table stop the benches (``tests/test_benches.py``).
 
